@@ -1,0 +1,160 @@
+//! Integer-nanometre geometry.
+
+use std::ops::{Add, Sub};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Default)]
+pub struct Point {
+    pub x: i64,
+    pub y: i64,
+}
+
+impl Point {
+    pub const fn new(x: i64, y: i64) -> Self {
+        Point { x, y }
+    }
+}
+
+impl Add for Point {
+    type Output = Point;
+    fn add(self, other: Point) -> Point {
+        Point::new(self.x + other.x, self.y + other.y)
+    }
+}
+
+impl Sub for Point {
+    type Output = Point;
+    fn sub(self, other: Point) -> Point {
+        Point::new(self.x - other.x, self.y - other.y)
+    }
+}
+
+/// An axis-aligned rectangle, lower-left corner first.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Self {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+
+    /// A rectangle of the given size centred on a point.
+    pub fn centred(centre: Point, width: i64, height: i64) -> Self {
+        Rect::new(
+            centre.x - width / 2,
+            centre.y - height / 2,
+            centre.x - width / 2 + width,
+            centre.y - height / 2 + height,
+        )
+    }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    pub fn area(&self) -> i64 {
+        self.width() * self.height()
+    }
+
+    /// Centre, rounded down to the nanometre.
+    pub fn centre(&self) -> Point {
+        Point::new((self.x0 + self.x1).div_euclid(2), (self.y0 + self.y1).div_euclid(2))
+    }
+
+    pub fn grow(&self, by: i64) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+    }
+
+    pub fn translate(&self, by: Point) -> Rect {
+        Rect::new(self.x0 + by.x, self.y0 + by.y, self.x1 + by.x, self.y1 + by.y)
+    }
+
+    pub fn contains(&self, other: &Rect) -> bool {
+        other.x0 >= self.x0 && other.y0 >= self.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
+    }
+
+    /// The bounding box of both.
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
+    }
+
+    /// Four rectangles that form a closed ring of the given width inside this outline.
+    /// The sides overlap at the corners, so the ring has no seam.
+    pub fn ring(&self, width: i64) -> [Rect; 4] {
+        [
+            Rect::new(self.x0, self.y0, self.x1, self.y0 + width),
+            Rect::new(self.x0, self.y1 - width, self.x1, self.y1),
+            Rect::new(self.x0, self.y0, self.x0 + width, self.y1),
+            Rect::new(self.x1 - width, self.y0, self.x1, self.y1),
+        ]
+    }
+}
+
+/// Squares of one size on a pitch, centred in an area, as many as fit with the given margin.
+pub fn square_array(area: &Rect, size: i64, pitch: i64, margin: i64) -> Vec<Rect> {
+    let fit = |length: i64| -> i64 {
+        let room = length - 2 * margin - size;
+        if room < 0 {
+            0
+        } else {
+            room / pitch + 1
+        }
+    };
+    let (columns, rows) = (fit(area.width()), fit(area.height()));
+    let span_x = (columns - 1).max(0) * pitch + size;
+    let span_y = (rows - 1).max(0) * pitch + size;
+    let start = Point::new(area.x0 + (area.width() - span_x) / 2, area.y0 + (area.height() - span_y) / 2);
+    let mut squares = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let x = start.x + column * pitch;
+            let y = start.y + row * pitch;
+            squares.push(Rect::new(x, y, x + size, y + size));
+        }
+    }
+    squares
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ring_is_closed_and_inside() {
+        let outline = Rect::new(0, 0, 1000, 600);
+        let sides = outline.ring(100);
+        for side in &sides {
+            assert!(outline.contains(side));
+        }
+        let total: i64 = sides.iter().map(Rect::area).sum();
+        assert_eq!(total, 2 * 1000 * 100 + 2 * 600 * 100);
+    }
+
+    #[test]
+    fn contacts_stay_centred_with_margin() {
+        let area = Rect::new(0, 0, 3400, 3400);
+        let squares = square_array(&area, 170, 500, 300);
+        assert_eq!(squares.len(), 36);
+        let bounds = squares.iter().skip(1).fold(squares[0], |acc, s| acc.union(s));
+        assert_eq!(bounds.x0, area.x1 - bounds.x1);
+        assert!(bounds.x0 >= 300);
+    }
+
+    #[test]
+    fn no_contact_fits_a_narrow_strip() {
+        assert!(square_array(&Rect::new(0, 0, 200, 2000), 170, 500, 120).is_empty());
+    }
+}

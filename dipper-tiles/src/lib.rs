@@ -1,0 +1,8 @@
+//! dipper-tiles: typed SKY130 layout primitives and the blocks built from them.
+
+pub mod cell;
+pub mod device;
+pub mod geometry;
+pub mod primitive;
+pub mod tech;
+pub mod write;

@@ -1,0 +1,4 @@
+//! Views written from a cell description.
+
+pub mod gds;
+pub mod spice;

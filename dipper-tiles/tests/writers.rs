@@ -1,0 +1,83 @@
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+use dipper_tiles::cell::Cell;
+use dipper_tiles::device::PnpUnit;
+use dipper_tiles::geometry::{Point, Rect};
+use dipper_tiles::primitive::{pnp_array, PnpArrayParams};
+use dipper_tiles::tech::MET1;
+use dipper_tiles::write::{gds, spice};
+use gds21::{GdsElement, GdsLibrary};
+
+fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../tests/cases").join(name)
+}
+
+/// Two PNP units side by side, one wired on metal and one left as a dummy.
+fn pnp_pair() -> Cell {
+    let mut cell = Cell::new("pnp_pair", &["e", "vss"]);
+    PnpUnit::at(Point::new(0, 0)).draw(&mut cell, "qa", "vss", "vss", "e", true);
+    PnpUnit::at(Point::new(PnpUnit::PITCH, 0)).draw(&mut cell, "qdummy", "vss", "vss", "vss", false);
+    cell.pin("e", MET1, PnpUnit::at(Point::new(0, 0)).emitter_metal());
+    cell
+}
+
+type Shapes = BTreeMap<(i16, i16, Rect), usize>;
+
+fn shapes_of(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
+    let mut shapes = Shapes::new();
+    for shape in cell.shapes() {
+        *shapes.entry((shape.layer.layer, shape.layer.datatype, shape.rect)).or_default() += 1;
+    }
+    for pin in cell.pins() {
+        *shapes.entry((pin.layer.pin().layer, pin.layer.pin().datatype, pin.rect)).or_default() += 1;
+    }
+    let labels = cell.pins().iter().map(|pin| (pin.net.clone(), pin.layer.label().layer, pin.layer.label().datatype)).collect();
+    (shapes, labels)
+}
+
+fn read_back(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
+    let mut bytes = Vec::new();
+    gds::library(&[cell]).write(&mut bytes).unwrap();
+    let library = GdsLibrary::from_bytes(bytes).unwrap();
+    assert_eq!(library.structs.len(), 1);
+    assert_eq!(library.structs[0].name, cell.name());
+    let mut shapes = Shapes::new();
+    let mut labels = Vec::new();
+    for element in &library.structs[0].elems {
+        match element {
+            GdsElement::GdsBoundary(boundary) => {
+                assert_eq!(boundary.xy.len(), 5, "a rectangle is five points, closed");
+                let xs: Vec<i64> = boundary.xy.iter().map(|p| p.x as i64).collect();
+                let ys: Vec<i64> = boundary.xy.iter().map(|p| p.y as i64).collect();
+                let rect = Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+                *shapes.entry((boundary.layer, boundary.datatype, rect)).or_default() += 1;
+            }
+            GdsElement::GdsTextElem(text) => labels.push((text.string.clone(), text.layer, text.texttype)),
+            other => panic!("unexpected element {other:?}"),
+        }
+    }
+    (shapes, labels)
+}
+
+#[test]
+fn gds_reads_back_with_the_same_shapes_layers_and_labels() {
+    for cell in [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap()] {
+        assert_eq!(read_back(&cell), shapes_of(&cell), "{}", cell.name());
+    }
+}
+
+#[test]
+fn array_labels_sit_on_their_pins() {
+    let cell = pnp_array(&PnpArrayParams::default()).unwrap();
+    let (_, labels) = read_back(&cell);
+    let names: Vec<&str> = labels.iter().map(|(name, _, _)| name.as_str()).collect();
+    assert_eq!(names, ["e8", "e1", "vss"]);
+    assert!(labels.iter().all(|(_, _, purpose)| *purpose == 5));
+}
+
+#[test]
+fn spice_of_a_small_cell_equals_the_committed_file() {
+    let expected = std::fs::read_to_string(case("pnp_pair.spice")).expect("tests/cases/pnp_pair.spice");
+    assert_eq!(spice::subcircuit(&pnp_pair()), expected);
+}

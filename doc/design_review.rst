@@ -1,0 +1,219 @@
+Design review
+=============
+
+The reference is the current-mode sub-bandgap circuit of "Thermocompensation
+principles of low-voltage reference sources", built with the kit's vertical
+PNP. The delta-VBE of a 1:8 PNP pair across R2 sets a PTAT current, a
+two-stage op-amp holds the pair in balance, and a resistive divider averages
+the PTAT voltage with a VBE to give about 0.59 V from a 1.4 V supply.
+
+Before any design work the plan was read against the specification to find
+faults that a worked case can show. R1 to R11 come from the first pass, which
+took ordinary operation, limits and mode changes, and budgets in turn. Its
+figures come from the plan's study decks where one is named, and otherwise
+from scratch runs that were not kept. S1 to S4 come from a second pass that
+only read the plan, and nothing was simulated for them. We redid their
+arithmetic and it holds for the plan as written. The fixes of R1 to R11 are in
+the plan. S1 to S4 concern parts that are not built, so their fix is a rule
+that the part must follow. So far only the PNP array ``dt_pnp_array`` is
+built, and it passes signoff's DRC, LVS and extraction. None of the tests
+named below exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - At ss, fs and ss with low resistance, -40 °C and 1.4 V, a long
+       pfet_01v8 mirror device needs 1.275 V of gate drive, so the gate line
+       must come down to 0.125 V. A single-stage OTA stops at its tail node,
+       near 0.24 V. A closed-loop scratch run moved ``vref`` by 10% between
+       1.4 and 1.8 V at -40 °C.
+     - An NMOS common-source second stage drives the gate line. The
+       first-stage load and the cascodes are wide and short. The headroom
+       table uses kit operating points (plan, section "Headroom at 1.4 V").
+     - Rows vref_supply and line_regulation at ss_cold, fs_cold and
+       ss_lowres_cold, and the op-amp bench of the gate line's lowest level
+       at ss, -40 °C, 1.4 V. Comes with the op-amp and the assembled
+       reference (not built yet).
+   * - R2
+     - high
+     - The settling band was centred on ``vref`` at 300 µs. A block that
+       never starts rests at leakage level, is flat after the ramp, and
+       passed at about 15 µs.
+     - The band is centred on the DC operating point at the same corner, and
+       ``settle_us`` is printed as 300 when ``vref`` ends outside it. S3
+       shows a gap that this fix leaves.
+     - Planted fault ``startup_disabled``, which must fail row settling.
+       Comes with the start-up circuit (not built yet).
+   * - R3
+     - high
+     - Q3 is biased by φT ln 8 / R2(T), so its VBE carries the resistor's TC,
+       which ngspice does not apply to res_xhigh_po. With the model card's TC
+       the ideal core goes from 27 to 69 ppm/°C at weight 0.525, so sign-off
+       would pass a chip that misses the limit.
+     - The sizing code models R(T) with and without the card's TC and picks
+       the weight that minimises the larger TC (0.519 gives 37 and
+       34 ppm/°C). The plan now has a TC budget. The signoff rows see only
+       the ngspice model, so the datasheet gives both figures.
+     - Sizing tests against the card-TC study of the ideal core (plan,
+       section "Operating point") at one weight, and a datasheet row for the
+       card-TC estimate. Comes with the sizing code and the datasheet (not
+       built yet).
+   * - R4
+     - medium
+     - At 125 °C the kit's res_xhigh_po mismatch of 4.64%/sqrt(W x L) gives
+       0.94% on R5/R2 at 1 µm width, and a pfet pair of 100 µm² mismatches
+       by about 1%. The recomputed σ/mean was 1.08% against the limit of
+       1.2%.
+     - R2 and R5 are drawn at 2.85 µm width and each mirror device gets about
+       300 µm². The budget is held at 125 °C with an aim of 0.9%.
+     - Row vref_mismatch at all five process corners. Comes with the Monte
+       Carlo bench (not built yet).
+   * - R5
+     - medium
+     - The supply budget left out the NMOS diode branch that biases the tail,
+       and the second stage adds about 1.1 µA. At res low the total reached
+       9.6 µA against 10 µA.
+     - Auxiliary branches run at half a unit current or less, and the table
+       is redone at res low with at least 20% in hand.
+     - Row supply_current at every corner, ss_lowres_cold included. Comes
+       with the current bench (not built yet).
+   * - R6
+     - medium
+     - At 125 °C with the inputs at 0.49 V, a W/L 26/5 input pair leaves its
+       tail node at 29 to 110 mV across the process corners, and the tail
+       delivers only 27 to 77% of its current.
+     - A wide input pair (W/L near 30, with 0.358 V of VGS at ss and 125 °C
+       in the device-voltage study of the plan's section "Headroom at
+       1.4 V") and a wide tail.
+     - Op-amp bench of the tail current at ss and fs, 125 °C, inputs at
+       0.49 V. Comes with the op-amp (not built yet).
+   * - R7
+     - medium
+     - A patch that sets n = 1 in the design point sizes R2 to zero, and the
+       build or ngspice fails. A crash does not count as a catch.
+     - The fault draws and netlists one Q8 unit and keeps R2 to R5 at their
+       n = 8 sizes. The patched copy is run with ``signoff sim`` at all
+       corners before the entry is added.
+     - Planted fault ``pnp_ratio_one``, which must fail row tc. Comes with
+       the assembled reference (not built yet).
+   * - R8
+     - medium
+     - Separate operating points of the ideal core gave a point at -30 °C
+       that broke KCL by 2.6% without a warning, and a DC temperature sweep
+       stepped by millivolts. A ``reset`` inside a temperature loop falls
+       back to 27 °C.
+     - ``gmin=1e-15`` and ``reltol=1e-6``, one operating point per
+       temperature with no ``reset`` in the loop, and the PTAT current read
+       two ways, with a failing figure when the readings differ by more than
+       0.5%. R2 is taken from the model (57.2 kΩ), not from 2 kΩ/sq.
+     - Row it_model, and a bench test in which the two readings disagree.
+       Comes with the temperature and PTAT benches (not built yet).
+   * - R9
+     - medium
+     - Moving one Q8 unit by a pitch stacks it on another unit, so the check
+       fails on connectivity rather than on the centroid. The unit cells'
+       collector rings abut into a closed contour, so an array whose own
+       ring is deleted may still pass.
+     - The fault exchanges a Q8 unit with a dummy of the outer ring. The
+       array's ring counts only when it lies outside the unit outline by a
+       set gap, and one test case draws only the unit rings.
+     - Planted faults ``pnp_off_centre`` and ``guard_ring_deleted``, and the
+       test cases of the geometry check. Comes with the geometry check (not
+       built yet).
+   * - R10
+     - low
+     - The amplifier of the ideal-core study had the sign of an NMOS mirror.
+       In the block the gate line drives PMOS devices, so that wiring would
+       latch the loop at a rail.
+     - ``vb`` is the op-amp's non-inverting input overall, and the study now
+       has the block's sign.
+     - The temperature and start-up benches, and the port names of the
+       op-amp cell. Comes with the op-amp and the assembled reference (not
+       built yet).
+   * - R11
+     - low
+     - A divider of 573 kΩ loads the core so much that no weight reaches
+       zero TC.
+     - R3 + R4 is at least 3 x R5, and its loading is solved in the sizing
+       code. The area estimate was raised to match.
+     - Sizing tests and row tc. Comes with the sizing code and the assembled
+       reference (not built yet).
+   * - S1
+     - high
+     - The second stage pins the first stage's output one NMOS VGS above
+       ``vss``, while the load's diode node follows ``vdd``. From 1.4 to
+       1.95 V the two drains move 0.55 V apart, so the input offset shifts by
+       0.55 V / A1, and the second stage's gain does nothing for it. Through
+       the gain of 4.9 to ``vref``, 5 mV/V needs a first-stage gain A1 of at
+       least 980 (about 60 dB). A plain pair on a 40/1 load gives 100 to
+       300, which is 16 to 49 mV/V, and a cascode doesn't fit in the 0.11 V
+       that the pair has in the cold. The loop-gain and phase-margin benches
+       would not show it.
+     - The op-amp must keep its first-stage drains matched over the supply
+       range. One way is a first stage that drives a PMOS matched to its
+       load, then an NMOS mirror into a diode-connected PMOS on the gate
+       line, with the inputs swapped and the first-stage output compensated
+       to ``vdd``. The budgets get a line-regulation entry. The whole row
+       allows 1.0 mV/V of supply at the op-amp's input.
+     - An op-amp bench of the input offset from 1.4 to 1.95 V at every
+       corner, and row line_regulation. Comes with the op-amp (not built
+       yet). Pending in the row ``project:cell:opamp``.
+   * - S2
+     - high
+     - At ss, -40 °C and 1.4 V the wide NMOS pair needs 0.537 V of VGS at
+       0.63 µA. With both comparator inputs near ``vref`` (0.587 V) the tail
+       keeps 0.05 V where the plan asks for 0.1 V. At the planned lowest
+       common mode of 0.3 V the tail node would sit at -0.24 V, so the pair
+       is off and can't decide in 20 ns. A PMOS pair needs about 1.03 V plus
+       its tail and doesn't fit at ``vref`` either.
+     - Before the comparator's rows are locked, its input stage must work
+       from a common mode of 0.3 V at ss, -40 °C and 1.4 V with at least
+       0.1 V across its tail (for example with both inputs shifted up
+       through capacitors), and a study deck must show it.
+     - The study deck and the comparator's common-mode sweep. Comes with
+       the comparator in the next release (not built yet). Pending in the
+       row ``sense_amp:*``.
+   * - S3
+     - high
+     - If a zero-current state exists at some corner (a weak start-up
+       circuit, or the fault ``startup_disabled``), the startup bench's
+       operating point can land in it with ``vref`` near 0 V. The ramp leaves
+       the block there, ``vref`` ends within 1% of that dead DC value, and
+       ``settle_us`` passes far below 100. No row checks the level of
+       ``vref``, and the temp bench uses other solver settings and may find
+       the live state at the same corner, so every row can pass for a block
+       that never starts.
+     - The startup bench must print ``settle_us`` as 300 unless its DC
+       operating point of ``vref`` also lies within 5% of the design point's
+       predicted ``vref`` at that temperature.
+     - Row settling, and the planted fault ``startup_disabled``. Comes with
+       the startup bench (not built yet). Pending in the row
+       ``reference:spec:settling*``.
+   * - S4
+     - medium
+     - R5 is 9.3 x 57.2 kΩ (0.53 MΩ) and R3 + R4 is at least 1.6 MΩ, so
+       ``vref`` sees R3 in parallel with R4 + R5, about 0.5 MΩ. A 10 MΩ
+       meter then reads almost 5% low while every row passes. With the 1 pF
+       load the time constant is 0.5 µs. At the comparator's 1 MHz clock, a
+       kick of 10 fC at each decision that the reset takes back half a
+       period later leaves ``vref`` about 2.7 mV off at every decision. That
+       is more than the planned 2 mV offset σ, and a σ row misses it because
+       it shifts the mean.
+     - The datasheet must state the output resistance of ``vref`` and the
+       load it permits. ``vref`` must be benched with the comparator's
+       clocked input load, and gets a bypass capacitor or a buffer if it
+       moves. The comparator's mean offset gets a limit beside its σ.
+     - The load bench of ``vref`` and the comparator's mean-offset row. Comes
+       with the divider's output and the comparator (not built yet). Pending
+       in the row ``project:view:datasheet``.
+
+"Not built yet" means that the case stands on the pending list that CI prints
+until its part and the test land together.

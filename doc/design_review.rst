@@ -16,8 +16,9 @@ only read the plan, and nothing was simulated for them. We redid their
 arithmetic and it holds for the plan as written. The fixes of R1 to R11 are in
 the plan. S1 to S4 concern parts that are not built, so their fix is a rule
 that the part must follow. So far only the PNP array ``dt_pnp_array`` is
-built, and it passes signoff's DRC, LVS and extraction. None of the tests
-named below exists yet.
+built, and it passes signoff's DRC, LVS and extraction. The tests of R9 and
+the sizing tests named for R3, R8 and R11 exist, and the rest come with the
+parts that they name.
 
 .. list-table::
    :header-rows: 1
@@ -62,9 +63,10 @@ named below exists yet.
        the weight that minimises the larger TC (0.519 gives 37 and
        34 ppm/°C). The plan now has a TC budget. The signoff rows see only
        the ngspice model, so the datasheet gives both figures.
-     - Sizing tests against the card-TC study of the ideal core (plan,
-       section "Operating point") at one weight, and a datasheet row for the
-       card-TC estimate. Comes with the sizing code and the datasheet (not
+     - ``weight_and_tc_match_the_card_study`` in the sizing tests runs the
+       card-TC study of the ideal core and compares the TC at weight 0.519
+       for both R(T) curves and the minimax weight (``doc/sizing.md``). The
+       datasheet row for the card-TC estimate comes with the datasheet (not
        built yet).
    * - R4
      - medium
@@ -114,8 +116,11 @@ named below exists yet.
        temperature with no ``reset`` in the loop, and the PTAT current read
        two ways, with a failing figure when the readings differ by more than
        0.5%. R2 is taken from the model (57.2 kΩ), not from 2 kΩ/sq.
-     - Row it_model, and a bench test in which the two readings disagree.
-       Comes with the temperature and PTAT benches (not built yet).
+     - ``dipper fit`` and the sizing tests use these settings and fit R from
+       ngspice. ``ptat_current_matches_the_ideal_core_within_five_percent``
+       is the sizing's side of row it_model. Row it_model itself, and a bench
+       test in which the two readings disagree, come with the temperature
+       and PTAT benches (not built yet).
    * - R9
      - medium
      - Moving one Q8 unit by a pitch stacks it on another unit, so the check
@@ -125,9 +130,12 @@ named below exists yet.
      - The fault exchanges a Q8 unit with a dummy of the outer ring. The
        array's ring counts only when it lies outside the unit outline by a
        set gap, and one test case draws only the unit rings.
-     - Planted faults ``pnp_off_centre`` and ``guard_ring_deleted``, and the
-       test cases of the geometry check. Comes with the geometry check (not
-       built yet).
+     - Planted faults ``pnp_off_centre`` and ``guard_ring_deleted``, which
+       must fail ``make check-geometry``. The geometry check's cases in
+       ``tests/cases/geometry/`` are drawn by ``checks/test_geometry.py``.
+       Of these, ``unit_rings_only`` and ``ring_on_unit_outline`` must fail
+       on the guard ring, and ``q8_exchanged_with_dummy`` on the centroid of
+       Q8.
    * - R10
      - low
      - The amplifier of the ideal-core study had the sign of an NMOS mirror.
@@ -143,9 +151,11 @@ named below exists yet.
      - A divider of 573 kΩ loads the core so much that no weight reaches
        zero TC.
      - R3 + R4 is at least 3 x R5, and its loading is solved in the sizing
-       code. The area estimate was raised to match.
-     - Sizing tests and row tc. Comes with the sizing code and the assembled
-       reference (not built yet).
+       code. The area estimate was raised to match. The loading raises the
+       minimax weight from 0.520 to 0.606 (``doc/sizing.md``).
+     - ``design_point_meets_its_rules`` and the ``weight`` unit tests in the
+       sizing code. Row tc comes with the assembled reference (not built
+       yet).
    * - S1
      - high
      - The second stage pins the first stage's output one NMOS VGS above

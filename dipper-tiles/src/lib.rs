@@ -3,6 +3,8 @@
 pub mod cell;
 pub mod device;
 pub mod geometry;
+pub mod ngspice;
 pub mod primitive;
+pub mod sizing;
 pub mod tech;
 pub mod write;

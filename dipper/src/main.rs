@@ -7,10 +7,16 @@ use std::time::Instant;
 
 use dipper_tiles::cell::Cell;
 use dipper_tiles::primitive::{pnp_array, PnpArrayParams};
+use dipper_tiles::sizing::fit::{fit_kit, Fits};
+use dipper_tiles::sizing::{size, DesignInputs};
 use dipper_tiles::tech::Tech;
 use dipper_tiles::write::{gds, spice};
 
-const USAGE: &str = "usage: dipper build [--out DIR] [--kit KIT] [--grid N] [--ratio N]";
+const USAGE: &str = "usage: dipper build [--out DIR] [--kit KIT] [--grid N] [--ratio N]
+       dipper fit [--out FILE] [--run DIR] [--kit KIT]
+       dipper size [--fit FILE] [--out DIR]";
+
+const FIT_FILE: &str = "sizing/fit.toml";
 
 struct Options {
     out: PathBuf,
@@ -61,10 +67,77 @@ fn build(options: &Options) -> Result<(), String> {
     Ok(())
 }
 
+/// Flags of the form `--name value`, each allowed once.
+fn flags<'a>(arguments: &'a [String], known: &[&str]) -> Result<Vec<(&'a str, &'a str)>, String> {
+    let mut pairs: Vec<(&str, &str)> = Vec::new();
+    let mut rest = arguments.iter();
+    while let Some(flag) = rest.next() {
+        if !known.contains(&flag.as_str()) {
+            return Err(format!("unknown option '{flag}'\n{USAGE}"));
+        }
+        if pairs.iter().any(|(name, _)| name == flag) {
+            return Err(format!("{flag} is given twice"));
+        }
+        let value = rest.next().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"))?;
+        pairs.push((flag, value));
+    }
+    Ok(pairs)
+}
+
+fn flag<'a>(pairs: &[(&str, &'a str)], name: &str, default: &'a str) -> &'a str {
+    pairs.iter().find(|(flag, _)| *flag == name).map_or(default, |(_, value)| value)
+}
+
+fn fit(arguments: &[String]) -> Result<(), String> {
+    let started = Instant::now();
+    let pairs = flags(arguments, &["--out", "--run", "--kit"])?;
+    let out = PathBuf::from(flag(&pairs, "--out", FIT_FILE));
+    let run = PathBuf::from(flag(&pairs, "--run", "build/sizing/fit-run"));
+    let tech = Tech::open(flag(&pairs, "--kit", "sky130")).map_err(|e| e.to_string())?;
+    let inputs = DesignInputs::default();
+    let fits = fit_kit(
+        &inputs.fit_currents,
+        inputs.core_unit,
+        inputs.divider_unit,
+        &inputs.temperatures,
+        inputs.unit_current,
+        &run,
+        &tech.pdk_root,
+    )
+    .map_err(|e| e.to_string())?;
+    write(&out, fits.to_text().as_bytes())?;
+    println!(
+        "fitted m = {:.5}, E_G = {:.4} V, X = {:.3} over {} points (worst {:.1} µV) into {} in {:.1} s",
+        fits.pnp.ideality,
+        fits.pnp.bandgap,
+        fits.pnp.exponent,
+        fits.pnp.points,
+        fits.pnp.worst_residual * 1e6,
+        out.display(),
+        started.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
+fn sizing(arguments: &[String]) -> Result<(), String> {
+    let pairs = flags(arguments, &["--fit", "--out"])?;
+    let fit_path = flag(&pairs, "--fit", FIT_FILE);
+    let out = PathBuf::from(flag(&pairs, "--out", "build")).join("sizing");
+    let fits = Fits::read(Path::new(fit_path)).map_err(|e| e.to_string())?;
+    let sizing = size(&fits, &DesignInputs::default()).map_err(|e| e.to_string())?;
+    let report = sizing.report();
+    write(&out.join("design_point.toml"), sizing.point.to_text(fit_path).as_bytes())?;
+    write(&out.join("report.txt"), report.as_bytes())?;
+    print!("{report}");
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     let result = match arguments.first().map(String::as_str) {
         Some("build") => parse(&arguments[1..]).and_then(|options| build(&options)),
+        Some("fit") => fit(&arguments[1..]),
+        Some("size") => sizing(&arguments[1..]),
         _ => Err(USAGE.to_string()),
     };
     match result {

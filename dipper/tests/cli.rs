@@ -51,3 +51,50 @@ fn undrawable_parameters_write_nothing() {
 fn no_command_is_an_error() {
     assert!(!dipper(&[]).status.success());
 }
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
+}
+
+#[test]
+fn size_writes_the_design_point_and_prints_both_variants() {
+    let out = scratch("size");
+    let fit = root().join("sizing/fit.toml");
+    let output = dipper(&["size", "--fit", fit.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let report = String::from_utf8_lossy(&output.stdout);
+    assert!(report.contains("2 (R2 to ground)") && report.contains("1 loaded"), "{report}");
+    let point = std::fs::read_to_string(out.join("sizing/design_point.toml")).unwrap();
+    assert!(point.starts_with("# made by `dipper size`"));
+    for name in ["r2", "r3", "r4", "r5"] {
+        assert!(point.contains(&format!("name = \"{name}\"")), "{name} missing from the design point");
+    }
+    assert!(out.join("sizing/report.txt").is_file());
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn size_without_a_fit_writes_nothing() {
+    let out = scratch("size-missing");
+    let output = dipper(&["size", "--fit", "tests/cases/no_such_fit.toml", "--out", out.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("fit file tests/cases/no_such_fit.toml"));
+    assert!(!out.exists());
+}
+
+#[test]
+fn size_with_a_garbled_fit_writes_nothing() {
+    let out = scratch("size-garbled");
+    let fit = root().join("tests/cases/fit_garbled.toml");
+    let output = dipper(&["size", "--fit", fit.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("fit file"));
+    assert!(!out.exists());
+}
+
+#[test]
+fn fit_for_nokit_is_refused() {
+    let output = dipper(&["fit", "--kit", "nokit", "--out", scratch("fit-nokit").to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("kit 'nokit' is not on this machine"));
+}

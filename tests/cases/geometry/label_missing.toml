@@ -1,0 +1,5 @@
+expect = "fail"
+says = ["label e8 is missing"]
+
+[array]
+labels = ["e1", "vss"]

@@ -1,0 +1,5 @@
+expect = "fail"
+says = ["layer pnp (82/44) is missing"]
+
+[array]
+omit_layers = ["pnp"]

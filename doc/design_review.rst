@@ -152,7 +152,8 @@ parts that they name.
        zero TC.
      - R3 + R4 is at least 3 x R5, and its loading is solved in the sizing
        code. The area estimate was raised to match. The loading raises the
-       minimax weight from 0.520 to 0.606 (``doc/sizing.md``).
+       minimax weight from 0.520 to 0.606 (``dipper size``, 2026-12-25,
+       in ``doc/sizing.md``).
      - ``design_point_meets_its_rules`` and the ``weight`` unit tests in the
        sizing code. Row tc comes with the assembled reference (not built
        yet).

@@ -61,7 +61,7 @@ fn fit_again_matches_the_committed_file() {
 
 #[test]
 fn fitted_slope_matches_a_finite_difference() {
-    let measured = measure(&[0.95e-6], &[], &[26.0, 28.0], &run_folder("slope"), &pdk_root()).unwrap();
+    let measured = measure(&[0.95e-6], &[], 0.95e-6, &[26.0, 28.0], &run_folder("slope"), &pdk_root()).unwrap();
     let numeric = (measured.vbe[1].2 - measured.vbe[0].2) / 2.0;
     let slope = committed().pnp.slope(kelvin(27.0), 0.95e-6);
     // near -1.9 mV/K; 1% catches a factor of 2 or a sign
@@ -93,7 +93,7 @@ fn ptat_current_matches_the_ideal_core_within_five_percent() {
     // the deck's R2: res_xhigh_po, w = 1 µm, l = 27 µm
     let segment = Segment { width_um: 1.0, length_um: 27.0 };
     let temperatures: Vec<f64> = table.iter().map(|row| row[0]).collect();
-    let measured = measure(&[0.95e-6], &[segment], &temperatures, &run_folder("ideal-core-r2"), &pdk_root()).unwrap();
+    let measured = measure(&[0.95e-6], &[segment], 0.95e-6, &temperatures, &run_folder("ideal-core-r2"), &pdk_root()).unwrap();
     let r2 = ResistorCurve::fit(&measured.resistors[0], 27.0).unwrap();
     let fits = committed();
     let core = Core { vbe: &fits.pnp, ratio: 8.0, r2, r5: flat(1.0) };
@@ -164,7 +164,7 @@ fn failed_ngspice_run_is_an_error() {
 fn kit_without_models_is_an_error() {
     let empty = run_folder("no-models");
     std::fs::create_dir_all(&empty).unwrap();
-    let error = measure(&[1e-6], &[], &[27.0], &run_folder("no-models-run"), &empty).unwrap_err();
+    let error = measure(&[1e-6], &[], 1e-6, &[27.0], &run_folder("no-models-run"), &empty).unwrap_err();
     assert!(matches!(error, FitError::Card(_)), "{error}");
 }
 

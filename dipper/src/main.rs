@@ -25,20 +25,19 @@ struct Options {
 }
 
 fn parse(arguments: &[String]) -> Result<Options, String> {
-    let mut options = Options { out: PathBuf::from("build"), kit: "sky130".to_string(), array: PnpArrayParams::default() };
-    let mut rest = arguments.iter();
-    while let Some(flag) = rest.next() {
-        let mut value = || rest.next().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"));
-        let number = |text: &String| text.parse::<u32>().map_err(|_| format!("{flag} takes a whole number, not '{text}'"));
-        match flag.as_str() {
-            "--out" => options.out = PathBuf::from(value()?),
-            "--kit" => options.kit = value()?.clone(),
-            "--grid" => options.array.grid = number(value()?)?,
-            "--ratio" => options.array.ratio = number(value()?)?,
-            _ => return Err(format!("unknown option '{flag}'\n{USAGE}")),
+    let pairs = flags(arguments, &["--out", "--kit", "--grid", "--ratio"])?;
+    let number = |name: &str, default: u32| -> Result<u32, String> {
+        match pairs.iter().find(|(flag, _)| *flag == name) {
+            Some((_, text)) => text.parse::<u32>().map_err(|_| format!("{name} takes a whole number, not '{text}'")),
+            None => Ok(default),
         }
-    }
-    Ok(options)
+    };
+    let defaults = PnpArrayParams::default();
+    Ok(Options {
+        out: PathBuf::from(flag(&pairs, "--out", "build")),
+        kit: flag(&pairs, "--kit", "sky130").to_string(),
+        array: PnpArrayParams { grid: number("--grid", defaults.grid)?, ratio: number("--ratio", defaults.ratio)?, ..defaults },
+    })
 }
 
 fn write(path: &Path, contents: &[u8]) -> Result<(), String> {

@@ -301,10 +301,14 @@ pub struct Measurements {
     pub card: CardTc,
 }
 
-/// Current through each resistor segment, near the design's unit current.
-pub const SEGMENT_CURRENT: f64 = 0.95e-6;
-
-pub fn measurement_deck(currents: &[f64], segments: &[Segment], celsius: &[f64], card: &CardExpressions) -> String {
+/// `segment_current` flows through each resistor segment.
+pub fn measurement_deck(
+    currents: &[f64],
+    segments: &[Segment],
+    segment_current: f64,
+    celsius: &[f64],
+    card: &CardExpressions,
+) -> String {
     let mut deck = format!("* dipper fit: {PNP_MODEL} at each current, {RESISTOR_MODEL} segments\n");
     deck += &format!(".lib sky130.lib.spice {CORNER}\n\n");
     for (index, current) in currents.iter().enumerate() {
@@ -312,7 +316,7 @@ pub fn measurement_deck(currents: &[f64], segments: &[Segment], celsius: &[f64],
         deck += &format!("xq{index} 0 0 emitter{index} {PNP_MODEL}\n");
     }
     for (index, segment) in segments.iter().enumerate() {
-        deck += &format!("iseg{index} 0 top{index} {SEGMENT_CURRENT:e}\n");
+        deck += &format!("iseg{index} 0 top{index} {segment_current:e}\n");
         deck += &format!("xr{index} top{index} 0 0 {RESISTOR_MODEL} w={} l={}\n", segment.width_um, segment.length_um);
     }
 
@@ -365,12 +369,13 @@ pub fn card_expressions(pdk_root: &Path) -> Result<CardExpressions, FitError> {
 pub fn measure(
     currents: &[f64],
     segments: &[Segment],
+    segment_current: f64,
     celsius: &[f64],
     folder: &Path,
     pdk_root: &Path,
 ) -> Result<Measurements, FitError> {
     let card = card_expressions(pdk_root)?;
-    let output = ngspice::run(&measurement_deck(currents, segments, celsius, &card), folder, pdk_root)?;
+    let output = ngspice::run(&measurement_deck(currents, segments, segment_current, celsius, &card), folder, pdk_root)?;
     let points = output.rows("point", celsius.len())?;
     let width = 1 + currents.len() + segments.len();
     let mut measurements = Measurements {
@@ -386,7 +391,7 @@ pub fn measure(
             measurements.vbe.push((kelvin(row[0]), current, row[1 + index]));
         }
         for index in 0..segments.len() {
-            measurements.resistors[index].push((row[0], row[1 + currents.len() + index] / SEGMENT_CURRENT));
+            measurements.resistors[index].push((row[0], row[1 + currents.len() + index] / segment_current));
         }
     }
     let card = output.rows("card", 1)?;
@@ -397,7 +402,8 @@ pub fn measure(
     Ok(measurements)
 }
 
-/// Runs ngspice in `folder` and fits every constant that the sizing reads.
+/// Runs ngspice in `folder` and fits every constant that the sizing reads. The resistor segments
+/// carry the reference current.
 pub fn fit_kit(
     currents: &[f64],
     core: Segment,
@@ -407,7 +413,7 @@ pub fn fit_kit(
     folder: &Path,
     pdk_root: &Path,
 ) -> Result<Fits, FitError> {
-    let measurements = measure(currents, &[core, divider], celsius, folder, pdk_root)?;
+    let measurements = measure(currents, &[core, divider], reference_current, celsius, folder, pdk_root)?;
     Ok(Fits {
         pnp: VbeFit::fit(&measurements.vbe, kelvin(27.0), reference_current)?,
         core_unit: UnitFit { segment: core, curve: ResistorCurve::fit(&measurements.resistors[0], 27.0)? },

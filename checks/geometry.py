@@ -1,53 +1,18 @@
 #!/usr/bin/env python3
 """Geometry check of the PNP array, read from its GDS."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
 
-try:
-    import klayout.db as db
-except ImportError:
-    print(f"geometry: {sys.executable} has no klayout module; set PYTHON_EXE to a Python that has it", file=sys.stderr)
-    print("geometry: FAIL")
-    sys.exit(2)
+from layout import CannotCheck, Layout, Parser, db, hole_polygons, interior_point, report
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "psdm": (94, 20),
-    "pnp": (82, 44),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-}
+LAYERS = ["nwell", "diff", "tap", "psdm", "pnp", "licon", "li1", "mcon", "met1", "via", "met2"]
 CONDUCTORS = ["diff", "tap", "licon", "li1", "mcon", "met1", "via", "met2"]
 CONTACTS = [("diff", "licon"), ("tap", "licon"), ("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
-LABELLED = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
-PIN_PURPOSE = 16
 
 DEVICES = ["e1", "e8"]
 SUPPLY = "vss"
-
-
-class CannotCheck(Exception):
-    pass
-
-
-def interior_point(polygon):
-    # A vertex average of a convex part always lies inside the polygon.
-    part = polygon.decompose_convex()[0]
-    points = list(part.each_point())
-    return db.Point(round(sum(p.x for p in points) / len(points)), round(sum(p.y for p in points) / len(points)))
-
-
-def hole_polygons(polygon):
-    return [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
 
 
 def box_distance(box, segment):
@@ -70,94 +35,16 @@ def box_distance(box, segment):
     return min([point_to_box(segment.p1), point_to_box(segment.p2)] + [point_to_segment(c, segment) for c in corners])
 
 
-class Array:
+class Array(Layout):
     def __init__(self, path, cell_name):
-        if not path.is_file():
-            raise CannotCheck(f"{path}: no such file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise CannotCheck(f"{path} is not a readable GDS ({str(error).splitlines()[0]})")
-        self.cell = self.layout.cell(cell_name)
-        if self.cell is None:
-            raise CannotCheck(f"{path} has no cell {cell_name}")
-        self.nm = self.layout.dbu * 1000
-
-        self.indexes = {}
-        for name, (layer, datatype) in LAYERS.items():
-            index = self.layout.find_layer(layer, datatype)
-            if index is None or self.region_of(index).is_empty():
-                raise CannotCheck(f"layer {name} ({layer}/{datatype}) is missing from {cell_name}")
-            self.indexes[name] = index
-        self.regions = {name: self.region_of(index) for name, index in self.indexes.items()}
-
-        self.connect()
-        self.read_labels()
-
-    def region_of(self, index):
-        return db.Region(self.cell.begin_shapes_rec(index))
-
-    def connect(self):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
-        self.conductors = {}
-        for name in CONDUCTORS:
-            region = self.l2n.make_layer(self.indexes[name], name)
-            self.l2n.connect(region)
-            self.conductors[name] = region
-        for name in LABELLED:
-            pin = self.layout.find_layer(LAYERS[name][0], PIN_PURPOSE)
-            if pin is not None:
-                region = self.l2n.make_layer(pin, f"{name}_pin")
-                self.l2n.connect(region)
-                self.l2n.connect(self.conductors[name], region)
-        for lower, upper in CONTACTS:
-            self.l2n.connect(self.conductors[lower], self.conductors[upper])
-        self.l2n.extract_netlist()
-
-    def net_at(self, layer, point):
-        net = self.l2n.probe_net(self.conductors[layer], point)
-        return None if net is None else net.cluster_id
-
-    def read_labels(self):
-        self.labels = {}
-        self.label_problems = []
-        for layer, (number, datatype) in LABELLED.items():
-            index = self.layout.find_layer(number, datatype)
-            if index is None:
-                continue
-            shapes = self.cell.begin_shapes_rec(index)
-            while not shapes.at_end():
-                if shapes.shape().is_text():
-                    text = shapes.shape().text.transformed(shapes.trans())
-                    net = self.net_at(layer, text.trans.disp.to_p())
-                    if net is None:
-                        self.label_problems.append(f"label {text.string} lies on no {layer} shape")
-                    else:
-                        self.labels.setdefault(net, set()).add(text.string)
-                shapes.next()
-        named = set().union(*self.labels.values()) if self.labels else set()
-        for name in DEVICES + [SUPPLY]:
-            if name not in named:
-                raise CannotCheck(f"label {name} is missing or lies on no metal")
-
-    def net_name(self, layer, point):
-        """The label of the net at a point, or a reason why there is none."""
-        net = self.net_at(layer, point)
-        names = sorted(self.labels.get(net, ())) if net is not None else []
-        if len(names) == 1:
-            return names[0], None
-        if not names:
-            return None, "on no labelled net"
-        return None, "on a net labelled " + " and ".join(names)
+        super().__init__(path, cell_name, LAYERS)
+        self.connect(CONDUCTORS, CONTACTS)
+        self.read_labels(DEVICES + [SUPPLY])
 
 
 def check(array, limit_nm, gap_nm):
-    problems = list(array.label_problems)
+    problems = list(array.label_problems) + array.shared_labels()
     figures = []
-    for names in array.labels.values():
-        if len(names) > 1:
-            problems.append("labels " + " and ".join(sorted(names)) + " are on one net")
 
     # emitters: p+ diffusion inside a PNP-marked n-well
     regions = array.regions
@@ -292,33 +179,17 @@ def check(array, limit_nm, gap_nm):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Checks the centroids, the dummy ring and the guard ring of a PNP array.")
+    parser = Parser("geometry", description="Checks the centroids, the dummy ring and the guard ring of a PNP array.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", default="dt_pnp_array")
     parser.add_argument("--limit", type=float, default=5.0, help="largest centroid offset in nm")
     parser.add_argument("--gap", type=float, default=1000.0, help="least space from the unit outline to the guard ring in nm")
     arguments = parser.parse_args()
 
-    print(f"geometry: {arguments.gds}, cell {arguments.cell}")
-    try:
-        figures, problems = check(Array(arguments.gds, arguments.cell), arguments.limit, arguments.gap)
-    except CannotCheck as reason:
-        print(f"geometry: can't check: {reason}", file=sys.stderr)
-        print("geometry: FAIL, not checked")
-        return 2
-    except Exception as error:
-        print(f"geometry: the check broke on {arguments.gds}: {type(error).__name__}: {error}", file=sys.stderr)
-        print("geometry: FAIL, not checked")
-        return 2
-    for line in figures:
-        print(line)
-    for problem in problems:
-        print(f"FAIL {problem}")
-    if problems:
-        print(f"geometry: FAIL, {len(problems)} problem{'s' if len(problems) > 1 else ''}")
-        return 1
-    print("geometry: PASS")
-    return 0
+    def run():
+        return check(Array(arguments.gds, arguments.cell), arguments.limit, arguments.gap)
+
+    return report("geometry", arguments.gds, arguments.cell, run)
 
 
 if __name__ == "__main__":

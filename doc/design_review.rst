@@ -15,8 +15,11 @@ from scratch runs that were not kept. S1 to S4 come from a second pass that
 only read the plan, and nothing was simulated for them. We redid their
 arithmetic and it holds for the plan as written. The fixes of R1 to R11 are in
 the plan. S1 to S4 concern parts that are not built, so their fix is a rule
-that the part must follow. So far only the PNP array ``dt_pnp_array`` is
-built, and it passes signoff's DRC, LVS and extraction. The tests of R9 and
+that the part must follow. So far the PNP array ``dt_pnp_array``, the
+guard ring cell ``dt_guard_ring`` and the input pair ``dt_nmos_pair`` are
+built. All three pass signoff's DRC and extraction, and the PNP array and the
+pair pass its LVS. signoff's LVS can't run on the guard ring cell, which holds
+no device, so our ring check stands in for it. The tests of R9 and
 the sizing tests named for R3, R8 and R11 exist, and the rest come with the
 parts that they name.
 
@@ -96,7 +99,9 @@ parts that they name.
        in the device-voltage study of the plan's section "Headroom at
        1.4 V") and a wide tail.
      - Op-amp bench of the tail current at ss and fs, 125 °C, inputs at
-       0.49 V. Comes with the op-amp (not built yet).
+       0.49 V. Comes with the op-amp (not built yet). The pair itself,
+       ``dt_nmos_pair``, is drawn at W/L 30 (four fingers of 15 µm by 2 µm)
+       and passes DRC and LVS.
    * - R7
      - medium
      - A patch that sets n = 1 in the design point sizes R2 to zero, and the

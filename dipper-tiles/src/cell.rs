@@ -1,8 +1,18 @@
 //! The typed description of a cell: ports, devices, shapes and pins.
 
-use crate::device::Device;
-use crate::geometry::Rect;
+use crate::geometry::{Point, Rect};
 use crate::tech::Layer;
+
+/// A kit device as the netlist lists it: instance name, kit model, nets in the model's terminal
+/// order, and instance parameters. The centre is where the drawing placed it, for centroid checks.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Device {
+    pub name: String,
+    pub model: &'static str,
+    pub nets: Vec<String>,
+    pub params: Vec<(&'static str, String)>,
+    pub centre: Point,
+}
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Shape {

@@ -103,6 +103,23 @@ impl Rect {
     }
 }
 
+/// The bounding box of a list of rectangles, or None for an empty list.
+pub fn bounds(rects: &[Rect]) -> Option<Rect> {
+    let (first, rest) = rects.split_first()?;
+    Some(rest.iter().fold(*first, |acc, rect| acc.union(rect)))
+}
+
+/// Squares along a ring of the given width inside an outline. The upright sides stop short of the
+/// corners, so no two squares meet there closer than along a side.
+pub fn square_ring(outline: &Rect, width: i64, size: i64, pitch: i64, margin: i64) -> Vec<Rect> {
+    let [bottom, top, left, right] = outline.ring(width);
+    let shorten = |side: Rect| Rect::new(side.x0, side.y0 + width, side.x1, side.y1 - width);
+    [bottom, top, shorten(left), shorten(right)]
+        .iter()
+        .flat_map(|side| square_array(side, size, pitch, margin))
+        .collect()
+}
+
 /// Squares of one size on a pitch, centred in an area, as many as fit with the given margin.
 pub fn square_array(area: &Rect, size: i64, pitch: i64, margin: i64) -> Vec<Rect> {
     let fit = |length: i64| -> i64 {
@@ -151,6 +168,28 @@ mod tests {
         let bounds = squares.iter().skip(1).fold(squares[0], |acc, s| acc.union(s));
         assert_eq!(bounds.x0, area.x1 - bounds.x1);
         assert!(bounds.x0 >= 300);
+    }
+
+    #[test]
+    fn ring_squares_keep_their_spacing() {
+        for (size, pitch, margin, least) in [(170, 500, 120, 170), (170, 500, 60, 190)] {
+            let squares = square_ring(&Rect::new(0, 0, 6700, 6700), 500, size, pitch, margin);
+            assert!(!squares.is_empty());
+            for (index, a) in squares.iter().enumerate() {
+                for b in &squares[index + 1..] {
+                    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+                    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+                    assert!(dx * dx + dy * dy >= least * least, "{a:?} and {b:?} are too close");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn bounds_of_nothing_is_none() {
+        assert_eq!(bounds(&[]), None);
+        let boxes = [Rect::new(0, 0, 10, 10), Rect::new(-5, 3, 2, 20)];
+        assert_eq!(bounds(&boxes), Some(Rect::new(-5, 0, 10, 20)));
     }
 
     #[test]

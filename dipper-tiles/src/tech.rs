@@ -36,6 +36,8 @@ impl fmt::Display for Layer {
 pub const NWELL: Layer = Layer::new("nwell", 64, 20);
 pub const DIFF: Layer = Layer::new("diff", 65, 20);
 pub const TAP: Layer = Layer::new("tap", 65, 44);
+pub const POLY: Layer = Layer::new("poly", 66, 20);
+pub const NPC: Layer = Layer::new("npc", 95, 20);
 pub const PSDM: Layer = Layer::new("psdm", 94, 20);
 pub const NSDM: Layer = Layer::new("nsdm", 93, 44);
 pub const PNP_MARKER: Layer = Layer::new("pnp", 82, 44);
@@ -72,6 +74,29 @@ pub mod rules {
     pub const IMPLANT_ENCLOSURE: i64 = 125;
     /// difftap.3
     pub const DIFFTAP_SPACING: i64 = 270;
+    /// poly.1a, the shortest gate
+    pub const GATE_LENGTH_MIN: i64 = 150;
+    /// difftap.2, the narrowest transistor
+    pub const GATE_WIDTH_MIN: i64 = 420;
+    /// poly.2
+    pub const POLY_SPACING: i64 = 210;
+    /// poly.8, poly past the diffusion
+    pub const POLY_ENDCAP: i64 = 130;
+    /// licon.8 and licon.8a, poly enclosure of a poly contact, all round and on two opposite sides
+    pub const POLY_LICON_ENCLOSURE: i64 = 50;
+    pub const POLY_LICON_ENCLOSURE_ONE_WAY: i64 = 80;
+    /// licon.11, a diffusion contact to the gate
+    pub const LICON_GATE_SPACING: i64 = 55;
+    /// licon.5c, diffusion enclosure of a contact on two opposite sides
+    pub const DIFF_LICON_ENCLOSURE: i64 = 60;
+    /// npc enclosure of a poly contact, which Magic asks 0.1 um of
+    pub const NPC_LICON_ENCLOSURE: i64 = 100;
+    /// difftap.8 and difftap.10, n-well enclosure of p+ diffusion and of n-tap
+    pub const NWELL_ENCLOSURE: i64 = 180;
+    /// nwell.1
+    pub const NWELL_WIDTH: i64 = 840;
+    /// via.4a, met1 and met2 enclosure of via1 all round
+    pub const VIA1_ENCLOSURE_ALL: i64 = 55;
     /// Manufacturing grid
     pub const GRID: i64 = 5;
 }

@@ -2,9 +2,11 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use dipper_tiles::cell::Cell;
-use dipper_tiles::device::PnpUnit;
+use dipper_tiles::device::mos::MosNets;
+use dipper_tiles::device::{Mos, MosKind, PnpUnit};
 use dipper_tiles::geometry::{Point, Rect};
-use dipper_tiles::primitive::{pnp_array, PnpArrayParams};
+use dipper_tiles::primitive::pair::input_pair;
+use dipper_tiles::primitive::{guard_ring_cell, pair, pnp_array, PnpArrayParams};
 use dipper_tiles::tech::MET1;
 use dipper_tiles::write::{gds, spice};
 use gds21::{GdsElement, GdsLibrary};
@@ -19,6 +21,16 @@ fn pnp_pair() -> Cell {
     PnpUnit::at(Point::new(0, 0)).draw(&mut cell, "qa", "vss", "vss", "e", true);
     PnpUnit::at(Point::new(PnpUnit::PITCH, 0)).draw(&mut cell, "qdummy", "vss", "vss", "vss", false);
     cell.pin("e", MET1, PnpUnit::at(Point::new(0, 0)).emitter_metal());
+    cell
+}
+
+/// A two-finger nfet of the least size and a three-finger pfet.
+fn mos_devices() -> Cell {
+    let mut cell = Cell::new("mos_devices", &["d", "g", "s", "vdd", "vss"]);
+    let nfet = Mos::new(MosKind::Nfet.model(), 420, 150, 2).unwrap();
+    let pfet = Mos::new(MosKind::Pfet.model(), 1000, 500, 3).unwrap();
+    nfet.draw(&mut cell, Point::new(0, 0), "mn", MosNets { drain: "d", gate: "g", source: "s", bulk: "vss" });
+    pfet.draw(&mut cell, Point::new(10_000, 0), "mp", MosNets { drain: "d", gate: "g", source: "s", bulk: "vdd" });
     cell
 }
 
@@ -62,7 +74,9 @@ fn read_back(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
 
 #[test]
 fn gds_reads_back_with_the_same_shapes_layers_and_labels() {
-    for cell in [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap()] {
+    let pfet_pair = pair(&Mos { kind: MosKind::Pfet, ..input_pair() }).unwrap();
+    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair];
+    for cell in cells {
         assert_eq!(read_back(&cell), shapes_of(&cell), "{}", cell.name());
     }
 }
@@ -80,4 +94,10 @@ fn array_labels_sit_on_their_pins() {
 fn spice_of_a_small_cell_equals_the_committed_file() {
     let expected = std::fs::read_to_string(case("pnp_pair.spice")).expect("tests/cases/pnp_pair.spice");
     assert_eq!(spice::subcircuit(&pnp_pair()), expected);
+}
+
+#[test]
+fn spice_of_small_mos_devices_equals_the_committed_file() {
+    let expected = std::fs::read_to_string(case("mos_devices.spice")).expect("tests/cases/mos_devices.spice");
+    assert_eq!(spice::subcircuit(&mos_devices()), expected);
 }

@@ -6,13 +6,15 @@ use std::process::ExitCode;
 use std::time::Instant;
 
 use dipper_tiles::cell::Cell;
-use dipper_tiles::primitive::{pnp_array, PnpArrayParams};
+use dipper_tiles::device::{Mos, MosKind};
+use dipper_tiles::primitive::{guard_ring_cell, pair, pnp_array, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs};
 use dipper_tiles::tech::Tech;
 use dipper_tiles::write::{gds, spice};
 
 const USAGE: &str = "usage: dipper build [--out DIR] [--kit KIT] [--grid N] [--ratio N]
+                    [--pair-device MODEL] [--pair-width UM] [--pair-length UM] [--pair-fingers N]
        dipper fit [--out FILE] [--run DIR] [--kit KIT]
        dipper size [--fit FILE] [--out DIR]";
 
@@ -22,10 +24,36 @@ struct Options {
     out: PathBuf,
     kit: String,
     array: PnpArrayParams,
+    pair: PairOptions,
+}
+
+/// The pair's size as given; it is checked when the pair is drawn, after the kit.
+struct PairOptions {
+    model: String,
+    width: i64,
+    length: i64,
+    fingers: u32,
+}
+
+/// A length in microns as whole nanometres, read from the text so that no rounding hides a value
+/// off the grid.
+fn nanometres(name: &str, text: &str) -> Result<i64, String> {
+    let garbled = || format!("{name} takes a length in microns, not '{text}'");
+    let (whole, fraction) = text.split_once('.').unwrap_or((text, ""));
+    if whole.is_empty() && fraction.is_empty() || !whole.chars().chain(fraction.chars()).all(|c| c.is_ascii_digit()) {
+        return Err(garbled());
+    }
+    let digits = fraction.trim_end_matches('0');
+    if digits.len() > 3 {
+        return Err(format!("{name} {text} um is not a whole number of nanometres, so it is off the 5 nm grid"));
+    }
+    let whole: i64 = if whole.is_empty() { 0 } else { whole.parse().map_err(|_| garbled())? };
+    let fraction: i64 = format!("{digits:0<3}").parse().map_err(|_| garbled())?;
+    whole.checked_mul(1000).and_then(|nm| nm.checked_add(fraction)).ok_or_else(garbled)
 }
 
 fn parse(arguments: &[String]) -> Result<Options, String> {
-    let pairs = flags(arguments, &["--out", "--kit", "--grid", "--ratio"])?;
+    let pairs = flags(arguments, &["--out", "--kit", "--grid", "--ratio", "--pair-device", "--pair-width", "--pair-length", "--pair-fingers"])?;
     let number = |name: &str, default: u32| -> Result<u32, String> {
         match pairs.iter().find(|(flag, _)| *flag == name) {
             Some((_, text)) => text.parse::<u32>().map_err(|_| format!("{name} takes a whole number, not '{text}'")),
@@ -33,10 +61,21 @@ fn parse(arguments: &[String]) -> Result<Options, String> {
         }
     };
     let defaults = PnpArrayParams::default();
+    let input = dipper_tiles::primitive::pair::input_pair();
+    let length = |name: &str, default: i64| match pairs.iter().find(|(flag, _)| *flag == name) {
+        Some((_, text)) => nanometres(name, text),
+        None => Ok(default),
+    };
     Ok(Options {
         out: PathBuf::from(flag(&pairs, "--out", "build")),
         kit: flag(&pairs, "--kit", "sky130").to_string(),
         array: PnpArrayParams { grid: number("--grid", defaults.grid)?, ratio: number("--ratio", defaults.ratio)?, ..defaults },
+        pair: PairOptions {
+            model: flag(&pairs, "--pair-device", MosKind::Nfet.model()).to_string(),
+            width: length("--pair-width", input.width)?,
+            length: length("--pair-length", input.length)?,
+            fingers: number("--pair-fingers", input.fingers)?,
+        },
     })
 }
 
@@ -52,7 +91,13 @@ fn build(options: &Options) -> Result<(), String> {
     Tech::open(&options.kit).map_err(|e| e.to_string())?;
 
     // Every cell is drawn before anything is written, so a bad parameter leaves no partial build.
-    let cells: Vec<Cell> = vec![pnp_array(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?];
+    let input = &options.pair;
+    let device = Mos::new(&input.model, input.width, input.length, input.fingers).map_err(|e| format!("pair: {e}"))?;
+    let cells: Vec<Cell> = vec![
+        pnp_array(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?,
+        guard_ring_cell(),
+        pair(&device).map_err(|e| format!("pair: {e}"))?,
+    ];
 
     for cell in &cells {
         let gds_path = options.out.join("gds").join(format!("{}.gds", cell.name()));

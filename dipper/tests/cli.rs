@@ -28,6 +28,10 @@ fn build_writes_gds_and_spice_and_prints_its_time() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
+    for cell in ["dt_guard_ring", "dt_nmos_pair"] {
+        assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
+        assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
+    }
     assert!(String::from_utf8_lossy(&output.stdout).contains(" s\n"));
     std::fs::remove_dir_all(&out).unwrap();
 }
@@ -45,6 +49,65 @@ fn undrawable_parameters_write_nothing() {
     refused(&["--grid", "five"], &scratch("garbled"), "takes a whole number");
     refused(&["--grid"], &scratch("missing"), "needs a value");
     refused(&["--size", "3"], &scratch("unknown"), "unknown option");
+}
+
+#[test]
+fn bad_pair_parameters_write_nothing() {
+    refused(&["--pair-length", "0.145"], &scratch("short"), "gate length 145 nm is under the kit's 150 nm");
+    refused(&["--pair-width", "0.415"], &scratch("narrow"), "finger width 415 nm is under the kit's 420 nm");
+    refused(&["--pair-fingers", "0"], &scratch("none"), "at least one finger");
+    refused(&["--pair-device", "nokit"], &scratch("device"), "unknown device 'nokit'");
+    refused(&["--pair-length", "0.152"], &scratch("grid"), "gate length 152 nm is off the 5 nm grid");
+    refused(&["--pair-width", "15.0025"], &scratch("fraction"), "off the 5 nm grid");
+    refused(&["--pair-fingers", "3"], &scratch("odd"), "needs an even count");
+    refused(&["--pair-width", "1.375"], &scratch("buses"), "no room for the three drain and tail buses");
+    refused(&["--pair-width", "wide"], &scratch("garbled-width"), "takes a length in microns");
+    refused(&["--pair-length", "."], &scratch("dot"), "takes a length in microns");
+    refused(&["--pair-length", "-2"], &scratch("negative"), "takes a length in microns");
+}
+
+/// The w, l and nf of each instance of a built SPICE file, by instance name.
+fn sizes(spice: &Path) -> Vec<(String, String, String, String)> {
+    let text = std::fs::read_to_string(spice).unwrap();
+    text.lines()
+        .filter(|line| line.starts_with('x'))
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let value = |key: &str| words.iter().find_map(|word| word.strip_prefix(key)).unwrap_or("").to_string();
+            (words[0].to_string(), value("w="), value("l="), value("nf="))
+        })
+        .collect()
+}
+
+#[test]
+fn built_pair_has_the_requested_sizes() {
+    let owned = |items: [&str; 4]| -> (String, String, String, String) { (items[0].into(), items[1].into(), items[2].into(), items[3].into()) };
+    let out = scratch("pair-default");
+    assert!(dipper(&["build", "--out", out.to_str().unwrap()]).status.success());
+    let expected = vec![
+        owned(["xma", "60", "2", "4"]),
+        owned(["xmb", "60", "2", "4"]),
+        owned(["xmdummy_left", "15", "2", "1"]),
+        owned(["xmdummy_right", "15", "2", "1"]),
+    ];
+    assert_eq!(sizes(&out.join("spice/dt_nmos_pair.spice")), expected);
+    std::fs::remove_dir_all(&out).unwrap();
+
+    let out = scratch("pair-sized");
+    let arguments = ["build", "--out", out.to_str().unwrap(), "--pair-width", "2.5", "--pair-length", "0.5", "--pair-fingers", "6"];
+    let output = dipper(&arguments);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let devices = sizes(&out.join("spice/dt_nmos_pair.spice"));
+    assert_eq!(devices[0], owned(["xma", "15", "0.5", "6"]));
+    assert_eq!(devices[1], owned(["xmb", "15", "0.5", "6"]));
+    std::fs::remove_dir_all(&out).unwrap();
+
+    let out = scratch("pair-pfet");
+    let output = dipper(&["build", "--out", out.to_str().unwrap(), "--pair-device", "sky130_fd_pr__pfet_01v8"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(out.join("spice/dt_pmos_pair.spice")).unwrap();
+    assert!(text.contains("xma da ga tail vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4"), "{text}");
+    std::fs::remove_dir_all(&out).unwrap();
 }
 
 #[test]

@@ -1,17 +1,9 @@
-//! Kit devices, each drawn on the layers that make Magic extract it.
+//! The kit's vertical PNP unit.
 
-use crate::cell::Cell;
-use crate::geometry::{square_array, Point, Rect};
-use crate::tech::{rules, LI1, LICON, MCON, MET1, NSDM, NWELL, PNP_MARKER, PSDM, TAP, DIFF};
-
-/// A device as the netlist lists it: instance name, kit model, and nets in the model's terminal order.
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct Device {
-    pub name: String,
-    pub model: &'static str,
-    pub nets: Vec<String>,
-    pub centre: Point,
-}
+use super::tap_contacts;
+use crate::cell::{Cell, Device};
+use crate::geometry::{bounds, square_array, Point, Rect};
+use crate::tech::{rules, DIFF, LI1, LICON, MCON, MET1, NSDM, NWELL, PNP_MARKER, PSDM, TAP};
 
 /// One sky130_fd_pr__pnp_05v5_W3p40L3p40 unit on a square pitch, placed by its lower-left corner.
 ///
@@ -62,7 +54,7 @@ impl PnpUnit {
 
     /// The li1 pad over the emitter's contacts.
     pub fn emitter_li(&self) -> Rect {
-        bounds(&self.emitter_contacts()).grow(rules::LI_LICON_ENCLOSURE)
+        bounds(&self.emitter_contacts()).expect("the emitter holds contacts").grow(rules::LI_LICON_ENCLOSURE)
     }
 
     fn emitter_mcons(&self) -> Vec<Rect> {
@@ -71,7 +63,7 @@ impl PnpUnit {
 
     /// The met1 pad over the emitter, drawn only where the emitter is wired on metal.
     pub fn emitter_metal(&self) -> Rect {
-        bounds(&self.emitter_mcons()).grow(rules::MET1_MCON_ENCLOSURE)
+        bounds(&self.emitter_mcons()).expect("the emitter pad holds contacts").grow(rules::MET1_MCON_ENCLOSURE)
     }
 
     pub fn base_ring(&self) -> (Rect, i64) {
@@ -131,37 +123,23 @@ impl PnpUnit {
         cell.draw_all(TAP, base_outline.ring(base_width));
         cell.draw_all(NSDM, base_outline.grow(rules::IMPLANT_ENCLOSURE).ring(split.x0 - base_outline.x0 + rules::IMPLANT_ENCLOSURE));
         cell.draw_all(LI1, base_outline.ring(base_width));
-        cell.draw_all(LICON, ring_contacts(&base_outline, base_width));
+        cell.draw_all(LICON, tap_contacts(&base_outline, base_width));
 
         // collector: p-tap ring on the outline
         let (collector_outline, collector_width) = self.collector_ring();
         cell.draw_all(TAP, collector_outline.ring(collector_width));
         cell.draw_all(PSDM, collector_outline.ring(collector_width + rules::IMPLANT_ENCLOSURE));
         cell.draw_all(LI1, collector_outline.ring(collector_width));
-        cell.draw_all(LICON, ring_contacts(&collector_outline, collector_width));
+        cell.draw_all(LICON, tap_contacts(&collector_outline, collector_width));
 
         cell.record(Device {
             name: name.to_string(),
             model: Self::MODEL,
             nets: vec![collector.to_string(), base.to_string(), emitter.to_string()],
+            params: Vec::new(),
             centre: self.centre(),
         });
     }
-}
-
-fn bounds(rects: &[Rect]) -> Rect {
-    rects.iter().skip(1).fold(rects[0], |acc, rect| acc.union(rect))
-}
-
-/// Contacts along a tap ring. The upright sides stop short of the corners, so no two contacts
-/// meet there closer than licon.2 allows.
-pub fn ring_contacts(outline: &Rect, width: i64) -> Vec<Rect> {
-    let [bottom, top, left, right] = outline.ring(width);
-    let shorten = |side: Rect| Rect::new(side.x0, side.y0 + width, side.x1, side.y1 - width);
-    [bottom, top, shorten(left), shorten(right)]
-        .iter()
-        .flat_map(|side| square_array(side, rules::LICON_SIZE, rules::LICON_PITCH, rules::TAP_LICON_ENCLOSURE))
-        .collect()
 }
 
 #[cfg(test)]
@@ -183,17 +161,5 @@ mod tests {
         assert_eq!(cell.devices().len(), 1);
         assert_eq!(cell.devices()[0].nets, ["c", "b", "e"]);
         assert_eq!(cell.devices()[0].centre, Point::new(3350, 3350));
-    }
-
-    #[test]
-    fn ring_contacts_keep_their_spacing() {
-        let contacts = ring_contacts(&Rect::new(0, 0, 6700, 6700), 500);
-        for (index, a) in contacts.iter().enumerate() {
-            for b in &contacts[index + 1..] {
-                let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
-                let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
-                assert!(dx * dx + dy * dy >= 170 * 170, "{a:?} and {b:?} are too close");
-            }
-        }
     }
 }

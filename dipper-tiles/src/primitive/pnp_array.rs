@@ -1,11 +1,12 @@
-//! Primitives drawn from kit devices.
+//! The common-centroid PNP array.
 
 use std::fmt;
 
+use super::guard_ring::{GuardRing, Tap, Well};
 use crate::cell::Cell;
-use crate::device::{ring_contacts, PnpUnit};
+use crate::device::PnpUnit;
 use crate::geometry::{square_array, Point, Rect};
-use crate::tech::{rules, LI1, MCON, MET1, MET2, PSDM, TAP, VIA1};
+use crate::tech::{rules, LI1, MET1, MET2, VIA1};
 
 /// What each position of the PNP array holds.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -195,11 +196,10 @@ pub fn pnp_array(params: &PnpArrayParams) -> Result<Cell, ParamError> {
 
     // guard ring outside the unit outline by the gap
     let outline = Rect::new(0, 0, grid as i64 * pitch, grid as i64 * pitch);
-    let guard = outline.grow(params.guard_gap + params.guard_width);
-    cell.draw_all(TAP, guard.ring(params.guard_width));
-    cell.draw_all(PSDM, guard.grow(rules::IMPLANT_ENCLOSURE).ring(params.guard_gap + params.guard_width + rules::IMPLANT_ENCLOSURE));
-    cell.draw_all(LI1, guard.ring(params.guard_width));
-    cell.draw_all(crate::tech::LICON, ring_contacts(&guard, params.guard_width));
+    let ring = GuardRing::new(outline.grow(params.guard_gap), params.guard_width, Tap::P, Well::Ring, "vss")
+        .expect("the placement checked the ring's width");
+    ring.draw(&mut cell);
+    let guard = ring.outer();
 
     // li1 bridges from every outer collector ring across the gap to the guard ring
     let bridge = 500;
@@ -211,24 +211,24 @@ pub fn pnp_array(params: &PnpArrayParams) -> Result<Cell, ParamError> {
         cell.draw(LI1, Rect::new(outline.x1, along - bridge / 2, guard.x1, along + bridge / 2));
     }
 
-    // ports outside the guard ring: e8 up on met1, e1 down on met2, vss on the guard ring's left side
+    // ports outside the guard ring: e8 up and e1 down, both on met2 over the ring's met1, and
+    // vss on the ring's left side
     let stub = 1500;
     let pin_side = 800;
+    let vias = |at: Point| square_array(&Rect::centred(at, 2 * rules::VIA1_PITCH, 2 * rules::VIA1_PITCH), rules::VIA1_SIZE, rules::VIA1_PITCH, 0);
     let top_multiple = centre_of(centre, core_last);
-    cell.draw(MET1, Rect::new(top_multiple.x - strap / 2, top_multiple.y, top_multiple.x + strap / 2, guard.y1 + stub));
-    cell.pin("e8", MET1, Rect::new(top_multiple.x - strap / 2, guard.y1 + stub - pin_side, top_multiple.x + strap / 2, guard.y1 + stub));
+    let riser_end = Point::new(top_multiple.x, outline.y1 - strap / 2);
+    cell.draw(MET1, Rect::new(top_multiple.x - strap / 2, top_multiple.y, top_multiple.x + strap / 2, riser_end.y + strap / 2));
+    cell.draw_all(VIA1, vias(riser_end));
+    cell.draw(MET2, Rect::new(top_multiple.x - strap / 2, riser_end.y - strap / 2, top_multiple.x + strap / 2, guard.y1 + stub));
+    cell.pin("e8", MET2, Rect::new(top_multiple.x - strap / 2, guard.y1 + stub - pin_side, top_multiple.x + strap / 2, guard.y1 + stub));
 
     let single = centre_of(centre, centre);
-    let vias = square_array(&Rect::centred(single, 2 * rules::VIA1_PITCH, 2 * rules::VIA1_PITCH), rules::VIA1_SIZE, rules::VIA1_PITCH, 0);
-    cell.draw_all(VIA1, vias);
+    cell.draw_all(VIA1, vias(single));
     cell.draw(MET2, Rect::new(single.x - strap / 2, guard.y0 - stub, single.x + strap / 2, single.y + strap / 2));
     cell.pin("e1", MET2, Rect::new(single.x - strap / 2, guard.y0 - stub, single.x + strap / 2, guard.y0 - stub + pin_side));
 
-    let left_side = Rect::new(guard.x0, centre_of(0, 1).y, guard.x0 + params.guard_width, centre_of(0, 1).y + 3 * rules::MCON_PITCH);
-    let mcons = square_array(&left_side, rules::MCON_SIZE, rules::MCON_PITCH, rules::MET1_MCON_ENCLOSURE);
-    let pad = mcons.iter().skip(1).fold(mcons[0], |acc, m| acc.union(m)).grow(rules::MET1_MCON_ENCLOSURE);
-    cell.draw_all(MCON, mcons);
-    cell.pin("vss", MET1, pad);
+    ring.pin(&mut cell);
 
     Ok(cell)
 }

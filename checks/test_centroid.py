@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Tests of the centroid check on pairs drawn from tests/cases/centroid."""
+
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+from drawing import VIA, Drawing, box, grow, known, ring, square, squares
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "checks" / "centroid.py"
+CASES = ROOT / "tests" / "cases" / "centroid"
+OPTIONS = ["--cell", "dt_nmos_pair", "--device", "ga", "--device", "gb", "--dummy", "vss"]
+
+LENGTH = 2000
+HEIGHT = 4000
+PITCH = 3400
+STRIP = 1400
+OVERHANG = 300
+HEAD = 1300
+HEAD_CONTACT = 900
+BAR = 400
+STRAP = 500
+ISLAND_GAP = 1000
+MARGIN = 1000
+TAP = 500
+IMPLANT_ENCLOSURE = 125
+BUSES = {"da": (3000, 3600), "tail": (1700, 2300), "db": (400, 1000)}
+GATES = {"A": "ga", "B": "gb"}
+DRAINS = {"A": "da", "B": "db"}
+
+DEFAULT_PATTERN = "D A B B A A B B A D"
+DEFAULT_LABELS = ["ga", "gb", "da", "db", "tail", "vss"]
+
+
+def draw_head(drawing, x, up, contacted):
+    y = HEIGHT + HEAD_CONTACT if up else -HEAD_CONTACT
+    contact = square(x, y)
+    drawing.draw("licon", contact)
+    drawing.draw("npc", grow(contact, 100))
+    drawing.draw("li1", grow(contact, 80))
+    if contacted:
+        drawing.draw("mcon", contact)
+        drawing.draw("met1", grow(contact, 60))
+
+
+def draw_finger(drawing, x, length, up, contacted=True):
+    """A vertical poly finger across the diffusion, its head above it or below."""
+    y0, y1 = (-OVERHANG, HEIGHT + HEAD) if up else (-HEAD, HEIGHT + OVERHANG)
+    drawing.draw("poly", box(x - length // 2, y0, x - length // 2 + length, y1))
+    draw_head(drawing, x, up, contacted)
+
+
+def draw_strip(drawing, x, bus):
+    """A source or drain strip, up to its met2 bus."""
+    area = box(x - STRAP // 2, 200, x + STRAP // 2, HEIGHT - 200)
+    drawing.draw("licon", *squares(area, 120))
+    drawing.draw("li1", area)
+    drawing.draw("mcon", *squares(area, 120))
+    drawing.draw("met1", area)
+    drawing.draw("via", square(x, sum(BUSES[bus]) // 2, VIA))
+
+
+def island(x):
+    return box(x - PITCH // 2 - STRIP // 2, 0, x + PITCH // 2 + STRIP // 2, HEIGHT)
+
+
+def draw_dummy(drawing, x, length):
+    """A dummy finger on its own diffusion island, its poly and both strips joined on li1."""
+    area = island(x)
+    drawing.draw("diff", area)
+    drawing.draw("nsdm", grow(area, IMPLANT_ENCLOSURE))
+    draw_finger(drawing, x, length, up=True, contacted=False)
+    top = HEIGHT + HEAD_CONTACT + BAR // 2
+    for strip in (x - PITCH // 2, x + PITCH // 2):
+        drawing.draw("licon", *squares(box(strip - STRAP // 2, 200, strip + STRAP // 2, HEIGHT - 200), 120))
+        drawing.draw("li1", box(strip - STRAP // 2, 200, strip + STRAP // 2, top))
+    drawing.draw("li1", box(x - PITCH // 2 - STRAP // 2, top - BAR, x + PITCH // 2 + STRAP // 2, top))
+
+
+def strip_nets(symbols):
+    """Nets of the strips left of each finger and right of the last: a drain between two fingers of one device, else tail."""
+    nets = []
+    for left, right in zip([None] + symbols, symbols + [None]):
+        if left and right:
+            nets.append(DRAINS[left] if left == right and left in DRAINS else "tail")
+        else:
+            nets.append(None)
+    for end, inner, finger in ((0, 1, symbols[0]), (-1, -2, symbols[-1])):
+        other = nets[inner] if len(symbols) > 1 else "tail"
+        nets[end] = DRAINS[finger] if other == "tail" and finger in DRAINS else "tail"
+    return nets
+
+
+def draw_case(case, path):
+    """Draws a case's pair into a GDS file.
+
+    The pattern names the fingers from left to right: A is a finger of ga, B of gb, F a finger
+    whose gate is left floating, and D a dummy on its own island, allowed only at the ends.
+    A finger's entry moves it by dx nm or gives it another length, by its index in the pattern.
+    """
+    known(case, {"expect", "says", "never_says", "options", "pair"}, "case")
+    pair = case.get("pair", {})
+    known(pair, {"pattern", "length", "finger", "labels", "omit_layers", "short"}, "pair")
+    symbols = pair.get("pattern", DEFAULT_PATTERN).split()
+    if not set(symbols) <= set("ABDF") or "D" in symbols[1:-1] or set(symbols) <= {"D"}:
+        raise ValueError(f"pattern must be A, B and F with D only at the ends: {symbols}")
+    default_length = pair.get("length", LENGTH)
+    changes = {}
+    for finger in pair.get("finger", []):
+        known(finger, {"index", "dx", "length"}, "finger")
+        if not 0 <= finger["index"] < len(symbols):
+            raise ValueError(f"finger index {finger['index']} is outside the pattern")
+        changes[finger["index"]] = finger
+    labels = pair.get("labels", DEFAULT_LABELS)
+    drawing = Drawing("dt_nmos_pair", pair.get("omit_layers", []))
+
+    def placed(index, centre):
+        change = changes.get(index, {})
+        return centre + change.get("dx", 0), change.get("length", default_length)
+
+    # main diffusion, its fingers and strips
+    main = [index for index, symbol in enumerate(symbols) if symbol != "D"]
+    main_symbols = [symbols[index] for index in main]
+    left = -PITCH // 2 - STRIP // 2
+    right = (len(main) - 1) * PITCH + PITCH // 2 + STRIP // 2
+    drawing.draw("diff", box(left, 0, right, HEIGHT))
+    drawing.draw("nsdm", grow(box(left, 0, right, HEIGHT), IMPLANT_ENCLOSURE))
+    heads = {"A": [], "B": []}
+    for slot, index in enumerate(main):
+        symbol = symbols[index]
+        x, length = placed(index, slot * PITCH)
+        draw_finger(drawing, x, length, up=symbol != "B", contacted=symbol != "F")
+        if symbol in heads:
+            heads[symbol].append(x)
+    for slot, net in enumerate(strip_nets(main_symbols)):
+        draw_strip(drawing, slot * PITCH - PITCH // 2, net)
+
+    # met2 buses over the diffusion
+    for net, (y0, y1) in BUSES.items():
+        drawing.draw("met2", box(left, y0, right, y1))
+        if net in labels:
+            drawing.pin("met2", box(left, y0, left + 800, y1), net)
+
+    # gate bars, ga above and gb below, each out to a met2 pin at its left end
+    short = pair.get("short", False)
+    start = left - 600 if short else left
+    for symbol, up in (("A", True), ("B", False)):
+        y = HEIGHT + HEAD_CONTACT if up else -HEAD_CONTACT
+        end = max(heads[symbol], default=left + 800) + BAR
+        drawing.draw("met1", box(start, y - BAR // 2, end, y + BAR // 2))
+        drawing.draw("via", square(left + 400, y, VIA))
+        if GATES[symbol] in labels:
+            drawing.pin("met2", box(left, y - BAR // 2, left + 800, y + BAR // 2), GATES[symbol])
+        else:
+            drawing.draw("met2", box(left, y - BAR // 2, left + 800, y + BAR // 2))
+    if short:
+        drawing.draw("met1", box(start, -HEAD_CONTACT - BAR // 2, start + BAR, HEIGHT + HEAD_CONTACT + BAR // 2))
+
+    # dummies on their islands
+    dummies = []
+    reach = PITCH // 2 + STRIP // 2
+    if symbols[0] == "D":
+        dummies.append((placed(0, left - ISLAND_GAP - reach), -1))
+    if symbols[-1] == "D" and len(symbols) > 1:
+        dummies.append((placed(len(symbols) - 1, right + ISLAND_GAP + reach), 1))
+    for (x, length), _ in dummies:
+        draw_dummy(drawing, x, length)
+
+    # p-tap ring on vss, joined to the dummies on li1
+    outline = grow(grow(drawing.extent(), MARGIN), TAP)
+    sides = ring(outline, TAP)
+    drawing.draw("tap", *sides)
+    drawing.draw("psdm", *[grow(side, IMPLANT_ENCLOSURE) for side in sides])
+    for side in sides:
+        drawing.draw("licon", *squares(side, 120))
+        drawing.draw("mcon", *squares(side, 120))
+    drawing.draw("li1", *sides)
+    drawing.draw("met1", *sides)
+    middle = HEIGHT // 2
+    for (x, _), outward in dummies:
+        strip = x + outward * (PITCH // 2)
+        edge = outline[0] if outward < 0 else outline[2]
+        drawing.draw("li1", box(edge, middle - STRAP // 2, strip, middle + STRAP // 2))
+    if "vss" in labels:
+        drawing.pin("met1", box(outline[0], middle - TAP // 2, outline[0] + TAP, middle + TAP // 2), "vss")
+
+    drawing.write(path)
+
+
+def run_check(path, *options, python_flags=()):
+    command = [sys.executable, *python_flags, str(CHECK), str(path), *options]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout, result.stdout + result.stderr
+
+
+class Cases(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def check_case(self, path):
+        case = tomllib.loads(path.read_text())
+        gds = Path(self.folder.name) / "dt_nmos_pair.gds"
+        draw_case(case, gds)
+        status, stdout, output = run_check(gds, *case.get("options", OPTIONS))
+        verdict = stdout.strip().splitlines()[-1]
+        self.assertIn(case["expect"], ("pass", "fail"))
+        if case["expect"] == "pass":
+            self.assertEqual(status, 0, output)
+            self.assertEqual(verdict, "centroid: PASS", output)
+        else:
+            self.assertIn(status, (1, 2), output)
+            self.assertRegex(verdict, r"^centroid: FAIL, (\d+ problems?|not checked)$", output)
+            self.assertEqual(verdict.endswith("not checked"), status == 2, output)
+        for text in case.get("says", []):
+            self.assertIn(text, output)
+        for text in case.get("never_says", []):
+            self.assertNotIn(text, output)
+
+
+def case_test(path):
+    return lambda self: self.check_case(path)
+
+
+for case_path in sorted(CASES.glob("*.toml")):
+    setattr(Cases, f"test_{case_path.stem}", case_test(case_path))
+
+
+class Inputs(unittest.TestCase):
+    def setUp(self):
+        temporary = tempfile.TemporaryDirectory()
+        self.addCleanup(temporary.cleanup)
+        self.folder = Path(temporary.name)
+        self.whole = self.folder / "whole.gds"
+        draw_case({}, self.whole)
+
+    def assertNotChecked(self, status, stdout, output, says):
+        self.assertEqual(status, 2, output)
+        self.assertIn(says, output)
+        self.assertEqual(stdout.strip().splitlines()[-1], "centroid: FAIL, not checked", output)
+
+    def test_case_folder_is_there(self):
+        self.assertGreater(len(list(CASES.glob("*.toml"))), 10)
+
+    def test_missing_file_fails(self):
+        self.assertNotChecked(*run_check(self.folder / "absent.gds", *OPTIONS), "no such file")
+
+    def test_garbled_file_fails(self):
+        garbled = self.folder / "garbled.gds"
+        garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+        self.assertNotChecked(*run_check(garbled, *OPTIONS), "not a readable GDS")
+
+    def test_truncated_file_fails(self):
+        cut = self.folder / "cut.gds"
+        cut.write_bytes(self.whole.read_bytes()[: self.whole.stat().st_size // 2])
+        self.assertNotChecked(*run_check(cut, *OPTIONS), "not a readable GDS")
+
+    def test_other_cell_name_fails(self):
+        options = ["--cell", "dt_other", "--device", "ga", "--device", "gb", "--dummy", "vss"]
+        self.assertNotChecked(*run_check(self.whole, *options), "has no cell dt_other")
+
+    def test_python_without_klayout_fails(self):
+        # -S keeps site-packages, where klayout is installed, off the path
+        self.assertNotChecked(*run_check(self.whole, *OPTIONS, python_flags=["-S"]), "has no klayout module")
+
+    def test_no_device_given_fails(self):
+        self.assertNotChecked(*run_check(self.whole, "--dummy", "vss"), "--device")
+
+    def test_dummy_given_as_device_fails(self):
+        self.assertNotChecked(*run_check(self.whole, "--device", "ga", "--device", "vss", "--dummy", "vss"), "both a device and the dummy")
+
+    def test_offset_just_past_limit_against_hand_calculation(self):
+        # Finger 3 is an inner gb finger, so the gates' extent stays put; gb's four equal fingers share its 25 nm.
+        moved = self.folder / "moved.gds"
+        draw_case({"pair": {"finger": [{"index": 3, "dx": 25}]}}, moved)
+        status, _, output = run_check(moved, *OPTIONS)
+        expected = 25 / 4
+        self.assertEqual(expected, 6.25)
+        self.assertEqual(status, 1, output)
+        self.assertIn("centroid gb: 4 fingers, offset 6.250 nm (dx 6.250, dy 0.000)", output)
+        self.assertIn("centroid ga: 4 fingers, offset 0.000 nm (dx 0.000, dy 0.000)", output)
+        self.assertIn("FAIL centroid of gb is 6.250 nm off the pair centre, past 5 nm", output)
+
+    def test_offset_at_limit_against_hand_calculation(self):
+        moved = self.folder / "moved.gds"
+        draw_case({"pair": {"finger": [{"index": 3, "dx": 20}]}}, moved)
+        status, _, output = run_check(moved, *OPTIONS)
+        expected = 20 / 4
+        self.assertEqual(expected, 5.0)
+        self.assertEqual(status, 0, output)
+        self.assertIn("centroid gb: 4 fingers, offset 5.000 nm (dx 5.000, dy 0.000)", output)
+        self.assertIn("worst centroid: gb, 5.000 nm, limit 5 nm", output)
+
+    def test_unequal_lengths_against_hand_calculation(self):
+        # In A B B A on a 3400 nm pitch, ga's fingers sit at 0 and 10200 nm, 2000 and 2800 nm long.
+        # Weighed by area, ga's centroid is at 2800 * 10200 / 4800 = 5950 nm. The gates span
+        # -1000 to 10200 + 1400 = 11600 nm, centred at 5300 nm, and gb's two fingers at 5100 nm.
+        drawn = self.folder / "unequal.gds"
+        draw_case({"pair": {"pattern": "D A B B A D", "finger": [{"index": 4, "length": 2800}]}}, drawn)
+        status, _, output = run_check(drawn, *OPTIONS)
+        self.assertEqual(3 * PITCH, 10200)
+        self.assertEqual(2800 * 10200 / 4800 - (11600 - 1000) / 2, 650.0)
+        self.assertEqual(status, 1, output)
+        self.assertIn("centroid ga: 2 fingers, offset 650.000 nm (dx 650.000, dy 0.000)", output)
+        self.assertIn("centroid gb: 2 fingers, offset 200.000 nm (dx -200.000, dy 0.000)", output)
+        self.assertIn("worst centroid: ga, 650.000 nm, limit 5 nm", output)
+
+    def test_verdict_counts_problems(self):
+        drawn = self.folder / "abab.gds"
+        draw_case({"pair": {"pattern": "D A B A B D"}}, drawn)
+        status, stdout, output = run_check(drawn, *OPTIONS)
+        self.assertEqual(status, 1, output)
+        self.assertEqual(stdout.strip().splitlines()[-1], "centroid: FAIL, 2 problems", output)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

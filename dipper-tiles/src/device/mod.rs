@@ -1,0 +1,15 @@
+//! Kit devices, each drawn on the layers that make Magic extract it.
+
+pub mod mos;
+pub mod pnp;
+
+pub use mos::{Mos, MosError, MosKind};
+pub use pnp::PnpUnit;
+
+use crate::geometry::{square_ring, Rect};
+use crate::tech::rules;
+
+/// Contacts along a tap ring of the given width inside an outline.
+pub fn tap_contacts(outline: &Rect, width: i64) -> Vec<Rect> {
+    square_ring(outline, width, rules::LICON_SIZE, rules::LICON_PITCH, rules::TAP_LICON_ENCLOSURE)
+}

@@ -13,7 +13,7 @@ make          # builds every view into build/
 make test     # unit tests, then signoff run signoff/reference.toml
 ```
 
-`make` runs `dipper build`, which writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell and prints how long it took. `dipper build --kit KIT --grid N --ratio N --out DIR` changes the kit and the PNP array's parameters. A kit that isn't on the machine or a parameter that can't be drawn is refused with a message, and nothing is written.
+`make` runs `dipper build`, which writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell and prints how long it took. `dipper build --kit KIT --grid N --ratio N --out DIR` changes the kit and the PNP array's parameters, and `--pair-device MODEL --pair-width UM --pair-length UM --pair-fingers N` the input pair's. A kit that isn't on the machine or a parameter that can't be drawn is refused with a message, and nothing is written.
 
 `make` then runs `dipper size`, which reads the committed fit `sizing/fit.toml`, prints the sizing report, and writes the design point into `build/sizing/`. `make fit` runs `dipper fit`, which fits the kit's PNP and resistor from ngspice and writes `sizing/fit.toml` again.
 
@@ -27,22 +27,30 @@ CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test`
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
 | Rust (cargo) | the library and the `dipper` program |
 | ngspice | the sizing fit and the sizing tests, in batch mode with one thread |
-| Python with klayout (`$PYTHON_EXE`) | the geometry check and its tests |
+| Python with klayout (`$PYTHON_EXE`) | the layout checks and their tests |
 
 The project needs the machine's `signoff` command. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. Until every row of the specification is met the run ends in SIGNOFF OPEN, and `signoff/pending` lists what is still open.
 
 GDS is written with the crate gds21 at 0.2.0. The newest version that crates.io lists is 3.0.0-pre.2, a pre-release, so we use the newest stable one.
 
+## Devices
+
+`Mos` draws a sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8 from its finger width, gate length and finger count. The fingers stand side by side on one diffusion with source and drain strips alternating between them, so an even count puts the source at both ends. Every strip is 0.34 µm wide and contacted over its whole height on li1 and met1, and each gate is contacted on a poly head 0.3 µm past the diffusion. A pfet brings its own n-well.
+
+The netlist lists one instance a device with `w`, `l` and `nf`. Both the kit's models and its netgen setup take `w` as the width of all fingers together, so four fingers of 15 µm are `w=60 nf=4`, and netgen adds up the fingers that Magic extracts one by one. A gate under 0.15 µm, a finger under 0.42 µm, no finger, another device name and a size off the 5 nm grid are refused.
+
+A device on its own joins its gates on a met1 bar above the diffusion, its sources on a met1 bar below and its drains on a met2 bus across the middle. A primitive puts fingers of several devices on one diffusion with `Row` and wires them itself. Single nfets and pfets at the least size with one to four fingers, a 5 µm by 4 µm nfet, dt_pmos_pair and small pairs of both kinds passed DRC, LVS and extraction in a scratch run of `signoff` outside the project on 2026-12-25. They are not cells of the library, so CI doesn't run them.
+
 ## Cells
 
 ### dt_pnp_array
 
-A 5 x 5 array of sky130_fd_pr__pnp_05v5_W3p40L3p40 units on a 6.7 µm pitch. Q1 sits at the centre, Q8 takes the eight positions around it, and the 16 positions of the outer ring are dummies with emitter, base and collector on `vss`. Each unit has its own n-tap base ring and a p-tap collector ring on its outline, and the collector rings abut into one grid. The array's own p-tap guard ring lies 1 µm outside the unit outline. Q8's emitters are joined on met1, and Q1's emitter leaves on met2, so the two cross without a via.
+A 5 x 5 array of sky130_fd_pr__pnp_05v5_W3p40L3p40 units on a 6.7 µm pitch. Q1 sits at the centre, Q8 takes the eight positions around it, and the 16 positions of the outer ring are dummies with emitter, base and collector on `vss`. Each unit has its own n-tap base ring and a p-tap collector ring on its outline, and the collector rings abut into one grid. The array's own p-tap guard ring lies 1 µm outside the unit outline. Q8's emitters are joined on met1 and climb to met2 before the guard ring, whose met1 strap is closed. Q1's emitter leaves on met2.
 
 | Port | Layer | Net |
 |---|---|---|
 | `e1` | met2, below the array | emitter of Q1 |
-| `e8` | met1, above the array | emitters of the eight Q8 units |
+| `e8` | met2, above the array | emitters of the eight Q8 units |
 | `vss` | met1, on the guard ring's left side | bases, collectors, dummies and guard ring |
 
 The grid and the ratio are parameters. The grid must be odd and at least 5, and the ratio an even number of units that fits the core around Q1, so that both devices stay common-centroid.
@@ -50,10 +58,54 @@ The grid and the ratio are parameters. The grid must be odd and at least 5, and 
 | Figure | Value | Run |
 |---|---|---|
 | Area | 1451.6 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
-| Wiring capacitance | 13.0 fF | the same run |
+| Wiring capacitance | 13.2 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 
-## Geometry check
+### dt_guard_ring
+
+A p-tap ring on `vss` around an empty 10 x 10 µm core, inside an n-tap ring on `vdd` that sits in a ring of n-well. Both rings are 0.5 µm wide, 1 µm apart and strapped on li1 and met1 all the way round. The cell is there to prove the guard ring primitive before the blocks rely on it. The primitive draws a closed p-tap ring in the substrate, or an n-tap ring whose n-well covers the ring alone or everything inside it, a given distance around an outline, and labels its net on the met1 of its left side.
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd` | met1, on the outer ring's left side | n-tap ring and its n-well |
+| `vss` | met1, on the inner ring's left side | p-tap ring |
+
+signoff's LVS refuses a schematic that holds no device, so the cell's LVS stands open in `signoff/pending` as a row of the tool, and `make check-rings` stands in for it.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 206.2 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Wiring capacitance | 14.0 fF | the same run |
+| DRC, extraction | pass | the same run |
+| LVS | not run, no device in the schematic | the same run |
+| Rings | both closed, `vss` inside `vdd`, holes of 10 and 13 µm | `make check-rings`, 2026-12-25 |
+
+### dt_nmos_pair
+
+The op-amp's input pair: two nfet_01v8 devices A and B of four fingers each, 15 µm wide and 2 µm long, so W/L is 30 and the gate area 120 µm² a device (findings R4 and R6 of the design review). The fingers run A B B A A B B A on one diffusion, so both devices share one centroid, and every strip between an A and a B finger is the common source `tail`. A dummy finger stands at each end on a diffusion of its own with gate, source and drain on `vss`, and a p-tap guard ring on `vss` surrounds the pair. A's gates are contacted above the diffusion and B's below, and each side is joined by a met1 bar.
+
+| Port | Layer | Net |
+|---|---|---|
+| `da` | met2, right of the ring, top bus | drain of A |
+| `tail` | met2, right of the ring, middle bus | sources of A and B |
+| `db` | met2, right of the ring, bottom bus | drain of B |
+| `ga` | met2, above the ring | gate of A |
+| `gb` | met2, below the ring | gate of B |
+| `vss` | met1, on the ring's left side | bulk, dummies and guard ring |
+
+The pair takes any even finger count, and a finger of at least 1.38 µm, which holds the three buses across the diffusion. `--pair-device sky130_fd_pr__pfet_01v8` builds dt_pmos_pair instead, the same pair in an n-well inside an n-tap ring, with its bulk and dummies on `vdd`.
+
+| Figure | Value | Run |
+|---|---|---|
+| Instances | `w=60 l=2 nf=4` for A and B, `w=15 l=2 nf=1` for each dummy | `dipper build`, 2026-12-25 |
+| Area | 619.5 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Wiring capacitance | 42.3 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+| Centroid offset of A and B | 0.000 nm each | `make check-centroid`, 2026-12-25 |
+
+## Layout checks
+
+### Geometry check
 
 `checks/geometry.py` reads the built GDS of `dt_pnp_array` with KLayout's Python module and checks what LVS can't see. It finds each emitter as p+ diffusion inside a PNP-marked n-well and follows its contacts and metals to the label of its net (`e1`, `e8` or `vss`). The unit outline is the extent of the collector rings whose holes each hold one emitter, and the array's centre is the centre of that outline. The check fails when any of these holds:
 
@@ -65,7 +117,7 @@ The grid and the ratio are parameters. The grid must be odd and at least 5, and 
 
 The units' collector rings abut into a closed contour on the outline, so they never count as the array's ring.
 
-`make check-geometry` builds the array and runs the check with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`, which must have the klayout module). `make test` runs it, and also `checks/test_geometry.py`, which draws each case of `tests/cases/geometry/` into a temporary GDS and checks the verdict and the messages. Two planted faults in `signoff/reference.toml` must fail it. `pnp_off_centre` exchanges the Q8 unit right of Q1 with the dummy beyond it, and `guard_ring_deleted` drops the tap, implant and contacts of the array's ring.
+`make check-geometry` builds the array and runs the check with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`, which must have the klayout module). `make test` runs it, and also `checks/test_geometry.py`, which draws each case of `tests/cases/geometry/` into a temporary GDS and checks the verdict and the messages. Two planted faults in `signoff/reference.toml` must fail it. `pnp_off_centre` exchanges the Q8 unit right of Q1 with the dummy beyond it, and `guard_ring_deleted` drops the tap, implant and tap contacts of the array's ring.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -73,6 +125,14 @@ The units' collector rings abut into a closed contour on the outline, so they ne
 | Centroid offset of Q8 (`e8`) | 0.000 nm | the same run |
 | Dummies on `vss` | 16, every ring position | the same run |
 | Guard ring | closed, 1000 nm from the unit outline | the same run |
+
+### Centroid check
+
+`checks/centroid.py` reads a pair's GDS and takes each gate as poly over diffusion. It follows the poly through its contacts and metals to the label of its net, so each finger belongs to the device whose gate net it is on, and fingers on the dummy net are only counted. A device's centroid is the area-weighted mean of its gates, and the pair's centre is the centre of the box around both devices' gates. The check fails when a device's centroid lies more than 5 nm from that centre, when a finger is on no labelled net or on another net, when a device has no finger, or when the file, a layer or a label is missing. `make check-centroid` runs it on `dt_nmos_pair`, and `checks/test_centroid.py` draws the cases of `tests/cases/centroid/`. Among them are an A B A B pair, one finger moved just inside and just past 5 nm, and unequal offsets of A and B in both orders.
+
+### Ring check
+
+`checks/rings.py` checks that each ring it is given is a closed tap of its kind on its own labelled net, that the rings nest in the order given, and that every diffusion lies inside the innermost one. An n-tap that leaves its n-well fails too. LVS can't see a ring with a gap in one side, because the open ring is still one net, so this check catches it (case `p_ring_slot`), and a missing ring label fails here as well (case `label_missing`). `make check-rings` runs it on `dt_guard_ring` and on the ring of `dt_nmos_pair`, and `checks/test_rings.py` draws the cases of `tests/cases/rings/`.
 
 ## Sizing
 
@@ -90,12 +150,12 @@ The reference is sized in Rust from the equations of the paper, with VBE(T) of t
 
 | Folder | Contents |
 |---|---|
-| `dipper-tiles/` | the library: `tech`, `geometry`, `device`, `cell`, `primitive`, `sizing`, `ngspice`, `write` |
+| `dipper-tiles/` | the library: `tech`, `geometry`, `cell`, `device` and `primitive` (a file each), `sizing`, `ngspice`, `write` |
 | `dipper/` | the command-line program |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/cases/` | test inputs and expected outputs that we write |
 | `tests/fixtures/` | copies of the plan's study decks that the sizing tests run |
 | `sizing/` | the committed fit of the kit's devices |
 | `tests/faults/` | patches of the planted faults |
-| `checks/` | the geometry check and its tests |
+| `checks/` | the layout checks and their tests |
 | `doc/` | the design review table and the sizing |

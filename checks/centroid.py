@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Centroid check of interdigitated MOS devices, read from their GDS."""
 
-import math
 import sys
 from pathlib import Path
 
-from layout import CannotCheck, Layout, Parser, area_centre, box_centre, db, interior_point, report
+from layout import CannotCheck, Layout, Parser, area_centre, box_centre, centroid_offsets, db, interior_point, plural, report
 
 REQUIRED = ["diff", "poly", "licon", "li1"]
 OPTIONAL = ["tap", "mcon", "met1", "via", "met2"]
@@ -19,10 +18,6 @@ class Pair(Layout):
         # The channel is cut out of the diffusion so that a gate doesn't join its source to its drain.
         self.connect(CONDUCTORS, CONTACTS, {"sd": lambda drawn: drawn["diff"] - drawn["poly"]})
         self.read_labels(names)
-
-
-def plural(count, word):
-    return f"{count} {word}{'' if count == 1 else 's'}"
 
 
 def check(pair, devices, dummy, limit_nm):
@@ -48,28 +43,16 @@ def check(pair, devices, dummy, limit_nm):
 
     # pair centre, dummies left out
     placed = [gate for device in devices for gate in fingers[device]]
+    centre = None
     if placed:
         extent = db.Region(placed).bbox()
         centre = box_centre(extent)
         figures.append(f"pair: {plural(len(placed), 'finger')}, gates span {extent.width() * nm:.0f} x {extent.height() * nm:.0f} nm")
 
     # centroids
-    offsets = []
-    for device in devices:
-        if not fingers[device]:
-            problems.append(f"{device} has no finger")
-            continue
-        x, y = area_centre(fingers[device])
-        dx = float(x - centre[0]) * nm
-        dy = float(y - centre[1]) * nm
-        offset = math.hypot(dx, dy)
-        offsets.append((offset, device))
-        figures.append(f"centroid {device}: {plural(len(fingers[device]), 'finger')}, offset {offset:.3f} nm (dx {dx:.3f}, dy {dy:.3f})")
-        if offset > limit_nm:
-            problems.append(f"centroid of {device} is {offset:.3f} nm off the pair centre, past {limit_nm:g} nm")
-    if offsets:
-        worst = max(offsets, key=lambda item: item[0])
-        figures.append(f"worst centroid: {worst[1]}, {worst[0]:.3f} nm, limit {limit_nm:g} nm")
+    offset_figures, offset_problems = centroid_offsets(fingers, area_centre, centre, nm, limit_nm, "finger", "pair")
+    figures += offset_figures
+    problems += offset_problems
     figures.append(f"dummies: {dummies} on {dummy}")
 
     return figures, problems

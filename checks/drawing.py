@@ -68,12 +68,13 @@ def known(table, keys, what):
 
 
 class Drawing:
-    def __init__(self, cell_name, omit=()):
+    def __init__(self, cell_name, omit=(), layers=LAYERS):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(cell_name)
+        self.layers = layers
         self.omit = set(omit)
-        unknown = self.omit - set(LAYERS)
+        unknown = self.omit - set(layers)
         if unknown:
             raise ValueError(f"unknown layers to omit: {', '.join(sorted(unknown))}")
         self.drawn = []
@@ -81,13 +82,13 @@ class Drawing:
     def draw(self, layer, *boxes):
         if layer in self.omit:
             return
-        index = self.layout.layer(*LAYERS[layer])
+        index = self.layout.layer(*self.layers[layer])
         for b in boxes:
             self.cell.shapes(index).insert(db.Box(*b))
             self.drawn.append(b)
 
     def pin(self, layer, area, name):
-        number, _ = LAYERS[layer]
+        number, _ = self.layers[layer]
         self.draw(layer, area)
         if layer in self.omit:
             return

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from layout import CannotCheck, Layout, Parser, db, hole_polygons, interior_point, report
+from layout import CannotCheck, Layout, Parser, centroid_offsets, db, hole_polygons, interior_point, report
 
 LAYERS = ["nwell", "diff", "tap", "psdm", "pnp", "licon", "li1", "mcon", "met1", "via", "met2"]
 CONDUCTORS = ["diff", "tap", "licon", "li1", "mcon", "met1", "via", "met2"]
@@ -33,6 +33,10 @@ def box_distance(box, segment):
 
     corners = [box.p1, db.Point(box.right, box.bottom), box.p2, db.Point(box.left, box.top)]
     return min([point_to_box(segment.p1), point_to_box(segment.p2)] + [point_to_segment(c, segment) for c in corners])
+
+
+def mean(points):
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
 
 
 class Array(Layout):
@@ -111,22 +115,10 @@ def check(array, limit_nm, gap_nm):
                 problems.append(f"position at column {column}, row {row} is empty")
 
     # centroids
-    offsets = []
-    for device in DEVICES:
-        members = [u["centre"] for u in units if u["net"] == device]
-        if not members:
-            problems.append(f"{device} has no unit")
-            continue
-        dx = (sum(x for x, _ in members) / len(members) - centre[0]) * array.nm
-        dy = (sum(y for _, y in members) / len(members) - centre[1]) * array.nm
-        offset = math.hypot(dx, dy)
-        offsets.append((offset, device))
-        figures.append(f"centroid {device}: {len(members)} unit{'s' if len(members) > 1 else ''}, offset {offset:.3f} nm (dx {dx:.3f}, dy {dy:.3f})")
-        if offset > limit_nm:
-            problems.append(f"centroid of {device} is {offset:.3f} nm off the array centre, past {limit_nm:g} nm")
-    if offsets:
-        worst = max(offsets, key=lambda item: item[0])
-        figures.append(f"worst centroid: {worst[1]}, {worst[0]:.3f} nm, limit {limit_nm:g} nm")
+    members = {device: [u["centre"] for u in units if u["net"] == device] for device in DEVICES}
+    offset_figures, offset_problems = centroid_offsets(members, mean, centre, array.nm, limit_nm, "unit", "array")
+    figures += offset_figures
+    problems += offset_problems
 
     # dummy ring
     ring_positions = [(c, r) for c in range(grid) for r in range(grid) if c in (0, grid - 1) or r in (0, grid - 1)]

@@ -1,6 +1,7 @@
 """GDS reading shared by the layout checks."""
 
 import argparse
+import math
 import sys
 from fractions import Fraction
 
@@ -77,6 +78,37 @@ def area_centre(polygons):
 
 def box_centre(box):
     return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
+
+
+def plural(count, word):
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
+def centroid_offsets(members, centroid, centre, nm, limit_nm, part, around):
+    """Figures and problems of each device's centroid offset from the centre, and the worst offset.
+
+    members maps each device to its parts, and centroid gives the centroid of a device's parts in
+    database units; part and around name a part and what the centre is of, for the messages.
+    """
+    figures = []
+    problems = []
+    offsets = []
+    for device, parts in members.items():
+        if not parts:
+            problems.append(f"{device} has no {part}")
+            continue
+        x, y = centroid(parts)
+        dx = float(x - centre[0]) * nm
+        dy = float(y - centre[1]) * nm
+        offset = math.hypot(dx, dy)
+        offsets.append((offset, device))
+        figures.append(f"centroid {device}: {plural(len(parts), part)}, offset {offset:.3f} nm (dx {dx:.3f}, dy {dy:.3f})")
+        if offset > limit_nm:
+            problems.append(f"centroid of {device} is {offset:.3f} nm off the {around} centre, past {limit_nm:g} nm")
+    if offsets:
+        worst = max(offsets, key=lambda item: item[0])
+        figures.append(f"worst centroid: {worst[1]}, {worst[0]:.3f} nm, limit {limit_nm:g} nm")
+    return figures, problems
 
 
 class Layout:
@@ -224,7 +256,7 @@ def report(name, gds, cell_name, run):
     for problem in problems:
         print(f"FAIL {problem}")
     if problems:
-        print(f"{name}: FAIL, {len(problems)} problem{'s' if len(problems) > 1 else ''}")
+        print(f"{name}: FAIL, {plural(len(problems), 'problem')}")
         return 1
     print(f"{name}: PASS")
     return 0

@@ -1,19 +1,10 @@
 #!/usr/bin/env python3
 """Tests of the centroid check on pairs drawn from tests/cases/centroid."""
 
-import subprocess
-import sys
-import tempfile
-import tomllib
 import unittest
-from pathlib import Path
 
 from drawing import VIA, Drawing, box, grow, known, ring, square, squares
-
-ROOT = Path(__file__).resolve().parent.parent
-CHECK = ROOT / "checks" / "centroid.py"
-CASES = ROOT / "tests" / "cases" / "centroid"
-OPTIONS = ["--cell", "dt_nmos_pair", "--device", "ga", "--device", "gb", "--dummy", "vss"]
+from harness import CaseTests, Check, InputTests, add_case_tests, verdict
 
 LENGTH = 2000
 HEIGHT = 4000
@@ -191,93 +182,34 @@ def draw_case(case, path):
     drawing.write(path)
 
 
-def run_check(path, *options, python_flags=()):
-    command = [sys.executable, *python_flags, str(CHECK), str(path), *options]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout, result.stdout + result.stderr
+CHECK = Check("centroid", "dt_nmos_pair", ["--device", "ga", "--device", "gb", "--dummy", "vss"], draw_case)
 
 
-class Cases(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
-
-    def check_case(self, path):
-        case = tomllib.loads(path.read_text())
-        gds = Path(self.folder.name) / "dt_nmos_pair.gds"
-        draw_case(case, gds)
-        status, stdout, output = run_check(gds, *case.get("options", OPTIONS))
-        verdict = stdout.strip().splitlines()[-1]
-        self.assertIn(case["expect"], ("pass", "fail"))
-        if case["expect"] == "pass":
-            self.assertEqual(status, 0, output)
-            self.assertEqual(verdict, "centroid: PASS", output)
-        else:
-            self.assertIn(status, (1, 2), output)
-            self.assertRegex(verdict, r"^centroid: FAIL, (\d+ problems?|not checked)$", output)
-            self.assertEqual(verdict.endswith("not checked"), status == 2, output)
-        for text in case.get("says", []):
-            self.assertIn(text, output)
-        for text in case.get("never_says", []):
-            self.assertNotIn(text, output)
+class Cases(CaseTests, unittest.TestCase):
+    check = CHECK
 
 
-def case_test(path):
-    return lambda self: self.check_case(path)
+add_case_tests(Cases)
 
 
-for case_path in sorted(CASES.glob("*.toml")):
-    setattr(Cases, f"test_{case_path.stem}", case_test(case_path))
+class Inputs(InputTests, unittest.TestCase):
+    check = CHECK
 
-
-class Inputs(unittest.TestCase):
-    def setUp(self):
-        temporary = tempfile.TemporaryDirectory()
-        self.addCleanup(temporary.cleanup)
-        self.folder = Path(temporary.name)
-        self.whole = self.folder / "whole.gds"
-        draw_case({}, self.whole)
-
-    def assertNotChecked(self, status, stdout, output, says):
-        self.assertEqual(status, 2, output)
-        self.assertIn(says, output)
-        self.assertEqual(stdout.strip().splitlines()[-1], "centroid: FAIL, not checked", output)
-
-    def test_case_folder_is_there(self):
-        self.assertGreater(len(list(CASES.glob("*.toml"))), 10)
-
-    def test_missing_file_fails(self):
-        self.assertNotChecked(*run_check(self.folder / "absent.gds", *OPTIONS), "no such file")
-
-    def test_garbled_file_fails(self):
-        garbled = self.folder / "garbled.gds"
-        garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-        self.assertNotChecked(*run_check(garbled, *OPTIONS), "not a readable GDS")
-
-    def test_truncated_file_fails(self):
-        cut = self.folder / "cut.gds"
-        cut.write_bytes(self.whole.read_bytes()[: self.whole.stat().st_size // 2])
-        self.assertNotChecked(*run_check(cut, *OPTIONS), "not a readable GDS")
-
-    def test_other_cell_name_fails(self):
-        options = ["--cell", "dt_other", "--device", "ga", "--device", "gb", "--dummy", "vss"]
-        self.assertNotChecked(*run_check(self.whole, *options), "has no cell dt_other")
-
-    def test_python_without_klayout_fails(self):
-        # -S keeps site-packages, where klayout is installed, off the path
-        self.assertNotChecked(*run_check(self.whole, *OPTIONS, python_flags=["-S"]), "has no klayout module")
+    def run_moved(self, dx):
+        """The check on the default pair with finger 3 moved by dx nm."""
+        moved = self.folder / "moved.gds"
+        draw_case({"pair": {"finger": [{"index": 3, "dx": dx}]}}, moved)
+        return CHECK.run(moved, *CHECK.options)
 
     def test_no_device_given_fails(self):
-        self.assertNotChecked(*run_check(self.whole, "--dummy", "vss"), "--device")
+        self.assertNotChecked(*CHECK.run(self.whole, "--dummy", "vss"), "--device")
 
     def test_dummy_given_as_device_fails(self):
-        self.assertNotChecked(*run_check(self.whole, "--device", "ga", "--device", "vss", "--dummy", "vss"), "both a device and the dummy")
+        self.assertNotChecked(*CHECK.run(self.whole, "--device", "ga", "--device", "vss", "--dummy", "vss"), "both a device and the dummy")
 
     def test_offset_just_past_limit_against_hand_calculation(self):
         # Finger 3 is an inner gb finger, so the gates' extent stays put; gb's four equal fingers share its 25 nm.
-        moved = self.folder / "moved.gds"
-        draw_case({"pair": {"finger": [{"index": 3, "dx": 25}]}}, moved)
-        status, _, output = run_check(moved, *OPTIONS)
+        status, _, output = self.run_moved(25)
         expected = 25 / 4
         self.assertEqual(expected, 6.25)
         self.assertEqual(status, 1, output)
@@ -286,9 +218,7 @@ class Inputs(unittest.TestCase):
         self.assertIn("FAIL centroid of gb is 6.250 nm off the pair centre, past 5 nm", output)
 
     def test_offset_at_limit_against_hand_calculation(self):
-        moved = self.folder / "moved.gds"
-        draw_case({"pair": {"finger": [{"index": 3, "dx": 20}]}}, moved)
-        status, _, output = run_check(moved, *OPTIONS)
+        status, _, output = self.run_moved(20)
         expected = 20 / 4
         self.assertEqual(expected, 5.0)
         self.assertEqual(status, 0, output)
@@ -301,7 +231,7 @@ class Inputs(unittest.TestCase):
         # -1000 to 10200 + 1400 = 11600 nm, centred at 5300 nm, and gb's two fingers at 5100 nm.
         drawn = self.folder / "unequal.gds"
         draw_case({"pair": {"pattern": "D A B B A D", "finger": [{"index": 4, "length": 2800}]}}, drawn)
-        status, _, output = run_check(drawn, *OPTIONS)
+        status, _, output = CHECK.run(drawn, *CHECK.options)
         self.assertEqual(3 * PITCH, 10200)
         self.assertEqual(2800 * 10200 / 4800 - (11600 - 1000) / 2, 650.0)
         self.assertEqual(status, 1, output)
@@ -312,9 +242,9 @@ class Inputs(unittest.TestCase):
     def test_verdict_counts_problems(self):
         drawn = self.folder / "abab.gds"
         draw_case({"pair": {"pattern": "D A B A B D"}}, drawn)
-        status, stdout, output = run_check(drawn, *OPTIONS)
+        status, stdout, output = CHECK.run(drawn, *CHECK.options)
         self.assertEqual(status, 1, output)
-        self.assertEqual(stdout.strip().splitlines()[-1], "centroid: FAIL, 2 problems", output)
+        self.assertEqual(verdict(stdout), "centroid: FAIL, 2 problems", output)
 
 
 if __name__ == "__main__":

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
 """Tests of the geometry check on arrays drawn from tests/cases/geometry."""
 
-import subprocess
-import sys
-import tempfile
-import tomllib
 import unittest
-from pathlib import Path
 
-import klayout.db as db
-
-ROOT = Path(__file__).resolve().parent.parent
-CHECK = ROOT / "checks" / "geometry.py"
-CASES = ROOT / "tests" / "cases" / "geometry"
+from drawing import Drawing, bounds, box, grow, known, ring, squares
+from harness import CaseTests, Check, InputTests, add_case_tests
 
 LAYERS = {
     "nwell": (64, 20),
@@ -38,8 +30,6 @@ BASE_WIDTH = 410
 IMPLANT_SPLIT_INSET = 1500
 IMPLANT_ENCLOSURE = 125
 STRAP = 500
-CONTACT = 170
-CONTACT_PITCH = 500
 WIRE = 800
 
 DEFAULT_ROLES = """
@@ -49,62 +39,6 @@ D M S M D
 D M M M D
 D D D D D
 """
-
-
-def box(x0, y0, x1, y1):
-    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-
-def grow(b, by):
-    return (b[0] - by, b[1] - by, b[2] + by, b[3] + by)
-
-
-def ring(outline, width):
-    x0, y0, x1, y1 = outline
-    return [box(x0, y0, x1, y0 + width), box(x0, y1 - width, x1, y1), box(x0, y0, x0 + width, y1), box(x1 - width, y0, x1, y1)]
-
-
-def squares(area, margin=0):
-    """Contacts on their pitch, centred in an area."""
-    def fit(length):
-        room = length - 2 * margin - CONTACT
-        return room // CONTACT_PITCH + 1 if room >= 0 else 0
-
-    x0, y0, x1, y1 = area
-    columns, rows = fit(x1 - x0), fit(y1 - y0)
-    start_x = x0 + (x1 - x0 - ((columns - 1) * CONTACT_PITCH + CONTACT)) // 2
-    start_y = y0 + (y1 - y0 - ((rows - 1) * CONTACT_PITCH + CONTACT)) // 2
-    return [
-        box(start_x + c * CONTACT_PITCH, start_y + r * CONTACT_PITCH, start_x + c * CONTACT_PITCH + CONTACT, start_y + r * CONTACT_PITCH + CONTACT)
-        for r in range(rows)
-        for c in range(columns)
-    ]
-
-
-def bounds(boxes):
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-class Drawing:
-    def __init__(self, omit):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("dt_pnp_array")
-        self.omit = set(omit)
-
-    def draw(self, layer, *boxes):
-        if layer in self.omit:
-            return
-        index = self.layout.layer(*LAYERS[layer])
-        for b in boxes:
-            self.cell.shapes(index).insert(db.Box(*b))
-
-    def pin(self, layer, area, name):
-        number, _ = LAYERS[layer]
-        self.draw(layer, area)
-        self.cell.shapes(self.layout.layer(number, 16)).insert(db.Box(*area))
-        centre = ((area[0] + area[2]) // 2, (area[1] + area[3]) // 2)
-        self.cell.shapes(self.layout.layer(number, 5)).insert(db.Text(name, db.Trans(db.Vector(*centre))))
 
 
 def draw_unit(drawing, x, y, role):
@@ -159,12 +93,6 @@ def draw_unit(drawing, x, y, role):
     return centre
 
 
-def known(table, keys, what):
-    unknown = set(table) - keys
-    if unknown:
-        raise ValueError(f"unknown {what} keys: {', '.join(sorted(unknown))}")
-
-
 def draw_case(case, path):
     """Draws a case's array into a GDS file.
 
@@ -187,7 +115,7 @@ def draw_case(case, path):
     guard = array.get("ring", {})
     gap = guard.get("gap", 1000)
     width = guard.get("width", 500)
-    drawing = Drawing(array.get("omit_layers", []))
+    drawing = Drawing("dt_pnp_array", array.get("omit_layers", []), LAYERS)
     labels = array.get("labels", ["e1", "e8", "vss"])
 
     centre_position = (grid // 2 * PITCH, grid // 2 * PITCH)
@@ -253,97 +181,27 @@ def draw_case(case, path):
         if "e8" in labels:
             drawing.pin("met2", box(min(xs) - WIRE // 2, bus_y - WIRE, min(xs) + WIRE // 2, bus_y), "e8")
 
-    drawing.layout.write(str(path))
+    drawing.write(path)
 
 
-def run_check(path, *options, python_flags=()):
-    command = [sys.executable, *python_flags, str(CHECK), str(path), *options]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
+CHECK = Check("geometry", "dt_pnp_array", [], draw_case)
 
 
-class Cases(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
-
-    def check_case(self, path):
-        case = tomllib.loads(path.read_text())
-        gds = Path(self.folder.name) / "dt_pnp_array.gds"
-        draw_case(case, gds)
-        status, output = run_check(gds)
-        self.assertIn(case["expect"], ("pass", "fail"))
-        if case["expect"] == "pass":
-            self.assertEqual(status, 0, output)
-            self.assertIn("geometry: PASS", output)
-        else:
-            self.assertNotEqual(status, 0, output)
-            self.assertIn("geometry: FAIL", output)
-        for text in case.get("says", []):
-            self.assertIn(text, output)
-        for text in case.get("never_says", []):
-            self.assertNotIn(text, output)
+class Cases(CaseTests, unittest.TestCase):
+    check = CHECK
 
 
-def case_test(path):
-    return lambda self: self.check_case(path)
+add_case_tests(Cases)
 
 
-for case_path in sorted(CASES.glob("*.toml")):
-    setattr(Cases, f"test_{case_path.stem}", case_test(case_path))
-
-
-class Inputs(unittest.TestCase):
-    def setUp(self):
-        temporary = tempfile.TemporaryDirectory()
-        self.addCleanup(temporary.cleanup)
-        self.folder = Path(temporary.name)
-
-    def test_case_folder_is_there(self):
-        self.assertGreater(len(list(CASES.glob("*.toml"))), 10)
-
-    def test_missing_file_fails(self):
-        status, output = run_check(self.folder / "absent.gds")
-        self.assertEqual(status, 2, output)
-        self.assertIn("no such file", output)
-        self.assertIn("geometry: FAIL", output)
-
-    def test_garbled_file_fails(self):
-        garbled = self.folder / "garbled.gds"
-        garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-        status, output = run_check(garbled)
-        self.assertEqual(status, 2, output)
-        self.assertIn("not a readable GDS", output)
-
-    def test_truncated_file_fails(self):
-        whole = self.folder / "whole.gds"
-        draw_case({}, whole)
-        cut = self.folder / "cut.gds"
-        cut.write_bytes(whole.read_bytes()[: whole.stat().st_size // 2])
-        status, output = run_check(cut)
-        self.assertEqual(status, 2, output)
-        self.assertIn("not a readable GDS", output)
-
-    def test_other_cell_name_fails(self):
-        whole = self.folder / "whole.gds"
-        draw_case({}, whole)
-        status, output = run_check(whole, "--cell", "dt_other")
-        self.assertEqual(status, 2, output)
-        self.assertIn("has no cell dt_other", output)
-
-    def test_python_without_klayout_fails(self):
-        whole = self.folder / "whole.gds"
-        draw_case({}, whole)
-        # -S keeps site-packages, where klayout is installed, off the path
-        status, output = run_check(whole, python_flags=["-S"])
-        self.assertEqual(status, 2, output)
-        self.assertIn("has no klayout module", output)
+class Inputs(InputTests, unittest.TestCase):
+    check = CHECK
 
     def test_centroid_against_hand_calculation(self):
         # A move of (240, 320) nm is 400 nm long, and eight units share it.
         moved = self.folder / "moved.gds"
         draw_case({"array": {"move": [{"column": 1, "row": 1, "dx": 240, "dy": 320}]}}, moved)
-        status, output = run_check(moved)
+        status, _, output = CHECK.run(moved)
         self.assertNotEqual(status, 0, output)
         expected = (240**2 + 320**2) ** 0.5 / 8
         self.assertEqual(expected, 50.0)

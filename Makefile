@@ -19,6 +19,7 @@ test: build checks
 	$(PYTHON_EXE) checks/test_geometry.py
 	$(PYTHON_EXE) checks/test_centroid.py
 	$(PYTHON_EXE) checks/test_rings.py
+	$(PYTHON_EXE) benches/test_benches.py
 	signoff run signoff/reference.toml
 
 checks: check-geometry check-centroid check-rings
@@ -28,6 +29,8 @@ check-geometry: build
 
 check-centroid: build
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_nmos_pair.gds --cell dt_nmos_pair --device ga --device gb --dummy vss
+	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_pmos_mirror.gds --cell dt_pmos_mirror --by drain --gate gate --source vdd --dummy vdd \
+		--device out_a --device out_b --device out_c --device out_d --device out_e
 
 # dt_guard_ring also stands in for the LVS that signoff can't run on a cell with no device
 check-rings: build

@@ -11,12 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class Check:
     """A layout check under test: its script, its case folder, the cell it reads, its other options
-    and the test's own way of drawing a case into a GDS file."""
+    and the test's own way of drawing a case into a GDS file. The case folder is tests/cases/ and
+    the check's name, or a folder inside that one."""
 
-    def __init__(self, name, cell, arguments, draw_case):
+    def __init__(self, name, cell, arguments, draw_case, folder=None):
         self.name = name
         self.script = ROOT / "checks" / f"{name}.py"
         self.cases = ROOT / "tests" / "cases" / name
+        if folder:
+            self.cases = self.cases / folder
         self.cell = cell
         self.arguments = list(arguments)
         self.options = ["--cell", cell, *arguments]

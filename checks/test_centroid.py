@@ -5,6 +5,7 @@ import unittest
 
 from drawing import VIA, Drawing, box, grow, known, ring, square, squares
 from harness import CaseTests, Check, InputTests, add_case_tests, verdict
+from mirror_drawing import FINGER_PITCH, ISLAND_PITCH, draw_mirror
 
 LENGTH = 2000
 HEIGHT = 4000
@@ -245,6 +246,50 @@ class Inputs(InputTests, unittest.TestCase):
         status, stdout, output = CHECK.run(drawn, *CHECK.options)
         self.assertEqual(status, 1, output)
         self.assertEqual(verdict(stdout), "centroid: FAIL, 2 problems", output)
+
+
+MIRROR_CHECK = Check(
+    "centroid", "dt_pmos_mirror",
+    ["--by", "drain", "--gate", "gate", "--source", "vdd", "--dummy", "vdd",
+     *[argument for output in "abcde" for argument in ("--device", f"out_{output}")]],
+    draw_mirror, folder="mirror",
+)
+
+
+class MirrorCases(CaseTests, unittest.TestCase):
+    check = MIRROR_CHECK
+
+
+add_case_tests(MirrorCases)
+
+
+class MirrorInputs(InputTests, unittest.TestCase):
+    check = MIRROR_CHECK
+
+    def test_drain_mode_without_gate_fails(self):
+        options = ["--by", "drain", "--source", "vdd", "--dummy", "vdd", "--device", "out_a"]
+        self.assertNotChecked(*MIRROR_CHECK.run(self.whole, *options), "--by drain needs --gate and --source")
+
+    def test_gate_option_in_gate_mode_fails(self):
+        options = ["--gate", "gate", "--dummy", "vdd", "--device", "out_a"]
+        self.assertNotChecked(*MIRROR_CHECK.run(self.whole, *options), "--gate and --source go with --by drain")
+
+    def test_gate_given_as_device_fails(self):
+        options = ["--by", "drain", "--gate", "gate", "--source", "vdd", "--dummy", "vdd", "--device", "gate"]
+        self.assertNotChecked(*MIRROR_CHECK.run(self.whole, *options), "both a device and the gate")
+
+    def test_unequal_lengths_against_hand_calculation(self):
+        # out_c's fingers sit at 8000 - 1500 = 6500 nm and 24000 + 1500 = 25500 nm, and the gates
+        # span -2500 to 34500 nm, centred at 16000 nm. With the first finger 2400 nm long, weighed
+        # by area, out_c's centroid is at (2400 * 6500 + 2000 * 25500) / 4400 = 15136.364 nm.
+        drawn = self.folder / "unequal.gds"
+        draw_mirror({"mirror": {"finger": [{"index": 3, "length": 2400}]}}, drawn)
+        status, _, output = MIRROR_CHECK.run(drawn, *MIRROR_CHECK.options)
+        self.assertEqual((ISLAND_PITCH - FINGER_PITCH // 2, 3 * ISLAND_PITCH + FINGER_PITCH // 2), (6500, 25500))
+        self.assertAlmostEqual((2400 * 6500 + 2000 * 25500) / 4400 - 16000, -863.636, places=3)
+        self.assertEqual(status, 1, output)
+        self.assertIn("centroid out_c: 2 fingers, offset 863.636 nm (dx -863.636, dy 0.000)", output)
+        self.assertIn("worst centroid: out_c, 863.636 nm, limit 5 nm", output)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,13 @@
 
 use std::ops::{Add, Sub};
 
+use crate::tech::rules::GRID;
+
+/// A coordinate rounded down to the manufacturing grid.
+pub fn snap(value: i64) -> i64 {
+    value.div_euclid(GRID) * GRID
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Default)]
 pub struct Point {
     pub x: i64,
@@ -64,9 +71,9 @@ impl Rect {
         self.width() * self.height()
     }
 
-    /// Centre, rounded down to the nanometre.
+    /// Centre, rounded down to the manufacturing grid.
     pub fn centre(&self) -> Point {
-        Point::new((self.x0 + self.x1).div_euclid(2), (self.y0 + self.y1).div_euclid(2))
+        Point::new(snap((self.x0 + self.x1).div_euclid(2)), snap((self.y0 + self.y1).div_euclid(2)))
     }
 
     pub fn grow(&self, by: i64) -> Rect {
@@ -133,7 +140,8 @@ pub fn square_array(area: &Rect, size: i64, pitch: i64, margin: i64) -> Vec<Rect
     let (columns, rows) = (fit(area.width()), fit(area.height()));
     let span_x = (columns - 1).max(0) * pitch + size;
     let span_y = (rows - 1).max(0) * pitch + size;
-    let start = Point::new(area.x0 + (area.width() - span_x) / 2, area.y0 + (area.height() - span_y) / 2);
+    // The offsets are snapped, so squares in an area on the grid stay on it.
+    let start = Point::new(area.x0 + snap((area.width() - span_x) / 2), area.y0 + snap((area.height() - span_y) / 2));
     let mut squares = Vec::new();
     for row in 0..rows {
         for column in 0..columns {
@@ -183,6 +191,17 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn squares_and_centres_stay_on_the_grid() {
+        let area = Rect::new(0, 0, 355, 1005);
+        for square in square_array(&area, 170, 500, 0) {
+            assert_eq!((square.x0 % GRID, square.y0 % GRID), (0, 0), "{square:?}");
+            assert!(area.contains(&square));
+        }
+        assert_eq!(Rect::new(0, 0, 455, 1385).centre(), Point::new(225, 690));
+        assert_eq!(snap(-3), -5);
     }
 
     #[test]

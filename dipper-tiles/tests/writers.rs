@@ -6,7 +6,8 @@ use dipper_tiles::device::mos::MosNets;
 use dipper_tiles::device::{Mos, MosKind, PnpUnit};
 use dipper_tiles::geometry::{Point, Rect};
 use dipper_tiles::primitive::pair::input_pair;
-use dipper_tiles::primitive::{guard_ring_cell, pair, pnp_array, PnpArrayParams};
+use dipper_tiles::primitive::mirror::reference_mirror;
+use dipper_tiles::primitive::{guard_ring_cell, mirror, pair, pnp_array, PnpArrayParams};
 use dipper_tiles::tech::MET1;
 use dipper_tiles::write::{gds, spice};
 use gds21::{GdsElement, GdsLibrary};
@@ -75,7 +76,7 @@ fn read_back(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
 #[test]
 fn gds_reads_back_with_the_same_shapes_layers_and_labels() {
     let pfet_pair = pair(&Mos { kind: MosKind::Pfet, ..input_pair() }).unwrap();
-    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair];
+    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap()];
     for cell in cells {
         assert_eq!(read_back(&cell), shapes_of(&cell), "{}", cell.name());
     }

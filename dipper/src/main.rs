@@ -7,7 +7,8 @@ use std::time::Instant;
 
 use dipper_tiles::cell::Cell;
 use dipper_tiles::device::{Mos, MosKind};
-use dipper_tiles::primitive::{guard_ring_cell, pair, pnp_array, PnpArrayParams};
+use dipper_tiles::primitive::mirror::reference_mirror;
+use dipper_tiles::primitive::{guard_ring_cell, mirror, pair, pnp_array, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs};
 use dipper_tiles::tech::Tech;
@@ -97,6 +98,7 @@ fn build(options: &Options) -> Result<(), String> {
         pnp_array(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?,
         guard_ring_cell(),
         pair(&device).map_err(|e| format!("pair: {e}"))?,
+        mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,
     ];
 
     for cell in &cells {

@@ -28,7 +28,7 @@ fn build_writes_gds_and_spice_and_prints_its_time() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
-    for cell in ["dt_guard_ring", "dt_nmos_pair"] {
+    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror"] {
         assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
         assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
     }

@@ -242,6 +242,15 @@ impl Row<'_> {
     /// Draws the row with its diffusion's lower-left corner at the origin and records one
     /// instance for each device.
     pub fn draw(&self, cell: &mut Cell, origin: Point) -> RowShapes {
+        let shapes = self.draw_only(cell, origin);
+        let mut instances = Instances::new(self.kind, self.width, self.length, self.bulk);
+        instances.add(self, &shapes);
+        instances.record(cell);
+        shapes
+    }
+
+    /// Draws the row and records nothing, for devices whose fingers span several rows.
+    pub fn draw_only(&self, cell: &mut Cell, origin: Point) -> RowShapes {
         assert_eq!(self.strips.len(), self.slots.len() + 1, "a row of {} gates needs {} strips", self.slots.len(), self.slots.len() + 1);
         for (index, slot) in self.slots.iter().enumerate() {
             let device = &self.devices[slot.device];
@@ -288,24 +297,24 @@ impl Row<'_> {
             strips.push(metal);
         }
 
-        // gates, each with its own contacted head
-        let head_width = self.length.max(rules::LICON_SIZE + 2 * rules::POLY_LICON_ENCLOSURE);
+        // gates, each with its own contacted head, widened evenly on the grid under a short gate
+        let narrowest = rules::LICON_SIZE + 2 * rules::POLY_LICON_ENCLOSURE;
+        let overhang = ((narrowest - self.length).max(0) + 2 * rules::GRID - 1) / (2 * rules::GRID) * rules::GRID;
         let mut gates = Vec::new();
         let mut heads = Vec::new();
         let mut npc: [Option<Rect>; 2] = [None, None];
         for (index, slot) in self.slots.iter().enumerate() {
             let x0 = origin.x + STRIP + index as i64 * pitch;
             let gate = Rect::new(x0, diff.y0, x0 + self.length, diff.y1);
-            let centre = gate.centre().x;
             let (contacts_y0, side) = match slot.head {
                 Head::Above => (diff.y1 + HEAD_CLEARANCE, 0),
                 Head::Below => (diff.y0 - HEAD_CLEARANCE - rules::LICON_SIZE, 1),
             };
             let contacts_y1 = contacts_y0 + rules::LICON_SIZE;
             let head = Rect::new(
-                centre - head_width / 2,
+                gate.x0 - overhang,
                 contacts_y0 - rules::POLY_LICON_ENCLOSURE_ONE_WAY,
-                centre - head_width / 2 + head_width,
+                gate.x1 + overhang,
                 contacts_y1 + rules::POLY_LICON_ENCLOSURE_ONE_WAY,
             );
             let finger = match slot.head {
@@ -339,15 +348,50 @@ impl Row<'_> {
             drawn.push(cut);
         }
 
-        for (index, device) in self.devices.iter().enumerate() {
-            let own: Vec<&Rect> = gates.iter().zip(&self.slots).filter(|(_, slot)| slot.device == index).map(|(gate, _)| gate).collect();
-            assert!(!own.is_empty(), "{} has no finger in the row", device.name);
-            let count = own.len() as i64;
+        RowShapes { diff, gates, strips, heads, bounds: bounds(&drawn).expect("a row draws shapes") }
+    }
+}
+
+/// Fingers gathered device by device over one or more rows of one size, each device recorded as
+/// one instance at the mean of its gates.
+pub struct Instances<'a> {
+    kind: MosKind,
+    width: i64,
+    length: i64,
+    bulk: &'a str,
+    devices: Vec<(RowDevice<'a>, Vec<Rect>)>,
+}
+
+impl<'a> Instances<'a> {
+    pub fn new(kind: MosKind, width: i64, length: i64, bulk: &'a str) -> Instances<'a> {
+        Instances { kind, width, length, bulk, devices: Vec::new() }
+    }
+
+    pub fn add(&mut self, row: &Row<'a>, shapes: &RowShapes) {
+        assert!(
+            (row.kind, row.width, row.length, row.bulk) == (self.kind, self.width, self.length, self.bulk),
+            "a row of another size or bulk can't join these instances"
+        );
+        for (slot, gate) in row.slots.iter().zip(&shapes.gates) {
+            let device = row.devices[slot.device];
+            match self.devices.iter_mut().find(|(known, _)| known.name == device.name) {
+                Some((known, gates)) => {
+                    assert_eq!(*known, device, "{} is listed twice with other nets", device.name);
+                    gates.push(*gate);
+                }
+                None => self.devices.push((device, vec![*gate])),
+            }
+        }
+    }
+
+    pub fn record(self, cell: &mut Cell) {
+        for (device, gates) in self.devices {
+            let count = gates.len() as i64;
             let centre = Point::new(
-                own.iter().map(|gate| gate.x0 + gate.x1).sum::<i64>() / (2 * count),
-                own.iter().map(|gate| gate.y0 + gate.y1).sum::<i64>() / (2 * count),
+                gates.iter().map(|gate| gate.x0 + gate.x1).sum::<i64>() / (2 * count),
+                gates.iter().map(|gate| gate.y0 + gate.y1).sum::<i64>() / (2 * count),
             );
-            let mos = Mos { kind: self.kind, width: self.width, length: self.length, fingers: own.len() as u32 };
+            let mos = Mos { kind: self.kind, width: self.width, length: self.length, fingers: gates.len() as u32 };
             cell.record(Device {
                 name: device.name.to_string(),
                 model: self.kind.model(),
@@ -356,8 +400,6 @@ impl Row<'_> {
                 centre,
             });
         }
-
-        RowShapes { diff, gates, strips, heads, bounds: bounds(&drawn).expect("a row draws shapes") }
     }
 }
 
@@ -440,6 +482,21 @@ mod tests {
         assert_eq!(diff.height(), 1500);
         assert!(cell.shapes().iter().any(|shape| shape.layer == NWELL && shape.rect.contains(&diff.grow(rules::NWELL_ENCLOSURE))));
         assert!(cell.shapes().iter().all(|shape| shape.rect.x0 % GRID == 0 && shape.rect.y1 % GRID == 0));
+    }
+
+    #[test]
+    fn heads_of_short_gates_are_wide_enough_and_on_the_grid() {
+        for length in [150, 155, 265, 270, 455] {
+            let mut cell = Cell::new("device", &["d", "g", "s", "b"]);
+            nfet(1000, length, 2).draw(&mut cell, Point::new(0, 0), "m1", NETS);
+            let heads: Vec<Rect> = cell.shapes().iter().filter(|shape| shape.layer == POLY && shape.rect.height() == 330).map(|shape| shape.rect).collect();
+            assert_eq!(heads.len(), 2, "{length}");
+            for head in heads {
+                assert!(head.width() >= 270 && head.width() >= length, "{length}: {head:?}");
+                assert_eq!((head.x0 % GRID, head.x1 % GRID), (0, 0), "{length}: {head:?}");
+            }
+            assert!(cell.shapes().iter().all(|shape| [shape.rect.x0, shape.rect.x1, shape.rect.y0, shape.rect.y1].iter().all(|v| v % GRID == 0)));
+        }
     }
 
     #[test]

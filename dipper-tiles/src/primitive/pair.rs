@@ -6,7 +6,7 @@ use super::guard_ring::{GuardRing, Tap, Well};
 use crate::cell::Cell;
 use crate::device::mos::{Head, Row, RowDevice, RowShapes, Slot};
 use crate::device::{Mos, MosKind};
-use crate::geometry::{bounds, square_array, Point, Rect};
+use crate::geometry::{bounds, snap, square_array, Point, Rect};
 use crate::tech::{rules, MET1, MET2, VIA1};
 
 #[derive(Debug, PartialEq, Eq)]
@@ -136,8 +136,8 @@ pub fn pair(device: &Mos) -> Result<Cell, PairError> {
 
     // drain and tail buses on met2, out to the right past the ring
     let extent = ring.extent();
-    let band = device.width / 3;
-    for (net, centre) in [("da", drawn.diff.y0 + 5 * band / 2), ("tail", middle), ("db", drawn.diff.y0 + band / 2)] {
+    let band = snap(device.width / 3);
+    for (net, centre) in [("da", drawn.diff.y0 + snap(5 * band / 2)), ("tail", middle), ("db", drawn.diff.y0 + snap(band / 2))] {
         let own: Vec<&Rect> = drawn.strips.iter().zip(&main.strips).filter(|(_, strip)| **strip == net).map(|(metal, _)| metal).collect();
         let y0 = centre - bus / 2;
         let line = Rect::new(own[0].x0, y0, extent.x1 + STUB, y0 + bus);

@@ -2,7 +2,7 @@ CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS := build/gds
 
-.PHONY: all build fit test clean check-geometry check-centroid check-rings checks
+.PHONY: all build fit test clean check-geometry check-centroid check-rings checks figures
 
 all: build
 
@@ -36,6 +36,10 @@ check-centroid: build
 check-rings: build
 	$(PYTHON_EXE) checks/rings.py $(GDS)/dt_guard_ring.gds --cell dt_guard_ring --ring vss:p --ring vdd:n
 	$(PYTHON_EXE) checks/rings.py $(GDS)/dt_nmos_pair.gds --cell dt_nmos_pair --ring vss:p
+
+# pictures for the documents, committed
+figures: build
+	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_pmos_mirror.gds doc/figures/dt_pmos_mirror.png --cell dt_pmos_mirror
 
 clean:
 	rm -rf build

@@ -26,7 +26,8 @@ optran 0 0 0 2u 300u 0
 op
 let gate_transient[0] = v(gate)
 let gate_v = v(gate)
-print gate_v
+let unit_gm_id = @m.xdiode.msky130_fd_pr__pfet_01v8[gm]/abs(@m.xdiode.msky130_fd_pr__pfet_01v8[id])
+print gate_v unit_gm_id
 
 * output resistance of out_c
 * We take it from AC at 1 Hz rather than from two DC points. A cascoded output

@@ -20,7 +20,7 @@ set numdgt=10
 """
 
 OUTPUTS = ["out_a", "out_b", "out_c", "out_d", "out_e"]
-MIRROR_FIGURES = ["gate_v", "rout_c_mohm", *(f"{name}_error_pct" for name in OUTPUTS), "ab_error_pct", "gate_shift_uv"]
+MIRROR_FIGURES = ["gate_v", "rout_c_mohm", *(f"{name}_error_pct" for name in OUTPUTS), "ab_error_pct", "gate_shift_uv", "unit_gm_id"]
 
 # core's PTAT current and node voltage
 CURRENT_TABLE = {-40: 0.74e-6, 27: 0.95e-6, 125: 1.26e-6}
@@ -149,6 +149,10 @@ class MirrorBench(unittest.TestCase):
                     self.assertAlmostEqual(figures[name] / value, 1, delta=1e-6)
                 else:
                     self.assertAlmostEqual(figures[name], value, delta=1e-4)
+        with self.subTest(figure="unit_gm_id"):
+            # gm/ID of a MOS device lies below 1/UT, its weak-inversion bound, whatever its size
+            thermal_voltage = 8.617333e-5 * (temp + 273.15)
+            self.assertTrue(0 < figures["unit_gm_id"] < 1 / thermal_voltage, figures["unit_gm_id"])
         with self.subTest(figure="gate_shift_uv"):
             load = GATE_LOADS.get(stand_in, 0)
             settled, bare = diode_voltages(temp, vdd, [ptat_current(temp) + load, ptat_current(temp)])

@@ -16,10 +16,11 @@ only read the plan, and nothing was simulated for them. We redid their
 arithmetic and it holds for the plan as written. The fixes of R1 to R11 are in
 the plan. S1 to S4 concern parts that are not built, so their fix is a rule
 that the part must follow. So far the PNP array ``dt_pnp_array``, the
-guard ring cell ``dt_guard_ring`` and the input pair ``dt_nmos_pair`` are
-built. All three pass signoff's DRC and extraction, and the PNP array and the
-pair pass its LVS. signoff's LVS can't run on the guard ring cell, which holds
-no device, so our ring check stands in for it. The tests of R9 and
+guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair`` and the
+mirror ``dt_pmos_mirror`` are built. All four pass signoff's DRC and
+extraction, and all but the guard ring pass its LVS. signoff's LVS can't run
+on the guard ring cell, which holds no device, so our ring check stands in
+for it. The tests of R9 and
 the sizing tests named for R3, R8 and R11 exist, and the rest come with the
 parts that they name.
 
@@ -45,7 +46,9 @@ parts that they name.
      - Rows vref_supply and line_regulation at ss_cold, fs_cold and
        ss_lowres_cold, and the op-amp bench of the gate line's lowest level
        at ss, -40 °C, 1.4 V. Comes with the op-amp and the assembled
-       reference (not built yet).
+       reference (not built yet). The mirror's own bench already holds the
+       gate line above 0.1 V with a kit diode of the unit's size (row
+       mirror_gate, 0.207 V at ss_cold in the signoff run of 2026-12-25).
    * - R2
      - high
      - The settling band was centred on ``vref`` at 300 µs. A block that
@@ -80,7 +83,10 @@ parts that they name.
      - R2 and R5 are drawn at 2.85 µm width and each mirror device gets about
        300 µm². The budget is held at 125 °C with an aim of 0.9%.
      - Row vref_mismatch at all five process corners. Comes with the Monte
-       Carlo bench (not built yet).
+       Carlo bench (not built yet). The mirror's row mirror_ab_mismatch
+       holds branch A against branch B: 40 samples of the drawn 300 µm²
+       unit gave 0.761%, so the unit is W 60 L 15, 900 µm², which gave
+       0.454% against 0.6% (``doc/mirror.md``).
    * - R5
      - medium
      - The supply budget left out the NMOS diode branch that biases the tail,

@@ -103,6 +103,29 @@ The pair takes any even finger count, and a finger of at least 1.38 µm, which h
 | DRC, LVS, extraction | pass | the same run |
 | Centroid offset of A and B | 0.000 nm each | `make check-centroid`, 2026-12-25 |
 
+### dt_pmos_mirror
+
+The reference's mirror: five outputs `out_a` to `out_e` of one pfet_01v8 unit each, W 60 µm and L 15 µm in four fingers of 15 µm, each finger under a cascode 15 µm wide and 0.5 µm long. The fingers run a a b b c c d d e e e e d d c c b b a a, so every output shares the row's centroid, with a dummy on `vdd` at each end of both rows and an n-tap ring on `vdd`. There is no diode unit, because the op-amp's M8 sets the gate line. The unit's size, the bench and the results are explained in [the mirror's document](doc/mirror.md).
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd` | met1, on the ring's left side | sources, n-well, dummies and ring |
+| `gate` | met2, below the ring | gates of the mirror fingers |
+| `cascode` | met2, above the ring | gates of the cascodes |
+| `out_a` to `out_e` | met2, right of the ring | drains of each output's cascodes |
+
+| Figure | Value | Run |
+|---|---|---|
+| Instances | 20 mirror fingers `w=15 l=15 nf=1`, 20 cascodes `w=15 l=0.5 nf=1`, 4 dummies | `dipper build`, 2026-12-25 |
+| Area | 13078 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Wiring capacitance | 1927 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+| Lowest `gate_v`, at ss_cold | 0.207 V (at least 0.1 V) | the same run |
+| Largest output error, any corner | below 1e-8% (within 1%) | the same run |
+| Lowest output resistance of `out_c`, at fs_cold | 2057 MΩ (at least 100 MΩ) | the same run |
+| σ of `out_b` against `out_a`, 40 samples at tt | 0.454% (at most 0.6%) | the same run |
+| Centroid offset of each output | 0.000 nm | `make check-centroid`, 2026-12-25 |
+
 ## Layout checks
 
 ### Geometry check
@@ -130,6 +153,8 @@ The units' collector rings abut into a closed contour on the outline, so they ne
 
 `checks/centroid.py` reads a pair's GDS and takes each gate as poly over diffusion. It follows the poly through its contacts and metals to the label of its net, so each finger belongs to the device whose gate net it is on, and fingers on the dummy net are only counted. A device's centroid is the area-weighted mean of its gates, and the pair's centre is the centre of the box around both devices' gates. The check fails when a device's centroid lies more than 5 nm from that centre, when a finger is on no labelled net or on another net, when a device has no finger, or when the file, a layer or a label is missing. `make check-centroid` runs it on `dt_nmos_pair`, and `checks/test_centroid.py` draws the cases of `tests/cases/centroid/`. Among them are an A B A B pair, one finger moved just inside and just past 5 nm, and unequal offsets of A and B in both orders.
 
+The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror`, and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
+
 ### Ring check
 
 `checks/rings.py` checks that each ring it is given is a closed tap of its kind on its own labelled net, that the rings nest in the order given, and that every diffusion lies inside the innermost one. An n-tap that leaves its n-well fails too. LVS can't see a ring with a gap in one side, because the open ring is still one net, so this check catches it (case `p_ring_slot`), and a missing ring label fails here as well (case `label_missing`). `make check-rings` runs it on `dt_guard_ring` and on the ring of `dt_nmos_pair`, and `checks/test_rings.py` draws the cases of `tests/cases/rings/`.
@@ -153,9 +178,10 @@ The reference is sized in Rust from the equations of the paper, with VBE(T) of t
 | `dipper-tiles/` | the library: `tech`, `geometry`, `cell`, `device` and `primitive` (a file each), `sizing`, `ngspice`, `write` |
 | `dipper/` | the command-line program |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | the benches of `signoff/reference.toml` and their tests on stand-in cells |
 | `tests/cases/` | test inputs and expected outputs that we write |
 | `tests/fixtures/` | copies of the plan's study decks that the sizing tests run |
 | `sizing/` | the committed fit of the kit's devices |
 | `tests/faults/` | patches of the planted faults |
 | `checks/` | the layout checks and their tests |
-| `doc/` | the design review table and the sizing |
+| `doc/` | the design review table, the sizing, the mirror, and in `doc/figures/` pictures rendered from built cells with their generator |

@@ -84,9 +84,9 @@ parts that they name.
        300 µm². The budget is held at 125 °C with an aim of 0.9%.
      - Row vref_mismatch at all five process corners. Comes with the Monte
        Carlo bench (not built yet). The mirror's row mirror_ab_mismatch
-       holds branch A against branch B: 40 samples of the drawn 300 µm²
-       unit gave 0.761%, so the unit is W 60 L 15, 900 µm², which gave
-       0.454% against 0.6% (``doc/mirror.md``).
+       holds branch A against branch B. 40 samples of a W 40 L 10 unit
+       (400 µm²) gave 0.761%, so the unit is W 60 L 15 (900 µm²), which
+       gave 0.454% against 0.6% (``doc/mirror.md``).
    * - R5
      - medium
      - The supply budget left out the NMOS diode branch that biases the tail,

@@ -106,7 +106,7 @@ fn build(options: &Options) -> Result<(), String> {
         let mut bytes = Vec::new();
         gds::library(&[cell]).write(&mut bytes).map_err(|e| format!("{}: GDS: {e:?}", cell.name()))?;
         write(&gds_path, &bytes)?;
-        write(&options.out.join("spice").join(format!("{}.spice", cell.name())), spice::subcircuit(cell).as_bytes())?;
+        write(&options.out.join("spice").join(format!("{}.spice", cell.name())), spice::netlist(cell).as_bytes())?;
         println!("{}: {} shapes, {} devices", cell.name(), cell.shapes().len(), cell.devices().len());
     }
     println!("built {} cells into {} in {:.2} s", cells.len(), options.out.display(), started.elapsed().as_secs_f64());

@@ -1,6 +1,6 @@
 //! GDS through gds21, one structure a cell.
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem};
 
 use crate::cell::Cell;
 use crate::geometry::Rect;
@@ -17,9 +17,23 @@ fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
     .into()
 }
 
-/// The cell's structure: every shape, then each pin as a pin shape with its label at the centre.
+/// The cell's structure: every shape, each pin as a pin shape with its label at the centre, and a
+/// reference to each instance's structure.
 pub fn structure(cell: &Cell) -> GdsStruct {
     let mut structure = GdsStruct::new(cell.name());
+    for instance in cell.instances() {
+        let (reflected, angle) = instance.orientation.reflected_and_angle();
+        let strans = (reflected || angle != 0.0).then(|| GdsStrans { reflected, angle: (angle != 0.0).then_some(angle), ..Default::default() });
+        structure.elems.push(
+            GdsStructRef {
+                name: instance.cell.name().to_string(),
+                xy: GdsPoint::new(instance.origin.x as i32, instance.origin.y as i32),
+                strans,
+                ..Default::default()
+            }
+            .into(),
+        );
+    }
     for shape in cell.shapes() {
         structure.elems.push(boundary(shape.layer, &shape.rect));
     }
@@ -40,9 +54,15 @@ pub fn structure(cell: &Cell) -> GdsStruct {
     structure
 }
 
-/// A library in nanometre database units.
+/// A library in nanometre database units, holding the given cells and every cell below them.
 pub fn library(cells: &[&Cell]) -> GdsLibrary {
     let mut library = GdsLibrary::new("dipper_tiles");
-    library.structs = cells.iter().map(|cell| structure(cell)).collect();
+    for cell in cells {
+        for member in cell.hierarchy() {
+            if !library.structs.iter().any(|known| known.name == member.name()) {
+                library.structs.push(structure(member));
+            }
+        }
+    }
     library
 }

@@ -41,6 +41,10 @@ The netlist lists one instance a device with `w`, `l` and `nf`. Both the kit's m
 
 A device on its own joins its gates on a met1 bar above the diffusion, its sources on a met1 bar below and its drains on a met2 bus across the middle. A primitive puts fingers of several devices on one diffusion with `Row` and wires them itself. Single nfets and pfets at the least size with one to four fingers, a 5 µm by 4 µm nfet, dt_pmos_pair and small pairs of both kinds passed DRC, LVS and extraction in a scratch run of `signoff` outside the project on 2026-12-25. They are not cells of the library, so CI doesn't run them.
 
+## Hierarchy
+
+A block places the cells of a `Library` with `Cell::place`, giving each port of the placed cell exactly one net of the block. The GDS then holds each cell once with structure references to it, and the netlist lists the placed cells' subcircuits first and an `X` line for each instance, so each file stands alone. Instances may be mirrored about either axis or turned by 180°. An unknown cell, an instance name used twice, a port left unconnected, connected twice or not on the cell, and an origin off the 5 nm grid are refused. signoff's LVS extracts a block flat and netgen flattens the schematic's subcircuits to match it. A scratch block of two `dt_nmos_pair` instances passed DRC, LVS and extraction that way on 2026-12-25.
+
 ## Cells
 
 ### dt_pnp_array

@@ -47,6 +47,10 @@ pub const MCON: Layer = Layer::new("mcon", 67, 44);
 pub const MET1: Layer = Layer::new("met1", 68, 20);
 pub const VIA1: Layer = Layer::new("via", 68, 44);
 pub const MET2: Layer = Layer::new("met2", 69, 20);
+pub const MET3: Layer = Layer::new("met3", 70, 20);
+pub const VIA3: Layer = Layer::new("via3", 70, 44);
+pub const MET4: Layer = Layer::new("met4", 71, 20);
+pub const CAPM: Layer = Layer::new("capm", 89, 44);
 
 /// Rules in nanometres, taken from the kit's periphery rules, each with its rule name.
 pub mod rules {
@@ -97,6 +101,20 @@ pub mod rules {
     pub const NWELL_WIDTH: i64 = 840;
     /// via.4a, met1 and met2 enclosure of via1 all round
     pub const VIA1_ENCLOSURE_ALL: i64 = 55;
+    /// via3.1
+    pub const VIA3_SIZE: i64 = 200;
+    /// via3.2 is 200; at exactly that spacing Magic reads the cuts on a MIM plate as one contact
+    pub const VIA3_PITCH: i64 = 400;
+    /// m4.3 asks 65 of met4 around via3
+    pub const MET4_VIA3_ENCLOSURE: i64 = 100;
+    /// capm.2a
+    pub const CAPM_SPACING: i64 = 840;
+    /// capm.2b, between bottom plates taken as capm grown by 140
+    pub const BOTTOM_PLATE_SPACING: i64 = 1200;
+    /// capm.3, met3 enclosure of capm
+    pub const MET3_CAPM_ENCLOSURE: i64 = 140;
+    /// capm.4, capm enclosure of via3
+    pub const CAPM_VIA3_ENCLOSURE: i64 = 140;
     /// Manufacturing grid
     pub const GRID: i64 = 5;
 }

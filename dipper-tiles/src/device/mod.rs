@@ -1,8 +1,10 @@
 //! Kit devices, each drawn on the layers that make Magic extract it.
 
+pub mod mim_cap;
 pub mod mos;
 pub mod pnp;
 
+pub use mim_cap::{MimCap, MimError};
 pub use mos::{Mos, MosError, MosKind};
 pub use pnp::PnpUnit;
 

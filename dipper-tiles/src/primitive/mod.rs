@@ -1,11 +1,13 @@
 //! Primitives drawn from kit devices, each a cell of its own.
 
 pub mod guard_ring;
+pub mod mim_cap;
 pub mod mirror;
 pub mod pair;
 pub mod pnp_array;
 
 pub use guard_ring::{guard_ring_cell, GuardRing, RingError, Tap, Well};
+pub use mim_cap::{mim_cap, MimCapError, MimCapParams};
 pub use mirror::{mirror, MirrorError, MirrorParams, Output};
 pub use pair::{pair, PairError};
 pub use pnp_array::{centroid_offsets, check_centroids, pnp_array, ParamError, PnpArrayParams, PnpPlacement, Role, PNP_ARRAY_PORTS};

@@ -1,0 +1,40 @@
+use dipper_tiles::primitive::mim_cap;
+use dipper_tiles::primitive::mim_cap::reference_mim_cap;
+use dipper_tiles::write::spice;
+
+/// The capacitance in fF of every MIM instance of a netlist, from its w and l in microns.
+///
+/// The coefficients are those of the kit's typical r+c corner: camimc = 2.00 fF/um² and
+/// cpmimc = 0.19 fF/um. The kit's card of sky130_fd_pr__cap_mim_m3_1 adds m3_dw = -0.025 um of
+/// the r+c model parameters to w and l, and takes camimc * wc * lc + cpmimc * 2 * (wc + lc).
+fn capacitance(netlist: &str) -> f64 {
+    let mut total = 0.0;
+    for line in netlist.lines().filter(|line| line.contains("sky130_fd_pr__cap_mim_m3_1")) {
+        let value = |key: &str| -> f64 {
+            let word = line.split_whitespace().find_map(|word| word.strip_prefix(key)).unwrap_or_else(|| panic!("no {key} in {line}"));
+            word.parse().unwrap_or_else(|_| panic!("garbled {key} in {line}"))
+        };
+        let (width, length) = (value("w=") - 0.025, value("l=") - 0.025);
+        total += 2.00 * width * length + 0.19 * 2.0 * (width + length);
+    }
+    total
+}
+
+/// dt_mim_cap is nine plates of 28.705 um square. With wc = lc = 28.705 - 0.025 = 28.680 um a
+/// plate holds 2.00 * 28.680² + 0.19 * 2 * (28.680 + 28.680) = 1645.0848 + 21.7968 = 1666.8816 fF,
+/// and nine hold 15001.93 fF, 0.013% over 15 pF.
+#[test]
+fn reference_cap_is_fifteen_picofarads_within_one_percent() {
+    let netlist = spice::subcircuit(&mim_cap(&reference_mim_cap()).unwrap());
+    assert_eq!(netlist.matches("sky130_fd_pr__cap_mim_m3_1").count(), 9);
+    let total = capacitance(&netlist);
+    assert!((total - 15001.9344).abs() < 1e-6, "{total} fF");
+    assert!((total / 15_000.0 - 1.0).abs() < 0.01, "{total} fF is not within 1% of 15 pF");
+}
+
+#[test]
+fn card_sum_agrees_with_the_library() {
+    let params = reference_mim_cap();
+    let netlist = spice::subcircuit(&mim_cap(&params).unwrap());
+    assert!((capacitance(&netlist) - params.capacitance()).abs() < 1e-6);
+}

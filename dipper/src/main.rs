@@ -6,9 +6,10 @@ use std::process::ExitCode;
 use std::time::Instant;
 
 use dipper_tiles::cell::Cell;
-use dipper_tiles::device::{Mos, MosKind};
+use dipper_tiles::device::{MimCap, Mos, MosKind};
+use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mirror, pair, pnp_array, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, MimCapParams, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs};
 use dipper_tiles::tech::Tech;
@@ -16,6 +17,7 @@ use dipper_tiles::write::{gds, spice};
 
 const USAGE: &str = "usage: dipper build [--out DIR] [--kit KIT] [--grid N] [--ratio N]
                     [--pair-device MODEL] [--pair-width UM] [--pair-length UM] [--pair-fingers N]
+                    [--mim-capacitance PF] [--mim-unit UM]
        dipper fit [--out FILE] [--run DIR] [--kit KIT]
        dipper size [--fit FILE] [--out DIR]";
 
@@ -26,6 +28,7 @@ struct Options {
     kit: String,
     array: PnpArrayParams,
     pair: PairOptions,
+    mim: MimOptions,
 }
 
 /// The pair's size as given; it is checked when the pair is drawn, after the kit.
@@ -36,25 +39,62 @@ struct PairOptions {
     fingers: u32,
 }
 
-/// A length in microns as whole nanometres, read from the text so that no rounding hides a value
-/// off the grid.
-fn nanometres(name: &str, text: &str) -> Result<i64, String> {
-    let garbled = || format!("{name} takes a length in microns, not '{text}'");
+/// The capacitor's size as given: its capacitance in fF and, if given, the side of its square unit.
+struct MimOptions {
+    capacitance: i64,
+    unit: Option<i64>,
+}
+
+enum Decimal {
+    Garbled,
+    TooFine,
+}
+
+/// A decimal number as whole thousandths, read from the text so that no rounding hides a rest.
+fn thousandths(text: &str) -> Result<i64, Decimal> {
     let (whole, fraction) = text.split_once('.').unwrap_or((text, ""));
     if whole.is_empty() && fraction.is_empty() || !whole.chars().chain(fraction.chars()).all(|c| c.is_ascii_digit()) {
-        return Err(garbled());
+        return Err(Decimal::Garbled);
     }
     let digits = fraction.trim_end_matches('0');
     if digits.len() > 3 {
-        return Err(format!("{name} {text} um is not a whole number of nanometres, so it is off the 5 nm grid"));
+        return Err(Decimal::TooFine);
     }
-    let whole: i64 = if whole.is_empty() { 0 } else { whole.parse().map_err(|_| garbled())? };
-    let fraction: i64 = format!("{digits:0<3}").parse().map_err(|_| garbled())?;
-    whole.checked_mul(1000).and_then(|nm| nm.checked_add(fraction)).ok_or_else(garbled)
+    let whole: i64 = if whole.is_empty() { 0 } else { whole.parse().map_err(|_| Decimal::Garbled)? };
+    let fraction: i64 = format!("{digits:0<3}").parse().map_err(|_| Decimal::Garbled)?;
+    whole.checked_mul(1000).and_then(|value| value.checked_add(fraction)).ok_or(Decimal::Garbled)
+}
+
+/// A length in microns as whole nanometres.
+fn nanometres(name: &str, text: &str) -> Result<i64, String> {
+    thousandths(text).map_err(|error| match error {
+        Decimal::Garbled => format!("{name} takes a length in microns, not '{text}'"),
+        Decimal::TooFine => format!("{name} {text} um is not a whole number of nanometres, so it is off the 5 nm grid"),
+    })
+}
+
+/// A capacitance in pF as whole femtofarads.
+fn femtofarads(name: &str, text: &str) -> Result<i64, String> {
+    thousandths(text).map_err(|error| match error {
+        Decimal::Garbled => format!("{name} takes a capacitance in pF, not '{text}'"),
+        Decimal::TooFine => format!("{name} {text} pF is not a whole number of fF"),
+    })
 }
 
 fn parse(arguments: &[String]) -> Result<Options, String> {
-    let pairs = flags(arguments, &["--out", "--kit", "--grid", "--ratio", "--pair-device", "--pair-width", "--pair-length", "--pair-fingers"])?;
+    let known = [
+        "--out",
+        "--kit",
+        "--grid",
+        "--ratio",
+        "--pair-device",
+        "--pair-width",
+        "--pair-length",
+        "--pair-fingers",
+        "--mim-capacitance",
+        "--mim-unit",
+    ];
+    let pairs = flags(arguments, &known)?;
     let number = |name: &str, default: u32| -> Result<u32, String> {
         match pairs.iter().find(|(flag, _)| *flag == name) {
             Some((_, text)) => text.parse::<u32>().map_err(|_| format!("{name} takes a whole number, not '{text}'")),
@@ -77,6 +117,13 @@ fn parse(arguments: &[String]) -> Result<Options, String> {
             length: length("--pair-length", input.length)?,
             fingers: number("--pair-fingers", input.fingers)?,
         },
+        mim: MimOptions {
+            capacitance: match pairs.iter().find(|(flag, _)| *flag == "--mim-capacitance") {
+                Some((name, text)) => femtofarads(name, text)?,
+                None => REFERENCE_MIM_CAP_FF,
+            },
+            unit: pairs.iter().find(|(flag, _)| *flag == "--mim-unit").map(|(name, text)| nanometres(name, text)).transpose()?,
+        },
     })
 }
 
@@ -94,11 +141,18 @@ fn build(options: &Options) -> Result<(), String> {
     // Every cell is drawn before anything is written, so a bad parameter leaves no partial build.
     let input = &options.pair;
     let device = Mos::new(&input.model, input.width, input.length, input.fingers).map_err(|e| format!("pair: {e}"))?;
+    let mim = &options.mim;
+    let capacitor = match mim.unit {
+        Some(side) => MimCapParams::with_unit("dt_mim_cap", MimCap { width: side, length: side }, mim.capacitance),
+        None => MimCapParams::for_capacitance("dt_mim_cap", mim.capacitance),
+    }
+    .map_err(|e| format!("dt_mim_cap: {e}"))?;
     let cells: Vec<Cell> = vec![
         pnp_array(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?,
         guard_ring_cell(),
         pair(&device).map_err(|e| format!("pair: {e}"))?,
         mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,
+        mim_cap(&capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
     ];
 
     for cell in &cells {
@@ -109,6 +163,13 @@ fn build(options: &Options) -> Result<(), String> {
         write(&options.out.join("spice").join(format!("{}.spice", cell.name())), spice::subcircuit(cell).as_bytes())?;
         println!("{}: {} shapes, {} devices", cell.name(), cell.shapes().len(), cell.devices().len());
     }
+    println!(
+        "dt_mim_cap: {} units of {} x {} nm, {:.1} fF at the typical corner",
+        capacitor.count,
+        capacitor.unit.width,
+        capacitor.unit.length,
+        capacitor.capacitance()
+    );
     println!("built {} cells into {} in {:.2} s", cells.len(), options.out.display(), started.elapsed().as_secs_f64());
     Ok(())
 }

@@ -28,7 +28,7 @@ fn build_writes_gds_and_spice_and_prints_its_time() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
-    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror"] {
+    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_mim_cap"] {
         assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
         assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
     }
@@ -64,6 +64,43 @@ fn bad_pair_parameters_write_nothing() {
     refused(&["--pair-width", "wide"], &scratch("garbled-width"), "takes a length in microns");
     refused(&["--pair-length", "."], &scratch("dot"), "takes a length in microns");
     refused(&["--pair-length", "-2"], &scratch("negative"), "takes a length in microns");
+}
+
+#[test]
+fn bad_mim_parameters_write_nothing() {
+    refused(&["--mim-capacitance", "0"], &scratch("mim-zero"), "capacitance 0 fF is not above zero");
+    refused(&["--mim-capacitance", "0.009"], &scratch("mim-least"), "capacitance 9 fF is under the kit's least plate, 9.30 fF");
+    refused(&["--mim-capacitance", "466"], &scratch("mim-most"), "257 units are over the 256");
+    refused(&["--mim-capacitance", "15.0005"], &scratch("mim-fine"), "15.0005 pF is not a whole number of fF");
+    refused(&["--mim-capacitance", "big"], &scratch("mim-garbled"), "takes a capacitance in pF");
+    refused(&["--mim-capacitance", "-15"], &scratch("mim-negative"), "takes a capacitance in pF");
+    refused(&["--mim-unit", "0"], &scratch("mim-unit-zero"), "plate width is zero");
+    refused(&["--mim-unit", "1.995"], &scratch("mim-unit-least"), "plate width 1995 nm is under the kit's 2000 nm");
+    refused(&["--mim-unit", "30.005"], &scratch("mim-unit-most"), "plate width 30005 nm is over the kit's 30000 nm");
+    refused(&["--mim-unit", "28.702"], &scratch("mim-unit-grid"), "plate width 28702 nm is off the 5 nm grid");
+    refused(&["--mim-unit", "28.7001"], &scratch("mim-unit-fine"), "off the 5 nm grid");
+    refused(&["--mim-unit", "10", "--mim-capacitance", "0.1"], &scratch("mim-unit-half"), "under half a unit");
+    refused(&["--kit", "nokit", "--mim-capacitance", "2"], &scratch("mim-kit"), "kit 'nokit' is not on this machine");
+}
+
+#[test]
+fn built_mim_cap_has_the_requested_size() {
+    let out = scratch("mim-default");
+    let output = dipper(&["build", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(out.join("spice/dt_mim_cap.spice")).unwrap();
+    assert_eq!(text.matches("xc").count(), 9, "{text}");
+    assert!(text.contains("xc8 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705\n"), "{text}");
+    std::fs::remove_dir_all(&out).unwrap();
+
+    // 2 pF of 10 um units (206.58 fF each) is ten of them
+    let out = scratch("mim-unit");
+    let output = dipper(&["build", "--out", out.to_str().unwrap(), "--mim-capacitance", "2", "--mim-unit", "10"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(out.join("spice/dt_mim_cap.spice")).unwrap();
+    assert_eq!(text.matches("sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n").count(), 10, "{text}");
+    assert!(String::from_utf8_lossy(&output.stdout).contains("dt_mim_cap: 10 units of 10000 x 10000 nm"));
+    std::fs::remove_dir_all(&out).unwrap();
 }
 
 /// The w, l and nf of each instance of a built SPICE file, by instance name.

@@ -37,6 +37,10 @@ pub const NWELL: Layer = Layer::new("nwell", 64, 20);
 pub const DIFF: Layer = Layer::new("diff", 65, 20);
 pub const TAP: Layer = Layer::new("tap", 65, 44);
 pub const POLY: Layer = Layer::new("poly", 66, 20);
+/// poly.rs, the marker over a poly resistor's body
+pub const POLY_RESISTOR: Layer = Layer::new("poly.rs", 66, 13);
+/// the 2 kOhm/sq poly implant of res_xhigh_po
+pub const URPM: Layer = Layer::new("urpm", 79, 20);
 pub const NPC: Layer = Layer::new("npc", 95, 20);
 pub const PSDM: Layer = Layer::new("psdm", 94, 20);
 pub const NSDM: Layer = Layer::new("nsdm", 93, 44);

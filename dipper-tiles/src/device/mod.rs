@@ -2,9 +2,11 @@
 
 pub mod mos;
 pub mod pnp;
+pub mod resistor;
 
 pub use mos::{Mos, MosError, MosKind};
 pub use pnp::PnpUnit;
+pub use resistor::{Resistor, ResistorError, ResistorNets};
 
 use crate::geometry::{square_ring, Rect};
 use crate::tech::rules;

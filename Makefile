@@ -6,9 +6,10 @@ GDS := build/gds
 
 all: build
 
+# sizing first, because dipper build reads the design point
 build:
-	$(CARGO) run --locked --release -q -p dipper -- build
 	$(CARGO) run --locked --release -q -p dipper -- size
+	$(CARGO) run --locked --release -q -p dipper -- build
 
 # refit of the committed kit constants
 fit:

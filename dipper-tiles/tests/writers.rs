@@ -3,11 +3,11 @@ use std::path::PathBuf;
 
 use dipper_tiles::cell::Cell;
 use dipper_tiles::device::mos::MosNets;
-use dipper_tiles::device::{Mos, MosKind, PnpUnit};
+use dipper_tiles::device::{Mos, MosKind, PnpUnit, Resistor};
 use dipper_tiles::geometry::{Point, Rect};
 use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mirror, pair, pnp_array, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, mirror, pair, pnp_array, resistor_array, Chain, PnpArrayParams, ResistorArrayParams};
 use dipper_tiles::tech::MET1;
 use dipper_tiles::write::{gds, spice};
 use gds21::{GdsElement, GdsLibrary};
@@ -33,6 +33,16 @@ fn mos_devices() -> Cell {
     nfet.draw(&mut cell, Point::new(0, 0), "mn", MosNets { drain: "d", gate: "g", source: "s", bulk: "vss" });
     pfet.draw(&mut cell, Point::new(10_000, 0), "mp", MosNets { drain: "d", gate: "g", source: "s", bulk: "vdd" });
     cell
+}
+
+/// Two segments of one resistor around a single segment of another, 0.69 x 2 um each.
+fn small_resistor_array() -> Cell {
+    let params = ResistorArrayParams {
+        name: "resistor_array",
+        segment: Resistor::new(690, 2_000).unwrap(),
+        chains: vec![Chain { name: "ra", segments: 2 }, Chain { name: "rb", segments: 1 }],
+    };
+    resistor_array(&params).unwrap()
 }
 
 type Shapes = BTreeMap<(i16, i16, Rect), usize>;
@@ -76,7 +86,7 @@ fn read_back(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
 #[test]
 fn gds_reads_back_with_the_same_shapes_layers_and_labels() {
     let pfet_pair = pair(&Mos { kind: MosKind::Pfet, ..input_pair() }).unwrap();
-    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap()];
+    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap(), small_resistor_array()];
     for cell in cells {
         assert_eq!(read_back(&cell), shapes_of(&cell), "{}", cell.name());
     }
@@ -101,4 +111,10 @@ fn spice_of_a_small_cell_equals_the_committed_file() {
 fn spice_of_small_mos_devices_equals_the_committed_file() {
     let expected = std::fs::read_to_string(case("mos_devices.spice")).expect("tests/cases/mos_devices.spice");
     assert_eq!(spice::subcircuit(&mos_devices()), expected);
+}
+
+#[test]
+fn spice_of_a_small_resistor_array_equals_the_committed_file() {
+    let expected = std::fs::read_to_string(case("resistor_array.spice")).expect("tests/cases/resistor_array.spice");
+    assert_eq!(spice::subcircuit(&small_resistor_array()), expected);
 }

@@ -8,22 +8,25 @@ use std::time::Instant;
 use dipper_tiles::cell::Cell;
 use dipper_tiles::device::{Mos, MosKind};
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mirror, pair, pnp_array, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, mirror, pair, pnp_array, resistor_core, resistor_divider, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
-use dipper_tiles::sizing::{size, DesignInputs};
+use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
 use dipper_tiles::tech::Tech;
 use dipper_tiles::write::{gds, spice};
 
 const USAGE: &str = "usage: dipper build [--out DIR] [--kit KIT] [--grid N] [--ratio N]
                     [--pair-device MODEL] [--pair-width UM] [--pair-length UM] [--pair-fingers N]
+                    [--design-point FILE]
        dipper fit [--out FILE] [--run DIR] [--kit KIT]
        dipper size [--fit FILE] [--out DIR]";
 
 const FIT_FILE: &str = "sizing/fit.toml";
+const DESIGN_POINT: &str = "build/sizing/design_point.toml";
 
 struct Options {
     out: PathBuf,
     kit: String,
+    design_point: PathBuf,
     array: PnpArrayParams,
     pair: PairOptions,
 }
@@ -54,7 +57,10 @@ fn nanometres(name: &str, text: &str) -> Result<i64, String> {
 }
 
 fn parse(arguments: &[String]) -> Result<Options, String> {
-    let pairs = flags(arguments, &["--out", "--kit", "--grid", "--ratio", "--pair-device", "--pair-width", "--pair-length", "--pair-fingers"])?;
+    let pairs = flags(
+        arguments,
+        &["--out", "--kit", "--grid", "--ratio", "--pair-device", "--pair-width", "--pair-length", "--pair-fingers", "--design-point"],
+    )?;
     let number = |name: &str, default: u32| -> Result<u32, String> {
         match pairs.iter().find(|(flag, _)| *flag == name) {
             Some((_, text)) => text.parse::<u32>().map_err(|_| format!("{name} takes a whole number, not '{text}'")),
@@ -70,6 +76,7 @@ fn parse(arguments: &[String]) -> Result<Options, String> {
     Ok(Options {
         out: PathBuf::from(flag(&pairs, "--out", "build")),
         kit: flag(&pairs, "--kit", "sky130").to_string(),
+        design_point: PathBuf::from(flag(&pairs, "--design-point", DESIGN_POINT)),
         array: PnpArrayParams { grid: number("--grid", defaults.grid)?, ratio: number("--ratio", defaults.ratio)?, ..defaults },
         pair: PairOptions {
             model: flag(&pairs, "--pair-device", MosKind::Nfet.model()).to_string(),
@@ -90,6 +97,7 @@ fn write(path: &Path, contents: &[u8]) -> Result<(), String> {
 fn build(options: &Options) -> Result<(), String> {
     let started = Instant::now();
     Tech::open(&options.kit).map_err(|e| e.to_string())?;
+    let point = DesignPoint::read(&options.design_point).map_err(|e| e.to_string())?;
 
     // Every cell is drawn before anything is written, so a bad parameter leaves no partial build.
     let input = &options.pair;
@@ -99,6 +107,8 @@ fn build(options: &Options) -> Result<(), String> {
         guard_ring_cell(),
         pair(&device).map_err(|e| format!("pair: {e}"))?,
         mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,
+        resistor_core(&point).map_err(|e| format!("dt_resistor_core: {e}"))?,
+        resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
     ];
 
     for cell in &cells {

@@ -1,5 +1,8 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+use std::sync::OnceLock;
+
+use dipper_tiles::sizing::DesignPoint;
 
 fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("dipper-cli-{}-{name}", std::process::id()));
@@ -11,10 +14,33 @@ fn dipper(arguments: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_dipper")).args(arguments).output().unwrap()
 }
 
-fn refused(arguments: &[&str], out: &Path, says: &str) {
+/// A design point sized from the committed fit, made once for every test.
+fn design_point() -> &'static str {
+    static POINT: OnceLock<PathBuf> = OnceLock::new();
+    POINT
+        .get_or_init(|| {
+            let out = scratch("design-point");
+            let fit = root().join("sizing/fit.toml");
+            let output = dipper(&["size", "--fit", fit.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+            assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+            out.join("sizing/design_point.toml")
+        })
+        .to_str()
+        .unwrap()
+}
+
+/// `dipper build` into a folder, with the sized design point unless the arguments give one.
+fn build(out: &Path, arguments: &[&str]) -> Output {
     let mut all = vec!["build", "--out", out.to_str().unwrap()];
+    if !arguments.contains(&"--design-point") {
+        all.extend(["--design-point", design_point()]);
+    }
     all.extend_from_slice(arguments);
-    let output = dipper(&all);
+    dipper(&all)
+}
+
+fn refused(arguments: &[&str], out: &Path, says: &str) {
+    let output = build(out, arguments);
     let message = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "{arguments:?} passed");
     assert!(message.contains(says), "{arguments:?} said: {message}");
@@ -24,11 +50,11 @@ fn refused(arguments: &[&str], out: &Path, says: &str) {
 #[test]
 fn build_writes_gds_and_spice_and_prints_its_time() {
     let out = scratch("good");
-    let output = dipper(&["build", "--out", out.to_str().unwrap()]);
+    let output = build(&out, &[]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
-    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror"] {
+    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_resistor_core", "dt_resistor_divider"] {
         assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
         assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
     }
@@ -83,7 +109,7 @@ fn sizes(spice: &Path) -> Vec<(String, String, String, String)> {
 fn built_pair_has_the_requested_sizes() {
     let owned = |items: [&str; 4]| -> (String, String, String, String) { (items[0].into(), items[1].into(), items[2].into(), items[3].into()) };
     let out = scratch("pair-default");
-    assert!(dipper(&["build", "--out", out.to_str().unwrap()]).status.success());
+    assert!(build(&out, &[]).status.success());
     let expected = vec![
         owned(["xma", "60", "2", "4"]),
         owned(["xmb", "60", "2", "4"]),
@@ -94,8 +120,7 @@ fn built_pair_has_the_requested_sizes() {
     std::fs::remove_dir_all(&out).unwrap();
 
     let out = scratch("pair-sized");
-    let arguments = ["build", "--out", out.to_str().unwrap(), "--pair-width", "2.5", "--pair-length", "0.5", "--pair-fingers", "6"];
-    let output = dipper(&arguments);
+    let output = build(&out, &["--pair-width", "2.5", "--pair-length", "0.5", "--pair-fingers", "6"]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let devices = sizes(&out.join("spice/dt_nmos_pair.spice"));
     assert_eq!(devices[0], owned(["xma", "15", "0.5", "6"]));
@@ -103,7 +128,7 @@ fn built_pair_has_the_requested_sizes() {
     std::fs::remove_dir_all(&out).unwrap();
 
     let out = scratch("pair-pfet");
-    let output = dipper(&["build", "--out", out.to_str().unwrap(), "--pair-device", "sky130_fd_pr__pfet_01v8"]);
+    let output = build(&out, &["--pair-device", "sky130_fd_pr__pfet_01v8"]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.join("spice/dt_pmos_pair.spice")).unwrap();
     assert!(text.contains("xma da ga tail vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4"), "{text}");
@@ -160,4 +185,84 @@ fn fit_for_nokit_is_refused() {
     let output = dipper(&["fit", "--kit", "nokit", "--out", scratch("fit-nokit").to_str().unwrap()]);
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("kit 'nokit' is not on this machine"));
+}
+
+/// Each segment of a built resistor cell as (resistor, model, l), from its SPICE file.
+fn segments(spice: &Path) -> Vec<(String, String, String)> {
+    let text = std::fs::read_to_string(spice).unwrap();
+    text.lines()
+        .filter(|line| line.starts_with('x') && !line.starts_with("xdummy"))
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let resistor = words[0][1..].rsplit_once('_').unwrap().0.to_string();
+            (resistor, words[4].to_string(), words[5].strip_prefix("l=").unwrap_or("").to_string())
+        })
+        .collect()
+}
+
+#[test]
+fn built_resistors_follow_the_design_point() {
+    let out = scratch("resistors");
+    let output = build(&out, &[]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let point = DesignPoint::read(Path::new(design_point())).unwrap();
+    for (cell, names) in [("dt_resistor_core", ["r2", "r5"]), ("dt_resistor_divider", ["r3", "r4"])] {
+        let built = segments(&out.join(format!("spice/{cell}.spice")));
+        let mut total = 0;
+        for name in names {
+            let design = point.resistor(name).unwrap();
+            let model = format!("sky130_fd_pr__res_xhigh_po_{}", format!("{:.2}", design.width_um).replace('.', "p"));
+            let own: Vec<_> = built.iter().filter(|(resistor, _, _)| resistor == name).collect();
+            assert_eq!(own.len() as u32, design.units, "{cell} {name}");
+            assert!(own.iter().all(|(_, m, l)| *m == model && l.parse::<f64>().unwrap() == design.length_um), "{cell} {name}: {own:?}");
+            total += own.len();
+        }
+        assert_eq!(total, built.len(), "{cell} holds a segment of no resistor");
+    }
+    assert_eq!([4, 63, 41, 37].map(|units| units as u32), ["r2", "r3", "r4", "r5"].map(|name| point.resistor(name).unwrap().units));
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+/// A copy of the sized design point with one key of one resistor changed.
+fn edited_point(name: &str, resistor: &str, key: &str, value: &str) -> PathBuf {
+    let text = std::fs::read_to_string(design_point()).unwrap();
+    let mut current = String::new();
+    let mut changed = false;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| {
+            if let Some(found) = line.strip_prefix("name = ") {
+                current = found.trim_matches('"').to_string();
+            }
+            if current == resistor && line.starts_with(&format!("{key} = ")) {
+                changed = true;
+                return format!("{key} = {value}");
+            }
+            line.to_string()
+        })
+        .collect();
+    assert!(changed, "no {key} under {resistor}");
+    let path = std::env::temp_dir().join(format!("dipper-cli-{}-{name}.toml", std::process::id()));
+    std::fs::write(&path, lines.join("\n")).unwrap();
+    path
+}
+
+#[test]
+fn bad_design_points_write_nothing() {
+    let cases = [
+        ("zero", "r4", "units", "0", "dt_resistor_divider: resistor r4 has no segment"),
+        ("width", "r3", "width_um", "1.4", "dt_resistor_divider: r3: width 1400 nm is not one of the kit's res_xhigh_po widths"),
+        ("grid", "r5", "length_um", "20.002", "dt_resistor_core: r5: length 20002 nm is off the 5 nm grid"),
+        ("fraction", "r2", "length_um", "20.0025", "r2: length 20.0025 um is not a whole number of nanometres"),
+        ("model", "r2", "model", "\"sky130_fd_pr__res_high_po\"", "r2: unknown device 'sky130_fd_pr__res_high_po'"),
+        ("mixed", "r4", "width_um", "0.69", "r3 and r4 have segments of different sizes"),
+        ("word", "r3", "units", "many", "design point "),
+    ];
+    for (name, resistor, key, value, says) in cases {
+        let point = edited_point(name, resistor, key, value);
+        refused(&["--design-point", point.to_str().unwrap()], &scratch(&format!("point-{name}")), says);
+    }
+    refused(&["--design-point", "tests/cases/no_such_design_point.toml"], &scratch("point-missing"), "design point tests/cases/no_such_design_point.toml");
+    let garbled = root().join("tests/cases/design_point_garbled.toml");
+    refused(&["--design-point", garbled.to_str().unwrap()], &scratch("point-garbled"), "design_point_garbled.toml");
 }

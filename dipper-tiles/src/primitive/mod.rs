@@ -4,8 +4,10 @@ pub mod guard_ring;
 pub mod mirror;
 pub mod pair;
 pub mod pnp_array;
+pub mod resistor;
 
 pub use guard_ring::{guard_ring_cell, GuardRing, RingError, Tap, Well};
 pub use mirror::{mirror, MirrorError, MirrorParams, Output};
 pub use pair::{pair, PairError};
 pub use pnp_array::{centroid_offsets, check_centroids, pnp_array, ParamError, PnpArrayParams, PnpPlacement, Role, PNP_ARRAY_PORTS};
+pub use resistor::{chain_offsets, resistor_array, resistor_core, resistor_divider, Chain, ResistorArrayError, ResistorArrayParams};

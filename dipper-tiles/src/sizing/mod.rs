@@ -7,8 +7,10 @@ pub mod weight;
 
 use std::fmt;
 use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
 
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use self::core::{minimax_weight, tc_ppm, Core, Taps};
 use self::equations::{kelvin, ptat_current_slope, thermal_voltage, vbe_slope, zero_tc_weight, PAPER_BANDGAP, PAPER_EXPONENT};
@@ -24,6 +26,7 @@ pub enum SizingError {
     FitMismatch(String),
     SmallDivider { divider: f64, r5: f64 },
     NoZeroTc(&'static str),
+    DesignPointFile { path: String, message: String },
 }
 
 impl fmt::Display for SizingError {
@@ -43,6 +46,7 @@ impl fmt::Display for SizingError {
                 write!(f, "the divider of {divider:.0} Ω is under 3 × R5 ({r5:.0} Ω)")
             }
             SizingError::NoZeroTc(variant) => write!(f, "{variant}: the slopes of Ur and Ud do not cancel at any weight"),
+            SizingError::DesignPointFile { path, message } => write!(f, "design point {path}: {message}; run dipper size"),
         }
     }
 }
@@ -85,7 +89,8 @@ impl Default for DesignInputs {
     }
 }
 
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct ResistorDesign {
     pub name: String,
     pub model: String,
@@ -96,7 +101,8 @@ pub struct ResistorDesign {
     pub ohms: f64,
 }
 
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct TemperaturePoint {
     pub celsius: f64,
     pub ptat_current: f64,
@@ -105,7 +111,8 @@ pub struct TemperaturePoint {
 }
 
 /// What the generators read: unit counts, the unit current and the predicted output.
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct DesignPoint {
     pub ratio: u32,
     pub unit_current: f64,
@@ -280,6 +287,17 @@ impl DesignPoint {
     pub fn to_text(&self, fit_path: &str) -> String {
         let body = toml::to_string(self).expect("design point serialises");
         format!("# made by `dipper size` from {fit_path}\n{body}")
+    }
+
+    /// Reads the file that `dipper size` writes.
+    pub fn read(path: &Path) -> Result<DesignPoint, SizingError> {
+        let file = |message: String| SizingError::DesignPointFile { path: path.display().to_string(), message };
+        let text = fs::read_to_string(path).map_err(|e| file(e.to_string()))?;
+        toml::from_str(&text).map_err(|e| file(e.to_string()))
+    }
+
+    pub fn resistor(&self, name: &str) -> Option<&ResistorDesign> {
+        self.resistor.iter().find(|resistor| resistor.name == name)
     }
 }
 

@@ -41,6 +41,8 @@ check-rings: build
 # pictures for the documents, committed
 figures: build
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_pmos_mirror.gds doc/figures/dt_pmos_mirror.png --cell dt_pmos_mirror
+	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_core.gds doc/figures/dt_resistor_core.png --cell dt_resistor_core
+	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_divider.gds doc/figures/dt_resistor_divider.png --cell dt_resistor_divider
 
 clean:
 	rm -rf build

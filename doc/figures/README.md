@@ -4,6 +4,8 @@ The pictures here are generated, not drawn. `render.py` draws a built cell's GDS
 
 ```
 $PYTHON_EXE doc/figures/render.py build/gds/dt_pmos_mirror.gds doc/figures/dt_pmos_mirror.png --cell dt_pmos_mirror
+$PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_core.gds doc/figures/dt_resistor_core.png --cell dt_resistor_core
+$PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_divider.gds doc/figures/dt_resistor_divider.png --cell dt_resistor_divider
 ```
 
 | Colour | Layer |

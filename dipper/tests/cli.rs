@@ -257,6 +257,7 @@ fn bad_design_points_write_nothing() {
         ("model", "r2", "model", "\"sky130_fd_pr__res_high_po\"", "r2: unknown device 'sky130_fd_pr__res_high_po'"),
         ("mixed", "r4", "width_um", "0.69", "r3 and r4 have segments of different sizes"),
         ("word", "r3", "units", "many", "design point "),
+        ("huge", "r3", "units", "20000", "dt_resistor_divider: 20041 segments are more than the 10000 that one row takes"),
     ];
     for (name, resistor, key, value, says) in cases {
         let point = edited_point(name, resistor, key, value);

@@ -35,6 +35,7 @@ pub enum ResistorArrayError {
     NotNanometres { resistor: String, what: &'static str, microns: String },
     Segment { resistor: String, error: ResistorError },
     Mixed { first: String, other: String },
+    TooMany { segments: u64, most: u64 },
 }
 
 impl fmt::Display for ResistorArrayError {
@@ -43,7 +44,7 @@ impl fmt::Display for ResistorArrayError {
             ResistorArrayError::NoChains => write!(f, "a resistor array needs at least one resistor"),
             ResistorArrayError::NoSegments(name) => write!(f, "resistor {name} has no segment"),
             ResistorArrayError::BadName(name) => {
-                write!(f, "resistor name '{name}' must be letters, digits and underscores, and not vss or dummy")
+                write!(f, "resistor name '{name}' must be lower-case letters, digits and underscores, and not vss or dummy")
             }
             ResistorArrayError::Duplicate(name) => write!(f, "resistor {name} is given twice"),
             ResistorArrayError::Missing(name) => write!(f, "the design point has no resistor {name}"),
@@ -57,6 +58,7 @@ impl fmt::Display for ResistorArrayError {
             ResistorArrayError::Mixed { first, other } => {
                 write!(f, "{first} and {other} have segments of different sizes, and an array takes one size")
             }
+            ResistorArrayError::TooMany { segments, most } => write!(f, "{segments} segments are more than the {most} that one row takes"),
         }
     }
 }
@@ -73,8 +75,10 @@ const RISER: i64 = rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE;
 const STUB: i64 = 1500;
 const PIN: i64 = 800;
 const TIE: i64 = 500;
+/// A bound on a row, so that a garbled count is refused rather than drawn.
+pub const MOST_SEGMENTS: u64 = 10_000;
 
-/// The ends of a resistor and the nodes between its segments.
+/// The names of a resistor's two ends.
 fn end_a(chain: &str) -> String {
     format!("{chain}_a")
 }
@@ -96,7 +100,8 @@ fn validate(params: &ResistorArrayParams) -> Result<(), ResistorArrayError> {
     }
     for (index, chain) in params.chains.iter().enumerate() {
         let name = chain.name;
-        if name.is_empty() || name == "vss" || name == "dummy" || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        let allowed = |c: char| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_';
+        if name.is_empty() || name == "vss" || name == "dummy" || !name.chars().all(allowed) {
             return Err(ResistorArrayError::BadName(name.to_string()));
         }
         if params.chains[..index].iter().any(|other| other.name == name) {
@@ -105,6 +110,10 @@ fn validate(params: &ResistorArrayParams) -> Result<(), ResistorArrayError> {
         if chain.segments == 0 {
             return Err(ResistorArrayError::NoSegments(name.to_string()));
         }
+    }
+    let segments: u64 = params.chains.iter().map(|chain| chain.segments as u64).sum();
+    if segments > MOST_SEGMENTS {
+        return Err(ResistorArrayError::TooMany { segments, most: MOST_SEGMENTS });
     }
     Ok(())
 }
@@ -490,10 +499,13 @@ mod tests {
         assert_eq!(refused(&[]), ResistorArrayError::NoChains);
         assert_eq!(refused(&[("r3", 63), ("r4", 0)]), ResistorArrayError::NoSegments("r4".into()));
         assert_eq!(refused(&[("r3", 1), ("r3", 2)]), ResistorArrayError::Duplicate("r3".into()));
-        for name in ["vss", "dummy", "", "r 3", "r-3"] {
+        for name in ["vss", "dummy", "", "r 3", "r-3", "R3"] {
             assert_eq!(refused(&[(name, 1)]), ResistorArrayError::BadName(name.into()), "{name}");
         }
         assert!(resistor_array(&params(&[("r3", 1)])).is_ok());
+        assert_eq!(refused(&[("r3", 5_000), ("r4", 5_001)]), ResistorArrayError::TooMany { segments: 10_001, most: 10_000 });
+        assert_eq!(refused(&[("r3", u32::MAX), ("r4", u32::MAX)]), ResistorArrayError::TooMany { segments: 2 * u32::MAX as u64, most: 10_000 });
+        assert!(resistor_array(&params(&[("r3", 5_000), ("r4", 5_000)])).is_ok());
         assert_eq!(ResistorArrayError::NoSegments("r4".into()).to_string(), "resistor r4 has no segment");
     }
 

@@ -87,4 +87,4 @@ The ports are `r2_a r2_b r5_a r5_b vss` in `dt_resistor_core` and `r3_a r3_b r4_
 | DRC, LVS, extraction | pass | pass | the same run |
 | Centroid offsets | 0 nm for R2 and R5 | 15 nm for R3, 23 nm for R4 | `cargo test -p dipper-tiles --test resistors`, 2026-12-25 |
 
-The tests in `dipper-tiles/tests/resistors.rs` check that each resistor's centroid, taken from the device centres that the cell records, lies within one pitch of the row's centre. A row of four segments of one resistor beside four of another fails that check, and so does a row whose centroid lies 5 nm past one pitch. `dipper/tests/cli.rs` compares the segment counts, widths and lengths of the built netlists with the design point, and refuses design points with a width that is not the kit's, a resistor of no segment, a length off the grid, another model, or a missing or garbled file. `tests/faults/resistor_segment_dropped.patch` makes the divider cell ask the primitive for one segment of R4 fewer, so the drawing and the netlist both lose it and LVS still passes.
+The tests in `dipper-tiles/tests/resistors.rs` check that each resistor's centroid, taken from the device centres that the cell records, lies within one pitch of the row's centre. A row of four segments of one resistor beside four of another fails that check, and so does a row whose centroid lies 5 nm past one pitch. `dipper/tests/cli.rs` compares the segment counts, widths and lengths of the built netlists with the design point, and refuses design points with a width that is not the kit's, a resistor of no segment, a length off the grid, another model, more segments than a row takes (10 000), or a missing or garbled file. `tests/faults/resistor_segment_dropped.patch` makes the divider cell ask the primitive for one segment of R4 fewer, so the drawing and the netlist both lose it and LVS still passes.

@@ -6,9 +6,10 @@ GDS := build/gds
 
 all: build
 
+# sizing first, because dipper build reads the design point
 build:
-	$(CARGO) run --locked --release -q -p dipper -- build
 	$(CARGO) run --locked --release -q -p dipper -- size
+	$(CARGO) run --locked --release -q -p dipper -- build
 
 # refit of the committed kit constants
 fit:
@@ -40,6 +41,8 @@ check-rings: build
 # pictures for the documents, committed
 figures: build
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_pmos_mirror.gds doc/figures/dt_pmos_mirror.png --cell dt_pmos_mirror
+	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_core.gds doc/figures/dt_resistor_core.png --cell dt_resistor_core
+	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_divider.gds doc/figures/dt_resistor_divider.png --cell dt_resistor_divider
 
 clean:
 	rm -rf build

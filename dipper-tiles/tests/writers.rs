@@ -3,12 +3,12 @@ use std::path::PathBuf;
 
 use dipper_tiles::cell::Cell;
 use dipper_tiles::device::mos::MosNets;
-use dipper_tiles::device::{MimCap, Mos, MosKind, PnpUnit};
+use dipper_tiles::device::{MimCap, Mos, MosKind, PnpUnit, Resistor};
 use dipper_tiles::geometry::{Point, Rect};
 use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::mim_cap::reference_mim_cap;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, MimCapParams, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, resistor_array, Chain, MimCapParams, PnpArrayParams, ResistorArrayParams};
 use dipper_tiles::tech::MET1;
 use dipper_tiles::write::{gds, spice};
 use gds21::{GdsElement, GdsLibrary};
@@ -39,6 +39,16 @@ fn mos_devices() -> Cell {
 /// Two MIM plates in parallel, one off the round micron.
 fn mim_small() -> Cell {
     mim_cap(&MimCapParams { name: "mim_small", unit: MimCap::new(5005, 4200).unwrap(), count: 2 }).unwrap()
+}
+
+/// Two segments of one resistor around a single segment of another, 0.69 x 2 um each.
+fn small_resistor_array() -> Cell {
+    let params = ResistorArrayParams {
+        name: "resistor_array",
+        segment: Resistor::new(690, 2_000).unwrap(),
+        chains: vec![Chain { name: "ra", segments: 2 }, Chain { name: "rb", segments: 1 }],
+    };
+    resistor_array(&params).unwrap()
 }
 
 type Shapes = BTreeMap<(i16, i16, Rect), usize>;
@@ -82,7 +92,7 @@ fn read_back(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
 #[test]
 fn gds_reads_back_with_the_same_shapes_layers_and_labels() {
     let pfet_pair = pair(&Mos { kind: MosKind::Pfet, ..input_pair() }).unwrap();
-    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap(), mim_small(), mim_cap(&reference_mim_cap()).unwrap()];
+    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap(), mim_small(), mim_cap(&reference_mim_cap()).unwrap(), small_resistor_array()];
     for cell in cells {
         assert_eq!(read_back(&cell), shapes_of(&cell), "{}", cell.name());
     }
@@ -113,4 +123,10 @@ fn spice_of_small_mos_devices_equals_the_committed_file() {
 fn spice_of_a_small_mim_cap_equals_the_committed_file() {
     let expected = std::fs::read_to_string(case("mim_small.spice")).expect("tests/cases/mim_small.spice");
     assert_eq!(spice::subcircuit(&mim_small()), expected);
+}
+
+#[test]
+fn spice_of_a_small_resistor_array_equals_the_committed_file() {
+    let expected = std::fs::read_to_string(case("resistor_array.spice")).expect("tests/cases/resistor_array.spice");
+    assert_eq!(spice::subcircuit(&small_resistor_array()), expected);
 }

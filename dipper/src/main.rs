@@ -9,23 +9,26 @@ use dipper_tiles::cell::Cell;
 use dipper_tiles::device::{MimCap, Mos, MosKind};
 use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, MimCapParams, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
-use dipper_tiles::sizing::{size, DesignInputs};
+use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
 use dipper_tiles::tech::Tech;
 use dipper_tiles::write::{gds, spice};
 
 const USAGE: &str = "usage: dipper build [--out DIR] [--kit KIT] [--grid N] [--ratio N]
                     [--pair-device MODEL] [--pair-width UM] [--pair-length UM] [--pair-fingers N]
                     [--mim-capacitance PF] [--mim-unit UM]
+                    [--design-point FILE]
        dipper fit [--out FILE] [--run DIR] [--kit KIT]
        dipper size [--fit FILE] [--out DIR]";
 
 const FIT_FILE: &str = "sizing/fit.toml";
+const DESIGN_POINT: &str = "build/sizing/design_point.toml";
 
 struct Options {
     out: PathBuf,
     kit: String,
+    design_point: PathBuf,
     array: PnpArrayParams,
     pair: PairOptions,
     mim: MimOptions,
@@ -93,6 +96,7 @@ fn parse(arguments: &[String]) -> Result<Options, String> {
         "--pair-fingers",
         "--mim-capacitance",
         "--mim-unit",
+        "--design-point",
     ];
     let pairs = flags(arguments, &known)?;
     let number = |name: &str, default: u32| -> Result<u32, String> {
@@ -110,6 +114,7 @@ fn parse(arguments: &[String]) -> Result<Options, String> {
     Ok(Options {
         out: PathBuf::from(flag(&pairs, "--out", "build")),
         kit: flag(&pairs, "--kit", "sky130").to_string(),
+        design_point: PathBuf::from(flag(&pairs, "--design-point", DESIGN_POINT)),
         array: PnpArrayParams { grid: number("--grid", defaults.grid)?, ratio: number("--ratio", defaults.ratio)?, ..defaults },
         pair: PairOptions {
             model: flag(&pairs, "--pair-device", MosKind::Nfet.model()).to_string(),
@@ -137,6 +142,7 @@ fn write(path: &Path, contents: &[u8]) -> Result<(), String> {
 fn build(options: &Options) -> Result<(), String> {
     let started = Instant::now();
     Tech::open(&options.kit).map_err(|e| e.to_string())?;
+    let point = DesignPoint::read(&options.design_point).map_err(|e| e.to_string())?;
 
     // Every cell is drawn before anything is written, so a bad parameter leaves no partial build.
     let input = &options.pair;
@@ -153,6 +159,8 @@ fn build(options: &Options) -> Result<(), String> {
         pair(&device).map_err(|e| format!("pair: {e}"))?,
         mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,
         mim_cap(&capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
+        resistor_core(&point).map_err(|e| format!("dt_resistor_core: {e}"))?,
+        resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
     ];
 
     for cell in &cells {

@@ -3,10 +3,12 @@
 pub mod mim_cap;
 pub mod mos;
 pub mod pnp;
+pub mod resistor;
 
 pub use mim_cap::{MimCap, MimError};
 pub use mos::{Mos, MosError, MosKind};
 pub use pnp::PnpUnit;
+pub use resistor::{Resistor, ResistorError, ResistorNets};
 
 use crate::geometry::{square_ring, Rect};
 use crate::tech::rules;

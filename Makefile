@@ -2,7 +2,7 @@ CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS := build/gds
 
-.PHONY: all build fit test clean check-geometry check-centroid check-rings checks figures
+.PHONY: all build fit test clean check-geometry check-centroid check-rings check-resistors checks figures
 
 all: build
 
@@ -19,10 +19,11 @@ test: build checks
 	$(PYTHON_EXE) checks/test_geometry.py
 	$(PYTHON_EXE) checks/test_centroid.py
 	$(PYTHON_EXE) checks/test_rings.py
+	$(PYTHON_EXE) checks/test_resistors.py
 	$(PYTHON_EXE) benches/test_benches.py
 	signoff run signoff/reference.toml
 
-checks: check-geometry check-centroid check-rings
+checks: check-geometry check-centroid check-rings check-resistors
 
 check-geometry: build
 	$(PYTHON_EXE) checks/geometry.py $(GDS)/dt_pnp_array.gds
@@ -36,6 +37,11 @@ check-centroid: build
 check-rings: build
 	$(PYTHON_EXE) checks/rings.py $(GDS)/dt_guard_ring.gds --cell dt_guard_ring --ring vss:p --ring vdd:n
 	$(PYTHON_EXE) checks/rings.py $(GDS)/dt_nmos_pair.gds --cell dt_nmos_pair --ring vss:p
+
+# signoff's LVS doesn't compare resistor bodies, so the segments are checked against the design point here
+check-resistors: build
+	signoff extract signoff/reference.toml dt_resistor_core dt_resistor_divider
+	$(PYTHON_EXE) checks/resistors.py build/extracted build/sizing/design_point.toml
 
 # pictures for the documents, committed
 figures: build

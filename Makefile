@@ -39,7 +39,7 @@ check-rings: build
 	$(PYTHON_EXE) checks/rings.py $(GDS)/dt_guard_ring.gds --cell dt_guard_ring --ring vss:p --ring vdd:n
 	$(PYTHON_EXE) checks/rings.py $(GDS)/dt_nmos_pair.gds --cell dt_nmos_pair --ring vss:p
 
-# signoff's LVS doesn't compare resistor bodies, so the segments are checked against the design point here
+# signoff's LVS compares each resistor's merged size with the schematic, not its segments with the design point
 check-resistors: build
 	signoff extract signoff/reference.toml dt_resistor_core dt_resistor_divider
 	$(PYTHON_EXE) checks/resistors.py build/extracted build/sizing/design_point.toml

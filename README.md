@@ -13,9 +13,9 @@ make          # builds every view into build/
 make test     # unit tests, then signoff run signoff/reference.toml
 ```
 
-`make` runs `dipper build`, which writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell and prints how long it took. `dipper build --kit KIT --grid N --ratio N --out DIR` changes the kit and the PNP array's parameters, and `--pair-device MODEL --pair-width UM --pair-length UM --pair-fingers N` the input pair's. A kit that isn't on the machine or a parameter that can't be drawn is refused with a message, and nothing is written.
+`make` first runs `dipper size`, which reads the committed fit `sizing/fit.toml`, prints the sizing report, and writes the design point into `build/sizing/`. `make fit` runs `dipper fit`, which fits the kit's PNP and resistor from ngspice and writes `sizing/fit.toml` again.
 
-`make` then runs `dipper size`, which reads the committed fit `sizing/fit.toml`, prints the sizing report, and writes the design point into `build/sizing/`. `make fit` runs `dipper fit`, which fits the kit's PNP and resistor from ngspice and writes `sizing/fit.toml` again.
+`make` then runs `dipper build`, which reads the design point, writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell and prints how long it took. `dipper build --kit KIT --grid N --ratio N --out DIR` changes the kit and the PNP array's parameters, `--pair-device MODEL --pair-width UM --pair-length UM --pair-fingers N` the input pair's, `--mim-capacitance PF --mim-unit UM` the capacitor's, and `--design-point FILE` the design point that the resistors are drawn from. A kit that isn't on the machine, a missing or garbled design point, or a parameter that can't be drawn is refused with a message, and nothing is written.
 
 CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test` and prints `signoff/pending`.
 
@@ -40,6 +40,8 @@ GDS is written with the crate gds21 at 0.2.0. The newest version that crates.io 
 The netlist lists one instance a device with `w`, `l` and `nf`. Both the kit's models and its netgen setup take `w` as the width of all fingers together, so four fingers of 15 µm are `w=60 nf=4`, and netgen adds up the fingers that Magic extracts one by one. A gate under 0.15 µm, a finger under 0.42 µm, no finger, another device name and a size off the 5 nm grid are refused.
 
 A device on its own joins its gates on a met1 bar above the diffusion, its sources on a met1 bar below and its drains on a met2 bus across the middle. A primitive puts fingers of several devices on one diffusion with `Row` and wires them itself. Single nfets and pfets at the least size with one to four fingers, a 5 µm by 4 µm nfet, dt_pmos_pair and small pairs of both kinds passed DRC, LVS and extraction in a scratch run of `signoff` outside the project on 2026-12-25. They are not cells of the library, so CI doesn't run them.
+
+`Resistor` draws one upright sky130_fd_pr__res_xhigh_po segment of one of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 µm) and a body length, with contacted heads up to met1. Magic extracts each kit width as a model of its own with `l` alone, so the netlist lists a segment the same way, for example `sky130_fd_pr__res_xhigh_po_1p41 l=20`. `MimCap` draws one sky130_fd_pr__cap_mim_m3_1 plate from 2 to 30 µm on a side, on met3 under a met4 pad, and lists its top plate first.
 
 ## Hierarchy
 
@@ -151,6 +153,24 @@ Of the extracted wiring capacitance, 667.5 fF lies between `top` and `bottom`. M
 | Wiring capacitance | 796.1 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 
+### dt_resistor_core and dt_resistor_divider
+
+The reference's resistors, as series chains of equal sky130_fd_pr__res_xhigh_po segments with a body 20 µm long. `dt_resistor_core` holds R2 (4 segments) and R5 (37 segments) at 2.85 µm width, and `dt_resistor_divider` holds R3 (63 segments) and R4 (41 segments) at 1.41 µm. `dipper build` reads the counts, widths and lengths from the design point that `dipper size` writes, so a new design point redraws both cells. The segments of both resistors of a cell are interleaved in one row in mirrored pairs, with a dummy on `vss` at each end and a p-tap guard ring on `vss`. The segment, its resistance by hand calculation against the sizing and an extracted operating point, and the placement are explained in [the resistors' document](doc/resistors.md).
+
+| Port | Layer | Net |
+|---|---|---|
+| `r2_a`, `r2_b`, `r5_a`, `r5_b` (core) | met2, above or below the ring | the two ends of each resistor |
+| `r3_a`, `r3_b`, `r4_a`, `r4_b` (divider) | met2, above or below the ring | the two ends of each resistor |
+| `vss` | met1, on the ring's left side | substrate, dummies and guard ring |
+
+| Figure | `dt_resistor_core` | `dt_resistor_divider` | Run |
+|---|---|---|---|
+| Area | 4663.7 µm² | 6494.8 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-25 |
+| Wiring capacitance | 100.2 fF | 185.3 fF | the same run |
+| DRC, LVS, extraction | pass | pass | the same run |
+| Centroid offsets | 0 nm for R2 and R5 | 15 nm for R3, 23 nm for R4 (pitch 1890 nm) | `cargo test -p dipper-tiles --test resistors`, 2026-12-25 |
+| Segments, sizes and weight against the design point | pass, weight 0.605769 | | `make check-resistors`, 2026-12-25 |
+
 ## Layout checks
 
 ### Geometry check
@@ -183,6 +203,19 @@ The fingers of a mirror share one gate net, so `--by drain` tells them apart by 
 ### Ring check
 
 `checks/rings.py` checks that each ring it is given is a closed tap of its kind on its own labelled net, that the rings nest in the order given, and that every diffusion lies inside the innermost one. An n-tap that leaves its n-well fails too. LVS can't see a ring with a gap in one side, because the open ring is still one net, so this check catches it (case `p_ring_slot`), and a missing ring label fails here as well (case `label_missing`). `make check-rings` runs it on `dt_guard_ring` and on the ring of `dt_nmos_pair`, and `checks/test_rings.py` draws the cases of `tests/cases/rings/`.
+
+### Resistor check
+
+`checks/resistors.py` reads the extracted netlists of `dt_resistor_core` (R2, R5) and `dt_resistor_divider` (R3, R4) and compares them with the design point in `build/sizing/design_point.toml`. signoff's LVS compares each resistor's merged size with the schematic within 1%, but it can't see how many segments a resistor has, and the schematic comes from the same description as the drawing. The check follows each resistor's chain of res_xhigh_po segments from `NAME_a` to `NAME_b`, and segments with both ends on `vss` are dummies. It fails on any of these:
+
+- a chain that branches, ends short of `NAME_b` or runs into another port
+- a segment on no chain or on two chains
+- a segment count that differs from the design point
+- a segment whose w or l is more than 1% off the design point
+- a missing port, or a device that isn't a res_xhigh_po segment
+- a missing, empty or garbled netlist or design point, which it can't check
+
+The segments are all one material, so the weight R3/(R3+R4) is taken from the sums of l/w and must lie within 0.0005 of the design point's 0.605769. `make check-resistors` extracts both cells with `signoff extract` and runs the check. `checks/test_resistors.py` runs it on the netlists in `tests/cases/resistors/`, which `checks/resistor_cases.py` generates. They include one segment more and one less, sizes and the weight just inside and just past their limits, and unequal errors in both orders. The planted fault `resistor_segment_dropped` draws R4 with one segment fewer, which LVS passes because the netlist follows the drawing, and this check catches it.
 
 ## Sizing
 

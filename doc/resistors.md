@@ -38,7 +38,7 @@ We checked the extracted cells with an operating point at tt and 27 °C. `signof
 
     * dt_resistor_divider as extracted, 0.95 uA through R3 and R4, tt at 27 C
     .lib sky130.lib.spice tt
-    .include /work/wt-res/build/extracted/dt_resistor_divider.spice
+    .include build/extracted/dt_resistor_divider.spice
     xdivider r3a 0 r4a 0 0 dt_resistor_divider
     i3 0 r3a 0.95u
     i4 0 r4a 0.95u

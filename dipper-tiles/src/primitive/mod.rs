@@ -3,6 +3,7 @@
 pub mod guard_ring;
 pub mod mim_cap;
 pub mod mirror;
+pub mod opamp;
 pub mod pair;
 pub mod pnp_array;
 pub mod resistor;

@@ -33,6 +33,7 @@ check-centroid: build
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_nmos_pair.gds --cell dt_nmos_pair --device ga --device gb --dummy vss
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_pmos_mirror.gds --cell dt_pmos_mirror --by drain --gate gate --source vdd --dummy vdd \
 		--device out_a --device out_b --device out_c --device out_d --device out_e
+	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_bias.gds --cell dt_opamp_bias --by drain --gate gate --source vdd --dummy vdd --device gate --device nbias
 
 # dt_guard_ring also stands in for the LVS that signoff can't run on a cell with no device
 check-rings: build

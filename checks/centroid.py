@@ -109,7 +109,7 @@ def drain_device(pair, finger, series, source, devices):
     return name, None
 
 
-def check_by_drain(pair, devices, gate_net, source, dummy, limit_nm):
+def check_by_drain(pair, devices, gate_nets, source, dummy, limit_nm):
     problems = list(pair.label_problems) + pair.shared_labels()
 
     # fingers, their gate nets and the nets of the strips beside them
@@ -121,10 +121,10 @@ def check_by_drain(pair, devices, gate_net, source, dummy, limit_nm):
         fingers.append(Finger(gate, net, reason, nets))
 
     # series fingers by the nets of their strips
-    # A finger on the shared gate that meets a drain is in parallel with its finger, not in series.
+    # A finger on a shared gate that meets a drain is in parallel with its finger, not in series.
     series = {}
     for finger in fingers:
-        if finger.net != gate_net:
+        if finger.net not in gate_nets:
             for strip in set(finger.strips):
                 series.setdefault(strip, []).append(finger)
 
@@ -133,7 +133,7 @@ def check_by_drain(pair, devices, gate_net, source, dummy, limit_nm):
     dummies = 0
     others = Counter()
     for finger in fingers:
-        if finger.net == gate_net:
+        if finger.net in gate_nets:
             device, reason = drain_device(pair, finger, series, source, devices)
         elif finger.net == dummy:
             dummies += 1
@@ -165,7 +165,7 @@ def main():
     parser.add_argument("--by", choices=["gate", "drain"], default="gate", help="tell the devices apart by their gate nets, or by where their drains lead")
     parser.add_argument("--device", action="append", required=True, help="gate net of a device, or with --by drain the net its drains lead to; give each device once")
     parser.add_argument("--dummy", required=True, help="gate net of the dummy fingers")
-    parser.add_argument("--gate", help="with --by drain, the gate net that the devices share")
+    parser.add_argument("--gate", action="append", help="with --by drain, a gate net that the devices share; give it twice for devices on two gate nets")
     parser.add_argument("--source", help="with --by drain, the source net of the devices")
     parser.add_argument("--limit", type=float, default=5.0, help="largest centroid offset in nm")
     arguments = parser.parse_args()
@@ -179,19 +179,21 @@ def main():
         parser.error("--gate and --source go with --by drain")
     if by_drain and not (arguments.gate and arguments.source):
         parser.error("--by drain needs --gate and --source")
+    # A device may be named after a gate net: it is the diode whose drain is on that gate.
     if by_drain:
-        for option, net in (("gate", arguments.gate), ("source", arguments.source)):
-            if net in devices:
-                parser.error(f"{net} is given as both a device and the {option}")
-        if arguments.gate in (arguments.dummy, arguments.source):
-            parser.error(f"{arguments.gate} is given as both the gate and the dummy or the source")
+        gates = list(dict.fromkeys(arguments.gate))
+        if arguments.source in devices:
+            parser.error(f"{arguments.source} is given as both a device and the source")
+        for gate in gates:
+            if gate in (arguments.dummy, arguments.source):
+                parser.error(f"{gate} is given as both the gate and the dummy or the source")
 
     def run():
         if not by_drain:
             return check(Pair(arguments.gds, arguments.cell, devices + [arguments.dummy]), devices, arguments.dummy, arguments.limit)
-        names = list(dict.fromkeys(devices + [arguments.dummy, arguments.gate, arguments.source]))
+        names = list(dict.fromkeys(devices + [arguments.dummy, *gates, arguments.source]))
         pair = Pair(arguments.gds, arguments.cell, names)
-        return check_by_drain(pair, devices, arguments.gate, arguments.source, arguments.dummy, arguments.limit)
+        return check_by_drain(pair, devices, gates, arguments.source, arguments.dummy, arguments.limit)
 
     return report("centroid", arguments.gds, arguments.cell, run)
 

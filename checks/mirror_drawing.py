@@ -23,6 +23,7 @@ ISLAND_PITCH = 2 * LENGTH + 3 * STRIP + ISLAND_GAP
 CASCODE_Y = HEIGHT + ROW_GAP
 VDD_Y = HEIGHT // 2
 OUTPUTS = "abcde"
+DIODE = "g"
 
 DEFAULT_PATTERN = "D a b c d e e d c b a D"
 DEFAULT_LABELS = ["out_a", "out_b", "out_c", "out_d", "out_e", "gate", "cascode", "vdd"]
@@ -85,8 +86,11 @@ def draw_mirror(case, path):
     known(mirror, {"pattern", "length", "cascode", "finger", "labels"}, "mirror")
     symbols = mirror.get("pattern", DEFAULT_PATTERN).split()
     outputs = [symbol for symbol in symbols if symbol != "D"]
-    if not set(outputs) <= set(OUTPUTS) or "D" in symbols[1:-1] or not outputs or len(outputs) % 2:
-        raise ValueError(f"pattern must be an even number of outputs a to e, with D only at the ends: {symbols}")
+    if not set(outputs) <= set(OUTPUTS + DIODE) or "D" in symbols[1:-1] or not outputs or len(outputs) % 2:
+        raise ValueError(f"pattern must be an even number of outputs a to e or diodes g, with D only at the ends: {symbols}")
+    cascode = mirror.get("cascode", True)
+    if cascode and DIODE in outputs:
+        raise ValueError("a diode finger g goes only in a mirror without cascodes")
     default_length = mirror.get("length", LENGTH)
     changes = {}
     for finger in mirror.get("finger", []):
@@ -94,7 +98,6 @@ def draw_mirror(case, path):
         if not 0 <= finger["index"] < len(symbols):
             raise ValueError(f"finger index {finger['index']} is outside the pattern")
         changes[finger["index"]] = finger
-    cascode = mirror.get("cascode", True)
     labels = mirror.get("labels", DEFAULT_LABELS)
     drawing = Drawing("dt_pmos_mirror")
 
@@ -105,9 +108,10 @@ def draw_mirror(case, path):
 
     # islands of two mirror fingers, each drain with its cascode above
     main = [index for index, symbol in enumerate(symbols) if symbol != "D"]
-    buses = {output: CASCODE_Y + 300 + BUS_PITCH * rank + BAR // 2 for rank, output in enumerate(sorted(set(outputs)))}
+    buses = {output: CASCODE_Y + 300 + BUS_PITCH * rank + BAR // 2 for rank, output in enumerate(sorted(set(outputs) - {DIODE}))}
     gates = []
     cascodes = []
+    diode_drains = []
     for slot, index in enumerate(main):
         centre = slot // 2 * ISLAND_PITCH
         side = 1 if slot % 2 else -1
@@ -121,8 +125,13 @@ def draw_mirror(case, path):
         gates.append(x)
 
         drain = centre + side * FINGER_PITCH
-        bus = buses[symbols[index]]
         draw_strap(drawing, drain, 0)
+        if symbols[index] == DIODE:
+            # diode: the drain runs down on met1 to the gate bar below the row
+            drawing.draw("met1", box(drain - STRAP // 2, -HEAD_CONTACT - BAR // 2, drain + STRAP // 2, HEIGHT - 200))
+            diode_drains.append(drain)
+            continue
+        bus = buses[symbols[index]]
         if change.get("drain_to_vdd"):
             drawing.draw("via", square(drain, VDD_Y, VIA))
         if cascode:
@@ -147,7 +156,7 @@ def draw_mirror(case, path):
         labelled("met2", box(left, y - BAR // 2, right, y + BAR // 2), box(right - 800, y - BAR // 2, right, y + BAR // 2), f"out_{output}")
 
     # gate bars, the mirror's below and the cascodes' above
-    for xs, y, net in ((gates, -HEAD_CONTACT, "gate"), (cascodes, CASCODE_Y + HEIGHT + HEAD_CONTACT, "cascode")):
+    for xs, y, net in ((gates + diode_drains, -HEAD_CONTACT, "gate"), (cascodes, CASCODE_Y + HEIGHT + HEAD_CONTACT, "cascode")):
         if xs:
             start = min(xs) - BAR
             labelled("met1", box(start, y - BAR // 2, max(xs) + BAR, y + BAR // 2), box(start, y - BAR // 2, start + 800, y + BAR // 2), net)

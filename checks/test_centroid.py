@@ -274,9 +274,19 @@ class MirrorInputs(InputTests, unittest.TestCase):
         options = ["--gate", "gate", "--dummy", "vdd", "--device", "out_a"]
         self.assertNotChecked(*MIRROR_CHECK.run(self.whole, *options), "--gate and --source go with --by drain")
 
-    def test_gate_given_as_device_fails(self):
-        options = ["--by", "drain", "--gate", "gate", "--source", "vdd", "--dummy", "vdd", "--device", "gate"]
-        self.assertNotChecked(*MIRROR_CHECK.run(self.whole, *options), "both a device and the gate")
+    def test_source_given_as_device_fails(self):
+        options = ["--cell", "dt_pmos_mirror", "--by", "drain", "--gate", "gate", "--source", "vdd", "--dummy", "nwell_dummy", "--device", "vdd"]
+        self.assertNotChecked(*MIRROR_CHECK.run(self.whole, *options), "vdd is given as both a device and the source")
+
+    def test_gate_given_as_source_fails(self):
+        options = ["--cell", "dt_pmos_mirror", "--by", "drain", "--gate", "vdd", "--source", "vdd", "--dummy", "vdd", "--device", "out_a"]
+        self.assertNotChecked(*MIRROR_CHECK.run(self.whole, *options), "vdd is given as both the gate and the dummy or the source")
+
+    def test_diode_without_fingers_fails(self):
+        # The default mirror has no diode, so a device named after the gate finds no finger.
+        status, _, output = MIRROR_CHECK.run(self.whole, *MIRROR_CHECK.options, "--device", "gate")
+        self.assertEqual(status, 1, output)
+        self.assertIn("gate", output)
 
     def test_unequal_lengths_against_hand_calculation(self):
         # out_c's fingers sit at 8000 - 1500 = 6500 nm and 24000 + 1500 = 25500 nm, and the gates

@@ -132,6 +132,24 @@ The reference's mirror: five outputs `out_a` to `out_e` of one pfet_01v8 unit ea
 | σ of `out_b` against `out_a`, 40 samples at tt | 0.454% (at most 0.6%) | the same run |
 | Centroid offset of each output | 0.000 nm | `make check-centroid`, 2026-12-25 |
 
+### dt_opamp_bias
+
+The op-amp's bias mirror on the gate line: M8, a diode-connected half unit that sets the gate line's level, and a half-unit copy that feeds the tail's bias diode on `nbias`. A half unit is the mirror unit's finger (W 15 µm, L 15 µm) in two fingers instead of four, so at half the unit current it runs at the unit's current density and the gate line sits where every mirror unit needs it. It is the mirror primitive without a cascode row and with a diode, and the fingers run `gate nbias nbias gate` between a dummy at each end.
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd` | met1, on the ring's left side | sources, n-well, dummies and ring |
+| `gate` | met2, below the ring | the gate line, gate and drain of M8 |
+| `nbias` | met2, right of the ring | drain of the copy |
+
+| Figure | Value | Run |
+|---|---|---|
+| Instances | `w=30 l=15 nf=2` for M8 and for the copy, 2 dummies | `dipper build`, 2026-12-25 |
+| Area | 1930.2 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-25 |
+| Wiring capacitance | 262.9 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+| Centroid offset of M8 and the copy | 0.000 nm | `make check-centroid`, 2026-12-25 |
+
 ### dt_mim_cap
 
 The op-amp's compensation capacitor: 15 pF of sky130_fd_pr__cap_mim_m3_1 in a 3 x 3 array of equal plates in parallel, each 28.705 µm square. One plate can't reach 15 pF, because the kit's plates stop at 30 µm (1.82 pF), so the primitive takes the fewest square units that can and sizes them to the nearest 5 nm. The plates stand 1.5 µm apart on one met3 sheet, which is the bottom plate. Each top plate is filled with via3 up to its own met4 pad, and met4 straps join the pads. Nothing is drawn below met3, so the cell can be placed over the op-amp, whose own wiring must then stay off met3 and met4 there. `dipper build --mim-capacitance PF` draws another value, and `--mim-unit UM` fixes the unit's side and takes the nearest whole count.
@@ -198,7 +216,7 @@ The units' collector rings abut into a closed contour on the outline, so they ne
 
 `checks/centroid.py` reads a pair's GDS and takes each gate as poly over diffusion. It follows the poly through its contacts and metals to the label of its net, so each finger belongs to the device whose gate net it is on, and fingers on the dummy net are only counted. A device's centroid is the area-weighted mean of its gates, and the pair's centre is the centre of the box around both devices' gates. The check fails when a device's centroid lies more than 5 nm from that centre, when a finger is on no labelled net or on another net, when a device has no finger, or when the file, a layer or a label is missing. `make check-centroid` runs it on `dt_nmos_pair`, and `checks/test_centroid.py` draws the cases of `tests/cases/centroid/`. Among them are an A B A B pair, one finger moved just inside and just past 5 nm, and unequal offsets of A and B in both orders.
 
-The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror`, and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
+The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A device named after a gate net is the diode whose drain lies on that gate, and `--gate` may be given twice for a group whose devices sit on two gate nets. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror` and `dt_opamp_bias`, and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a diode beside an output, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
 
 ### Ring check
 

@@ -154,6 +154,7 @@ pub struct Cell {
     pins: Vec<Pin>,
     devices: Vec<Device>,
     instances: Vec<Instance>,
+    labels: Vec<Pin>,
 }
 
 impl Cell {
@@ -187,6 +188,18 @@ impl Cell {
 
     pub fn instances(&self) -> &[Instance] {
         &self.instances
+    }
+
+    /// Labels of inner nets, which a bench can probe but which are not ports.
+    pub fn labels(&self) -> &[Pin] {
+        &self.labels
+    }
+
+    /// Draws the metal and labels an inner net on it. A port takes `pin` instead.
+    pub fn label(&mut self, net: &str, layer: Layer, rect: Rect) {
+        assert!(!self.ports.iter().any(|port| port == net), "{net} is a port of {}, so it takes a pin", self.name);
+        self.draw(layer, rect);
+        self.labels.push(Pin { net: net.to_string(), layer, rect });
     }
 
     /// Places a cell of the library at an origin. Every port of the placed cell takes exactly one

@@ -5,6 +5,7 @@ pub mod device;
 pub mod geometry;
 pub mod ngspice;
 pub mod primitive;
+pub mod route;
 pub mod sizing;
 pub mod tech;
 pub mod write;

@@ -51,6 +51,7 @@ pub const MCON: Layer = Layer::new("mcon", 67, 44);
 pub const MET1: Layer = Layer::new("met1", 68, 20);
 pub const VIA1: Layer = Layer::new("via", 68, 44);
 pub const MET2: Layer = Layer::new("met2", 69, 20);
+pub const VIA2: Layer = Layer::new("via2", 69, 44);
 pub const MET3: Layer = Layer::new("met3", 70, 20);
 pub const VIA3: Layer = Layer::new("via3", 70, 44);
 pub const MET4: Layer = Layer::new("met4", 71, 20);
@@ -105,6 +106,17 @@ pub mod rules {
     pub const NWELL_WIDTH: i64 = 840;
     /// via.4a, met1 and met2 enclosure of via1 all round
     pub const VIA1_ENCLOSURE_ALL: i64 = 55;
+    /// via2.1a
+    pub const VIA2_SIZE: i64 = 200;
+    /// via2.4 and via2.4a, met2 enclosure of via2, the larger of the two
+    pub const MET2_VIA2_ENCLOSURE: i64 = 85;
+    /// m3.4, met3 enclosure of via2
+    pub const MET3_VIA2_ENCLOSURE: i64 = 65;
+    /// m3.1 and m3.2
+    pub const MET3_WIDTH: i64 = 300;
+    pub const MET3_SPACING: i64 = 300;
+    /// via3.4 and via3.5, met3 enclosure of via3, the larger of the two
+    pub const MET3_VIA3_ENCLOSURE: i64 = 90;
     /// via3.1
     pub const VIA3_SIZE: i64 = 200;
     /// via3.2 is 200; at exactly that spacing Magic reads the cuts on a MIM plate as one contact

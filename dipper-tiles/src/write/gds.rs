@@ -37,6 +37,19 @@ pub fn structure(cell: &Cell) -> GdsStruct {
     for shape in cell.shapes() {
         structure.elems.push(boundary(shape.layer, &shape.rect));
     }
+    for label in cell.labels() {
+        let centre = label.rect.centre();
+        structure.elems.push(
+            GdsTextElem {
+                string: label.net.clone(),
+                layer: label.layer.label().layer,
+                texttype: label.layer.label().datatype,
+                xy: GdsPoint::new(centre.x as i32, centre.y as i32),
+                ..Default::default()
+            }
+            .into(),
+        );
+    }
     for pin in cell.pins() {
         structure.elems.push(boundary(pin.layer.pin(), &pin.rect));
         let centre = pin.rect.centre();

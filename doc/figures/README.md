@@ -17,3 +17,6 @@ $PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_divider.gds doc/figures/
 | purple | li1 |
 | blue | met1 |
 | orange | met2 |
+| cyan | met3 |
+| olive | capm |
+| pink | met4 |

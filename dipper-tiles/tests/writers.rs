@@ -7,8 +7,8 @@ use dipper_tiles::device::{MimCap, Mos, MosKind, PnpUnit, Resistor};
 use dipper_tiles::geometry::{Point, Rect};
 use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::mim_cap::reference_mim_cap;
-use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, resistor_array, Chain, MimCapParams, PnpArrayParams, ResistorArrayParams};
+use dipper_tiles::primitive::mirror::{opamp_sink, opamp_tail, reference_mirror};
+use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, resistor_array, Chain, MimCapParams, MirrorParams, Output, PnpArrayParams, ResistorArrayParams};
 use dipper_tiles::tech::MET1;
 use dipper_tiles::write::{gds, spice};
 use gds21::{GdsElement, GdsLibrary};
@@ -49,6 +49,18 @@ fn small_resistor_array() -> Cell {
         chains: vec![Chain { name: "ra", segments: 2 }, Chain { name: "rb", segments: 1 }],
     };
     resistor_array(&params).unwrap()
+}
+
+/// An nfet mirror of 2 x 1 um fingers, two a unit: one unit on out_a, two on out_b, and the diode.
+fn nmos_mirror() -> Cell {
+    let params = MirrorParams {
+        name: "nmos_mirror",
+        unit: Mos::new(MosKind::Nfet.model(), 2_000, 1_000, 2).unwrap(),
+        cascode: None,
+        diode: true,
+        outputs: vec![Output { name: "out_a", units: 1 }, Output { name: "out_b", units: 2 }],
+    };
+    mirror(&params).unwrap()
 }
 
 type Shapes = BTreeMap<(i16, i16, Rect), usize>;
@@ -92,7 +104,7 @@ fn read_back(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
 #[test]
 fn gds_reads_back_with_the_same_shapes_layers_and_labels() {
     let pfet_pair = pair(&Mos { kind: MosKind::Pfet, ..input_pair() }).unwrap();
-    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap(), mim_small(), mim_cap(&reference_mim_cap()).unwrap(), small_resistor_array()];
+    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap(), nmos_mirror(), mirror(&opamp_sink()).unwrap(), mirror(&opamp_tail()).unwrap(), mim_small(), mim_cap(&reference_mim_cap()).unwrap(), small_resistor_array()];
     for cell in cells {
         assert_eq!(read_back(&cell), shapes_of(&cell), "{}", cell.name());
     }
@@ -129,4 +141,10 @@ fn spice_of_a_small_mim_cap_equals_the_committed_file() {
 fn spice_of_a_small_resistor_array_equals_the_committed_file() {
     let expected = std::fs::read_to_string(case("resistor_array.spice")).expect("tests/cases/resistor_array.spice");
     assert_eq!(spice::subcircuit(&small_resistor_array()), expected);
+}
+
+#[test]
+fn spice_of_a_small_nmos_mirror_equals_the_committed_file() {
+    let expected = std::fs::read_to_string(case("nmos_mirror.spice")).expect("tests/cases/nmos_mirror.spice");
+    assert_eq!(spice::subcircuit(&nmos_mirror()), expected);
 }

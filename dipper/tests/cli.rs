@@ -54,7 +54,7 @@ fn build_writes_gds_and_spice_and_prints_its_time() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
-    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider"] {
+    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_opamp_sink", "dt_opamp_tail", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider"] {
         assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
         assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
     }
@@ -169,6 +169,24 @@ fn built_pair_has_the_requested_sizes() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.join("spice/dt_pmos_pair.spice")).unwrap();
     assert!(text.contains("xma da ga tail vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4"), "{text}");
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn built_opamp_mirrors_have_the_requested_sizes() {
+    let out = scratch("opamp-mirrors");
+    assert!(build(&out, &[]).status.success());
+    let owned = |items: [&str; 4]| -> (String, String, String, String) { (items[0].into(), items[1].into(), items[2].into(), items[3].into()) };
+    let dummies = [owned(["xmdummy_left", "2.5", "4", "1"]), owned(["xmdummy_right", "2.5", "4", "1"])];
+
+    // M7 and M6 of the sink, 1:2
+    let mut expected = vec![owned(["xm_out", "10", "4", "4"]), owned(["xm_diode", "5", "4", "2"])];
+    expected.extend(dummies.clone());
+    assert_eq!(sizes(&out.join("spice/dt_opamp_sink.spice")), expected);
+
+    let mut expected = vec![owned(["xm_tail", "5", "4", "2"]), owned(["xm_diode", "5", "4", "2"])];
+    expected.extend(dummies);
+    assert_eq!(sizes(&out.join("spice/dt_opamp_tail.spice")), expected);
     std::fs::remove_dir_all(&out).unwrap();
 }
 

@@ -1,4 +1,4 @@
-//! The PMOS current mirror: unit copies of one gate line, with an optional cascode row.
+//! Current mirrors of pfet_01v8 or nfet_01v8 units: copies of one gate line, with an optional cascode row.
 
 use std::fmt;
 
@@ -7,7 +7,7 @@ use crate::cell::Cell;
 use crate::device::mos::{Head, Instances, Row, RowDevice, RowShapes, Slot, STRIP};
 use crate::device::{Mos, MosError, MosKind};
 use crate::geometry::{bounds, snap, square_array, Point, Rect};
-use crate::tech::{rules, LI1, LICON, MET1, MET2, NSDM, PSDM, TAP, VIA1};
+use crate::tech::{rules, Layer, LI1, LICON, MET1, MET2, NSDM, PSDM, TAP, VIA1};
 
 /// One output of the mirror and the number of unit copies that feed it.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -33,7 +33,7 @@ pub enum MirrorError {
     NoOutputs,
     NoUnits(String),
     Duplicate(String),
-    NotPfet,
+    CascodedNfet,
     OddFingers(u32),
     Cascode(MosError),
     ShortUnit { length: i64, least: i64 },
@@ -46,7 +46,7 @@ impl fmt::Display for MirrorError {
             MirrorError::NoOutputs => write!(f, "a mirror needs at least one output"),
             MirrorError::NoUnits(name) => write!(f, "output {name} has no unit"),
             MirrorError::Duplicate(name) => write!(f, "the name {name} is given twice or is one of the mirror's own nets"),
-            MirrorError::NotPfet => write!(f, "the mirror is drawn from {} units", MosKind::Pfet.model()),
+            MirrorError::CascodedNfet => write!(f, "a mirror of {} units is drawn without a cascode row", MosKind::Nfet.model()),
             MirrorError::OddFingers(fingers) => {
                 write!(f, "a unit of {fingers} fingers can't be split between the two halves; give an even count")
             }
@@ -84,13 +84,23 @@ struct Finger {
     diode: bool,
 }
 
-fn unit_device(finger: &Finger) -> RowDevice<'_> {
-    RowDevice { name: finger.device.as_str(), drain: finger.drain.as_str(), gate: "gate", source: "vdd" }
+fn unit_device<'a>(finger: &'a Finger, bulk: &'a str) -> RowDevice<'a> {
+    RowDevice { name: finger.device.as_str(), drain: finger.drain.as_str(), gate: "gate", source: bulk }
 }
 
-/// The ports of a mirror: `vdd`, `gate`, `cascode` when there is a cascode row, and the outputs.
+/// The supply of a mirror of this kind, which takes its sources, bulk, dummies and ring, the
+/// ring's tap and well, and the implant of the taps.
+fn flavour(kind: MosKind) -> (&'static str, Tap, Well, Layer) {
+    match kind {
+        MosKind::Pfet => ("vdd", Tap::N, Well::Filled, NSDM),
+        MosKind::Nfet => ("vss", Tap::P, Well::Ring, PSDM),
+    }
+}
+
+/// The ports of a mirror: the supply (`vdd`, or `vss` for an nfet), `gate`, `cascode` when there
+/// is a cascode row, and the outputs.
 pub fn mirror_ports<'a>(params: &MirrorParams<'a>) -> Vec<&'a str> {
-    let mut ports = vec!["vdd", "gate"];
+    let mut ports = vec![flavour(params.unit.kind).0, "gate"];
     if params.cascode.is_some() {
         ports.push("cascode");
     }
@@ -109,20 +119,21 @@ fn validate(params: &MirrorParams) -> Result<(), MirrorError> {
     if params.outputs.is_empty() {
         return Err(MirrorError::NoOutputs);
     }
-    if params.unit.kind != MosKind::Pfet {
-        return Err(MirrorError::NotPfet);
-    }
     if params.unit.fingers % 2 != 0 {
         return Err(MirrorError::OddFingers(params.unit.fingers));
     }
     if let Some(length) = params.cascode {
-        Mos::new(MosKind::Pfet.model(), params.unit.width, length, params.unit.fingers).map_err(MirrorError::Cascode)?;
+        // No nfet cell needs a cascode, and its p-tap strip between the rows hasn't been signed off.
+        if params.unit.kind == MosKind::Nfet {
+            return Err(MirrorError::CascodedNfet);
+        }
+        Mos::new(params.unit.kind.model(), params.unit.width, length, params.unit.fingers).map_err(MirrorError::Cascode)?;
         let least = shortest_cascoded_unit(length);
         if params.unit.length < least {
             return Err(MirrorError::ShortUnit { length: params.unit.length, least });
         }
     }
-    let mut names: Vec<&str> = vec!["vdd", "gate", "cascode"];
+    let mut names: Vec<&str> = vec![flavour(params.unit.kind).0, "gate", "cascode"];
     for output in &params.outputs {
         if output.units == 0 {
             return Err(MirrorError::NoUnits(output.name.to_string()));
@@ -140,10 +151,18 @@ fn validate(params: &MirrorParams) -> Result<(), MirrorError> {
 /// bottom of the diffusion, first at the top.
 fn buses(count: usize, width: i64) -> Result<(i64, Vec<i64>), MirrorError> {
     let band = snap(width / count as i64);
-    let height = BUS.min((band - BUS_SPACING) / rules::GRID * rules::GRID);
-    if height < rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE {
+    let room = BUS.min(band - BUS_SPACING);
+    let least = rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE;
+    if room < least {
         return Err(MirrorError::NoRoomForBuses { buses: count, width });
     }
+
+    // The vias go 55 nm inside the bus, so a bus a little short of room for two rows would still
+    // get two, with under 85 nm of met2 above and below them (m2.5). We cap the height below the
+    // next row, and keep it a whole number of double grid steps so that both edges stay on the grid.
+    let rows = (room - least) / rules::VIA1_PITCH + 1;
+    let below_next_row = rows * rules::VIA1_PITCH + rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE_ALL - rules::GRID;
+    let height = room.min(below_next_row) / (2 * rules::GRID) * (2 * rules::GRID);
     Ok((height, (0..count as i64).map(|index| width - band * index - snap(band / 2)).collect()))
 }
 
@@ -162,19 +181,22 @@ fn tie_dummy(cell: &mut Cell, shapes: &RowShapes) {
     }
 }
 
-/// A mirror of pfet_01v8 units in one n-well inside an n-tap ring on `vdd`.
+/// A mirror of pfet_01v8 units in one n-well inside an n-tap ring on `vdd`, or of nfet_01v8 units
+/// inside a p-tap ring on `vss`. That supply takes the sources, bulk and dummies.
 ///
 /// Every unit is split into two halves, which stand mirror-wise about the centre of the row, so
 /// all outputs and the diode share one centroid. Fingers stand in pairs on small diffusions with
-/// their shared source on `vdd` in the middle and a drain at each end, and the cascode of each
+/// their shared source on the supply in the middle and a drain at each end, and the cascode of each
 /// finger sits above that drain. A dummy unit finger on its own diffusion ends each row.
 ///
 /// The gates are joined below the row and leave downward on met2, the cascode gates above and
-/// upward. `vdd` runs on a met2 bus over the mirror row into the ring, and each output on a met2
+/// upward. The supply runs on a met2 bus over the mirror row into the ring, and each output on a met2
 /// bus out to the right past the ring.
 pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
     validate(params)?;
     let unit = params.unit;
+    let kind = unit.kind;
+    let (bulk, tap, well, tap_implant) = flavour(kind);
     let mut cell = Cell::new(params.name, &mirror_ports(params));
 
     // members: the outputs, then the diode, each with its unit count
@@ -183,9 +205,9 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
         members.push(("gate", 1));
     }
 
-    // buses over the mirror row: vdd, the outputs when there's no cascode row, and room at the
+    // buses over the mirror row: the supply, the outputs when there's no cascode row, and room at the
     // bottom for the diode's drains to reach the gate bar
-    let mut mirror_buses = vec!["vdd".to_string()];
+    let mut mirror_buses = vec![bulk.to_string()];
     if params.cascode.is_none() {
         mirror_buses.extend(params.outputs.iter().map(|output| output.name.to_string()));
     }
@@ -227,36 +249,36 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
     let right_dummy_x = island_x(full.len() / 2);
 
     // mirror row
-    let mut mirror_instances = Instances::new(MosKind::Pfet, unit.width, unit.length, "vdd");
+    let mut mirror_instances = Instances::new(kind, unit.width, unit.length, bulk);
     let mut islands: Vec<(RowShapes, [&Finger; 2])> = Vec::new();
     for (index, pair) in full.chunks(2).enumerate() {
         let (first, second) = (&pair[0], &pair[1]);
         let shared = first.device == second.device;
-        let mut devices = vec![unit_device(first)];
+        let mut devices = vec![unit_device(first, bulk)];
         if !shared {
-            devices.push(unit_device(second));
+            devices.push(unit_device(second, bulk));
         }
         let row = Row {
-            kind: MosKind::Pfet,
+            kind,
             width: unit.width,
             length: unit.length,
-            bulk: "vdd",
+            bulk,
             devices,
             slots: vec![Slot { device: 0, head: Head::Below }, Slot { device: (!shared) as usize, head: Head::Below }],
-            strips: vec![first.drain.as_str(), "vdd", second.drain.as_str()],
+            strips: vec![first.drain.as_str(), bulk, second.drain.as_str()],
         };
         let shapes = row.draw_only(&mut cell, Point::new(island_x(index), 0));
         mirror_instances.add(&row, &shapes);
         islands.push((shapes, [first, second]));
     }
     let dummy_row = |name, length, head| Row {
-        kind: MosKind::Pfet,
+        kind,
         width: unit.width,
         length,
-        bulk: "vdd",
-        devices: vec![RowDevice { name, drain: "vdd", gate: "vdd", source: "vdd" }],
+        bulk,
+        devices: vec![RowDevice { name, drain: bulk, gate: bulk, source: bulk }],
         slots: vec![Slot { device: 0, head }],
-        strips: vec!["vdd", "vdd"],
+        strips: vec![bulk, bulk],
     };
     let mut dummies = Vec::new();
     for (name, x) in [("mdummy_left", 0), ("mdummy_right", right_dummy_x)] {
@@ -272,7 +294,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
     let mut cascode_heads = Vec::new();
     if let Some(length) = params.cascode {
         let y = unit.width + ROW_GAP;
-        let mut instances = Instances::new(MosKind::Pfet, unit.width, length, "vdd");
+        let mut instances = Instances::new(kind, unit.width, length, bulk);
         let cascode_span = 2 * STRIP + length;
         for (shapes, pair) in &islands {
             for (side, finger) in pair.iter().enumerate() {
@@ -285,7 +307,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
                 } else {
                     (shapes.diff.x1 - cascode_span, vec![finger.output.as_str(), finger.drain.as_str()])
                 };
-                let row = Row { kind: MosKind::Pfet, width: unit.width, length, bulk: "vdd", devices: vec![device], slots: vec![Slot { device: 0, head: Head::Above }], strips };
+                let row = Row { kind, width: unit.width, length, bulk, devices: vec![device], slots: vec![Slot { device: 0, head: Head::Above }], strips };
                 let drawn = row.draw_only(&mut cell, Point::new(x, y));
                 instances.add(&row, &drawn);
 
@@ -314,10 +336,10 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
     let strap_tap = (unit.width + rules::DIFFTAP_SPACING + 25, unit.width + rules::DIFFTAP_SPACING + 25 + STRAP_TAP);
     let strap_implant = (strap_tap.0 - rules::IMPLANT_ENCLOSURE, strap_tap.1 + rules::IMPLANT_ENCLOSURE);
     if params.cascode.is_some() {
-        cell.draw(PSDM, Rect::new(implant.x0, implant.y0, implant.x1, strap_implant.0));
-        cell.draw(PSDM, Rect::new(implant.x0, strap_implant.1, implant.x1, implant.y1));
+        cell.draw(kind.implant(), Rect::new(implant.x0, implant.y0, implant.x1, strap_implant.0));
+        cell.draw(kind.implant(), Rect::new(implant.x0, strap_implant.1, implant.x1, implant.y1));
     } else {
-        cell.draw(PSDM, implant);
+        cell.draw(kind.implant(), implant);
     }
     for shapes in &dummies {
         tie_dummy(&mut cell, shapes);
@@ -332,20 +354,21 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
         cell.draw(MET1, bar);
     }
 
-    // n-tap ring on vdd over a filled n-well, and the dummies tied to its sides
+    // guard ring on the supply, an n-tap over a filled n-well for a pfet or a p-tap for an nfet,
+    // and the dummies tied to its sides
     let contents = islands
         .iter()
         .map(|(shapes, _)| shapes.bounds)
         .chain(dummies.iter().map(|shapes| shapes.bounds))
         .chain(cascode_shapes.iter().map(|(shapes, _, _)| shapes.bounds))
         .fold(implant, |all, part| all.union(&part));
-    let ring = GuardRing::new(contents.grow(RING_GAP), GuardRing::WIDTH, Tap::N, Well::Filled, "vdd").expect("the default width fits");
+    let ring = GuardRing::new(contents.grow(RING_GAP), GuardRing::WIDTH, tap, well, bulk).expect("the default width fits");
     ring.draw(&mut cell);
     ring.pin(&mut cell);
     if params.cascode.is_some() {
         let strap = Rect::new(ring.inner.x0, strap_tap.0, ring.inner.x1, strap_tap.1);
         cell.draw(TAP, strap);
-        cell.draw(NSDM, Rect::new(ring.inner.x0, strap_implant.0, ring.inner.x1, strap_implant.1));
+        cell.draw(tap_implant, Rect::new(ring.inner.x0, strap_implant.0, ring.inner.x1, strap_implant.1));
         cell.draw_all(LICON, square_array(&strap, rules::LICON_SIZE, rules::LICON_PITCH, rules::TAP_LICON_ENCLOSURE));
         cell.draw(LI1, strap);
     }
@@ -362,19 +385,19 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
     }
     let extent = ring.extent();
 
-    // buses over the mirror row: vdd into the ring's left side, outputs out to the right
+    // buses over the mirror row: the supply into the ring's left side, outputs out to the right
     let strip_of = |shapes: &RowShapes, index: usize| shapes.strips[index];
     for (bus, centre) in mirror_buses.iter().zip(&mirror_centres) {
         let y0 = centre - mirror_bus / 2;
         let own: Vec<Rect> = islands
             .iter()
             .flat_map(|(shapes, pair)| {
-                let nets = [pair[0].drain.as_str(), "vdd", pair[1].drain.as_str()];
+                let nets = [pair[0].drain.as_str(), bulk, pair[1].drain.as_str()];
                 (0..3).filter(move |&index| nets[index] == bus.as_str()).map(move |index| strip_of(shapes, index))
             })
             .collect();
-        let line = if bus == "vdd" {
-            Rect::new(ring.outer().x0, y0, own.last().expect("every island has a vdd strip").x1, y0 + mirror_bus)
+        let line = if bus == bulk {
+            Rect::new(ring.outer().x0, y0, own.last().expect("every island has a supply strip").x1, y0 + mirror_bus)
         } else {
             Rect::new(own[0].x0, y0, extent.x1 + STUB, y0 + mirror_bus)
         };
@@ -382,7 +405,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
         for strip in &own {
             vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
         }
-        if bus == "vdd" {
+        if bus == bulk {
             vias(&mut cell, Rect::new(ring.outer().x0, line.y0, ring.outer().x0 + ring.width, line.y1));
         } else {
             cell.pin(bus, MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
@@ -460,6 +483,25 @@ pub fn reference_mirror() -> MirrorParams<'static> {
     }
 }
 
+/// The unit of the op-amp's nfet mirrors: W 5 um in two fingers of 2.5 um, L 4 um. Both mirrors
+/// are drawn from it, so each device is a whole number of units and its ratio comes from the count.
+/// A 2.5 um finger holds the three met2 buses of a mirror with a diode and one output (1.38 um
+/// would do), so the fingers stay this narrow and the row stays short.
+pub fn opamp_unit() -> Mos {
+    Mos::new(MosKind::Nfet.model(), 2_500, 4_000, 2).expect("the unit's size is legal")
+}
+
+/// dt_opamp_sink: the diode M6 (one unit, W 5 um) and M7 (two units, W 10 um) on `out`, which
+/// pulls the op-amp's gate line down.
+pub fn opamp_sink() -> MirrorParams<'static> {
+    MirrorParams { name: "dt_opamp_sink", unit: opamp_unit(), cascode: None, diode: true, outputs: vec![Output { name: "out", units: 2 }] }
+}
+
+/// dt_opamp_tail: the bias diode and the tail source of one unit each, the tail on `tail`.
+pub fn opamp_tail() -> MirrorParams<'static> {
+    MirrorParams { name: "dt_opamp_tail", unit: opamp_unit(), cascode: None, diode: true, outputs: vec![Output { name: "tail", units: 1 }] }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -515,13 +557,25 @@ mod tests {
         assert_eq!(dummies, 4, "a dummy at each end of each row");
     }
 
+    fn nfet(params: MirrorParams<'static>) -> MirrorParams<'static> {
+        MirrorParams { unit: Mos { kind: MosKind::Nfet, ..params.unit }, ..params }
+    }
+
+    /// Every layout of the tests: the pfet with and without cascodes and diode, the nfet without cascodes.
+    fn variants(outputs: &[(&'static str, u32)]) -> Vec<(MirrorParams<'static>, bool)> {
+        let mut all: Vec<(MirrorParams, bool)> =
+            [(None, true), (Some(500), false), (Some(500), true), (None, false)].iter().map(|&(cascode, diode)| (load(outputs, cascode, diode), diode)).collect();
+        all.extend([true, false].map(|diode| (nfet(load(outputs, None, diode)), diode)));
+        all
+    }
+
     #[test]
     fn unit_counts_follow_the_request() {
-        for (cascode, diode) in [(None, true), (Some(500), false), (Some(500), true), (None, false)] {
-            let params = load(&[("out_a", 2), ("out_b", 1), ("out_c", 3)], cascode, diode);
+        for (params, diode) in variants(&[("out_a", 2), ("out_b", 1), ("out_c", 3)]) {
+            let (cascode, kind) = (params.cascode, params.unit.kind);
             let cell = mirror(&params).unwrap();
             for output in &params.outputs {
-                assert_eq!(fingers(&feeding(&cell, output.name)), output.units * 4, "{} {cascode:?} {diode}", output.name);
+                assert_eq!(fingers(&feeding(&cell, output.name)), output.units * 4, "{} {kind:?} {cascode:?} {diode}", output.name);
             }
             assert_eq!(fingers(&feeding(&cell, "gate")), if diode { 4 } else { 0 });
             let outputs = cell.ports().iter().filter(|port| port.starts_with("out_")).count();
@@ -531,8 +585,7 @@ mod tests {
 
     #[test]
     fn every_output_and_the_diode_share_one_centroid() {
-        for (cascode, diode) in [(Some(500), false), (None, true), (Some(500), true)] {
-            let params = load(&[("out_a", 2), ("out_b", 1), ("out_c", 1)], cascode, diode);
+        for (params, diode) in variants(&[("out_a", 2), ("out_b", 1), ("out_c", 1)]) {
             let cell = mirror(&params).unwrap();
             let mut names: Vec<&str> = params.outputs.iter().map(|output| output.name).collect();
             if diode {
@@ -540,7 +593,7 @@ mod tests {
             }
             let centres: Vec<(f64, f64)> = names.iter().map(|name| centroid(&feeding(&cell, name))).collect();
             for (name, centre) in names.iter().zip(&centres) {
-                assert!((centre.0 - centres[0].0).abs() < 1.0 && (centre.1 - centres[0].1).abs() < 1.0, "{name} at {centre:?}, not {:?}", centres[0]);
+                assert!((centre.0 - centres[0].0).abs() < 1.0 && (centre.1 - centres[0].1).abs() < 1.0, "{name} of {:?} at {centre:?}, not {:?}", params.unit.kind, centres[0]);
             }
         }
     }
@@ -555,8 +608,6 @@ mod tests {
         assert_eq!(refused(load(&[("out", 1), ("out_mid", 1)], Some(500), false)), MirrorError::Duplicate("out".into()));
         let odd = MirrorParams { unit: Mos::new(MosKind::Pfet.model(), 5_000, 2_000, 3).unwrap(), ..load(&[("out_a", 1)], None, false) };
         assert_eq!(refused(odd), MirrorError::OddFingers(3));
-        let nfet = MirrorParams { unit: Mos::new(MosKind::Nfet.model(), 5_000, 2_000, 2).unwrap(), ..load(&[("out_a", 1)], None, false) };
-        assert_eq!(refused(nfet), MirrorError::NotPfet);
         assert_eq!(refused(load(&[("out_a", 1)], Some(145), false)), MirrorError::Cascode(MosError::ShortGate(145)));
         let narrow = MirrorParams { unit: Mos::new(MosKind::Pfet.model(), 1_000, 2_000, 2).unwrap(), ..load(&[("out_a", 1), ("out_b", 1)], None, true) };
         assert_eq!(refused(narrow), MirrorError::NoRoomForBuses { buses: 4, width: 1_000 });
@@ -567,5 +618,64 @@ mod tests {
         assert_eq!(refused(short), MirrorError::ShortUnit { length: least - 5, least });
         let enough = MirrorParams { unit: Mos::new(MosKind::Pfet.model(), 5_000, least, 2).unwrap(), ..load(&[("out_a", 1)], Some(150), false) };
         assert!(mirror(&enough).is_ok());
+    }
+
+    #[test]
+    fn bad_nfet_mirrors_are_refused() {
+        let refused = |params: MirrorParams| mirror(&params).unwrap_err();
+        assert_eq!(refused(nfet(load(&[("out_a", 1)], Some(500), false))), MirrorError::CascodedNfet);
+        assert_eq!(refused(nfet(load(&[("vss", 1)], None, true))), MirrorError::Duplicate("vss".into()));
+        assert_eq!(refused(nfet(load(&[("gate", 1)], None, false))), MirrorError::Duplicate("gate".into()));
+        assert_eq!(refused(nfet(load(&[("out_a", 1), ("out_b", 0)], None, true))), MirrorError::NoUnits("out_b".into()));
+        let odd = MirrorParams { unit: Mos::new(MosKind::Nfet.model(), 2_500, 4_000, 1).unwrap(), ..load(&[("out", 1)], None, true) };
+        assert_eq!(refused(odd), MirrorError::OddFingers(1));
+        assert!(MirrorError::CascodedNfet.to_string().contains("sky130_fd_pr__nfet_01v8"));
+
+        // three buses: the supply, one output and the diode's stubs
+        let width = |width| MirrorParams { unit: Mos::new(MosKind::Nfet.model(), width, 4_000, 2).unwrap(), ..load(&[("out", 1)], None, true) };
+        assert_eq!(refused(width(1_375)), MirrorError::NoRoomForBuses { buses: 3, width: 1_375 });
+        assert!(mirror(&width(1_380)).is_ok());
+
+        // the pfet's own supply is a legal output name of an nfet mirror
+        assert_eq!(mirror(&nfet(load(&[("vdd", 1)], None, true))).unwrap().ports(), ["vss", "gate", "vdd"]);
+    }
+
+    #[test]
+    fn nfet_mirror_sits_in_a_p_tap_ring_without_well() {
+        use crate::tech::{Layer, DIFF, NWELL};
+        let cell = mirror(&nfet(load(&[("out_a", 1), ("out_b", 2)], None, true))).unwrap();
+        let on = |layer: Layer| -> Vec<Rect> { cell.shapes().iter().filter(|shape| shape.layer == layer).map(|shape| shape.rect).collect() };
+        assert!(on(NWELL).is_empty());
+        let diffs = bounds(&on(DIFF)).unwrap();
+        assert!(on(NSDM).iter().any(|implant| implant.contains(&diffs)), "nsdm over every diffusion");
+        let apart = |a: &Rect, b: &Rect| a.x1 <= b.x0 || b.x1 <= a.x0 || a.y1 <= b.y0 || b.y1 <= a.y0;
+        assert!(on(PSDM).iter().all(|implant| on(DIFF).iter().all(|diff| apart(implant, diff))), "psdm only on the ring");
+        let taps = bounds(&on(TAP)).unwrap();
+        assert!(taps.contains(&diffs.grow(RING_GAP)));
+        assert_eq!(cell.pins().iter().find(|pin| pin.net == "vss").map(|pin| pin.layer), Some(MET1));
+        for device in cell.devices() {
+            assert_eq!(device.model, MosKind::Nfet.model());
+            assert_eq!(device.nets[2..], ["vss", "vss"], "{} has its source and bulk on vss", device.name);
+        }
+        let dummies = cell.devices().iter().filter(|device| device.nets.iter().all(|net| net == "vss")).count();
+        assert_eq!(dummies, 2);
+    }
+
+    #[test]
+    fn bus_vias_keep_the_m2_enclosure_and_the_grid() {
+        assert_eq!(buses(1, 15_000).unwrap().0, BUS);
+        assert_eq!(buses(3, 2_500).unwrap().0, 650);
+        for count in 1..=5 {
+            for width in (1_000..=6_000).step_by(rules::GRID as usize) {
+                let Ok((height, centres)) = buses(count, width) else { continue };
+                for centre in centres {
+                    let bus = Rect::new(0, centre - height / 2, STRIP, centre + height / 2);
+                    let cuts = square_array(&bus, rules::VIA1_SIZE, rules::VIA1_PITCH, rules::VIA1_ENCLOSURE_ALL);
+                    let span = bounds(&cuts).expect("a bus holds a via");
+                    assert!(span.y0 - bus.y0 >= rules::VIA1_ENCLOSURE && bus.y1 - span.y1 >= rules::VIA1_ENCLOSURE, "{count} buses over {width} nm: {bus:?}");
+                    assert_eq!((bus.y0 % rules::GRID, bus.y1 % rules::GRID), (0, 0), "{count} buses over {width} nm: {bus:?}");
+                }
+            }
+        }
     }
 }

@@ -1,7 +1,12 @@
 //! The reference's two-stage op-amp, placed from signed-off primitives.
 
+use crate::cell::{Cell, Library};
 use crate::device::{Mos, MosKind};
 use crate::primitive::mirror::{mirror_unit, MirrorParams, Output};
+use crate::route::{place_row, Part, RouteError};
+use crate::tech::MET3;
+
+pub const OPAMP_PORTS: [&str; 5] = ["vdd", "vss", "inp", "inn", "out"];
 
 /// Half a mirror unit: the same finger as the unit, in half as many fingers. At half a unit's
 /// current it runs at the unit's current density, so the gate line sits where the unit needs it.
@@ -14,6 +19,41 @@ pub fn half_unit() -> Mos {
 /// feeds the tail's bias diode on `nbias`.
 pub fn opamp_bias() -> MirrorParams<'static> {
     MirrorParams { name: "dt_opamp_bias", unit: half_unit(), cascode: None, diode: true, outputs: vec![Output { name: "nbias", units: 1 }] }
+}
+
+/// dt_opamp: the two-stage op-amp with a current-mode second stage, placed from the library's
+/// signed-off cells in one row and wired through the row's channels.
+///
+/// M1 on the load's diode side takes `inp` and M2 on the output side `inn`. The load M3 to M5
+/// gives `x`, M5 copies the load current into the 1:2 mirror M6 and M7, and M7 pulls the gate
+/// line `out` down against the half-size diode M8. The tail and its bias diode are fed from the
+/// gate line through a half-unit copy. The compensation capacitor runs from `x` to `vdd` and sits
+/// at the end of the row rather than over the devices, because capm may not straddle the edges of
+/// wells, diffusion, poly, li1 or met1 below it (capm.10).
+pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
+    let mut cell = Cell::new("dt_opamp", &OPAMP_PORTS);
+    let parts = [
+        Part { cell: "dt_opamp_tail", name: "tail", connections: vec![("vss", "vss"), ("gate", "nbias"), ("tail", "tail")] },
+        Part {
+            cell: "dt_nmos_pair",
+            name: "pair",
+            connections: vec![("da", "d1"), ("db", "x"), ("ga", "inp"), ("gb", "inn"), ("tail", "tail"), ("vss", "vss")],
+        },
+        Part { cell: "dt_opamp_load", name: "load", connections: vec![("vdd", "vdd"), ("d1", "d1"), ("x", "x"), ("n6", "n6")] },
+        Part { cell: "dt_opamp_sink", name: "sink", connections: vec![("vss", "vss"), ("gate", "n6"), ("out", "out")] },
+        Part { cell: "dt_opamp_bias", name: "bias", connections: vec![("vdd", "vdd"), ("gate", "out"), ("nbias", "nbias")] },
+        Part { cell: "dt_mim_cap", name: "cc", connections: vec![("top", "x"), ("bottom", "vdd")] },
+    ];
+    let routed = place_row(&mut cell, library, &parts)?;
+
+    // ports, and the inner nets that the benches probe
+    for port in OPAMP_PORTS {
+        cell.pin(port, MET3, routed.tracks[port]);
+    }
+    for net in ["x", "tail"] {
+        cell.label(net, MET3, routed.tracks[net]);
+    }
+    Ok(cell)
 }
 
 #[cfg(test)]

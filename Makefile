@@ -34,6 +34,8 @@ check-centroid: build
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_pmos_mirror.gds --cell dt_pmos_mirror --by drain --gate gate --source vdd --dummy vdd \
 		--device out_a --device out_b --device out_c --device out_d --device out_e
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_bias.gds --cell dt_opamp_bias --by drain --gate gate --source vdd --dummy vdd --device gate --device nbias
+	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_sink.gds --cell dt_opamp_sink --by drain --gate gate --source vss --dummy vss --device gate --device out
+	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_tail.gds --cell dt_opamp_tail --by drain --gate gate --source vss --dummy vss --device gate --device tail
 
 # dt_guard_ring also stands in for the LVS that signoff can't run on a cell with no device
 check-rings: build

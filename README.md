@@ -150,6 +150,24 @@ The op-amp's bias mirror on the gate line: M8, a diode-connected half unit that 
 | DRC, LVS, extraction | pass | the same run |
 | Centroid offset of M8 and the copy | 0.000 nm | `make check-centroid`, 2026-12-25 |
 
+### dt_opamp_sink and dt_opamp_tail
+
+The op-amp's two NMOS mirrors, from the mirror primitive with nfet_01v8 units in a p-tap ring on `vss` and no n-well. Both are drawn from one unit of two fingers, each 2.5 µm wide and 4 µm long, so every ratio comes from finger counts alone. In `dt_opamp_sink` M6 is the diode on `gate` (one unit, W 5 µm) and M7 sinks twice its current on `out` (two units, W 10 µm), which pulls the gate line down. The fingers run o o g g o o (o for M7, g for M6). In `dt_opamp_tail` the bias diode on `gate` and the tail source on `tail` are one unit each, in the order t g g t. Each row has a dummy on `vss` at both ends, and each pair of fingers shares a source strip on `vss`.
+
+| Port | Layer | Net |
+|---|---|---|
+| `vss` | met1, on the ring's left side | sources, bulk, dummies and guard ring |
+| `gate` | met2, below the ring at its left end | gates, and the diode's drain |
+| `out` (sink), `tail` (tail) | met2, right of the ring | drain of M7, drain of the tail source |
+
+| Figure | `dt_opamp_sink` | `dt_opamp_tail` | Run |
+|---|---|---|---|
+| Instances | `w=10 l=4 nf=4` (M7), `w=5 l=4 nf=2` (M6) | `w=5 l=4 nf=2` each | `dipper build`, 2026-12-25 |
+| Area | 288.4 µm² | 223.9 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-25 |
+| Wiring capacitance | 21.2 fF | 14.2 fF | the same run |
+| DRC, LVS, extraction | pass | pass | the same run |
+| Centroid offsets | 0.000 nm | 0.000 nm | `make check-centroid`, 2026-12-25 |
+
 ### dt_mim_cap
 
 The op-amp's compensation capacitor: 15 pF of sky130_fd_pr__cap_mim_m3_1 in a 3 x 3 array of equal plates in parallel, each 28.705 µm square. One plate can't reach 15 pF, because the kit's plates stop at 30 µm (1.82 pF), so the primitive takes the fewest square units that can and sizes them to the nearest 5 nm. The plates stand 1.5 µm apart on one met3 sheet, which is the bottom plate. Each top plate is filled with via3 up to its own met4 pad, and met4 straps join the pads. Nothing is drawn below met3, so the cell can be placed over the op-amp, whose own wiring must then stay off met3 and met4 there. `dipper build --mim-capacitance PF` draws another value, and `--mim-unit UM` fixes the unit's side and takes the nearest whole count.
@@ -216,7 +234,7 @@ The units' collector rings abut into a closed contour on the outline, so they ne
 
 `checks/centroid.py` reads a pair's GDS and takes each gate as poly over diffusion. It follows the poly through its contacts and metals to the label of its net, so each finger belongs to the device whose gate net it is on, and fingers on the dummy net are only counted. A device's centroid is the area-weighted mean of its gates, and the pair's centre is the centre of the box around both devices' gates. The check fails when a device's centroid lies more than 5 nm from that centre, when a finger is on no labelled net or on another net, when a device has no finger, or when the file, a layer or a label is missing. `make check-centroid` runs it on `dt_nmos_pair`, and `checks/test_centroid.py` draws the cases of `tests/cases/centroid/`. Among them are an A B A B pair, one finger moved just inside and just past 5 nm, and unequal offsets of A and B in both orders.
 
-The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A device named after a gate net is the diode whose drain lies on that gate, and `--gate` may be given twice for a group whose devices sit on two gate nets. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror` and `dt_opamp_bias`, and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a diode beside an output, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
+The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A device named after a gate net is the diode whose drain lies on that gate, and `--gate` may be given twice for a group whose devices sit on two gate nets. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror`, `dt_opamp_bias`, `dt_opamp_sink` and `dt_opamp_tail`, and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a diode beside an output, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
 
 ### Ring check
 

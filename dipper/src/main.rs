@@ -5,11 +5,12 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-use dipper_tiles::cell::Cell;
+use dipper_tiles::cell::{Cell, Library};
 use dipper_tiles::device::{MimCap, Mos, MosKind};
 use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
 use dipper_tiles::primitive::mirror::{opamp_sink, opamp_tail, reference_mirror};
-use dipper_tiles::primitive::opamp::opamp_bias;
+use dipper_tiles::primitive::opamp::{opamp, opamp_bias};
+use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
@@ -167,7 +168,19 @@ fn build(options: &Options) -> Result<(), String> {
         resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
     ];
 
-    for cell in &cells {
+    // blocks, placed from the cells above
+    let mut library = Library::new();
+    for cell in cells {
+        library.add(cell).map_err(|e| e.to_string())?;
+    }
+    if library.get("dt_nmos_pair").is_err() {
+        library.add(pair(&input_pair()).map_err(|e| format!("dt_nmos_pair: {e}"))?).map_err(|e| e.to_string())?;
+    }
+    let block = opamp(&library).map_err(|e| format!("dt_opamp: {e}"))?;
+    library.add(block).map_err(|e| e.to_string())?;
+    let cells = library.cells();
+
+    for cell in cells {
         let gds_path = options.out.join("gds").join(format!("{}.gds", cell.name()));
         let mut bytes = Vec::new();
         gds::library(&[cell]).write(&mut bytes).map_err(|e| format!("{}: GDS: {e:?}", cell.name()))?;

@@ -4,9 +4,12 @@ use crate::cell::{Cell, Library};
 use crate::device::{Mos, MosKind};
 use crate::primitive::mirror::{mirror_unit, MirrorParams, Output};
 use crate::route::{place_row, Part, RouteError};
+use crate::geometry::Rect;
 use crate::tech::MET3;
 
 pub const OPAMP_PORTS: [&str; 5] = ["vdd", "vss", "inp", "inn", "out"];
+const INPUT_REACH: i64 = 3_000;
+const INPUT_PIN: i64 = 1_000;
 
 /// Half a mirror unit: the same finger as the unit, in half as many fingers. At half a unit's
 /// current it runs at the unit's current density, so the gate line sits where the unit needs it.
@@ -46,8 +49,16 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
     ];
     let routed = place_row(&mut cell, library, &parts)?;
 
-    // ports, and the inner nets that the benches probe
-    for port in OPAMP_PORTS {
+    // the inputs enter at the left edge, past every other track
+    let left = cell.bounds().expect("the row has shapes").x0 - INPUT_REACH;
+    for port in ["inp", "inn"] {
+        let track = routed.tracks[port];
+        cell.draw(MET3, Rect::new(left, track.y0, track.x1, track.y1));
+        cell.pin(port, MET3, Rect::new(left, track.y0, left + INPUT_PIN, track.y1));
+    }
+
+    // the other ports, and the inner nets that the benches probe
+    for port in ["vdd", "vss", "out"] {
         cell.pin(port, MET3, routed.tracks[port]);
     }
     for net in ["x", "tail"] {

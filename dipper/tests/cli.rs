@@ -112,7 +112,7 @@ fn bad_mim_parameters_write_nothing() {
 #[test]
 fn built_mim_cap_has_the_requested_size() {
     let out = scratch("mim-default");
-    let output = dipper(&["build", "--out", out.to_str().unwrap()]);
+    let output = build(&out, &[]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.join("spice/dt_mim_cap.spice")).unwrap();
     assert_eq!(text.matches("xc").count(), 9, "{text}");
@@ -121,7 +121,7 @@ fn built_mim_cap_has_the_requested_size() {
 
     // 2 pF of 10 um units (206.58 fF each) is ten of them
     let out = scratch("mim-unit");
-    let output = dipper(&["build", "--out", out.to_str().unwrap(), "--mim-capacitance", "2", "--mim-unit", "10"]);
+    let output = build(&out, &["--mim-capacitance", "2", "--mim-unit", "10"]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.join("spice/dt_mim_cap.spice")).unwrap();
     assert_eq!(text.matches("sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n").count(), 10, "{text}");

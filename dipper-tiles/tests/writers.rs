@@ -5,10 +5,11 @@ use dipper_tiles::cell::Cell;
 use dipper_tiles::device::mos::MosNets;
 use dipper_tiles::device::{MimCap, Mos, MosKind, PnpUnit, Resistor};
 use dipper_tiles::geometry::{Point, Rect};
+use dipper_tiles::primitive::load::opamp_load;
 use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::mim_cap::reference_mim_cap;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, resistor_array, Chain, MimCapParams, PnpArrayParams, ResistorArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_array, Chain, LoadDevice, LoadParams, MimCapParams, PnpArrayParams, ResistorArrayParams};
 use dipper_tiles::tech::MET1;
 use dipper_tiles::write::{gds, spice};
 use gds21::{GdsElement, GdsLibrary};
@@ -49,6 +50,21 @@ fn small_resistor_array() -> Cell {
         chains: vec![Chain { name: "ra", segments: 2 }, Chain { name: "rb", segments: 1 }],
     };
     resistor_array(&params).unwrap()
+}
+
+/// A diode, a device on its gate and one on an outside gate, two fingers of 2 x 0.5 um each.
+fn small_load() -> Cell {
+    let params = LoadParams {
+        name: "load_small",
+        unit: Mos::new(MosKind::Pfet.model(), 2_000, 500, 2).unwrap(),
+        gates: ["g", "bias"],
+        devices: vec![
+            LoadDevice { name: "ma", drain: "g", gate: "g" },
+            LoadDevice { name: "mb", drain: "out", gate: "g" },
+            LoadDevice { name: "mc", drain: "copy", gate: "bias" },
+        ],
+    };
+    load(&params).unwrap()
 }
 
 type Shapes = BTreeMap<(i16, i16, Rect), usize>;
@@ -92,7 +108,7 @@ fn read_back(cell: &Cell) -> (Shapes, Vec<(String, i16, i16)>) {
 #[test]
 fn gds_reads_back_with_the_same_shapes_layers_and_labels() {
     let pfet_pair = pair(&Mos { kind: MosKind::Pfet, ..input_pair() }).unwrap();
-    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap(), mim_small(), mim_cap(&reference_mim_cap()).unwrap(), small_resistor_array()];
+    let cells = [pnp_pair(), pnp_array(&PnpArrayParams::default()).unwrap(), mos_devices(), guard_ring_cell(), pair(&input_pair()).unwrap(), pfet_pair, mirror(&reference_mirror()).unwrap(), mim_small(), mim_cap(&reference_mim_cap()).unwrap(), small_resistor_array(), small_load(), load(&opamp_load()).unwrap()];
     for cell in cells {
         assert_eq!(read_back(&cell), shapes_of(&cell), "{}", cell.name());
     }
@@ -129,4 +145,10 @@ fn spice_of_a_small_mim_cap_equals_the_committed_file() {
 fn spice_of_a_small_resistor_array_equals_the_committed_file() {
     let expected = std::fs::read_to_string(case("resistor_array.spice")).expect("tests/cases/resistor_array.spice");
     assert_eq!(spice::subcircuit(&small_resistor_array()), expected);
+}
+
+#[test]
+fn spice_of_a_small_load_equals_the_committed_file() {
+    let expected = std::fs::read_to_string(case("load_small.spice")).expect("tests/cases/load_small.spice");
+    assert_eq!(spice::subcircuit(&small_load()), expected);
 }

@@ -1,6 +1,7 @@
 //! Primitives drawn from kit devices, each a cell of its own.
 
 pub mod guard_ring;
+pub mod load;
 pub mod mim_cap;
 pub mod mirror;
 pub mod pair;
@@ -8,6 +9,7 @@ pub mod pnp_array;
 pub mod resistor;
 
 pub use guard_ring::{guard_ring_cell, GuardRing, RingError, Tap, Well};
+pub use load::{load, load_in_order, LoadDevice, LoadError, LoadParams};
 pub use mim_cap::{mim_cap, MimCapError, MimCapParams};
 pub use mirror::{mirror, MirrorError, MirrorParams, Output};
 pub use pair::{pair, PairError};

@@ -7,9 +7,10 @@ use std::time::Instant;
 
 use dipper_tiles::cell::Cell;
 use dipper_tiles::device::{MimCap, Mos, MosKind};
+use dipper_tiles::primitive::load::opamp_load;
 use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::{guard_ring_cell, mim_cap, mirror, pair, pnp_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
 use dipper_tiles::tech::Tech;
@@ -158,6 +159,7 @@ fn build(options: &Options) -> Result<(), String> {
         guard_ring_cell(),
         pair(&device).map_err(|e| format!("pair: {e}"))?,
         mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,
+        load(&opamp_load()).map_err(|e| format!("dt_opamp_load: {e}"))?,
         mim_cap(&capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
         resistor_core(&point).map_err(|e| format!("dt_resistor_core: {e}"))?,
         resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,

@@ -54,7 +54,7 @@ fn build_writes_gds_and_spice_and_prints_its_time() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
-    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider"] {
+    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_opamp_load", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider"] {
         assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
         assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
     }
@@ -169,6 +169,28 @@ fn built_pair_has_the_requested_sizes() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.join("spice/dt_pmos_pair.spice")).unwrap();
     assert!(text.contains("xma da ga tail vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4"), "{text}");
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn built_load_has_the_requested_sizes() {
+    let owned = |items: [&str; 4]| -> (String, String, String, String) { (items[0].into(), items[1].into(), items[2].into(), items[3].into()) };
+    let out = scratch("load");
+    let output = build(&out, &[]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let expected = vec![
+        owned(["xm3", "200", "2", "10"]),
+        owned(["xm4", "200", "2", "10"]),
+        owned(["xm5", "200", "2", "10"]),
+        owned(["xmdummy_left", "20", "2", "1"]),
+        owned(["xmdummy_right", "20", "2", "1"]),
+    ];
+    let spice = out.join("spice/dt_opamp_load.spice");
+    assert_eq!(sizes(&spice), expected);
+    let text = std::fs::read_to_string(&spice).unwrap();
+    for line in [".subckt dt_opamp_load vdd d1 x n6", "xm3 d1 d1 vdd vdd ", "xm4 x d1 vdd vdd ", "xm5 n6 x vdd vdd "] {
+        assert!(text.contains(line), "{line} missing from {text}");
+    }
     std::fs::remove_dir_all(&out).unwrap();
 }
 

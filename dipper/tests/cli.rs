@@ -54,7 +54,7 @@ fn build_writes_gds_and_spice_and_prints_its_time() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
-    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_opamp_sink", "dt_opamp_tail", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider"] {
+    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_opamp_bias", "dt_opamp_sink", "dt_opamp_tail", "dt_opamp_load", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider", "dt_opamp"] {
         assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
         assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
     }
@@ -187,6 +187,28 @@ fn built_opamp_mirrors_have_the_requested_sizes() {
     let mut expected = vec![owned(["xm_tail", "5", "4", "2"]), owned(["xm_diode", "5", "4", "2"])];
     expected.extend(dummies);
     assert_eq!(sizes(&out.join("spice/dt_opamp_tail.spice")), expected);
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn built_load_has_the_requested_sizes() {
+    let owned = |items: [&str; 4]| -> (String, String, String, String) { (items[0].into(), items[1].into(), items[2].into(), items[3].into()) };
+    let out = scratch("load");
+    let output = build(&out, &[]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let expected = vec![
+        owned(["xm3", "200", "2", "10"]),
+        owned(["xm4", "200", "2", "10"]),
+        owned(["xm5", "200", "2", "10"]),
+        owned(["xmdummy_left", "20", "2", "1"]),
+        owned(["xmdummy_right", "20", "2", "1"]),
+    ];
+    let spice = out.join("spice/dt_opamp_load.spice");
+    assert_eq!(sizes(&spice), expected);
+    let text = std::fs::read_to_string(&spice).unwrap();
+    for line in [".subckt dt_opamp_load vdd d1 x n6", "xm3 d1 d1 vdd vdd ", "xm4 x d1 vdd vdd ", "xm5 n6 x vdd vdd "] {
+        assert!(text.contains(line), "{line} missing from {text}");
+    }
     std::fs::remove_dir_all(&out).unwrap();
 }
 

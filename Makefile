@@ -36,6 +36,8 @@ check-centroid: build
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_bias.gds --cell dt_opamp_bias --by drain --gate gate --source vdd --dummy vdd --device gate --device nbias
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_sink.gds --cell dt_opamp_sink --by drain --gate gate --source vss --dummy vss --device gate --device out
 	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_tail.gds --cell dt_opamp_tail --by drain --gate gate --source vss --dummy vss --device gate --device tail
+	$(PYTHON_EXE) checks/centroid.py $(GDS)/dt_opamp_load.gds --cell dt_opamp_load --by drain --gate d1 --gate x --source vdd --dummy vdd \
+		--device d1 --device x --device n6
 
 # dt_guard_ring also stands in for the LVS that signoff can't run on a cell with no device
 check-rings: build
@@ -50,6 +52,7 @@ check-resistors: build
 # pictures for the documents, committed
 figures: build
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_pmos_mirror.gds doc/figures/dt_pmos_mirror.png --cell dt_pmos_mirror
+	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_opamp.gds doc/figures/dt_opamp.png --cell dt_opamp
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_core.gds doc/figures/dt_resistor_core.png --cell dt_resistor_core
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_divider.gds doc/figures/dt_resistor_divider.png --cell dt_resistor_divider
 

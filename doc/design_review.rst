@@ -16,8 +16,9 @@ only read the plan, and nothing was simulated for them. We redid their
 arithmetic and it holds for the plan as written. The fixes of R1 to R11 are in
 the plan. S1 to S4 concern parts that are not built, so their fix is a rule
 that the part must follow. So far the PNP array ``dt_pnp_array``, the
-guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair`` and the
-mirror ``dt_pmos_mirror`` are built. All four pass signoff's DRC and
+guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair``, the
+mirror ``dt_pmos_mirror``, the resistor arrays, the MIM capacitor and the
+op-amp ``dt_opamp`` with its own cells are built. All pass signoff's DRC and
 extraction, and all but the guard ring pass its LVS. signoff's LVS can't run
 on the guard ring cell, which holds no device, so our ring check stands in
 for it. The tests of R9 and

@@ -47,6 +47,8 @@ A device on its own joins its gates on a met1 bar above the diffusion, its sourc
 
 A block places the cells of a `Library` with `Cell::place`, giving each port of the placed cell exactly one net of the block. The GDS then holds each cell once with structure references to it, and the netlist lists the placed cells' subcircuits first and an `X` line for each instance, so each file stands alone. Instances may be mirrored about either axis or turned by 180°. An unknown cell, an instance name used twice, a port left unconnected, connected twice or not on the cell, and an origin off the 5 nm grid are refused. signoff's LVS extracts a block flat and netgen flattens the schematic's subcircuits to match it. A scratch block of two `dt_nmos_pair` instances passed DRC, LVS and extraction that way on 2026-12-25.
 
+`route::place_row` places a list of cells in one row and wires every port to its net through met3 channels above and below the row, as described in the op-amp's document. A pin that lies more than a micron inside its cell's edge, a port without a pin, or a pin on a layer other than met1 to met4 is refused. `dt_opamp` is built that way, and `dipper build` builds it after the cells that it places.
+
 ## Cells
 
 ### dt_pnp_array
@@ -168,6 +170,45 @@ The op-amp's two NMOS mirrors, from the mirror primitive with nfet_01v8 units in
 | DRC, LVS, extraction | pass | pass | the same run |
 | Centroid offsets | 0.000 nm | 0.000 nm | `make check-centroid`, 2026-12-25 |
 
+### dt_opamp_load
+
+The op-amp's first-stage load: three pfet_01v8 devices of W 200 µm and L 2 µm, each drawn as ten fingers of 20 µm. M3 is the diode on `d1`, M4 drives the stage's output `x` from the same gate, and M5 copies the load from `x` into the second stage's `n6`. The fingers stand in pairs on small diffusions with a shared `vdd` strip in the middle. They run in the order m3 m4 m5, repeated five times, and then the same thirty backwards, so all three devices have their centroid at the row's centre. A dummy on `vdd` ends the row on each side, and an n-tap ring on `vdd` surrounds it in one n-well. The gates on `d1` are contacted above the row and those on `x` below, and each side is joined by a met1 bar. The drains of M3 and M4 reach their own gate bars through met2 stubs. The primitive behind it, `primitive::load`, takes any group of equal pfet devices on two gate nets, and it refuses fingers whose middle lies more than 14.915 µm from the ring's contacts, which is how far Magic checks LU.3.
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd` | met1, on the ring's left side | sources, n-well, dummies and ring |
+| `d1` | met2, right of the ring, top bus | drain and gate of M3, gate of M4 |
+| `n6` | met2, right of the ring, second bus | drain of M5 |
+| `x` | met2, right of the ring, bottom bus | drain of M4, gate of M5 |
+
+| Figure | Value | Run |
+|---|---|---|
+| Instances | `w=200 l=2 nf=10` for M3, M4 and M5, `w=20 l=2 nf=1` for each dummy | `dipper build`, 2026-12-25 |
+| Area | 2096.2 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-25 |
+| Wiring capacitance | 439.0 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+| Centroid offsets of M3, M4 and M5 | 0.000 nm each | `make check-centroid`, 2026-12-25 |
+
+### dt_opamp
+
+The two-stage op-amp with a current-mode second stage, the library's first block. It places `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias` and `dt_mim_cap` as instances in one row and wires them through met3 channels above and below it. The circuit, the devices and the layout are explained in [the op-amp's document](doc/opamp.md).
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd`, `vss` | met3, tracks above the row | supplies |
+| `inp` | met3, left edge, above the row | gate of M1, on the load's diode side |
+| `inn` | met3, left edge, below the row | gate of M2, on the output side |
+| `out` | met3, track above the row | the gate line |
+
+`x` and `tail` are labelled on their met3 tracks in the top cell.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 48500.7 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-25 |
+| Wiring capacitance | 1889.1 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+| Planted fault `opamp_inputs_shorted` | LVS fails, "the ports inp and inn are shorted" | `signoff run signoff/reference.toml --only lvs` on a patched copy, 2026-12-25 |
+
 ### dt_mim_cap
 
 The op-amp's compensation capacitor: 15 pF of sky130_fd_pr__cap_mim_m3_1 in a 3 x 3 array of equal plates in parallel, each 28.705 µm square. One plate can't reach 15 pF, because the kit's plates stop at 30 µm (1.82 pF), so the primitive takes the fewest square units that can and sizes them to the nearest 5 nm. The plates stand 1.5 µm apart on one met3 sheet, which is the bottom plate. Each top plate is filled with via3 up to its own met4 pad, and met4 straps join the pads. Nothing is drawn below met3, so the cell can be placed over the op-amp, whose own wiring must then stay off met3 and met4 there. `dipper build --mim-capacitance PF` draws another value, and `--mim-unit UM` fixes the unit's side and takes the nearest whole count.
@@ -234,7 +275,7 @@ The units' collector rings abut into a closed contour on the outline, so they ne
 
 `checks/centroid.py` reads a pair's GDS and takes each gate as poly over diffusion. It follows the poly through its contacts and metals to the label of its net, so each finger belongs to the device whose gate net it is on, and fingers on the dummy net are only counted. A device's centroid is the area-weighted mean of its gates, and the pair's centre is the centre of the box around both devices' gates. The check fails when a device's centroid lies more than 5 nm from that centre, when a finger is on no labelled net or on another net, when a device has no finger, or when the file, a layer or a label is missing. `make check-centroid` runs it on `dt_nmos_pair`, and `checks/test_centroid.py` draws the cases of `tests/cases/centroid/`. Among them are an A B A B pair, one finger moved just inside and just past 5 nm, and unequal offsets of A and B in both orders.
 
-The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A device named after a gate net is the diode whose drain lies on that gate, and `--gate` may be given twice for a group whose devices sit on two gate nets. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror`, `dt_opamp_bias`, `dt_opamp_sink` and `dt_opamp_tail`, and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a diode beside an output, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
+The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A device named after a gate net is the diode whose drain lies on that gate, and `--gate` may be given twice for a group whose devices sit on two gate nets. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror`, `dt_opamp_bias`, `dt_opamp_sink`, `dt_opamp_tail` and `dt_opamp_load` (with its two gate nets `d1` and `x`), and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a diode beside an output, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
 
 ### Ring check
 
@@ -278,4 +319,4 @@ The reference is sized in Rust from the equations of the paper, with VBE(T) of t
 | `sizing/` | the committed fit of the kit's devices |
 | `tests/faults/` | patches of the planted faults |
 | `checks/` | the layout checks and their tests |
-| `doc/` | the design review table, the sizing, the mirror, and in `doc/figures/` pictures rendered from built cells with their generator |
+| `doc/` | the design review table, the sizing, the mirror, the resistors, the op-amp, and in `doc/figures/` pictures rendered from built cells with their generator |

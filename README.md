@@ -232,7 +232,7 @@ Of the extracted wiring capacitance, 667.5 fF lies between `top` and `bottom`. M
 
 ### dt_resistor_core and dt_resistor_divider
 
-The reference's resistors, as series chains of equal sky130_fd_pr__res_xhigh_po segments with a body 20 µm long. `dt_resistor_core` holds R2 (4 segments) and R5 (37 segments) at 2.85 µm width, and `dt_resistor_divider` holds R3 (63 segments) and R4 (41 segments) at 1.41 µm. `dipper build` reads the counts, widths and lengths from the design point that `dipper size` writes, so a new design point redraws both cells. The segments of both resistors of a cell are interleaved in one row in mirrored pairs, with a dummy on `vss` at each end and a p-tap guard ring on `vss`. The segment, its resistance by hand calculation against the sizing and an extracted operating point, and the placement are explained in [the resistors' document](doc/resistors.md).
+The reference's resistors, as series chains of equal sky130_fd_pr__res_xhigh_po segments with a body 20 µm long. `dt_resistor_core` holds R2 (4 segments) and R5 (37 segments) at 2.85 µm width, and `dt_resistor_divider` holds R3 (63 segments) and R4 (41 segments) at 1.41 µm. `dipper build` reads the counts, widths and lengths from the design point that `dipper size` writes, so a new design point redraws both cells. The segments of both resistors of a cell are interleaved in one row in mirrored pairs, with a dummy on `vss` at each end and a p-tap guard ring on `vss`. The segment, a hand calculation of its resistance against the sizing and an extracted operating point, and the placement are explained in [the resistors' document](doc/resistors.md).
 
 | Port | Layer | Net |
 |---|---|---|

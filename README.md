@@ -101,7 +101,7 @@ The op-amp's input pair: two nfet_01v8 devices A and B of four fingers each, 15 
 | `gb` | met2, below the ring | gate of B |
 | `vss` | met1, on the ring's left side | bulk, dummies and guard ring |
 
-The pair takes any even finger count, and a finger of at least 1.38 µm, which holds the three buses across the diffusion. `--pair-device sky130_fd_pr__pfet_01v8` builds dt_pmos_pair instead, the same pair in an n-well inside an n-tap ring, with its bulk and dummies on `vdd`.
+The pair takes any even finger count, and a finger of at least 1.38 µm, which holds the three buses across the diffusion. The buses stop short of a second row of vias that would leave under 85 nm of met2 around them (m2.5). Before that cap a finger of 2.5 µm failed DRC, and with it a pair of 2.5 µm fingers passed DRC and LVS in a scratch run of `signoff` on 2026-12-25. `--pair-device sky130_fd_pr__pfet_01v8` builds dt_pmos_pair instead, the same pair in an n-well inside an n-tap ring, with its bulk and dummies on `vdd`.
 
 | Figure | Value | Run |
 |---|---|---|

@@ -26,7 +26,7 @@ OUTPUTS = "abcde"
 DIODE = "g"
 
 DEFAULT_PATTERN = "D a b c d e e d c b a D"
-DEFAULT_LABELS = ["out_a", "out_b", "out_c", "out_d", "out_e", "gate", "cascode", "vdd"]
+DEFAULT_LABELS = ["out_a", "out_b", "out_c", "out_d", "out_e", "gate", "gate2", "cascode", "vdd"]
 
 
 def draw_diffusion(drawing, area):
@@ -85,7 +85,12 @@ def draw_mirror(case, path):
     mirror = case.get("mirror", {})
     known(mirror, {"pattern", "length", "cascode", "finger", "labels"}, "mirror")
     symbols = mirror.get("pattern", DEFAULT_PATTERN).split()
+    # an output written with a 2 (b2) stands on the second gate net, gate2, with its head above the row
+    second = {index for index, symbol in enumerate(symbols) if len(symbol) == 2 and symbol[0] in OUTPUTS and symbol[1] == "2"}
+    symbols = [symbol[0] if index in second else symbol for index, symbol in enumerate(symbols)]
     outputs = [symbol for symbol in symbols if symbol != "D"]
+    if second and mirror.get("cascode", True):
+        raise ValueError("fingers on gate2 go only in a mirror without cascodes")
     if not set(outputs) <= set(OUTPUTS + DIODE) or "D" in symbols[1:-1] or not outputs or len(outputs) % 2:
         raise ValueError(f"pattern must be an even number of outputs a to e or diodes g, with D only at the ends: {symbols}")
     cascode = mirror.get("cascode", True)
@@ -112,6 +117,7 @@ def draw_mirror(case, path):
     gates = []
     cascodes = []
     diode_drains = []
+    upper_gates = []
     for slot, index in enumerate(main):
         centre = slot // 2 * ISLAND_PITCH
         side = 1 if slot % 2 else -1
@@ -121,8 +127,13 @@ def draw_mirror(case, path):
             drawing.draw("via", square(centre, VDD_Y, VIA))
         change = changes.get(index, {})
         x = centre + side * FINGER_PITCH // 2 + change.get("dx", 0)
-        draw_gate(drawing, x, change.get("length", default_length), 0, up=False)
-        gates.append(x)
+        if index in second:
+            draw_gate(drawing, x, change.get("length", default_length), 0, up=True)
+            drawing.draw("via", square(x, HEIGHT + HEAD_CONTACT, VIA))
+            upper_gates.append(x)
+        else:
+            draw_gate(drawing, x, change.get("length", default_length), 0, up=False)
+            gates.append(x)
 
         drain = centre + side * FINGER_PITCH
         draw_strap(drawing, drain, 0)
@@ -161,6 +172,12 @@ def draw_mirror(case, path):
             start = min(xs) - BAR
             labelled("met1", box(start, y - BAR // 2, max(xs) + BAR, y + BAR // 2), box(start, y - BAR // 2, start + 800, y + BAR // 2), net)
 
+    # the second gate net on met2 above the row, over the drains' met1
+    if upper_gates:
+        y = HEIGHT + HEAD_CONTACT
+        start = min(upper_gates) - BAR
+        labelled("met2", box(start, y - BAR // 2, max(upper_gates) + BAR, y + BAR // 2), box(start, y - BAR // 2, start + 800, y + BAR // 2), "gate2")
+
     # dummies at the ends, with cascode dummies above them
     dummies = []
     reach = LENGTH // 2 + STRIP + ISLAND_GAP
@@ -175,18 +192,20 @@ def draw_mirror(case, path):
             strips = draw_dummy(drawing, x, CASCODE_LENGTH, CASCODE_Y, up=True)
             dummies.append((strips[outward > 0], CASCODE_Y + HEIGHT // 2, outward))
 
-    # n-tap ring on vdd and the strip between the rows, joined to the dummies on li1
+    # n-tap ring on vdd, and the strip between the rows when there is a cascode row, joined to
+    # the dummies on li1
     outline = grow(grow(drawing.extent(), MARGIN), TAP)
     sides = ring(outline, TAP)
-    between = box(outline[0], HEIGHT + (ROW_GAP - TAP) // 2, outline[2], HEIGHT + (ROW_GAP + TAP) // 2)
-    drawing.draw("tap", *sides, between)
-    drawing.draw("nsdm", *[grow(side, IMPLANT_ENCLOSURE) for side in sides + [between]])
+    between = [box(outline[0], HEIGHT + (ROW_GAP - TAP) // 2, outline[2], HEIGHT + (ROW_GAP + TAP) // 2)] if cascode else []
+    drawing.draw("tap", *sides, *between)
+    drawing.draw("nsdm", *[grow(side, IMPLANT_ENCLOSURE) for side in sides + between])
     drawing.draw("nwell", grow(outline, WELL_ENCLOSURE))
     for side in sides:
         drawing.draw("licon", *squares(side, 120))
         drawing.draw("mcon", *squares(side, 120))
-    drawing.draw("licon", *squares(between, 120))
-    drawing.draw("li1", *sides, between)
+    for strip in between:
+        drawing.draw("licon", *squares(strip, 120))
+    drawing.draw("li1", *sides, *between)
     drawing.draw("met1", *sides)
     for strip, y, outward in dummies:
         edge = outline[0] if outward < 0 else outline[2]

@@ -275,7 +275,7 @@ The units' collector rings abut into a closed contour on the outline, so they ne
 
 `checks/centroid.py` reads a pair's GDS and takes each gate as poly over diffusion. It follows the poly through its contacts and metals to the label of its net, so each finger belongs to the device whose gate net it is on, and fingers on the dummy net are only counted. A device's centroid is the area-weighted mean of its gates, and the pair's centre is the centre of the box around both devices' gates. The check fails when a device's centroid lies more than 5 nm from that centre, when a finger is on no labelled net or on another net, when a device has no finger, or when the file, a layer or a label is missing. `make check-centroid` runs it on `dt_nmos_pair`, and `checks/test_centroid.py` draws the cases of `tests/cases/centroid/`. Among them are an A B A B pair, one finger moved just inside and just past 5 nm, and unequal offsets of A and B in both orders.
 
-The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A device named after a gate net is the diode whose drain lies on that gate, and `--gate` may be given twice for a group whose devices sit on two gate nets. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror`, `dt_opamp_bias`, `dt_opamp_sink`, `dt_opamp_tail` and `dt_opamp_load` (with its two gate nets `d1` and `x`), and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a diode beside an output, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
+The fingers of a mirror share one gate net, so `--by drain` tells them apart by where their drains lead. A finger on the shared gate (`--gate`) has one strip on the source net (`--source`) and its drain on the other side. The drain either carries an output's label or leads through one series finger, a cascode, to a strip that does. Fingers on other gate nets, such as the cascodes, are left out of the centroids and counted. A device named after a gate net is the diode whose drain lies on that gate, and `--gate` may be given twice for a group whose devices sit on two gate nets. A finger whose drain reaches no labelled net, or whose strips are both on the source, can't be assigned and fails. `make check-centroid` runs this mode on `dt_pmos_mirror`, `dt_opamp_bias`, `dt_opamp_sink`, `dt_opamp_tail` and `dt_opamp_load` (with its two gate nets `d1` and `x`), and the cases of `tests/cases/centroid/mirror/` are drawn by `checks/mirror_drawing.py`. Among them are a mirror without cascodes, a diode beside an output, an output on a second gate net, a finger moved to and just past 5 nm, unequal offsets of `out_b` and `out_c` in both orders, a drain joined to `vdd` and a cascode whose output is left open.
 
 ### Ring check
 

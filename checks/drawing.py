@@ -57,6 +57,17 @@ def squares(area, margin=0):
     ]
 
 
+def gate_contact(drawing, x, y, contacted=True):
+    """A poly head's contact at (x, y) under npc and li1, and with mcon and met1 when contacted."""
+    contact = square(x, y)
+    drawing.draw("licon", contact)
+    drawing.draw("npc", grow(contact, 100))
+    drawing.draw("li1", grow(contact, 80))
+    if contacted:
+        drawing.draw("mcon", contact)
+        drawing.draw("met1", grow(contact, 60))
+
+
 def bounds(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 

@@ -233,12 +233,17 @@ class Parser(argparse.ArgumentParser):
 
 
 def report(name, gds, cell_name, run):
-    """Runs a check and prints its figures, its problems and its verdict; returns the exit status."""
+    """Runs a layout check on a GDS file, which needs klayout; returns the exit status."""
     print(f"{name}: {gds}, cell {cell_name}")
     if db is None:
         print(f"{name}: {sys.executable} has no klayout module; set PYTHON_EXE to a Python that has it", file=sys.stderr)
         print(f"{name}: FAIL, not checked")
         return 2
+    return run_check(name, run)
+
+
+def run_check(name, run):
+    """Runs a check and prints its figures, its problems and its verdict; returns the exit status."""
     try:
         figures, problems = run()
     except CannotCheck as reason:
@@ -246,7 +251,7 @@ def report(name, gds, cell_name, run):
         print(f"{name}: FAIL, not checked")
         return 2
     except Exception as error:
-        print(f"{name}: the check broke on {gds}: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"{name}: the check broke: {type(error).__name__}: {error}", file=sys.stderr)
         print(f"{name}: FAIL, not checked")
         return 2
 

@@ -1,6 +1,6 @@
 """Drawings of a pfet mirror row and its cascodes for the centroid check's drain cases."""
 
-from drawing import VIA, Drawing, box, grow, known, ring, square, squares
+from drawing import VIA, Drawing, box, gate_contact, grow, known, ring, square, squares
 
 LENGTH = 2000
 CASCODE_LENGTH = 500
@@ -39,13 +39,7 @@ def draw_gate(drawing, x, length, y0, up, contacted=True):
     top = y0 + HEIGHT
     span = (y0 - OVERHANG, top + HEAD) if up else (y0 - HEAD, top + OVERHANG)
     drawing.draw("poly", box(x - length // 2, span[0], x - length // 2 + length, span[1]))
-    contact = square(x, top + HEAD_CONTACT if up else y0 - HEAD_CONTACT)
-    drawing.draw("licon", contact)
-    drawing.draw("npc", grow(contact, 100))
-    drawing.draw("li1", grow(contact, 80))
-    if contacted:
-        drawing.draw("mcon", contact)
-        drawing.draw("met1", grow(contact, 60))
+    gate_contact(drawing, x, top + HEAD_CONTACT if up else y0 - HEAD_CONTACT, contacted)
 
 
 def draw_strap(drawing, x, y0):

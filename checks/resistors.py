@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from layout import CannotCheck, Parser, plural
+from layout import CannotCheck, Parser, plural, run_check
 
 CELLS = ["dt_resistor_core:r2,r5", "dt_resistor_divider:r3,r4"]
 GROUND = "vss"
@@ -431,32 +431,6 @@ def cell_spec(text):
     return cell, resistors
 
 
-def report(name, title, run):
-    """Runs the check and prints its figures, its problems and its verdict; returns the exit status."""
-    print(title)
-    try:
-        figures, problems = run()
-    except CannotCheck as reason:
-        print(f"{name}: can't check: {reason}", file=sys.stderr)
-        print(f"{name}: FAIL, not checked")
-        return 2
-    except Exception as error:
-        print(f"{name}: the check broke: {type(error).__name__}: {error}", file=sys.stderr)
-        print(f"{name}: FAIL, not checked")
-        return 2
-
-    # figures, problems and verdict
-    for line in figures:
-        print(line)
-    for problem in problems:
-        print(f"FAIL {problem}")
-    if problems:
-        print(f"{name}: FAIL, {plural(len(problems), 'problem')}")
-        return 1
-    print(f"{name}: PASS")
-    return 0
-
-
 def main():
     parser = Parser("resistors", description="Checks the extracted resistor segments against the design point.")
     parser.add_argument("extracted", type=Path, help="folder of the extracted netlists, CELL.spice")
@@ -471,7 +445,8 @@ def main():
     def run():
         return check(arguments.extracted, arguments.design_point, cells)
 
-    return report("resistors", f"resistors: {arguments.extracted} against {arguments.design_point}", run)
+    print(f"resistors: {arguments.extracted} against {arguments.design_point}")
+    return run_check("resistors", run)
 
 
 if __name__ == "__main__":

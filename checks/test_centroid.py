@@ -3,7 +3,7 @@
 
 import unittest
 
-from drawing import VIA, Drawing, box, grow, known, ring, square, squares
+from drawing import VIA, Drawing, box, gate_contact, grow, known, ring, square, squares
 from harness import CaseTests, Check, InputTests, add_case_tests, verdict
 from mirror_drawing import FINGER_PITCH, ISLAND_PITCH, draw_mirror
 
@@ -28,22 +28,11 @@ DEFAULT_PATTERN = "D A B B A A B B A D"
 DEFAULT_LABELS = ["ga", "gb", "da", "db", "tail", "vss"]
 
 
-def draw_head(drawing, x, up, contacted):
-    y = HEIGHT + HEAD_CONTACT if up else -HEAD_CONTACT
-    contact = square(x, y)
-    drawing.draw("licon", contact)
-    drawing.draw("npc", grow(contact, 100))
-    drawing.draw("li1", grow(contact, 80))
-    if contacted:
-        drawing.draw("mcon", contact)
-        drawing.draw("met1", grow(contact, 60))
-
-
 def draw_finger(drawing, x, length, up, contacted=True):
     """A vertical poly finger across the diffusion, its head above it or below."""
     y0, y1 = (-OVERHANG, HEIGHT + HEAD) if up else (-HEAD, HEIGHT + OVERHANG)
     drawing.draw("poly", box(x - length // 2, y0, x - length // 2 + length, y1))
-    draw_head(drawing, x, up, contacted)
+    gate_contact(drawing, x, HEIGHT + HEAD_CONTACT if up else -HEAD_CONTACT, contacted)
 
 
 def draw_strip(drawing, x, bus):

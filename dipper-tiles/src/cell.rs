@@ -250,28 +250,6 @@ impl Cell {
         Ok(())
     }
 
-    /// Every device down the hierarchy, named and wired as a flat netlist names them (instance
-    /// names joined by '/'), and placed in this cell's coordinates.
-    pub fn flat_devices(&self) -> Vec<Device> {
-        let mut devices = self.devices.clone();
-        for instance in &self.instances {
-            let child = &instance.cell;
-            let net = |name: &String| match child.ports.iter().position(|port| port == name) {
-                Some(index) => instance.nets[index].clone(),
-                None => format!("{}/{name}", instance.name),
-            };
-            for device in child.flat_devices() {
-                devices.push(Device {
-                    name: format!("{}/{}", instance.name, device.name),
-                    nets: device.nets.iter().map(net).collect(),
-                    centre: instance.transform(device.centre),
-                    ..device
-                });
-            }
-        }
-        devices
-    }
-
     /// This cell and every cell below it, each once, the lowest first.
     pub fn hierarchy(&self) -> Vec<&Cell> {
         let mut cells: Vec<&Cell> = Vec::new();

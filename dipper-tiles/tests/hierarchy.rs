@@ -81,19 +81,6 @@ fn gds_holds_each_cell_once_and_references_the_leaf() {
 }
 
 #[test]
-fn flat_devices_follow_the_instances() {
-    let cell = two_level(&library());
-    let devices = cell.flat_devices();
-    let names: Vec<&str> = devices.iter().map(|device| device.name.as_str()).collect();
-    assert_eq!(names, ["upper/mn", "lower/mn"]);
-    assert_eq!(devices[0].nets, ["top", "middle_gate", "mid", "mid"]);
-    assert_eq!(devices[1].nets, ["mid", "middle_gate", "bottom", "bottom"]);
-    let centre = leaf().devices()[0].centre;
-    assert_eq!(devices[0].centre, Point::new(centre.x, centre.y + 10_000));
-    assert_eq!(devices[1].centre, Point::new(20_000 - centre.x, centre.y));
-}
-
-#[test]
 fn bounds_take_in_the_instances() {
     let cell = two_level(&library());
     let leaf_bounds = leaf().bounds().unwrap();

@@ -7,10 +7,9 @@ use std::time::Instant;
 
 use dipper_tiles::cell::{Cell, Library};
 use dipper_tiles::device::{MimCap, Mos, MosKind};
-use dipper_tiles::primitive::load::opamp_load;
 use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
-use dipper_tiles::primitive::mirror::{opamp_sink, opamp_tail, reference_mirror};
-use dipper_tiles::primitive::opamp::{opamp, opamp_bias};
+use dipper_tiles::primitive::mirror::reference_mirror;
+use dipper_tiles::primitive::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail};
 use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};

@@ -368,26 +368,11 @@ pub fn load_in_order(params: &LoadParams, order: &[&str]) -> Result<Cell, LoadEr
     Ok(cell)
 }
 
-/// dt_opamp_load: the op-amp's first-stage load. M3 is the diode on `d1`, M4 drives the stage's
-/// output `x` from the same gate, and M5 copies the load from `x` into the second stage's `n6`.
-/// Each is W 200 um and L 2 um in ten fingers of 20 um, short enough for LU.3.
-pub fn opamp_load() -> LoadParams<'static> {
-    LoadParams {
-        name: "dt_opamp_load",
-        unit: Mos::new(MosKind::Pfet.model(), 20_000, 2_000, 10).expect("the load's size is legal"),
-        gates: ["d1", "x"],
-        devices: vec![
-            LoadDevice { name: "m3", drain: "d1", gate: "d1" },
-            LoadDevice { name: "m4", drain: "x", gate: "d1" },
-            LoadDevice { name: "m5", drain: "n6", gate: "x" },
-        ],
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::cell::Device;
+    use crate::primitive::opamp::opamp_load;
 
     fn group(devices: &[(&'static str, &'static str, &'static str)]) -> LoadParams<'static> {
         LoadParams {

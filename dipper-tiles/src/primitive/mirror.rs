@@ -483,25 +483,6 @@ pub fn reference_mirror() -> MirrorParams<'static> {
     }
 }
 
-/// The unit of the op-amp's nfet mirrors: W 5 um in two fingers of 2.5 um, L 4 um. Both mirrors
-/// are drawn from it, so each device is a whole number of units and its ratio comes from the count.
-/// A 2.5 um finger holds the three met2 buses of a mirror with a diode and one output (1.38 um
-/// would do), so the fingers stay this narrow and the row stays short.
-pub fn opamp_unit() -> Mos {
-    Mos::new(MosKind::Nfet.model(), 2_500, 4_000, 2).expect("the unit's size is legal")
-}
-
-/// dt_opamp_sink: the diode M6 (one unit, W 5 um) and M7 (two units, W 10 um) on `out`, which
-/// pulls the op-amp's gate line down.
-pub fn opamp_sink() -> MirrorParams<'static> {
-    MirrorParams { name: "dt_opamp_sink", unit: opamp_unit(), cascode: None, diode: true, outputs: vec![Output { name: "out", units: 2 }] }
-}
-
-/// dt_opamp_tail: the bias diode and the tail source of one unit each, the tail on `tail`.
-pub fn opamp_tail() -> MirrorParams<'static> {
-    MirrorParams { name: "dt_opamp_tail", unit: opamp_unit(), cascode: None, diode: true, outputs: vec![Output { name: "tail", units: 1 }] }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

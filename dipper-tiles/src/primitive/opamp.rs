@@ -2,6 +2,7 @@
 
 use crate::cell::{Cell, Library};
 use crate::device::{Mos, MosKind};
+use crate::primitive::load::{LoadDevice, LoadParams};
 use crate::primitive::mirror::{mirror_unit, MirrorParams, Output};
 use crate::route::{place_row, Part, RouteError};
 use crate::geometry::Rect;
@@ -65,6 +66,41 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
         cell.label(net, MET3, routed.tracks[net]);
     }
     Ok(cell)
+}
+
+/// The unit of the op-amp's nfet mirrors: W 5 um in two fingers of 2.5 um, L 4 um. Both mirrors
+/// are drawn from it, so each device is a whole number of units and its ratio comes from the count.
+/// A 2.5 um finger holds the three met2 buses of a mirror with a diode and one output (1.38 um
+/// would do), so the fingers stay this narrow and the row stays short.
+pub fn opamp_unit() -> Mos {
+    Mos::new(MosKind::Nfet.model(), 2_500, 4_000, 2).expect("the unit's size is legal")
+}
+
+/// dt_opamp_sink: the diode M6 (one unit, W 5 um) and M7 (two units, W 10 um) on `out`, which
+/// pulls the op-amp's gate line down.
+pub fn opamp_sink() -> MirrorParams<'static> {
+    MirrorParams { name: "dt_opamp_sink", unit: opamp_unit(), cascode: None, diode: true, outputs: vec![Output { name: "out", units: 2 }] }
+}
+
+/// dt_opamp_tail: the bias diode and the tail source of one unit each, the tail on `tail`.
+pub fn opamp_tail() -> MirrorParams<'static> {
+    MirrorParams { name: "dt_opamp_tail", unit: opamp_unit(), cascode: None, diode: true, outputs: vec![Output { name: "tail", units: 1 }] }
+}
+
+/// dt_opamp_load: the op-amp's first-stage load. M3 is the diode on `d1`, M4 drives the stage's
+/// output `x` from the same gate, and M5 copies the load from `x` into the second stage's `n6`.
+/// Each is W 200 um and L 2 um in ten fingers of 20 um, short enough for LU.3.
+pub fn opamp_load() -> LoadParams<'static> {
+    LoadParams {
+        name: "dt_opamp_load",
+        unit: Mos::new(MosKind::Pfet.model(), 20_000, 2_000, 10).expect("the load's size is legal"),
+        gates: ["d1", "x"],
+        devices: vec![
+            LoadDevice { name: "m3", drain: "d1", gate: "d1" },
+            LoadDevice { name: "m4", drain: "x", gate: "d1" },
+            LoadDevice { name: "m5", drain: "n6", gate: "x" },
+        ],
+    }
 }
 
 #[cfg(test)]

@@ -2,7 +2,7 @@
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem};
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Pin};
 use crate::geometry::Rect;
 use crate::tech::Layer;
 
@@ -12,6 +12,19 @@ fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
         layer: layer.layer,
         datatype: layer.datatype,
         xy: corners.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
+        ..Default::default()
+    }
+    .into()
+}
+
+/// A net's name on its metal's label purpose, at the centre of its rectangle.
+fn text(pin: &Pin) -> GdsElement {
+    let centre = pin.rect.centre();
+    GdsTextElem {
+        string: pin.net.clone(),
+        layer: pin.layer.label().layer,
+        texttype: pin.layer.label().datatype,
+        xy: GdsPoint::new(centre.x as i32, centre.y as i32),
         ..Default::default()
     }
     .into()
@@ -38,31 +51,11 @@ pub fn structure(cell: &Cell) -> GdsStruct {
         structure.elems.push(boundary(shape.layer, &shape.rect));
     }
     for label in cell.labels() {
-        let centre = label.rect.centre();
-        structure.elems.push(
-            GdsTextElem {
-                string: label.net.clone(),
-                layer: label.layer.label().layer,
-                texttype: label.layer.label().datatype,
-                xy: GdsPoint::new(centre.x as i32, centre.y as i32),
-                ..Default::default()
-            }
-            .into(),
-        );
+        structure.elems.push(text(label));
     }
     for pin in cell.pins() {
         structure.elems.push(boundary(pin.layer.pin(), &pin.rect));
-        let centre = pin.rect.centre();
-        structure.elems.push(
-            GdsTextElem {
-                string: pin.net.clone(),
-                layer: pin.layer.label().layer,
-                texttype: pin.layer.label().datatype,
-                xy: GdsPoint::new(centre.x as i32, centre.y as i32),
-                ..Default::default()
-            }
-            .into(),
-        );
+        structure.elems.push(text(pin));
     }
     structure
 }

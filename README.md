@@ -218,7 +218,7 @@ The op-amp's compensation capacitor: 15 pF of sky130_fd_pr__cap_mim_m3_1 in a 3 
 | `top` | met4, tab above the middle of the top row | top plates |
 | `bottom` | met3, tab below the middle of the bottom row | bottom plates |
 
-The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.705 µm the effective side is 28.680 µm, and one unit holds 2.00 × 28.680² + 0.19 × 2 × (28.680 + 28.680) = 1645.08 + 21.80 = 1666.88 fF. The nine units hold 15001.9 fF, 0.013% over 15 pF. A scratch ngspice run of the built netlist at tt gave 14.987 pF with the models that the benches use.
+The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.705 µm the effective side is 28.680 µm, and one unit holds 2.00 × 28.680² + 0.19 × 2 × (28.680 + 28.680) = 1645.08 + 21.80 = 1666.88 fF. The nine units hold 15001.9 fF, 0.013% over 15 pF. A scratch ngspice run of the built netlist at tt on 2026-12-25 gave 14.987 pF with the models that the benches use.
 
 Of the extracted wiring capacitance, 667.5 fF lies between `top` and `bottom`. Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 15.7 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
 

@@ -42,7 +42,7 @@ The inner nets `x` and `tail` are labelled on their met3 tracks in the top cell,
 
 `dt_opamp` is the first block of the library. It places the signed-off cells as instances (README, section Hierarchy) in one row, tail, pair, load, sink, bias and capacitor from left to right, each in its own guard ring. The row router of `route.rs` wires them. Every pin leaves its cell on met2, a pin on a cell's top or bottom edge straight to a met3 channel on that side, and a pin on a side edge out into the gap beside the cell and up to the channel above. Each net has one met3 track in each channel that it reaches, and a net in both channels joins its two tracks with a met3 column right of the row. The tracks of those nets lie nearest the row, in the order of their columns, so no track crosses another net's column.
 
-The capacitor stands at the end of the row rather than over the devices. The kit's rule capm.10 forbids capm across the edges of wells, diffusion, poly, li1 or met1, and over the op-amp's devices it would cross many. The deck that signoff runs does not hold capm.10, so no check would have caught it. The capacitor is the tallest cell, and the channel above the row lies above it, so most of the block's area is empty. A floorplan that folds the row around the capacitor would save about half of it.
+The capacitor stands at the end of the row rather than over the devices. The kit's rule capm.10 forbids capm across the edges of wells, diffusion, poly, li1 or met1, and over the op-amp's devices it would cross many. The deck that signoff runs does not hold capm.10, so no check would have caught it. The capacitor is the tallest cell, and the channel above the row lies above it, so most of the block's area is empty. A floorplan that folds the row around the capacitor would save much of it.
 
 ## Results
 

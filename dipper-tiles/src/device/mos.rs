@@ -3,7 +3,7 @@
 use std::fmt;
 
 use crate::cell::{Cell, Device};
-use crate::geometry::{bounds, square_array, Point, Rect};
+use crate::geometry::{bounds, snap, square_array, Point, Rect};
 use crate::tech::{rules, Layer, DIFF, LI1, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, VIA1};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -102,6 +102,32 @@ pub const STRIP: i64 = 340;
 const HEAD_CLEARANCE: i64 = 300;
 const STRIP_METAL: i64 = 260;
 const BAR: i64 = 400;
+
+/// Height of the primitives' met2 buses, risers and pins where there is room.
+pub const BUS: i64 = 800;
+/// met2 between buses that run side by side over a diffusion
+pub const BUS_SPACING: i64 = 140;
+
+/// The height of a met2 bus in a band of this height over a diffusion, or none if no via row fits.
+///
+/// The vias go 55 nm inside the bus, so a bus a little short of room for two rows would still get
+/// two, with under 85 nm of met2 above and below them (m2.5). We cap the height below the next
+/// row, and keep it a whole number of double grid steps so that both edges stay on the grid.
+pub fn bus_height(band: i64) -> Option<i64> {
+    let room = BUS.min(snap(band) - BUS_SPACING);
+    let least = rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE;
+    if room < least {
+        return None;
+    }
+    let rows = (room - least) / rules::VIA1_PITCH + 1;
+    let below_next_row = rows * rules::VIA1_PITCH + rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE_ALL - rules::GRID;
+    Some(room.min(below_next_row) / (2 * rules::GRID) * (2 * rules::GRID))
+}
+
+/// Via1 cuts filling an area where met1 and met2 cross, 55 nm inside it.
+pub fn bus_vias(cell: &mut Cell, area: Rect) {
+    cell.draw_all(VIA1, square_array(&area, rules::VIA1_SIZE, rules::VIA1_PITCH, rules::VIA1_ENCLOSURE_ALL));
+}
 
 impl Mos {
     pub fn new(model: &str, width: i64, length: i64, fingers: u32) -> Result<Mos, MosError> {
@@ -412,6 +438,22 @@ mod tests {
 
     fn nfet(width: i64, length: i64, fingers: u32) -> Mos {
         Mos::new("sky130_fd_pr__nfet_01v8", width, length, fingers).unwrap()
+    }
+
+    #[test]
+    fn bus_vias_keep_their_met2_enclosure_in_every_band() {
+        // Rows of vias inset by 55 nm fill the bus, and the met2 left above and below them must be
+        // at least 85 nm (m2.5). Bands of 800 to 855 nm once gave 660 to 715 nm buses with 70 nm.
+        for band in (460..=2_000).step_by(rules::GRID as usize) {
+            let Some(height) = bus_height(band) else { continue };
+            let rows = (height - 2 * rules::VIA1_ENCLOSURE_ALL - rules::VIA1_SIZE) / rules::VIA1_PITCH + 1;
+            let margin = (height - (rows - 1) * rules::VIA1_PITCH - rules::VIA1_SIZE) / 2;
+            assert!(margin >= rules::VIA1_ENCLOSURE, "band {band}: bus {height}, {rows} rows, margin {margin}");
+            assert_eq!(height % (2 * rules::GRID), 0, "band {band}");
+        }
+        assert_eq!(bus_height(5_000), Some(BUS));
+        assert_eq!(bus_height(455), None);
+        assert_eq!(bus_height(460), Some(320));
     }
 
     #[test]

@@ -4,10 +4,10 @@ use std::fmt;
 
 use super::guard_ring::{GuardRing, Tap, Well};
 use crate::cell::Cell;
-use crate::device::mos::{Head, Instances, Row, RowDevice, RowShapes, Slot, STRIP};
+use crate::device::mos::{bus_height, bus_vias, Head, Instances, Row, RowDevice, RowShapes, Slot, BUS, STRIP};
 use crate::device::{tap_contacts, Mos, MosKind};
-use crate::geometry::{bounds, snap, square_array, Point, Rect};
-use crate::tech::{rules, MET1, MET2, PSDM, VIA1};
+use crate::geometry::{bounds, snap, Point, Rect};
+use crate::tech::{rules, MET1, MET2, PSDM};
 
 /// One device of the group: its instance name, its own drain net and one of the two gate nets.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -81,8 +81,6 @@ const DUMMIES: [&str; 2] = ["mdummy_left", "mdummy_right"];
 /// in a long row.
 const LATCHUP_REACH: i64 = 14_915;
 const RING_GAP: i64 = 500;
-const BUS: i64 = 800;
-const BUS_SPACING: i64 = 140;
 const STUB: i64 = 1500;
 const TIE: i64 = 500;
 
@@ -155,10 +153,7 @@ fn bus_nets<'a>(params: &LoadParams<'a>) -> Vec<&'a str> {
 /// Bus height and each bus's centre from the bottom of the diffusion, the first at the top.
 fn buses(count: usize, width: i64) -> Result<(i64, Vec<i64>), LoadError> {
     let band = snap(width / count as i64);
-    let height = BUS.min((band - BUS_SPACING) / rules::GRID * rules::GRID);
-    if height < rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE {
-        return Err(LoadError::NoRoomForBuses { buses: count, width });
-    }
+    let height = bus_height(band).ok_or(LoadError::NoRoomForBuses { buses: count, width })?;
     Ok((height, (0..count as i64).map(|index| width - band * index - snap(band / 2)).collect()))
 }
 
@@ -171,10 +166,6 @@ pub fn centroid_order<'a>(params: &LoadParams<'a>) -> Vec<&'a str> {
 
 fn row_device<'a>(device: LoadDevice<'a>) -> RowDevice<'a> {
     RowDevice { name: device.name, drain: device.drain, gate: device.gate, source: "vdd" }
-}
-
-fn vias(cell: &mut Cell, area: Rect) {
-    cell.draw_all(VIA1, square_array(&area, rules::VIA1_SIZE, rules::VIA1_PITCH, rules::VIA1_ENCLOSURE_ALL));
 }
 
 /// The load in its centroid order.
@@ -325,10 +316,10 @@ pub fn load_in_order(params: &LoadParams, order: &[&str]) -> Result<Cell, LoadEr
         };
         cell.draw(MET2, line);
         for strip in &own {
-            vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
+            bus_vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
         }
         if *net == "vdd" {
-            vias(&mut cell, Rect::new(ring.outer().x0, line.y0, ring.outer().x0 + ring.width, line.y1));
+            bus_vias(&mut cell, Rect::new(ring.outer().x0, line.y0, ring.outer().x0 + ring.width, line.y1));
         } else {
             cell.pin(net, MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
         }
@@ -349,7 +340,7 @@ pub fn load_in_order(params: &LoadParams, order: &[&str]) -> Result<Cell, LoadEr
                 Rect::new(x - half, bar.y0 - rules::VIA1_ENCLOSURE, x + half, landing.1)
             };
             cell.draw(MET2, stub);
-            vias(&mut cell, Rect::new(strip.x0, bar.y0, strip.x1, bar.y1));
+            bus_vias(&mut cell, Rect::new(strip.x0, bar.y0, strip.x1, bar.y1));
         }
     }
 
@@ -360,7 +351,7 @@ pub fn load_in_order(params: &LoadParams, order: &[&str]) -> Result<Cell, LoadEr
         }
         let column = if upward { Rect::new(bar.x0, bar.y0, bar.x0 + BUS, extent.y1 + STUB) } else { Rect::new(bar.x0, extent.y0 - STUB, bar.x0 + BUS, bar.y1) };
         cell.draw(MET2, column);
-        vias(&mut cell, Rect::new(column.x0, bar.y0, column.x1, bar.y1));
+        bus_vias(&mut cell, Rect::new(column.x0, bar.y0, column.x1, bar.y1));
         let pin = if upward { Rect::new(column.x0, column.y1 - BUS, column.x1, column.y1) } else { Rect::new(column.x0, column.y0, column.x1, column.y0 + BUS) };
         cell.pin(gate, MET2, pin);
     }

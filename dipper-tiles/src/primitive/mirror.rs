@@ -4,10 +4,10 @@ use std::fmt;
 
 use super::guard_ring::{GuardRing, Tap, Well};
 use crate::cell::Cell;
-use crate::device::mos::{Head, Instances, Row, RowDevice, RowShapes, Slot, STRIP};
+use crate::device::mos::{bus_height, bus_vias, Head, Instances, Row, RowDevice, RowShapes, Slot, BUS, STRIP};
 use crate::device::{Mos, MosError, MosKind};
 use crate::geometry::{bounds, snap, square_array, Point, Rect};
-use crate::tech::{rules, Layer, LI1, LICON, MET1, MET2, NSDM, PSDM, TAP, VIA1};
+use crate::tech::{rules, Layer, LI1, LICON, MET1, MET2, NSDM, PSDM, TAP};
 
 /// One output of the mirror and the number of unit copies that feed it.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -68,8 +68,6 @@ impl std::error::Error for MirrorError {}
 const ROW_GAP: i64 = 2 * rules::DIFFTAP_SPACING + STRAP_TAP + 50;
 const STRAP_TAP: i64 = rules::LICON_SIZE + 2 * rules::TAP_LICON_ENCLOSURE;
 const RING_GAP: i64 = 500;
-const BUS: i64 = 800;
-const BUS_SPACING: i64 = 140;
 const STUB: i64 = 1500;
 const TIE: i64 = 500;
 
@@ -151,26 +149,10 @@ fn validate(params: &MirrorParams) -> Result<(), MirrorError> {
 /// bottom of the diffusion, first at the top.
 fn buses(count: usize, width: i64) -> Result<(i64, Vec<i64>), MirrorError> {
     let band = snap(width / count as i64);
-    let room = BUS.min(band - BUS_SPACING);
-    let least = rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE;
-    if room < least {
-        return Err(MirrorError::NoRoomForBuses { buses: count, width });
-    }
-
-    // The vias go 55 nm inside the bus, so a bus a little short of room for two rows would still
-    // get two, with under 85 nm of met2 above and below them (m2.5). We cap the height below the
-    // next row, and keep it a whole number of double grid steps so that both edges stay on the grid.
-    let rows = (room - least) / rules::VIA1_PITCH + 1;
-    let below_next_row = rows * rules::VIA1_PITCH + rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE_ALL - rules::GRID;
-    let height = room.min(below_next_row) / (2 * rules::GRID) * (2 * rules::GRID);
+    let height = bus_height(band).ok_or(MirrorError::NoRoomForBuses { buses: count, width })?;
     Ok((height, (0..count as i64).map(|index| width - band * index - snap(band / 2)).collect()))
 }
 
-fn vias(cell: &mut Cell, area: Rect) {
-    cell.draw_all(VIA1, square_array(&area, rules::VIA1_SIZE, rules::VIA1_PITCH, rules::VIA1_ENCLOSURE_ALL));
-}
-
-/// Ties a dummy's strips and its gate head together on met1.
 fn tie_dummy(cell: &mut Cell, shapes: &RowShapes) {
     let head = shapes.heads[0];
     let (left, right) = (shapes.strips[0], shapes.strips[1]);
@@ -403,10 +385,10 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
         };
         cell.draw(MET2, line);
         for strip in &own {
-            vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
+            bus_vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
         }
         if bus == bulk {
-            vias(&mut cell, Rect::new(ring.outer().x0, line.y0, ring.outer().x0 + ring.width, line.y1));
+            bus_vias(&mut cell, Rect::new(ring.outer().x0, line.y0, ring.outer().x0 + ring.width, line.y1));
         } else {
             cell.pin(bus, MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
         }
@@ -427,8 +409,8 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
                 let centre = strip.centre().x;
                 let half = rules::VIA1_SIZE / 2 + rules::VIA1_ENCLOSURE;
                 cell.draw(MET2, Rect::new(centre - half, gate_bar.y0 - rules::VIA1_ENCLOSURE, centre + half, landing.y1));
-                vias(&mut cell, landing);
-                vias(&mut cell, Rect::new(strip.x0, gate_bar.y0, strip.x1, gate_bar.y1));
+                bus_vias(&mut cell, landing);
+                bus_vias(&mut cell, Rect::new(strip.x0, gate_bar.y0, strip.x1, gate_bar.y1));
             }
         }
     }
@@ -443,7 +425,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
             let line = Rect::new(drains.iter().map(|strip| strip.x0).min().expect("every output has fingers"), y0, extent.x1 + STUB, y0 + height);
             cell.draw(MET2, line);
             for strip in &drains {
-                vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
+                bus_vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
             }
             cell.pin(output.name, MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
         }
@@ -454,7 +436,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, MirrorError> {
         let x0 = bar.x0;
         let column = if upward { Rect::new(x0, bar.y0, x0 + BUS, extent.y1 + STUB) } else { Rect::new(x0, extent.y0 - STUB, x0 + BUS, bar.y1) };
         cell.draw(MET2, column);
-        vias(cell, Rect::new(column.x0, bar.y0, column.x1, bar.y1));
+        bus_vias(cell, Rect::new(column.x0, bar.y0, column.x1, bar.y1));
         let pin = if upward { Rect::new(column.x0, column.y1 - BUS, column.x1, column.y1) } else { Rect::new(column.x0, column.y0, column.x1, column.y0 + BUS) };
         cell.pin(net, MET2, pin);
     };

@@ -4,7 +4,7 @@ use std::fmt;
 
 use super::guard_ring::{GuardRing, Tap, Well};
 use crate::cell::Cell;
-use crate::device::mos::{Head, Row, RowDevice, RowShapes, Slot};
+use crate::device::mos::{bus_height, Head, Row, RowDevice, RowShapes, Slot, BUS, BUS_SPACING};
 use crate::device::{Mos, MosKind};
 use crate::geometry::{bounds, snap, square_array, Point, Rect};
 use crate::tech::{rules, MET1, MET2, VIA1};
@@ -30,8 +30,6 @@ impl fmt::Display for PairError {
 
 impl std::error::Error for PairError {}
 
-const BUS: i64 = 800;
-const BUS_SPACING: i64 = 140;
 const RING_GAP: i64 = 500;
 const STUB: i64 = 1500;
 const TIE: i64 = 500;
@@ -39,23 +37,6 @@ const TIE: i64 = 500;
 /// Least finger width that holds three buses, each tall enough for a via row.
 pub fn least_pair_width() -> i64 {
     3 * (rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE + BUS_SPACING)
-}
-
-/// The height of each of the three buses over a finger of this width, or none if a via row
-/// doesn't fit.
-///
-/// The vias go 55 nm inside the bus, so a bus a little short of room for two rows would still get
-/// two, with under 85 nm of met2 above and below them (m2.5). We cap the height below the next
-/// row, and keep it a whole number of double grid steps so that both edges stay on the grid.
-fn bus_height(width: i64) -> Option<i64> {
-    let room = BUS.min((width / 3 - BUS_SPACING) / rules::GRID * rules::GRID);
-    let least = rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE;
-    if room < least {
-        return None;
-    }
-    let rows = (room - least) / rules::VIA1_PITCH + 1;
-    let below_next_row = rows * rules::VIA1_PITCH + rules::VIA1_SIZE + 2 * rules::VIA1_ENCLOSURE_ALL - rules::GRID;
-    Some(room.min(below_next_row) / (2 * rules::GRID) * (2 * rules::GRID))
 }
 
 /// The name, bulk net and ring of a pair of this kind.
@@ -81,7 +62,7 @@ pub fn pair(device: &Mos) -> Result<Cell, PairError> {
     if device.fingers % 2 != 0 {
         return Err(PairError::OddFingers(device.fingers));
     }
-    let bus = bus_height(device.width).ok_or(PairError::NoRoomForBuses { width: device.width, least: least_pair_width() })?;
+    let bus = bus_height(device.width / 3).ok_or(PairError::NoRoomForBuses { width: device.width, least: least_pair_width() })?;
     let (name, bulk, tap, well) = flavour(device.kind);
     let mut cell = Cell::new(name, &pair_ports(device.kind));
 
@@ -188,21 +169,6 @@ pub fn input_pair() -> Mos {
 
 #[cfg(test)]
 mod tests {
-    #[test]
-    fn bus_vias_keep_their_met2_enclosure_at_every_finger_width() {
-        // Rows of vias inset by 55 nm fill the bus, and the met2 left above and below them must be
-        // at least 85 nm (m2.5). Widths of 2.40 to 2.565 um gave 660 to 715 nm buses with 70 nm.
-        for width in (1_380..=6_000).step_by(5) {
-            let Some(height) = super::bus_height(width) else { continue };
-            let inset = rules::VIA1_ENCLOSURE_ALL;
-            let rows = (height - 2 * inset - rules::VIA1_SIZE) / rules::VIA1_PITCH + 1;
-            let margin = (height - (rows - 1) * rules::VIA1_PITCH - rules::VIA1_SIZE) / 2;
-            assert!(margin >= rules::VIA1_ENCLOSURE, "width {width}: bus {height}, {rows} rows, margin {margin}");
-            assert_eq!(height % (2 * rules::GRID), 0, "width {width}");
-        }
-        assert_eq!(super::bus_height(15_000), Some(BUS));
-    }
-
     use super::*;
     use crate::tech::{DIFF, POLY};
 

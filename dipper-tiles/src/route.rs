@@ -123,8 +123,8 @@ fn riser(cell: &mut Cell, x: i64, from: i64, to: i64) {
     cell.draw(MET2, Rect::new(x - RISER / 2, from, x + RISER / 2, to));
 }
 
-/// Places the parts left to right and wires every port to its net. Returns the y of each net's
-/// track above the row and below it, for pins and labels.
+/// Places the parts left to right and wires every port to its net. Returns the met3 track of each
+/// net, the upper one where there are two, for pins and labels.
 pub fn place_row(cell: &mut Cell, library: &Library, parts: &[Part]) -> Result<Routed, RouteError> {
     // sideways pins of each part, which set the gaps
     let mut sizes = Vec::new();

@@ -14,9 +14,9 @@ A unit is W 60 µm and L 15 µm, drawn as four fingers of 15 µm. Each finger ha
 | W 60 L 15 | 2 × 30 µm | 0.392% | 0.205 V | fails DRC rule LU.3 (39 markers) |
 | W 60 L 15 | 4 × 15 µm | 0.454% | 0.207 V | chosen |
 
-All three rows come from `signoff sim signoff/reference.toml mirror` on the extracted netlist on 2026-12-25. The W 40 L 10 unit gave 0.675% on the schematic in the same session, so its miss is not an extraction effect. The 30 µm fingers put the middle of the diffusion more than 15 µm from the nearest n-tap, which rule LU.3 forbids. Four fingers of 15 µm keep the same W and L and pass.
+All three rows come from `signoff sim signoff/reference.toml mirror` on the extracted netlist on 2026-12-25. The W 40 L 10 unit gave 0.675% on the schematic (`signoff sim signoff/reference.toml mirror --corner tt --schematic`, 2026-12-25), so its miss is not an extraction effect. The 30 µm fingers put the middle of the diffusion more than 15 µm from the nearest n-tap, which rule LU.3 forbids. Four fingers of 15 µm keep the same W and L and pass.
 
-The 40-sample figure can be checked against the kit's threshold mismatch. The kit gives pfet_01v8 a σ(VT) of 5.856 mV·µm / sqrt(W·L), which is 0.195 mV for one unit and 0.276 mV for the difference of two. The bench prints the unit's gm/ID, 15.38 V⁻¹ at tt and 27 °C, so
+The 40-sample figure can be checked against the kit's threshold mismatch. The kit gives pfet_01v8 a σ(VT) of 5.856 mV·µm / sqrt(W·L), which is 0.195 mV for one unit and 0.276 mV for the difference of two. The bench prints the unit's gm/ID, 15.38 V⁻¹ at tt and 27 °C (`signoff sim signoff/reference.toml mirror --corner tt`, 2026-12-25), so
 
     σ(ΔI/I) = gm/ID · σ(ΔVT) = 15.38 × 0.276 mV = 0.425%
 

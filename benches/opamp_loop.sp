@@ -1,0 +1,114 @@
+Op-amp loop bench: dt_opamp closed around the core of the reference
+
+* supply: vsupply sets the DC level and carries the AC of the PSRR run, and vramp adds the
+* settling run's ramp. A transient operating point holds a source with a time function at its
+* value at time zero, so a DC sweep must not move such a source (plan, section Operating point).
+vsupply vdd ramp dc {vdd} ac 0
+vramp ramp 0 dc 0 pwl(0 0 1 0)
+
+* op-amp: vb on the non-inverting input (M1, diode side), va on the inverting one
+xop vdd 0 vb va gl dt_opamp
+
+* loop opening for the AC run; the gate bus carries only gates, so voltage injection is exact at DC
+vinj gbus gl dc 0 ac 0
+
+* five mirror units on the gate bus, cascode gates on vss
+xmirror vdd gbus 0 va vb vptat vctat ibias dt_pmos_mirror
+vibias ibias 0 0.6
+
+* core: Q1 and Q8 in the array, R2 and R5, the divider, and Q3 as one kit PNP
+xpnp va vc 0 dt_pnp_array
+xcore vb vc vptat 0 0 dt_resistor_core
+xdivider vctat vref vref vptat 0 dt_resistor_divider
+xq3 0 0 vctat sky130_fd_pr__pnp_05v5_W3p40L3p40
+cload vref 0 1p
+
+* behavioural start-up stand-in of the plan's study deck, until the start-up circuit is drawn
+* It pulls the gate line and x down while vctat is below 0.3 V, and never below vss.
+bstart gl 0 i = 2e-6/(1 + exp(min((v(vctat) - 0.3)/0.02, 40)))*(1 - exp(-max(v(gl), 0)/0.03))
+bstartx xop.x 0 i = 2e-6/(1 + exp(min((v(vctat) - 0.3)/0.02, 40)))*(1 - exp(-max(v(xop.x), 0)/0.03))
+
+.options gmin=1e-12 reltol=1e-6
+.control
+* Every operating point comes from a 300 us transient from zero alone (plan, section Operating
+* point): a lone op lands on false points in this block (design review S6 and S7).
+optran 0 0 0 2u 300u 0
+
+* block operating_point
+op
+let gate_v = v(gl)
+let tail_v = v(xop.tail)
+let pair_v = v(xop.x) - v(xop.tail)
+let offset_mv = (v(vb) - v(va))*1000
+let vref = v(vref)
+print gate_v tail_v pair_v offset_mv vref
+let vref_dc = v(vref)
+let supply = v(vdd)
+set vref_dc = "$&vref_dc"
+set supply = "$&supply"
+* end block operating_point
+
+* block loop_gain
+alter vinj ac = 1
+ac dec 20 10 100meg
+let loop = -v(gl)/v(gbus)
+let magnitude = db(loop)
+let margin = 180 + 180/pi*cph(loop)
+meas ac loop_gain_db find magnitude at=10
+meas ac unity_hz when magnitude=0
+meas ac phase_margin_deg find margin when magnitude=0
+* the gate bus's capacitance, from the injection current at 1 kHz; the current i(vinj)
+* enters the source at gbus, so the current into the bus is its negative
+let capacitance = -imag(i(vinj)/v(gbus))/(2*pi*frequency)*1e12
+meas ac gate_bus_pf find capacitance at=1k
+print loop_gain_db unity_hz phase_margin_deg gate_bus_pf
+alter vinj ac = 0
+* end block loop_gain
+
+* block psrr
+alter vsupply ac = 1
+ac dec 20 10 100meg
+let rejection = -db(v(vref))
+meas ac psrr_1k_db find rejection at=1k
+print psrr_1k_db
+alter vsupply ac = 0
+* end block psrr
+
+* block line_regulation
+* peak-to-peak of vref from 1.4 to 1.95 V, over 0.55 V, from a DC sweep
+* Each point of the sweep is a transient operating point from zero, like every other.
+dc vsupply 1.4 1.95 0.05
+let line_reg_mv_per_v = (maximum(v(vref)) - minimum(v(vref)))/0.55*1000
+let line_offset_mv = maximum(abs(v(vb) - v(va)))*1000
+print line_reg_mv_per_v line_offset_mv
+* end block line_regulation
+
+* block settling
+* cold start on a 10 us ramp: the transient's own operating point is taken at the DC value of 0 V
+alter vsupply dc = 0
+alter @vramp[pwl] = [ 0 0 10u $supply ]
+option reltol=1e-4
+option noinit
+tran 0.5u 300u 0 0.5u
+* Settling ends where vref last enters the band of 1% around the operating point, interpolated
+* between the last sample outside the band and the next one. A vref that is still outside the
+* band at 300 us gives 300, and one that never leaves it gives 0.
+let excess = abs(v(vref) - $vref_dc) - 0.01*$vref_dc
+let outside = excess gt 0
+let sample = vector(length(time))
+let last = maximum(sample*outside)
+let count = length(time)
+if maximum(outside) eq 0
+  let settle_us = 0
+else
+  if last ge count - 1
+    let settle_us = 300
+  else
+    let next = last + 1
+    let settle_us = (time[last] + (time[next] - time[last])*excess[last]/(excess[last] - excess[next]))*1e6
+  end
+end
+print settle_us
+* end block settling
+.endc
+.end

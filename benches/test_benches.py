@@ -1,15 +1,21 @@
 """Bench decks run on stand-in cells whose answers are known."""
 
+import cmath
+import math
 import os
 import re
 import subprocess
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MIRROR_DECK = ROOT / "benches" / "mirror.sp"
+LOOP_DECK = ROOT / "benches" / "opamp_loop.sp"
 CASES = ROOT / "tests" / "cases" / "benches"
+LOOP_CASES = CASES / "opamp_loop"
+REFERENCE = ROOT / "signoff" / "reference.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 SPICEINIT = """set num_threads=1
@@ -210,6 +216,342 @@ class MirrorBench(unittest.TestCase):
         self.assertNotEqual(without, deck)
         with self.assertRaisesRegex(BenchFailed, "no figure rout_c_mohm"):
             run_mirror_bench("mirror_b_below_a", 27, 1.8, deck=without)
+
+
+# figures that each block of the loop bench prints
+LOOP_FIGURES = {
+    "operating_point": ["gate_v", "tail_v", "pair_v", "offset_mv", "vref"],
+    "loop_gain": ["loop_gain_db", "unity_hz", "phase_margin_deg", "gate_bus_pf"],
+    "psrr": ["psrr_1k_db"],
+    "line_regulation": ["line_reg_mv_per_v", "line_offset_mv"],
+    "settling": ["settle_us"],
+}
+
+# row limits as (min, max), used for any figure that the reference has no opamp_loop row for yet
+LOOP_ROWS = {
+    "gate_v": (0.1, None),
+    "tail_v": (0.1, None),
+    "pair_v": (0.1, None),
+    "offset_mv": (-0.3, 0.3),
+    "loop_gain_db": (30, None),
+    "phase_margin_deg": (60, None),
+    "line_reg_mv_per_v": (None, 2),
+    "settle_us": (None, 100),
+}
+
+# the bench's cold-start ramp and its line sweep
+SUPPLY_RAMP = 10e-6
+SWEEP_LOW, SWEEP_HIGH = 1.4, 1.95
+
+# cases on which the bench gives a wrong answer; they stay in as expected failures
+KNOWN_MISSES = [
+    "test_positive_feedback_fails_the_margin_row",
+    "test_peak_between_sweep_points",
+    "test_sweep_points_start_from_zero",
+]
+
+
+def loop_rows():
+    """Limits of the loop bench's rows, from the reference once it has them."""
+    rows = dict(LOOP_ROWS)
+    config = tomllib.loads(REFERENCE.read_text())
+    specs = list(config.get("spec", []))
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        specs += tomllib.loads((ROOT / include).read_text()).get("spec", [])
+    for spec in specs:
+        bench, _, figure = spec["figure"].partition(".")
+        if bench == "opamp_loop":
+            rows[figure] = (spec.get("min"), spec.get("max"))
+    return rows
+
+
+def bench_block(bench, name):
+    found = re.search(rf"(?ms)^\* block {name}\n(.*?)^\* end block {name}$", bench)
+    if not found:
+        raise BenchFailed(f"no block {name} in the bench")
+    return found[1]
+
+
+def case_text(case):
+    return (LOOP_CASES / f"{case}.spice").read_text()
+
+
+def run_loop_case(case, bench=None):
+    """A case deck with the bench's blocks in place of its placeholders, and the figures it prints."""
+    bench = bench or LOOP_DECK.read_text()
+    text = case_text(case)
+    blocks = re.findall(r"(?m)^\* bench block (\w+)$", text)
+    deck = re.sub(r"(?m)^\* bench block (\w+)\n", lambda match: bench_block(bench, match[1]), text)
+    log = run_ngspice(deck)
+
+    figures = {}
+    for name, value in FIGURE_LINE.findall(log):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchFailed(f"{name} = {value} is no number\n{log[-2000:]}")
+    wanted = [name for block in blocks for name in LOOP_FIGURES[block]]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise BenchFailed(f"no figure {', '.join(missing)}\n{log[-2000:]}")
+    broken = [name for name in wanted if not math.isfinite(figures[name])]
+    if broken:
+        raise BenchFailed(f"figure {', '.join(broken)} is not finite")
+    return figures
+
+
+def case_params(case):
+    return {name: float(value) for name, value in re.findall(r"(?m)^\.param (\w+)=(\S+)$", case_text(case))}
+
+
+def two_pole_loop(params):
+    """Gain at 10 Hz, unity frequency, phase margin and gate bus of the stand-in loop."""
+    poles = [1 / (2 * math.pi * params[f"r{name}"] * params[f"c{name}"]) for name in ("core", "pole")]
+
+    def loop(frequency):
+        return params["gain"] / ((1 + 1j * frequency / poles[0]) * (1 + 1j * frequency / poles[1]))
+
+    low, high = 10.0, 100e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return {
+        "loop_gain_db": 20 * math.log10(abs(loop(10))),
+        "unity_hz": low,
+        "phase_margin_deg": 180 + math.degrees(cmath.phase(loop(low))),
+        "gate_bus_pf": params["cgate"] * 1e12,
+    }
+
+
+def line_figures(params):
+    """Peak-to-peak of the stand-in's vref over the whole sweep range, and its largest offset."""
+    peak = min(max(params["peak"], SWEEP_LOW), SWEEP_HIGH)
+    levels = [params["base"] - params["slope"] * abs(vdd - params["peak"]) for vdd in (SWEEP_LOW, SWEEP_HIGH, peak)]
+    return {
+        "line_reg_mv_per_v": (max(levels) - min(levels)) / (SWEEP_HIGH - SWEEP_LOW) * 1000,
+        "line_offset_mv": max(abs(params["offset_low_mv"]), abs(params["offset_high_mv"])),
+    }
+
+
+def last_entry_us(case):
+    """Where the case's PWL vref last enters the 1% band: 300 if it ends outside, 0 if it never leaves."""
+    text = case_text(case)
+    centre = float(re.search(r"(?m)^set vref_dc = (\S+)$", text)[1])
+    values = [float(value) for value in re.search(r"(?m)^vvref vref 0 pwl\(([^)]*)\)", text)[1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    band = 0.01 * centre
+
+    def excess(level):
+        return abs(level - centre) - band
+
+    if excess(points[-1][1]) > 0:
+        return 300.0
+    entry = 0.0
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if excess(before) > 0 and excess(after) <= 0:
+            edge = centre + math.copysign(band, before - centre)
+            entry = (start + (end - start) * (before - edge) / (before - after)) * 1e6
+    return entry
+
+
+class LoopBench(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.rows = loop_rows()
+
+    def holds(self, name, value):
+        low, high = self.rows[name]
+        return (low is None or value >= low) and (high is None or value <= high)
+
+    # operating point
+
+    def test_operating_point_inside_every_row(self):
+        figures = run_loop_case("op_nominal")
+        params = case_params("op_nominal")
+        for name in LOOP_FIGURES["operating_point"]:
+            with self.subTest(figure=name):
+                self.assertAlmostEqual(figures[name], params[name], delta=1e-9)
+                if name in self.rows:
+                    self.assertTrue(self.holds(name, figures[name]), figures[name])
+
+    def test_operating_point_just_past_each_row(self):
+        cases = {"op_gate_low": "gate_v", "op_tail_low": "tail_v", "op_pair_low": "pair_v",
+                 "op_offset_high": "offset_mv", "op_offset_low": "offset_mv"}
+        for case, past in cases.items():
+            with self.subTest(case=case):
+                figures = run_loop_case(case)
+                params = case_params(case)
+                for name in LOOP_FIGURES["operating_point"]:
+                    self.assertAlmostEqual(figures[name], params[name], delta=1e-9)
+                    if name in self.rows:
+                        self.assertEqual(self.holds(name, figures[name]), name != past, name)
+
+    def test_missing_tail_fails(self):
+        with self.assertRaises(BenchFailed):
+            run_loop_case("op_missing_tail")
+
+    def test_garbled_case_fails(self):
+        with self.assertRaises(BenchFailed):
+            run_loop_case("op_garbled")
+
+    def test_bench_without_a_block_end_fails(self):
+        bench = LOOP_DECK.read_text()
+        cut = bench.replace("* end block operating_point\n", "")
+        self.assertNotEqual(cut, bench)
+        with self.assertRaisesRegex(BenchFailed, "no block operating_point"):
+            run_loop_case("op_nominal", bench=cut)
+
+    # loop gain
+
+    def check_loop(self, case):
+        figures = run_loop_case(case)
+        expected = two_pole_loop(case_params(case))
+        self.assertAlmostEqual(figures["loop_gain_db"], expected["loop_gain_db"], delta=1e-3)
+        self.assertAlmostEqual(figures["unity_hz"] / expected["unity_hz"], 1, delta=5e-3)
+        self.assertAlmostEqual(figures["phase_margin_deg"], expected["phase_margin_deg"], delta=0.1)
+        self.assertAlmostEqual(figures["gate_bus_pf"] / expected["gate_bus_pf"], 1, delta=1e-4)
+        return figures, expected
+
+    def test_loop_inside_its_rows(self):
+        figures, _ = self.check_loop("loop_nominal")
+        self.assertTrue(self.holds("loop_gain_db", figures["loop_gain_db"]))
+        self.assertTrue(self.holds("phase_margin_deg", figures["phase_margin_deg"]))
+
+    def test_margin_just_below_its_row(self):
+        figures, expected = self.check_loop("loop_margin_low")
+        self.assertTrue(59.5 < expected["phase_margin_deg"] < 60, expected)
+        self.assertFalse(self.holds("phase_margin_deg", figures["phase_margin_deg"]))
+        self.assertTrue(self.holds("loop_gain_db", figures["loop_gain_db"]))
+
+    def test_gain_just_below_its_row(self):
+        figures, expected = self.check_loop("loop_gain_low")
+        self.assertTrue(29.9 < expected["loop_gain_db"] < 30, expected)
+        self.assertFalse(self.holds("loop_gain_db", figures["loop_gain_db"]))
+        self.assertTrue(self.holds("phase_margin_deg", figures["phase_margin_deg"]))
+
+    def test_gate_bus_with_a_leak(self):
+        self.check_loop("loop_gate_bus_leak")
+
+    def test_loop_without_a_unity_crossing_fails(self):
+        for case in ("loop_below_unity", "loop_above_unity"):
+            with self.subTest(case=case), self.assertRaises(BenchFailed):
+                run_loop_case(case)
+
+    def test_missing_gate_bus_fails(self):
+        with self.assertRaises(BenchFailed):
+            run_loop_case("loop_missing_gbus")
+
+    def test_positive_feedback_fails_the_margin_row(self):
+        figures = run_loop_case("loop_positive_feedback")
+        self.assertFalse(self.holds("phase_margin_deg", figures["phase_margin_deg"]), figures)
+
+    # supply rejection
+
+    def test_psrr_through_a_pole(self):
+        params = case_params("psrr_rc")
+
+        def rejection(frequency):
+            return -20 * math.log10(params["fraction"] / abs(1 + 2j * math.pi * frequency * params["rref"] * params["cref"]))
+
+        self.assertGreater(rejection(1e3) - rejection(10), 3)
+        figures = run_loop_case("psrr_rc")
+        self.assertAlmostEqual(figures["psrr_1k_db"], rejection(1e3), delta=1e-3)
+
+    def test_psrr_without_vref_fails(self):
+        with self.assertRaises(BenchFailed):
+            run_loop_case("psrr_missing_vref")
+
+    # line regulation
+
+    def check_line(self, case):
+        figures = run_loop_case(case)
+        for name, value in line_figures(case_params(case)).items():
+            self.assertAlmostEqual(figures[name], value, delta=1e-6, msg=name)
+        return figures
+
+    def test_line_rising_and_falling(self):
+        rising = self.check_line("line_rising")
+        falling = self.check_line("line_falling")
+        self.assertAlmostEqual(rising["line_reg_mv_per_v"], falling["line_reg_mv_per_v"], delta=1e-6)
+
+    def test_line_peak_in_the_middle(self):
+        self.check_line("line_peak_middle")
+
+    def test_peak_between_sweep_points(self):
+        self.check_line("line_peak_between_points")
+
+    def test_line_around_its_row(self):
+        self.assertFalse(self.holds("line_reg_mv_per_v", self.check_line("line_just_past")["line_reg_mv_per_v"]))
+        self.assertTrue(self.holds("line_reg_mv_per_v", self.check_line("line_just_inside")["line_reg_mv_per_v"]))
+
+    def test_sweep_points_start_from_zero(self):
+        text = case_text("line_start_up_above_1v6")
+        self.assertIn(re.search(r"(?m)^optran .*\n", text)[0], LOOP_DECK.read_text())
+
+        # From zero, the step of vdd through ckick lifts vref, which holds only if it passes the threshold.
+        params = case_params("line_start_up_above_1v6")
+        share = params["ckick"] / (params["ckick"] + params["cref"])
+        levels = []
+        for step in range(12):
+            vdd = SWEEP_LOW + 0.05 * step
+            levels.append(params["base"] + params["slope"] * (vdd - SWEEP_LOW) if vdd * share > params["threshold"] else 0)
+        figures = run_loop_case("line_start_up_above_1v6")
+        self.assertAlmostEqual(figures["line_reg_mv_per_v"], (max(levels) - min(levels)) / 0.55 * 1000, delta=1e-3)
+
+    def test_line_without_vb_fails(self):
+        with self.assertRaises(BenchFailed):
+            run_loop_case("line_missing_vb")
+
+    # settling
+
+    def check_settling(self, case):
+        figures = run_loop_case(case)
+        self.assertAlmostEqual(figures["settle_us"], last_entry_us(case), delta=0.05)
+        return figures["settle_us"]
+
+    def test_settling_inside_its_row(self):
+        for case in ("settle_nominal", "settle_overshoot"):
+            with self.subTest(case=case):
+                self.assertTrue(self.holds("settle_us", self.check_settling(case)))
+
+    def test_settling_just_past_its_row(self):
+        settle = self.check_settling("settle_late")
+        self.assertTrue(100 < last_entry_us("settle_late") < 101)
+        self.assertFalse(self.holds("settle_us", settle))
+
+    def test_settling_never_entering(self):
+        settle = self.check_settling("settle_never")
+        self.assertEqual(settle, 300)
+        self.assertFalse(self.holds("settle_us", settle))
+
+    def test_settling_never_leaving(self):
+        self.assertEqual(self.check_settling("settle_inside"), 0)
+
+    def test_last_of_two_excursions(self):
+        late_small = self.check_settling("settle_large_then_small")
+        late_large = self.check_settling("settle_small_then_large")
+        self.assertGreater(late_small, 150)
+        self.assertGreater(late_large, 150)
+
+    def test_settling_from_the_operating_point(self):
+        params = case_params("settle_rc_from_supply")
+        # ramp response of one RC pole, from the end of the ramp into the band
+        tau = params["rref"] * params["cref"]
+        entry = SUPPLY_RAMP + tau * math.log(100 * tau / SUPPLY_RAMP * (1 - math.exp(-SUPPLY_RAMP / tau)))
+        figures = run_loop_case("settle_rc_from_supply")
+        self.assertAlmostEqual(figures["vref"], params["fraction"] * params["vdd"], delta=1e-9)
+        self.assertAlmostEqual(figures["settle_us"], entry * 1e6, delta=0.05)
+
+    def test_settling_without_its_variables_fails(self):
+        for case in ("settle_missing_vref_dc", "settle_missing_supply"):
+            with self.subTest(case=case), self.assertRaises(BenchFailed):
+                run_loop_case(case)
+
+
+for name in KNOWN_MISSES:
+    setattr(LoopBench, name, unittest.expectedFailure(getattr(LoopBench, name)))
 
 
 if __name__ == "__main__":

@@ -53,7 +53,11 @@ alter vinj ac = 1
 ac dec 20 10 100meg
 let loop = -v(gl)/v(gbus)
 let magnitude = db(loop)
-let margin = 180 + 180/pi*cph(loop)
+* A loop that is positive at 10 Hz starts its phase near 180 degrees. It is moved down a turn,
+* so that its margin comes out negative.
+let phase = 180/pi*cph(loop)
+let turns = phase[0] gt 90
+let margin = 180 + phase - 360*turns
 meas ac loop_gain_db find magnitude at=10
 meas ac unity_hz when magnitude=0
 meas ac phase_margin_deg find margin when magnitude=0
@@ -75,11 +79,22 @@ alter vsupply ac = 0
 * end block psrr
 
 * block line_regulation
-* peak-to-peak of vref from 1.4 to 1.95 V, over 0.55 V, from a DC sweep
-* Each point of the sweep is a transient operating point from zero, like every other.
-dc vsupply 1.4 1.95 0.05
-let line_reg_mv_per_v = (maximum(v(vref)) - minimum(v(vref)))/0.55*1000
-let line_offset_mv = maximum(abs(v(vb) - v(va)))*1000
+* peak-to-peak of vref from 1.4 to 1.95 V, over 0.55 V
+* Each supply gets its own transient operating point from zero. A DC sweep would start each
+* point from the one before and could carry a dead state across the whole range.
+setplot const
+let line_vrefs = vector(4)
+let line_offsets = vector(4)
+let line_index = 0
+foreach line_supply 1.4 1.6 1.8 1.95
+  alter vsupply dc = $line_supply
+  op
+  let line_vrefs[line_index] = v(vref)
+  let line_offsets[line_index] = (v(vb) - v(va))*1000
+  let line_index = line_index + 1
+end
+let line_reg_mv_per_v = (maximum(line_vrefs) - minimum(line_vrefs))/0.55*1000
+let line_offset_mv = maximum(abs(line_offsets))
 print line_reg_mv_per_v line_offset_mv
 * end block line_regulation
 

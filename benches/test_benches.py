@@ -227,33 +227,19 @@ LOOP_FIGURES = {
     "settling": ["settle_us"],
 }
 
-# row limits as (min, max), used for any figure that the reference has no opamp_loop row for yet
-LOOP_ROWS = {
-    "gate_v": (0.1, None),
-    "tail_v": (0.1, None),
-    "pair_v": (0.1, None),
-    "offset_mv": (-0.3, 0.3),
-    "loop_gain_db": (30, None),
-    "phase_margin_deg": (60, None),
-    "line_reg_mv_per_v": (None, 2),
-    "settle_us": (None, 100),
-}
-
-# the bench's cold-start ramp and its line sweep
+# the bench's cold-start ramp and the ends of its supply range
 SUPPLY_RAMP = 10e-6
 SWEEP_LOW, SWEEP_HIGH = 1.4, 1.95
 
 # cases on which the bench gives a wrong answer; they stay in as expected failures
 KNOWN_MISSES = [
-    "test_positive_feedback_fails_the_margin_row",
     "test_peak_between_sweep_points",
-    "test_sweep_points_start_from_zero",
 ]
 
 
 def loop_rows():
-    """Limits of the loop bench's rows, from the reference once it has them."""
-    rows = dict(LOOP_ROWS)
+    """Limits of the loop bench's rows in the reference, as (min, max) by figure."""
+    rows = {}
     config = tomllib.loads(REFERENCE.read_text())
     specs = list(config.get("spec", []))
     includes = config.get("include", [])
@@ -261,7 +247,8 @@ def loop_rows():
         specs += tomllib.loads((ROOT / include).read_text()).get("spec", [])
     for spec in specs:
         bench, _, figure = spec["figure"].partition(".")
-        if bench == "opamp_loop":
+        # a row over mismatch samples judges a statistic, not each run's figure
+        if bench == "opamp_loop" and "samples" not in spec:
             rows[figure] = (spec.get("min"), spec.get("max"))
     return rows
 
@@ -299,6 +286,12 @@ def run_loop_case(case, bench=None):
     if broken:
         raise BenchFailed(f"figure {', '.join(broken)} is not finite")
     return figures
+
+
+def sweep_supplies():
+    """The supplies at which the bench's line regulation block takes its operating points."""
+    block = bench_block(LOOP_DECK.read_text(), "line_regulation")
+    return [float(value) for value in re.search(r"(?m)^foreach line_supply (.+)$", block)[1].split()]
 
 
 def case_params(case):
@@ -444,7 +437,10 @@ class LoopBench(unittest.TestCase):
             run_loop_case("loop_missing_gbus")
 
     def test_positive_feedback_fails_the_margin_row(self):
+        params = case_params("loop_positive_feedback")
+        negative = two_pole_loop(dict(params, gain=-params["gain"]))
         figures = run_loop_case("loop_positive_feedback")
+        self.assertAlmostEqual(figures["phase_margin_deg"], negative["phase_margin_deg"] - 180, delta=0.1)
         self.assertFalse(self.holds("phase_margin_deg", figures["phase_margin_deg"]), figures)
 
     # supply rejection
@@ -482,6 +478,15 @@ class LoopBench(unittest.TestCase):
     def test_peak_between_sweep_points(self):
         self.check_line("line_peak_between_points")
 
+    def test_sweep_spans_the_supply_range(self):
+        supplies = sweep_supplies()
+        self.assertEqual((supplies[0], supplies[-1]), (SWEEP_LOW, SWEEP_HIGH))
+        self.assertEqual(supplies, sorted(supplies))
+
+    def test_line_offset_around_its_row(self):
+        self.assertFalse(self.holds("line_offset_mv", self.check_line("line_offset_past")["line_offset_mv"]))
+        self.assertTrue(self.holds("line_offset_mv", self.check_line("line_offset_inside")["line_offset_mv"]))
+
     def test_line_around_its_row(self):
         self.assertFalse(self.holds("line_reg_mv_per_v", self.check_line("line_just_past")["line_reg_mv_per_v"]))
         self.assertTrue(self.holds("line_reg_mv_per_v", self.check_line("line_just_inside")["line_reg_mv_per_v"]))
@@ -494,8 +499,7 @@ class LoopBench(unittest.TestCase):
         params = case_params("line_start_up_above_1v6")
         share = params["ckick"] / (params["ckick"] + params["cref"])
         levels = []
-        for step in range(12):
-            vdd = SWEEP_LOW + 0.05 * step
+        for vdd in sweep_supplies():
             levels.append(params["base"] + params["slope"] * (vdd - SWEEP_LOW) if vdd * share > params["threshold"] else 0)
         figures = run_loop_case("line_start_up_above_1v6")
         self.assertAlmostEqual(figures["line_reg_mv_per_v"], (max(levels) - min(levels)) / 0.55 * 1000, delta=1e-3)

@@ -20,16 +20,16 @@ fn capacitance(netlist: &str) -> f64 {
     total
 }
 
-/// dt_mim_cap is nine plates of 28.705 um square. With wc = lc = 28.705 - 0.025 = 28.680 um a
-/// plate holds 2.00 * 28.680² + 0.19 * 2 * (28.680 + 28.680) = 1645.0848 + 21.7968 = 1666.8816 fF,
-/// and nine hold 15001.93 fF, 0.013% over 15 pF.
+/// dt_mim_cap is ten plates of 28.73 um square. With wc = lc = 28.73 - 0.025 = 28.705 um a
+/// plate holds 2.00 * 28.705² + 0.19 * 2 * (28.705 + 28.705) = 1647.95405 + 21.8158 = 1669.76985 fF,
+/// and ten hold 16697.6985 fF, 0.014% under 16.7 pF.
 #[test]
-fn reference_cap_is_fifteen_picofarads_within_one_percent() {
+fn reference_cap_is_sixteen_point_seven_picofarads_within_one_percent() {
     let netlist = spice::subcircuit(&mim_cap(&reference_mim_cap()).unwrap());
-    assert_eq!(netlist.matches("sky130_fd_pr__cap_mim_m3_1").count(), 9);
+    assert_eq!(netlist.matches("sky130_fd_pr__cap_mim_m3_1").count(), 10);
     let total = capacitance(&netlist);
-    assert!((total - 15001.9344).abs() < 1e-6, "{total} fF");
-    assert!((total / 15_000.0 - 1.0).abs() < 0.01, "{total} fF is not within 1% of 15 pF");
+    assert!((total - 16697.6985).abs() < 1e-6, "{total} fF");
+    assert!((total / 16_700.0 - 1.0).abs() < 0.01, "{total} fF is not within 1% of 16.7 pF");
 }
 
 #[test]

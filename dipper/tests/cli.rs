@@ -115,8 +115,8 @@ fn built_mim_cap_has_the_requested_size() {
     let output = build(&out, &[]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.join("spice/dt_mim_cap.spice")).unwrap();
-    assert_eq!(text.matches("xc").count(), 9, "{text}");
-    assert!(text.contains("xc8 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.705 l=28.705\n"), "{text}");
+    assert_eq!(text.matches("xc").count(), 10, "{text}");
+    assert!(text.contains("xc9 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.73 l=28.73\n"), "{text}");
     std::fs::remove_dir_all(&out).unwrap();
 
     // 2 pF of 10 um units (206.58 fF each) is ten of them

@@ -122,10 +122,10 @@ impl<'a> MimCapParams<'a> {
 pub const MIM_CAP_PORTS: [&str; 2] = ["top", "bottom"];
 
 /// The op-amp's compensation capacitor, dt_mim_cap.
-pub const REFERENCE_MIM_CAP_FF: i64 = 15_000;
+pub const REFERENCE_MIM_CAP_FF: i64 = 16_700;
 
 pub fn reference_mim_cap() -> MimCapParams<'static> {
-    MimCapParams::for_capacitance("dt_mim_cap", REFERENCE_MIM_CAP_FF).expect("15 pF fits the kit's plates")
+    MimCapParams::for_capacitance("dt_mim_cap", REFERENCE_MIM_CAP_FF).expect("16.7 pF fits the kit's plates")
 }
 
 /// A capacitor of `count` units in parallel. The bottom plates join on one sheet of met3 and the
@@ -207,10 +207,10 @@ mod tests {
     }
 
     #[test]
-    fn fifteen_picofarads_take_nine_units() {
+    fn reference_capacitor_takes_ten_units() {
         let params = reference_mim_cap();
-        assert_eq!((params.count, params.columns(), params.rows()), (9, 3, 3));
-        assert_eq!(params.unit, MimCap { width: 28_705, length: 28_705 });
+        assert_eq!((params.count, params.columns(), params.rows()), (10, 4, 3));
+        assert_eq!(params.unit, MimCap { width: 28_730, length: 28_730 });
     }
 
     #[test]
@@ -269,7 +269,7 @@ mod tests {
     fn plates_keep_their_spacing_and_nothing_lies_below_met3() {
         let cell = mim_cap(&reference_mim_cap()).unwrap();
         let plates = layer(&cell, CAPM);
-        assert_eq!(plates.len(), 9);
+        assert_eq!(plates.len(), 10);
         for (index, a) in plates.iter().enumerate() {
             for b in &plates[index + 1..] {
                 assert!(gap(a, b) >= rules::CAPM_SPACING);

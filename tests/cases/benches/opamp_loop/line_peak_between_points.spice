@@ -1,7 +1,7 @@
-* vref with a sharp peak at 1.675 V, between two points of the sweep
+* vref with a sharp peak at 1.7 V, between two points of the sweep
 .param base=1.2
 .param slope=1.2e-3
-.param peak=1.675
+.param peak=1.7
 .param offset_low_mv=0.1
 .param offset_high_mv=0.1
 vsupply vdd ramp dc 1.8 ac 0

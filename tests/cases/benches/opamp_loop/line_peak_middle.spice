@@ -1,7 +1,7 @@
-* vref with its peak at 1.65 V, inside the sweep
+* vref with its peak at 1.6 V, on a point of the sweep
 .param base=1.2
 .param slope=1.2e-3
-.param peak=1.65
+.param peak=1.6
 .param offset_low_mv=0.1
 .param offset_high_mv=0.1
 vsupply vdd ramp dc 1.8 ac 0

@@ -9,8 +9,9 @@ vramp ramp 0 dc 0 pwl(0 0 1 0)
 * op-amp: vb on the non-inverting input (M1, diode side), va on the inverting one
 xop vdd 0 vb va gl dt_opamp
 
-* loop opening for the AC run; the gate bus carries only gates, so voltage injection is exact at DC
+* loop opening for the AC runs, a series voltage and a shunt current
 vinj gbus gl dc 0 ac 0
+iinj 0 gl dc 0 ac 0
 
 * five mirror units on the gate bus, cascode gates on vss
 xmirror vdd gbus 0 va vb vptat vctat ibias dt_pmos_mirror
@@ -49,9 +50,25 @@ set supply = "$&supply"
 * end block operating_point
 
 * block loop_gain
+* The gate bus holds about 20 pF of gates, and the gate line is no stiff source near unity, so a
+* voltage injection alone would leave the gate line's pole out. A second run injects a current,
+* and Middlebrook's formula gives the loop gain with the bus load in place.
 alter vinj ac = 1
 ac dec 20 10 100meg
-let loop = -v(gl)/v(gbus)
+let voltage_loop = -v(gl)/v(gbus)
+set voltage_loop = "{$curplot}.voltage_loop"
+* i(vinj) runs from gbus to gl, so the current into the bus is its negative
+let capacitance = -imag(i(vinj)/v(gbus))/(2*pi*frequency)*1e12
+meas ac gate_bus_pf find capacitance at=1k
+print gate_bus_pf
+alter vinj ac = 0
+
+alter iinj ac = 1
+ac dec 20 10 100meg
+let bus_current = -i(vinj)
+let current_loop = (1 - bus_current)/bus_current
+let voltage_loop = $voltage_loop
+let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
 let magnitude = db(loop)
 * A loop that is positive at 10 Hz starts its phase near 180 degrees. It is moved down a turn,
 * so that its margin comes out negative.
@@ -61,12 +78,8 @@ let margin = 180 + phase - 360*turns
 meas ac loop_gain_db find magnitude at=10
 meas ac unity_hz when magnitude=0
 meas ac phase_margin_deg find margin when magnitude=0
-* the gate bus's capacitance, from the injection current at 1 kHz; the current i(vinj)
-* enters the source at gbus, so the current into the bus is its negative
-let capacitance = -imag(i(vinj)/v(gbus))/(2*pi*frequency)*1e12
-meas ac gate_bus_pf find capacitance at=1k
-print loop_gain_db unity_hz phase_margin_deg gate_bus_pf
-alter vinj ac = 0
+print loop_gain_db unity_hz phase_margin_deg
+alter iinj ac = 0
 * end block loop_gain
 
 * block psrr

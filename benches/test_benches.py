@@ -298,21 +298,35 @@ def case_params(case):
     return {name: float(value) for name, value in re.findall(r"(?m)^\.param (\w+)=(\S+)$", case_text(case))}
 
 
-def two_pole_loop(params):
+def stand_in_loop(params, frequency):
+    """Loop gain of the stand-in: the core's gain and pole, then the op-amp's transconductance
+    into the gate line, which the bus loads."""
+    omega = 2 * math.pi * frequency
+    core = params["gain"] / (1 + 1j * omega * params["rcore"] * params["ccore"])
+    bus = 1j * omega * params["cgate"] + 1 / params.get("rleak", math.inf)
+    line = 1 / params["rout"] + 1j * omega * params["cout"]
+    return core * params["gout"] / (line + bus)
+
+
+def voltage_injection(params, frequency):
+    """What a voltage injection alone reads on the stand-in: the bus's current counts as gain."""
+    omega = 2 * math.pi * frequency
+    core = params["gain"] / (1 + 1j * omega * params["rcore"] * params["ccore"])
+    bus = 1j * omega * params["cgate"] + 1 / params.get("rleak", math.inf)
+    line = 1 / params["rout"] + 1j * omega * params["cout"]
+    return (core * params["gout"] + bus) / line
+
+
+def two_pole_loop(params, loop=stand_in_loop):
     """Gain at 10 Hz, unity frequency, phase margin and gate bus of the stand-in loop."""
-    poles = [1 / (2 * math.pi * params[f"r{name}"] * params[f"c{name}"]) for name in ("core", "pole")]
-
-    def loop(frequency):
-        return params["gain"] / ((1 + 1j * frequency / poles[0]) * (1 + 1j * frequency / poles[1]))
-
     low, high = 10.0, 100e6
     for _ in range(200):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+        low, high = (middle, high) if abs(loop(params, middle)) > 1 else (low, middle)
     return {
-        "loop_gain_db": 20 * math.log10(abs(loop(10))),
+        "loop_gain_db": 20 * math.log10(abs(loop(params, 10))),
         "unity_hz": low,
-        "phase_margin_deg": 180 + math.degrees(cmath.phase(loop(low))),
+        "phase_margin_deg": 180 + math.degrees(cmath.phase(loop(params, low))),
         "gate_bus_pf": params["cgate"] * 1e12,
     }
 
@@ -408,7 +422,10 @@ class LoopBench(unittest.TestCase):
         return figures, expected
 
     def test_loop_inside_its_rows(self):
-        figures, _ = self.check_loop("loop_nominal")
+        figures, expected = self.check_loop("loop_nominal")
+        # a voltage injection alone would read a margin several degrees too high here
+        alone = two_pole_loop(case_params("loop_nominal"), voltage_injection)
+        self.assertGreater(alone["phase_margin_deg"] - expected["phase_margin_deg"], 5)
         self.assertTrue(self.holds("loop_gain_db", figures["loop_gain_db"]))
         self.assertTrue(self.holds("phase_margin_deg", figures["phase_margin_deg"]))
 

@@ -15,10 +15,14 @@ from scratch runs that were not kept. S1 to S4 come from a second pass that
 only read the plan, and nothing was simulated for them. We redid their
 arithmetic and it holds for the plan as written. The fixes of R1 to R11 are in
 the plan. S1 to S4 concern parts that are not built, so their fix is a rule
-that the part must follow. So far the PNP array ``dt_pnp_array``, the
+that the part must follow. S5 to S10 come from the plan's later review of
+the op-amp's current-mode second stage, which worked copies of the closed-loop
+study deck at the corners. Their fixes are in the plan, and the op-amp's loop
+bench covers the part of each that is built. So far the PNP array ``dt_pnp_array``, the
 guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair``, the
 mirror ``dt_pmos_mirror``, the resistor arrays, the MIM capacitor and the
-op-amp ``dt_opamp`` with its own cells are built. All pass signoff's DRC and
+op-amp ``dt_opamp`` with its own cells are built, and the op-amp is benched
+in a loop around the core's cells. All pass signoff's DRC and
 extraction, and all but the guard ring pass its LVS. signoff's LVS can't run
 on the guard ring cell, which holds no device, so our ring check stands in
 for it. The tests of R9 and
@@ -44,12 +48,12 @@ parts that they name.
      - An NMOS common-source second stage drives the gate line. The
        first-stage load and the cascodes are wide and short. The headroom
        table uses kit operating points (plan, section "Headroom at 1.4 V").
-     - Rows vref_supply and line_regulation at ss_cold, fs_cold and
-       ss_lowres_cold, and the op-amp bench of the gate line's lowest level
-       at ss, -40 °C, 1.4 V. Comes with the op-amp and the assembled
-       reference (not built yet). The mirror's own bench already holds the
-       gate line above 0.1 V with a kit diode of the unit's size (row
-       mirror_gate, 0.207 V at ss_cold in the signoff run of 2026-12-25).
+     - Row opamp_gate of the loop bench holds the gate line above 0.1 V at
+       every corner and at -40, 27 and 125 °C (lowest 0.178 V, sf_hot at
+       -40 °C and 1.4 V, in the signoff run of 2026-12-25). The mirror's own
+       bench holds it with a kit diode of the unit's size (row mirror_gate,
+       0.207 V at ss_cold). Rows vref_supply and line_regulation come with
+       the assembled reference (not built yet).
    * - R2
      - high
      - The settling band was centred on ``vref`` at 300 µs. A block that
@@ -105,10 +109,11 @@ parts that they name.
      - A wide input pair (W/L near 30, with 0.358 V of VGS at ss and 125 °C
        in the device-voltage study of the plan's section "Headroom at
        1.4 V") and a wide tail.
-     - Op-amp bench of the tail current at ss and fs, 125 °C, inputs at
-       0.49 V. Comes with the op-amp (not built yet). The pair itself,
-       ``dt_nmos_pair``, is drawn at W/L 30 (four fingers of 15 µm by 2 µm)
-       and passes DRC and LVS.
+     - Row opamp_tail of the loop bench holds the tail node above 0.1 V
+       with the inputs at the core's VBE (lowest 0.127 V, fs_cold at
+       125 °C and 1.4 V, in the signoff run of 2026-12-25). The pair,
+       ``dt_nmos_pair``, is drawn at W/L 30 (four fingers of 15 µm by
+       2 µm).
    * - R7
      - medium
      - A patch that sets n = 1 in the design point sizes R2 to zero, and the
@@ -155,9 +160,12 @@ parts that they name.
        latch the loop at a rail.
      - ``vb`` is the op-amp's non-inverting input overall, and the study now
        has the block's sign.
-     - The temperature and start-up benches, and the port names of the
-       op-amp cell. Comes with the op-amp and the assembled reference (not
-       built yet).
+     - The port names of ``dt_opamp`` (``inp`` takes ``vb``) and the loop
+       bench, whose loop closes with a phase margin of at least 66° at
+       every corner. A loop that is positive at low frequency prints a
+       negative margin (test case ``loop_positive_feedback``). The
+       temperature and start-up benches come with the assembled reference
+       (not built yet).
    * - R11
      - low
      - A divider of 573 kΩ loads the core so much that no weight reaches
@@ -186,9 +194,11 @@ parts that they name.
        line, with the inputs swapped and the first-stage output compensated
        to ``vdd``. The budgets get a line-regulation entry. The whole row
        allows 1.0 mV/V of supply at the op-amp's input.
-     - An op-amp bench of the input offset from 1.4 to 1.95 V at every
-       corner, and row line_regulation. Comes with the op-amp (not built
-       yet). Pending in the row ``project:cell:opamp``.
+     - Rows opamp_line_regulation (at most 2 mV/V of ``vref``, highest
+       0.82 mV/V at sf_hot and -40 °C) and opamp_line_balance (input
+       difference within 5 mV at every supply) of the loop bench, in the
+       signoff run of 2026-12-25. Row line_regulation comes with the
+       assembled reference (not built yet).
    * - S2
      - high
      - At ss, -40 °C and 1.4 V the wide NMOS pair needs 0.537 V of VGS at
@@ -237,6 +247,99 @@ parts that they name.
      - The load bench of ``vref`` and the comparator's mean-offset row. Comes
        with the divider's output and the comparator (not built yet). Pending
        in the row ``project:view:datasheet``.
+   * - S5
+     - high
+     - With Cc from ``x`` to ``vdd``, a 10 µs supply ramp carries ``x`` up
+       with ``vdd``, so M5 to M7 stay off. The start-up lets go once
+       ``vctat`` passes 0.3 V, at tens of nA, and the starved tail then
+       discharges Cc. With a stand-in that pulls only the gate line,
+       ``vref`` was still outside its 1% band at 300 µs at ss and fs
+       (-40 °C, 1.4 V) in the review's runs of the study deck. A capacitor from ``x`` to
+       ``vss`` starts as fast but drops the PSRR at 1 kHz to 25.5 dB.
+     - The start-up pulls ``x`` down as well as the gate line, and Cc stays
+       on ``vdd``. The start-up bench ramps from a supply whose DC value is
+       0 V.
+     - Row opamp_settling of the loop bench, with the study deck's stand-in
+       for both pulls, at every corner and at -40, 27 and 125 °C. With the
+       extracted gate bus of about 20 pF, 15 pF of Cc missed at 27 °C
+       (100.9 µs at ss_lowres_cold), so Cc is 16.7 pF, which settles in
+       84.8 µs at worst (signoff run of 2026-12-25, ``doc/opamp.md``). The
+       same run takes 108.0 µs at ff_highres_hot, -40 °C and 1.95 V, where
+       no row runs. Row settling and the fault ``startup_disabled`` come
+       with the start-up circuit (not built yet).
+   * - S6
+     - high
+     - When direct iteration, gmin stepping and source stepping fail,
+       ngspice falls back to a 10 µs transient and returns its last point
+       with only a note. At tt_mm, seed 22 and -40 °C that point had
+       ``vref`` at 0.2067 V and ``vb - va`` at -38.3 mV, with ``x`` still
+       charging its capacitor. A 3 ms fallback gave 0.5829 V.
+     - Every operating point comes from a 300 µs transient from zero
+       (``optran 0 0 0 2u 300u 0``), and every DC bench prints the op-amp's
+       input difference, which a row holds.
+     - The loop bench takes each of its operating points that way, also at
+       each supply of its line regulation. Rows opamp_offset (within
+       ±0.3 mV, at most 0.089 mV in magnitude) and opamp_line_balance
+       (within 5 mV over 1.4 to 1.95 V) hold in the signoff run of
+       2026-12-25. Row vref_mismatch comes with the Monte Carlo bench (not
+       built yet).
+   * - S7
+     - high
+     - Direct iteration converges on false points with no warning. With the
+       final circuit at sf, 1.95 V and 125 °C, a fresh operating point put
+       ``vb`` at -33 kV and ``vref`` at 1.414 V. The body of res_xhigh_po
+       turns its resistance negative above about 140 V across a 20 µm
+       segment, so the kit's model admits such states. ``setseed 0`` is
+       refused and repeats the previous draw.
+     - Operating points by the transient from zero, as in S6. gmin stays at
+       1e-12 and reltol at 1e-6 (the 1e-15 of R8 is withdrawn), no ideal
+       source stays in a bench around the block, and seeds run from 1.
+     - The loop bench sets ``gmin=1e-12`` and ``reltol=1e-6``. Around the
+       op-amp it holds only kit devices and the library's extracted cells,
+       apart from the start-up stand-in, the 0 V source that opens the loop
+       for the AC runs and the 0.6 V source on ``ibias``. Its offset row
+       holds at sf_hot and ff_hot at 125 °C. Rows line_regulation and
+       vref_supply come with the assembled reference (not built yet).
+   * - S8
+     - medium
+     - The first-stage load M3, M4 at W/L 40/1 adds 1.17 mV of input offset
+       σ through gm3/gm1 of 0.89, for a total of 1.24 mV against the 0.7 mV
+       allocation.
+     - M3, M4 and M5 at W/L 200/2 (400 µm² each). A smaller load leaves too
+       little across the pair at sf, -40 °C and 1.4 V, and the larger gates
+       need a larger Cc.
+     - Rows opamp_offset_sigma (0.583 mV over 40 samples at tt),
+       opamp_loop_gain (63.4 dB at least), opamp_phase_margin (65.9° at
+       least) and opamp_pair (0.124 V at least, sf_hot at -40 °C and
+       1.4 V), all in the signoff run of 2026-12-25. Row vref_mismatch
+       comes with the Monte Carlo bench (not built yet).
+   * - S9
+     - low
+     - The plan's cascode bias branch had to hold the cascode gates 0.2 V
+       below the gate line, which is below 0 V at ss and sf, -40 °C and
+       1.4 V.
+     - The cascode gates are tied to ``vss``, and the bias branch is gone
+       from the supply budget.
+     - The mirror bench with its cascode gates at 0 V (rows mirror_gate to
+       mirror_rout), and the loop bench, whose mirror has its cascode gates
+       on ``vss`` and whose line regulation holds at 0.82 mV/V at worst.
+       Rows line_regulation and vref_supply come with the assembled
+       reference (not built yet).
+   * - S10
+     - medium
+     - After a transient operating point the node voltages agree with direct
+       iteration to six digits, but the currents of voltage sources carry
+       the transient's last step. At sf, 1.95 V and 125 °C branch E read
+       1.2125 µA against 1.2599 µA, and 0.31 µA seemed to flow into the
+       cascode gates.
+     - A bench that reads a current takes it from a second operating point
+       by gmin stepping (``option noopiter``) and prints how far the
+       voltages moved, or reads the device's own current.
+     - The mirror bench reads its currents that way and prints
+       ``gate_shift_uv``. The loop bench reads no DC current. Its only
+       current, through the loop-opening source for ``gate_bus_pf``, is an
+       AC one. Rows it_model and supply_current come with their benches
+       (not built yet).
 
 "Not built yet" means that the case stands on the pending list that CI prints
 until its part and the test land together.

@@ -9,9 +9,9 @@ use dipper_tiles::cell::{Cell, Library};
 use dipper_tiles::device::{MimCap, Mos, MosKind};
 use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail};
+use dipper_tiles::primitive::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
 use dipper_tiles::primitive::pair::input_pair;
-use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
 use dipper_tiles::tech::Tech;
@@ -164,6 +164,7 @@ fn build(options: &Options) -> Result<(), String> {
         mirror(&opamp_sink()).map_err(|e| format!("dt_opamp_sink: {e}"))?,
         mirror(&opamp_tail()).map_err(|e| format!("dt_opamp_tail: {e}"))?,
         load(&opamp_load()).map_err(|e| format!("dt_opamp_load: {e}"))?,
+        resistor_array(&opamp_zero()).map_err(|e| format!("dt_opamp_zero: {e}"))?,
         mim_cap(&capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
         resistor_core(&point).map_err(|e| format!("dt_resistor_core: {e}"))?,
         resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,

@@ -1,9 +1,10 @@
 //! The reference's two-stage op-amp, placed from signed-off primitives.
 
 use crate::cell::{Cell, Library};
-use crate::device::{Mos, MosKind};
+use crate::device::{Mos, MosKind, Resistor};
 use crate::primitive::load::{LoadDevice, LoadParams};
 use crate::primitive::mirror::{mirror_unit, MirrorParams, Output};
+use crate::primitive::resistor::{Chain, ResistorArrayParams};
 use crate::route::{place_row, Part, RouteError};
 use crate::geometry::Rect;
 use crate::tech::MET3;
@@ -31,9 +32,9 @@ pub fn opamp_bias() -> MirrorParams<'static> {
 /// M1 on the load's diode side takes `inp` and M2 on the output side `inn`. The load M3 to M5
 /// gives `x`, M5 copies the load current into the 1:2 mirror M6 and M7, and M7 pulls the gate
 /// line `out` down against the half-size diode M8. The tail and its bias diode are fed from the
-/// gate line through a half-unit copy. The compensation capacitor runs from `x` to `vdd` and sits
-/// at the end of the row rather than over the devices, because capm may not straddle the edges of
-/// wells, diffusion, poly, li1 or met1 below it (capm.10).
+/// gate line through a half-unit copy. The compensation capacitor runs from `x` through Rz to
+/// `vdd` and sits at the end of the row rather than over the devices, because capm may not
+/// straddle the edges of wells, diffusion, poly, li1 or met1 below it (capm.10).
 pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
     let mut cell = Cell::new("dt_opamp", &OPAMP_PORTS);
     let parts = [
@@ -46,7 +47,8 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
         Part { cell: "dt_opamp_load", name: "load", connections: vec![("vdd", "vdd"), ("d1", "d1"), ("x", "x"), ("n6", "n6")] },
         Part { cell: "dt_opamp_sink", name: "sink", connections: vec![("vss", "vss"), ("gate", "n6"), ("out", "out")] },
         Part { cell: "dt_opamp_bias", name: "bias", connections: vec![("vdd", "vdd"), ("gate", "out"), ("nbias", "nbias")] },
-        Part { cell: "dt_mim_cap", name: "cc", connections: vec![("top", "x"), ("bottom", "vdd")] },
+        Part { cell: "dt_opamp_zero", name: "zero", connections: vec![("rz_a", "x"), ("rz_b", "xz"), ("vss", "vss")] },
+        Part { cell: "dt_mim_cap", name: "cc", connections: vec![("top", "xz"), ("bottom", "vdd")] },
     ];
     let routed = place_row(&mut cell, library, &parts)?;
 
@@ -66,6 +68,19 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
         cell.label(net, MET3, routed.tracks[net]);
     }
     Ok(cell)
+}
+
+/// Segments of Rz, each 1.41 um wide and 20 um long, about 29.6 kOhm at the typical corner.
+pub const ZERO_SEGMENTS: u32 = 5;
+
+/// dt_opamp_zero: Rz, in series with the compensation capacitor. Its zero sits near the gate
+/// line's pole, which the 20 pF of mirror gates on the gate line bring down to about 50 kHz.
+pub fn opamp_zero() -> ResistorArrayParams<'static> {
+    ResistorArrayParams {
+        name: "dt_opamp_zero",
+        segment: Resistor::new(1_410, 20_000).expect("the divider's segment is legal"),
+        chains: vec![Chain { name: "rz", segments: ZERO_SEGMENTS }],
+    }
 }
 
 /// The unit of the op-amp's nfet mirrors: W 5 um in two fingers of 2.5 um, L 4 um. Both mirrors

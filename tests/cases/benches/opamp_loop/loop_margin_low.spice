@@ -2,12 +2,14 @@
 .param gain=1000
 .param rcore=1e6
 .param ccore=1.5915494e-9
-.param rpole=1e6
-.param cpole=1.075e-12
+.param gout=1e-5
+.param rout=1e5
+.param cout=8.5535e-12
 .param cgate=2.2e-12
 vsupply vdd ramp dc 1.8 ac 0
 vramp ramp 0 dc 0 pwl(0 0 1 0)
 vinj gbus gl dc 0 ac 0
+iinj 0 gl dc 0 ac 0
 cgate gbus 0 {cgate}
 
 * core stand-in: inverting gain and the first pole
@@ -17,13 +19,13 @@ ccore vb 0 {ccore}
 vva va 0 0
 xop vdd 0 vb va gl dt_opamp
 
-* op-amp stand-in: unity gain and the second pole
+* op-amp stand-in: unit gain into the gate line, whose own RC sets the second pole with the bus
 .subckt dt_opamp vdd vss inp inn out
 vtail tail vss 0
 ediff x tail inp inn 1
-rpole x pole {rpole}
-cpole pole vss {cpole}
-eout out vss pole vss 1
+gout vss out x tail {gout}
+rout out vss {rout}
+cout out vss {cout}
 .ends dt_opamp
 
 .control

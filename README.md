@@ -191,7 +191,7 @@ The op-amp's first-stage load: three pfet_01v8 devices of W 200 µm and L 2 µm,
 
 ### dt_opamp
 
-The two-stage op-amp with a current-mode second stage, the library's first block. It places `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias` and `dt_mim_cap` as instances in one row and wires them through met3 channels above and below it. The circuit, the devices and the layout are explained in [the op-amp's document](doc/opamp.md).
+The two-stage op-amp with a current-mode second stage, the library's first block. It places `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias`, `dt_opamp_zero` and `dt_mim_cap` as instances in one row and wires them through met3 channels above and below it. The circuit, the devices, the layout, the loop bench around the core's cells and its results at every corner are explained in [the op-amp's document](doc/opamp.md).
 
 | Port | Layer | Net |
 |---|---|---|
@@ -204,8 +204,8 @@ The two-stage op-amp with a current-mode second stage, the library's first block
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 48500.7 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-25 |
-| Wiring capacitance | 1889.1 fF | the same run |
+| Area | 52035 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Wiring capacitance | 1998.5 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 | Planted fault `opamp_inputs_shorted` | LVS fails, "the ports inp and inn are shorted" | `signoff run signoff/reference.toml --only lvs` on a patched copy, 2026-12-25 |
 
@@ -220,14 +220,29 @@ The op-amp's compensation capacitor: 16.7 pF of sky130_fd_pr__cap_mim_m3_1 in te
 
 The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.73 µm the effective side is 28.705 µm, and one unit holds 2.00 × 28.705² + 0.19 × 2 × (28.705 + 28.705) = 1647.95 + 21.82 = 1669.77 fF. The ten units hold 16697.7 fF, 0.014% under 16.7 pF. A scratch ngspice run of the built netlist at tt on 2026-12-25 (an AC run at 1 kHz with the models that the benches use) gave 16.681 pF.
 
-Of the extracted wiring capacitance, 667.5 fF lies between `top` and `bottom`. Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 15.7 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
+Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom`. Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 17.4 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
 
 | Figure | Value | Run |
 |---|---|---|
 | Instances | 10 × `w=28.73 l=28.73` | `dipper build`, 2026-12-25 |
 | Capacitance, typical corner | 16697.7 fF | the same run |
-| Area | 8392.3 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-25 |
-| Wiring capacitance | 796.1 fF | the same run |
+| Area | 11208 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Wiring capacitance | 886.2 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+
+### dt_opamp_zero
+
+Rz, the resistor in series with the op-amp's compensation capacitor: six segments of sky130_fd_pr__res_xhigh_po, 1.41 µm wide and 20 µm long, in series, about 178 kΩ at the typical corner. Its zero cancels most of the phase that the gate line's pole takes near the loop's unity-gain frequency (see [the op-amp's document](doc/opamp.md)). It is drawn by the resistor primitive of `dt_resistor_divider`, with a dummy on `vss` at each end and a p-tap guard ring on `vss`.
+
+| Port | Layer | Net |
+|---|---|---|
+| `rz_a`, `rz_b` | met2, above or below the ring | the two ends, `x` and the capacitor's top plate in `dt_opamp` |
+| `vss` | met1, on the ring's left side | substrate, dummies and guard ring |
+
+| Figure | Value | Run |
+|---|---|---|
+| Instances | 6 × `l=20` of sky130_fd_pr__res_xhigh_po_1p41 in series | `dipper build`, 2026-12-25 |
+| Area | 509.7 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
 | DRC, LVS, extraction | pass | the same run |
 
 ### dt_resistor_core and dt_resistor_divider

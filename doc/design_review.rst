@@ -161,7 +161,7 @@ parts that they name.
      - ``vb`` is the op-amp's non-inverting input overall, and the study now
        has the block's sign.
      - The port names of ``dt_opamp`` (``inp`` takes ``vb``) and the loop
-       bench, whose loop closes with a phase margin of at least 66° at
+       bench, whose loop closes with a phase margin of at least 61.7° at
        every corner. A loop that is positive at low frequency prints a
        negative margin (test case ``loop_positive_feedback``). The
        temperature and start-up benches come with the assembled reference
@@ -260,13 +260,13 @@ parts that they name.
        on ``vdd``. The start-up bench ramps from a supply whose DC value is
        0 V.
      - Row opamp_settling of the loop bench, with the study deck's stand-in
-       for both pulls, at every corner and at -40, 27 and 125 °C. With the
-       extracted gate bus of about 20 pF, 15 pF of Cc missed at 27 °C
-       (100.9 µs at ss_lowres_cold), so Cc is 16.7 pF, which settles in
-       84.8 µs at worst (signoff run of 2026-12-25, ``doc/opamp.md``). The
-       same run takes 108.0 µs at ff_highres_hot, -40 °C and 1.95 V, where
-       no row runs. Row settling and the fault ``startup_disabled`` come
-       with the start-up circuit (not built yet).
+       for both pulls, at every corner and at -40, 27 and 125 °C. With Cc
+       of 16.7 pF and Rz of 148 kΩ the slowest is 97.5 µs, at
+       ff_highres_hot and -40 °C (signoff run of 2026-12-25,
+       ``doc/opamp.md``). The same run takes 113.2 µs there at 1.8 V and
+       110.8 µs at 1.95 V, where no row runs. Row settling and the fault
+       ``startup_disabled`` come with the start-up circuit (not built
+       yet).
    * - S6
      - high
      - When direct iteration, gmin stepping and source stepping fail,
@@ -296,8 +296,9 @@ parts that they name.
        source stays in a bench around the block, and seeds run from 1.
      - The loop bench sets ``gmin=1e-12`` and ``reltol=1e-6``. Around the
        op-amp it holds only kit devices and the library's extracted cells,
-       apart from the start-up stand-in, the 0 V source that opens the loop
-       for the AC runs and the 0.6 V source on ``ibias``. Its offset row
+       apart from the start-up stand-in, the two sources that open the loop
+       for the AC runs (0 V and 0 A at DC) and the 0.6 V source on
+       ``ibias``. Its offset row
        holds at sf_hot and ff_hot at 125 °C. Rows line_regulation and
        vref_supply come with the assembled reference (not built yet).
    * - S8
@@ -308,11 +309,16 @@ parts that they name.
      - M3, M4 and M5 at W/L 200/2 (400 µm² each). A smaller load leaves too
        little across the pair at sf, -40 °C and 1.4 V, and the larger gates
        need a larger Cc.
-     - Rows opamp_offset_sigma (0.583 mV over 40 samples at tt),
-       opamp_loop_gain (63.4 dB at least), opamp_phase_margin (65.9° at
+     - Rows opamp_offset_sigma (0.620 mV over 40 samples at tt),
+       opamp_loop_gain (63.3 dB at least), opamp_phase_margin (61.7° at
        least) and opamp_pair (0.124 V at least, sf_hot at -40 °C and
-       1.4 V), all in the signoff run of 2026-12-25. Row vref_mismatch
-       comes with the Monte Carlo bench (not built yet).
+       1.4 V), all in the signoff run of 2026-12-25. The review's margins
+       came from a voltage injection at the gate line, which leaves out
+       the gate line's pole when 20 pF of gates load it. Middlebrook's two
+       injections gave 37.6° for the extracted loop with Cc alone, so Rz
+       of 148 kΩ now runs in series with Cc (``doc/opamp.md``, section
+       Compensation). Row vref_mismatch comes with the Monte Carlo bench
+       (not built yet).
    * - S9
      - low
      - The plan's cascode bias branch had to hold the cascode gates 0.2 V
@@ -336,9 +342,9 @@ parts that they name.
        by gmin stepping (``option noopiter``) and prints how far the
        voltages moved, or reads the device's own current.
      - The mirror bench reads its currents that way and prints
-       ``gate_shift_uv``. The loop bench reads no DC current. Its only
-       current, through the loop-opening source for ``gate_bus_pf``, is an
-       AC one. Rows it_model and supply_current come with their benches
+       ``gate_shift_uv``. The loop bench reads no DC current. Its
+       currents through the loop-opening source, for ``gate_bus_pf`` and
+       the loop gain, are AC ones. Rows it_model and supply_current come with their benches
        (not built yet).
 
 "Not built yet" means that the case stands on the pending list that CI prints

@@ -124,6 +124,18 @@ mod tests {
     use crate::primitive::mirror;
 
     #[test]
+    fn zero_resistor_is_one_chain_of_the_divider_segment() {
+        let cell = crate::primitive::resistor_array(&opamp_zero()).unwrap();
+        assert_eq!(cell.ports(), ["rz_a", "rz_b", "vss"]);
+        let segments: Vec<_> = cell.devices().iter().filter(|device| device.nets[0] != "vss").collect();
+        assert_eq!(segments.len(), ZERO_SEGMENTS as usize);
+        assert!(segments.iter().all(|device| device.model == "sky130_fd_pr__res_xhigh_po_1p41"));
+        let ends: Vec<&str> = segments.iter().flat_map(|device| device.nets[..2].iter().map(String::as_str)).filter(|net| !net.starts_with("rz_n")).collect();
+        assert_eq!(ends.len(), 2);
+        assert!(ends.contains(&"rz_a") && ends.contains(&"rz_b"));
+    }
+
+    #[test]
     fn bias_mirror_is_two_half_units() {
         let cell = mirror(&opamp_bias()).unwrap();
         assert_eq!(cell.ports(), ["vdd", "gate", "nbias"]);

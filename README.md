@@ -204,8 +204,8 @@ The two-stage op-amp with a current-mode second stage, the library's first block
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 52035 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
-| Wiring capacitance | 1998.5 fF | the same run |
+| Area | 55358 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Wiring capacitance | 2057.3 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 | Planted fault `opamp_inputs_shorted` | LVS fails, "the ports inp and inn are shorted" | `signoff run signoff/reference.toml --only lvs` on a patched copy, 2026-12-25 |
 
@@ -232,7 +232,7 @@ Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom`. M
 
 ### dt_opamp_zero
 
-Rz, the resistor in series with the op-amp's compensation capacitor: six segments of sky130_fd_pr__res_xhigh_po, 1.41 µm wide and 20 µm long, in series, about 178 kΩ at the typical corner. Its zero cancels most of the phase that the gate line's pole takes near the loop's unity-gain frequency (see [the op-amp's document](doc/opamp.md)). It is drawn by the resistor primitive of `dt_resistor_divider`, with a dummy on `vss` at each end and a p-tap guard ring on `vss`.
+Rz, the resistor in series with the op-amp's compensation capacitor: five segments of sky130_fd_pr__res_xhigh_po, 1.41 µm wide and 20 µm long, in series, 148 kΩ at the typical corner (five of the divider's 29.59 kΩ segments). Its zero cancels most of the phase that the gate line's pole takes near the loop's unity-gain frequency (see [the op-amp's document](doc/opamp.md)). It is drawn by the resistor primitive of `dt_resistor_divider`, with a dummy on `vss` at each end and a p-tap guard ring on `vss`.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -241,8 +241,9 @@ Rz, the resistor in series with the op-amp's compensation capacitor: six segment
 
 | Figure | Value | Run |
 |---|---|---|
-| Instances | 6 × `l=20` of sky130_fd_pr__res_xhigh_po_1p41 in series | `dipper build`, 2026-12-25 |
-| Area | 509.7 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Instances | 5 × `l=20` of sky130_fd_pr__res_xhigh_po_1p41 in series | `dipper build`, 2026-12-25 |
+| Area | 478.0 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
+| Wiring capacitance | 7.5 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 
 ### dt_resistor_core and dt_resistor_divider

@@ -372,6 +372,11 @@ class LoopBench(unittest.TestCase):
         low, high = self.rows[name]
         return (low is None or value >= low) and (high is None or value <= high)
 
+    def test_every_limited_figure_has_its_row(self):
+        limited = {"gate_v", "tail_v", "pair_v", "offset_mv", "loop_gain_db", "phase_margin_deg",
+                   "line_reg_mv_per_v", "line_offset_mv", "settle_us"}
+        self.assertEqual(limited - set(self.rows), set())
+
     # operating point
 
     def test_operating_point_inside_every_row(self):

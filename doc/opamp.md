@@ -75,7 +75,7 @@ Every row holds at every corner of the locked file and at -40, 27 and 125 °C. T
 
 The gate bus carries the gates of five mirror units of 900 µm² each, and the bench reads 18.4 to 21.0 pF on it after extraction, more than twice the 7.6 to 8.4 pF that the plan assumed for a unit of 300 µm². M8 and the bias copy add another 900 µm² of gate on the op-amp's side. The gate line's pole, gm8 over that capacitance, then sits near 50 kHz, about where the loop crosses unity.
 
-The first layout had Cc alone, 15 pF. Its settling missed by a hair at 27 °C (100.9 µs at ss_lowres_cold, `signoff sim signoff/reference.toml opamp_loop --at temp=-40,27,125`, 2026-12-25), and 16.7 pF passed. Those runs measured the margin with a voltage injection alone, which read 63 to 74°. With the full method the loop has far less. On the schematic netlists with 15 pF it gives 34.2° at tt, 27 °C and 1.8 V, and a 2 nA step into the gate line rings, its first three peaks (+154, -56 and +23 µV) falling by a ratio of about 0.38 each, which a second-order loop shows at a damping factor near 0.3, or a margin near 33° (scratch runs of 2026-12-25). The ringing is also why the settling time jumped about with Cc.
+The first layout had Cc alone, 15 pF. Its settling missed by a hair at 27 °C (100.9 µs at ss_lowres_cold, `signoff sim signoff/reference.toml opamp_loop --at temp=-40,27,125`, 2026-12-25), and 16.7 pF passed. Those runs measured the margin with a voltage injection alone, which read 63 to 74°. With the full method the loop has far less. On the schematic netlists with 15 pF it gives 34.2° at tt, 27 °C and 1.8 V, and a 2 nA step into the gate line rings, its first three peaks (+154, -56 and +23 µV) falling by a ratio of about 0.38 each, which a second-order loop shows at a damping factor near 0.3, or a margin near 33° (scratch runs of 2026-12-25). The low margin is the likely reason why the settling time jumped about with Cc.
 
 We then tried the ways to move the unity-gain frequency away from the gate line's pole, on scratch copies of the bench with the extracted netlists of the 16.7 pF layout, at tt, 27 °C and 1.8 V (2026-12-25).
 

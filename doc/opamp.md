@@ -146,7 +146,7 @@ The figures below come from `signoff run signoff/reference.toml` on 2026-12-25, 
 | ff_highres_hot | 1.4 | 27 | 0.325 | 0.229 | 0.368 | -0.029 | 70.7 | 46.0k | 73.6 | 19.3 | 54.6 | 0.37 | 60.2 |
 | ff_highres_hot | 1.4 | 125 | 0.461 | 0.165 | 0.618 | -0.038 | 75.1 | 57.2k | 72.6 | 18.4 | 56.0 | 0.33 | 32.4 |
 
-Over all 63 conditions of the AC rows (every corner, -40, 27 and 125 °C, and 1.4, 1.8 and 1.95 V) the same run gives a phase margin of 61.7 to 73.9° (least at ss_lowres_cold, -40 °C, 1.95 V), a loop gain at 10 Hz of 63.3 to 76.2 dB (least at sf_hot, -40 °C, 1.4 V), a unity-gain frequency of 37.3 to 74.3 kHz and a PSRR at 1 kHz of 44.7 to 60.5 dB. Forty mismatch samples at tt give an input offset σ of 0.620 mV against the 0.7 mV allocation. Every row holds, the phase margin by 1.7° and the settling by 2.5 µs at their worst.
+Over all 63 conditions of the AC rows (every corner, -40, 27 and 125 °C, and 1.4, 1.8 and 1.95 V) the same run gives a phase margin of 61.7 to 73.9° (least at ss_lowres_cold, -40 °C, 1.95 V), a loop gain at 10 Hz of 63.3 to 76.2 dB (least at sf_hot, -40 °C, 1.4 V), a unity-gain frequency of 37.3 to 74.3 kHz and a PSRR at 1 kHz of 44.7 to 60.5 dB. Forty mismatch samples at tt give an input offset σ of 0.620 mV against the 0.7 mV allocation, and they also print a phase margin of 67.4 to 69.1° and a settling time of 43.8 to 48.7 µs, which no row judges. Every row holds, the phase margin by 1.7° and the settling by 2.5 µs at their worst.
 
 Those runs also settle where no row looks. At ff_highres_hot and -40 °C, `vref` takes 113.2 µs at 1.8 V and 110.8 µs at 1.95 V to enter its band, because the settling row runs only at each corner's own supply (1.4 V there). The start-up circuit must cover that case, as the plan already expects of 1.95 V and -40 °C.
 

@@ -96,10 +96,23 @@ def run_mirror_bench(stand_in, temp, vdd, deck=None):
         f".include {CASES / (stand_in + '.spice')}",
     ]
     log = run_ngspice("\n".join(header) + "\n" + body)
-    figures = {name: float(value) for name, value in FIGURE_LINE.findall(log)}
-    missing = [name for name in MIRROR_FIGURES if name not in figures]
+    return read_figures(log, MIRROR_FIGURES)
+
+
+def read_figures(log, wanted):
+    """Every "name = number" line of a log; each wanted figure must be there, and finite."""
+    figures = {}
+    for name, value in FIGURE_LINE.findall(log):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchFailed(f"{name} = {value} is no number\n{log[-2000:]}")
+    missing = [name for name in wanted if name not in figures]
     if missing:
         raise BenchFailed(f"no figure {', '.join(missing)}\n{log[-2000:]}")
+    broken = [name for name in wanted if not math.isfinite(figures[name])]
+    if broken:
+        raise BenchFailed(f"figure {', '.join(broken)} is not finite")
     return figures
 
 
@@ -271,21 +284,7 @@ def run_loop_case(case, bench=None):
     blocks = re.findall(r"(?m)^\* bench block (\w+)$", text)
     deck = re.sub(r"(?m)^\* bench block (\w+)\n", lambda match: bench_block(bench, match[1]), text)
     log = run_ngspice(deck)
-
-    figures = {}
-    for name, value in FIGURE_LINE.findall(log):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise BenchFailed(f"{name} = {value} is no number\n{log[-2000:]}")
-    wanted = [name for block in blocks for name in LOOP_FIGURES[block]]
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        raise BenchFailed(f"no figure {', '.join(missing)}\n{log[-2000:]}")
-    broken = [name for name in wanted if not math.isfinite(figures[name])]
-    if broken:
-        raise BenchFailed(f"figure {', '.join(broken)} is not finite")
-    return figures
+    return read_figures(log, [name for block in blocks for name in LOOP_FIGURES[block]])
 
 
 def sweep_supplies():
@@ -298,23 +297,26 @@ def case_params(case):
     return {name: float(value) for name, value in re.findall(r"(?m)^\.param (\w+)=(\S+)$", case_text(case))}
 
 
-def stand_in_loop(params, frequency):
-    """Loop gain of the stand-in: the core's gain and pole, then the op-amp's transconductance
-    into the gate line, which the bus loads."""
+def stand_in_parts(params, frequency):
+    """The stand-in's forward transconductance to the gate line, the bus's admittance and the
+    gate line's own admittance."""
     omega = 2 * math.pi * frequency
-    core = params["gain"] / (1 + 1j * omega * params["rcore"] * params["ccore"])
+    forward = params["gain"] * params["gout"] / (1 + 1j * omega * params["rcore"] * params["ccore"])
     bus = 1j * omega * params["cgate"] + 1 / params.get("rleak", math.inf)
     line = 1 / params["rout"] + 1j * omega * params["cout"]
-    return core * params["gout"] / (line + bus)
+    return forward, bus, line
+
+
+def stand_in_loop(params, frequency):
+    """Loop gain of the stand-in, with the bus loading the gate line."""
+    forward, bus, line = stand_in_parts(params, frequency)
+    return forward / (line + bus)
 
 
 def voltage_injection(params, frequency):
     """What a voltage injection alone reads on the stand-in: the bus's current counts as gain."""
-    omega = 2 * math.pi * frequency
-    core = params["gain"] / (1 + 1j * omega * params["rcore"] * params["ccore"])
-    bus = 1j * omega * params["cgate"] + 1 / params.get("rleak", math.inf)
-    line = 1 / params["rout"] + 1j * omega * params["cout"]
-    return (core * params["gout"] + bus) / line
+    forward, bus, line = stand_in_parts(params, frequency)
+    return (forward + bus) / line
 
 
 def two_pole_loop(params, loop=stand_in_loop):

@@ -70,7 +70,9 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
     Ok(cell)
 }
 
-/// Segments of Rz, each 1.41 um wide and 20 um long, about 29.6 kOhm at the typical corner.
+/// Segments of Rz, each 1.41 um wide and 20 um long, about 29.6 kOhm at the typical corner. The
+/// size matches the divider's segment of today's design point, but Rz does not follow the design
+/// point: its value comes from the loop bench.
 pub const ZERO_SEGMENTS: u32 = 5;
 
 /// dt_opamp_zero: Rz, in series with the compensation capacitor. Its zero sits near the gate
@@ -78,7 +80,7 @@ pub const ZERO_SEGMENTS: u32 = 5;
 pub fn opamp_zero() -> ResistorArrayParams<'static> {
     ResistorArrayParams {
         name: "dt_opamp_zero",
-        segment: Resistor::new(1_410, 20_000).expect("the divider's segment is legal"),
+        segment: Resistor::new(1_410, 20_000).expect("1.41 um by 20 um is a legal segment"),
         chains: vec![Chain { name: "rz", segments: ZERO_SEGMENTS }],
     }
 }
@@ -124,7 +126,7 @@ mod tests {
     use crate::primitive::mirror;
 
     #[test]
-    fn zero_resistor_is_one_chain_of_the_divider_segment() {
+    fn zero_resistor_is_one_chain_of_narrow_segments() {
         let cell = crate::primitive::resistor_array(&opamp_zero()).unwrap();
         assert_eq!(cell.ports(), ["rz_a", "rz_b", "vss"]);
         let segments: Vec<_> = cell.devices().iter().filter(|device| device.nets[0] != "vss").collect();

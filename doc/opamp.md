@@ -65,7 +65,7 @@ Every operating point comes from a 300 µs transient from zero (`optran 0 0 0 2u
 | `line_offset_mv` | largest input difference over those operating points | `opamp_line_balance`, at most 5 mV |
 | `settle_us` | time after a cold start on a 10 µs ramp at which `vref` last enters the band of 1% around the operating point, interpolated between samples. 300 if it is still outside at 300 µs | `opamp_settling`, at most 100 µs |
 
-The loop is opened at the gate line by two AC runs, as Middlebrook's method asks. The first drives a series source `vinj` between the op-amp's output `gl` and the gate bus `gbus`, and the second a current `iinj` into `gl`. The voltage ratio Tv and the current ratio Ti combine into the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone is exact only where the driving side is stiff against the load. Here the load is about 20 pF of gates and the driving side is M8's diode, about 135 kΩ, so near 40 kHz the two are alike, and Tv alone reads the bus current as gain and drops the gate line's pole. At tt, 27 °C and 1.8 V, with Cc at 16.7 pF and no Rz, Tv gave 70.4° (`signoff run signoff/reference.toml`, 2026-12-25), where the full method gives 37.6° on a scratch copy of the same run's netlists. The test case `loop_nominal` shows the same error on a stand-in whose answer is known.
+The loop is opened at the gate line by two AC runs, as Middlebrook's method asks. The first drives a series source `vinj` between the op-amp's output `gl` and the gate bus `gbus`, and the second a current `iinj` into `gl`. The voltage ratio Tv and the current ratio Ti combine into the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone is exact only where the driving side is stiff against the load. Here the load is about 20 pF of gates and the driving side is M8's diode, about 135 kΩ (1/gm8, with gm8 from the hand calculation below), so near 40 kHz the two are alike, and Tv alone reads the bus current as gain and drops the gate line's pole. At tt, 27 °C and 1.8 V, with Cc at 16.7 pF and no Rz, Tv gave 70.4° (`signoff run signoff/reference.toml`, 2026-12-25), where the full method gives 37.6° on a scratch copy of the same run's netlists. The test case `loop_nominal` shows the same error on a stand-in whose answer is known.
 
 Every row holds at every corner of the locked file and at -40, 27 and 125 °C. The loop-gain and phase-margin rows also run at 1.4, 1.8 and 1.95 V whatever the corner's supply, which makes 63 conditions. The line regulation takes an operating point from zero at each supply, rather than a DC sweep, because a sweep starts each point from the one before and would carry a dead state across the whole range. The four supplies are a short form. A peak of `vref` between two of them would be missed, and the test case `line_peak_between_points` shows it.
 
@@ -73,7 +73,7 @@ Every row holds at every corner of the locked file and at -40, 27 and 125 °C. T
 
 ## Compensation
 
-The gate bus carries the gates of five mirror units of 900 µm² each, and the bench reads 18.4 to 21.0 pF on it after extraction, more than twice the 7.6 to 8.4 pF that the plan assumed for a unit of 300 µm². M8 and the bias copy add another 900 µm² of gate on the op-amp's side. The gate line's pole, gm8 over that capacitance, then sits near 50 kHz, about where the loop crosses unity.
+The gate bus carries the gates of five mirror units of 900 µm² each, and the bench reads 18.4 to 21.0 pF on it after extraction (`signoff run signoff/reference.toml`, 2026-12-25), more than twice the 7.6 to 8.4 pF that the plan assumed for a unit of 300 µm². M8 and the bias copy add another 900 µm² of gate on the op-amp's side. The gate line's pole, gm8 over that capacitance, then sits near 50 kHz, about where the loop crosses unity.
 
 The first layout had Cc alone, 15 pF. Its settling missed by a hair at 27 °C (100.9 µs at ss_lowres_cold, `signoff sim signoff/reference.toml opamp_loop --at temp=-40,27,125`, 2026-12-25), and 16.7 pF passed. Those runs measured the margin with a voltage injection alone, which read 63 to 74°. With the full method the loop has far less. On the schematic netlists with 15 pF it gives 34.2° at tt, 27 °C and 1.8 V, and a 2 nA step into the gate line rings, its first three peaks (+154, -56 and +23 µV) falling by a ratio of about 0.38 each, which a second-order loop shows at a damping factor near 0.3, or a margin near 33° (scratch runs of 2026-12-25). The low margin is the likely reason why the settling time jumped about with Cc.
 
@@ -91,7 +91,7 @@ We then tried the ways to move the unity-gain frequency away from the gate line'
 
 A larger Cc costs area and slows settling, and doubling M7 and M8 costs half a unit of supply current. It raises the gate line's pole but leaves the unity-gain frequency where it was, because the second stage's gain 2 gm5 / gm8 does not change. Rz costs nothing in current and little area, so we took it. Its zero sits at 1/(2π Rz Cc), 64 kHz with the final sizes. At res low it moves up with Rz's sheet resistance, which is why ss_lowres_cold sets the least margin.
 
-Settling is slow in two ways, and the sizes pull them in opposite directions. When the stand-in lets go, every mirror is fully on and `vb` lies well above `va`, so the op-amp lifts the gate line. `x` rises fast on the full tail current, but once the gate line overshoots, the tail, which is biased from the gate line itself, is starved, and `x` comes back slowly. In the cold, the load's diode node `d1` follows `vdd` up the ramp and is left near it, so M4 is off until M1 discharges the load's 800 µm² of gate with its share of a small tail current, while the stand-in's residual current holds the core at `vctat` near 0.38 V. A larger Cc or Rz slows the way out of that state. The signoff run with six segments of Rz (178 kΩ) and 16.7 pF gave a least margin of 64.4° but settled in 104.5 µs at ff_highres_hot, -40 °C. We swept both sizes on scratch copies of that run's extracted netlists, scaling the length of Rz's segments, at every corner and temperature at the corners' own supplies (2026-12-25).
+Settling is slow in two ways, and the sizes pull them in opposite directions. When the stand-in lets go, every mirror is fully on and `vb` lies well above `va`, so the op-amp lifts the gate line. `x` rises fast on the full tail current, but once the gate line overshoots, the tail, which is biased from the gate line itself, is starved, and `x` comes back slowly. In the cold, the load's diode node `d1` follows `vdd` up the ramp and is left near it, so M4 is off until M1 discharges the load's 800 µm² of gate with its share of a small tail current, while the stand-in's residual current holds the core at `vctat` near 0.38 V (a scratch run at ff_highres_hot, -40 °C, 2026-12-25). A larger Cc or Rz slows the way out of that state. The signoff run with six segments of Rz (178 kΩ) and 16.7 pF gave a least margin of 64.4° but settled in 104.5 µs at ff_highres_hot, -40 °C. We swept both sizes on scratch copies of that run's extracted netlists, scaling the length of Rz's segments, at every corner and temperature at the corners' own supplies (2026-12-25).
 
 | Cc | Rz | Slowest settling | Where | Least phase margin | Where |
 |---|---|---|---|---|---|

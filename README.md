@@ -220,7 +220,7 @@ The op-amp's compensation capacitor: 16.7 pF of sky130_fd_pr__cap_mim_m3_1 in te
 
 The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.73 µm the effective side is 28.705 µm, and one unit holds 2.00 × 28.705² + 0.19 × 2 × (28.705 + 28.705) = 1647.95 + 21.82 = 1669.77 fF. The ten units hold 16697.7 fF, 0.014% under 16.7 pF. A scratch ngspice run of the built netlist at tt on 2026-12-25 (an AC run at 1 kHz with the models that the benches use) gave 16.681 pF.
 
-Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom`. Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 17.4 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
+Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom` (`signoff run signoff/reference.toml`, 2026-12-25). Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 17.4 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
 
 | Figure | Value | Run |
 |---|---|---|

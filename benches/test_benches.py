@@ -50,7 +50,59 @@ STAND_INS = {
         "out_a": (1.00e-6, None), "out_b": (1.00e-6, None), "out_c": (1.00e-6, 100e6),
         "out_d": (1.00e-6, None), "out_e": (1.00e-6, None),
     },
+    "mirror_gate_just_past": {
+        "out_a": (1.00e-6, None), "out_b": (1.00e-6, None), "out_c": (0.99e-6, 112e6),
+        "out_d": (1.00e-6, None), "out_e": (1.00e-6, None),
+    },
+    "mirror_gate_just_inside": {
+        "out_a": (1.00e-6, None), "out_b": (1.00e-6, None), "out_c": (0.99e-6, 112e6),
+        "out_d": (1.00e-6, None), "out_e": (1.00e-6, None),
+    },
+    "mirror_rout_just_past": {
+        "out_a": (1.00e-6, None), "out_b": (1.00e-6, None), "out_c": (0.9887e-6, 99e6),
+        "out_d": (1.00e-6, None), "out_e": (1.00e-6, None),
+    },
+    "mirror_rout_just_inside": {
+        "out_a": (1.00e-6, None), "out_b": (1.00e-6, None), "out_c": (0.9887e-6, 101e6),
+        "out_d": (1.00e-6, None), "out_e": (1.00e-6, None),
+    },
+    "mirror_errors_past_a_c_high": {
+        "out_a": (1.0101e-6, None), "out_b": (0.9899e-6, None), "out_c": (1.0001e-6, 112e6),
+        "out_d": (0.9899e-6, None), "out_e": (1.00e-6, None),
+    },
+    "mirror_errors_past_b_d_high": {
+        "out_a": (0.9899e-6, None), "out_b": (1.0101e-6, None), "out_c": (0.99e-6, 112e6),
+        "out_d": (1.0101e-6, None), "out_e": (0.9899e-6, None),
+    },
+    "mirror_errors_past_e_high": {
+        "out_a": (1.00e-6, None), "out_b": (1.00e-6, None), "out_c": (0.9799e-6, 112e6),
+        "out_d": (1.00e-6, None), "out_e": (1.0101e-6, None),
+    },
+    "mirror_errors_inside_a_c_high": {
+        "out_a": (1.0099e-6, None), "out_b": (0.9901e-6, None), "out_c": (0.9999e-6, 112e6),
+        "out_d": (0.9901e-6, None), "out_e": (1.00e-6, None),
+    },
+    "mirror_errors_inside_b_d_high": {
+        "out_a": (0.9901e-6, None), "out_b": (1.0099e-6, None), "out_c": (0.99e-6, 112e6),
+        "out_d": (1.0099e-6, None), "out_e": (0.9901e-6, None),
+    },
+    "mirror_errors_inside_e_high": {
+        "out_a": (1.00e-6, None), "out_b": (1.00e-6, None), "out_c": (0.9801e-6, 112e6),
+        "out_d": (1.00e-6, None), "out_e": (1.0099e-6, None),
+    },
 }
+
+# gate line that a stand-in holds with its own source
+GATE_HOLDS = {"mirror_gate_just_past": 0.099, "mirror_gate_just_inside": 0.101}
+
+# outputs of each error stand-in above the mean and below it
+ERROR_CASES = {"a_c_high": ("ac", "bd"), "b_d_high": ("bd", "ae"), "e_high": ("e", "c")}
+
+# figures of the mirror that rows of the reference limit
+MIRROR_LIMITED = {"gate_v", "rout_c_mohm", *(f"{name}_error_pct" for name in OUTPUTS)}
+
+# A stand-in just past or just inside a row lies within this fraction of its limit.
+NEAR = 0.02
 
 # current that a stand-in draws from the gate line once settled
 GATE_LOADS = {"mirror_slow_node": 0.1e-6}
@@ -62,6 +114,36 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 class BenchFailed(Exception):
     pass
+
+
+def bench_rows(bench, reference=None):
+    """Limits of a bench's rows in the reference, as (min, max) by figure."""
+    rows = {}
+    config = tomllib.loads(reference or REFERENCE.read_text())
+    specs = list(config.get("spec", []))
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        specs += tomllib.loads((ROOT / include).read_text()).get("spec", [])
+    for spec in specs:
+        name, _, figure = spec["figure"].partition(".")
+        # a row over mismatch samples judges a statistic, not each run's figure
+        if name == bench and "samples" not in spec:
+            # A second row on a figure would go unchecked here, so it is refused.
+            if figure in rows:
+                raise BenchFailed(f"two rows of {bench} judge {figure}")
+            rows[figure] = (spec.get("min"), spec.get("max"))
+    return rows
+
+
+def room(row, value):
+    """Least room of a figure to its row's limits, each as a fraction of its limit; below zero when past."""
+    low, high = row
+    rooms = []
+    if low is not None:
+        rooms.append((value - low) / abs(low))
+    if high is not None:
+        rooms.append((high - value) / abs(high))
+    return min(rooms)
 
 
 def model_cards(section="tt"):
@@ -160,6 +242,10 @@ def expected_figures(stand_in, temp, vdd):
 
 class MirrorBench(unittest.TestCase):
 
+    @classmethod
+    def setUpClass(cls):
+        cls.rows = bench_rows("mirror")
+
     def check_figures(self, stand_in, temp, vdd):
         figures = run_mirror_bench(stand_in, temp, vdd)
         for name, value in expected_figures(stand_in, temp, vdd).items():
@@ -230,6 +316,69 @@ class MirrorBench(unittest.TestCase):
         with self.assertRaisesRegex(BenchFailed, "no figure rout_c_mohm"):
             run_mirror_bench("mirror_b_below_a", 27, 1.8, deck=without)
 
+    # rows of the reference
+
+    def check_rows(self, stand_in, past=(), near=()):
+        """The stand-in's figures against every row: just past those in past, just inside those in near."""
+        figures = self.check_figures(stand_in, 27, 1.8)
+        if stand_in in GATE_HOLDS:
+            self.assertAlmostEqual(figures["gate_v"], GATE_HOLDS[stand_in], delta=1e-9)
+        for name in sorted(MIRROR_LIMITED):
+            with self.subTest(stand_in=stand_in, row=name):
+                left = room(self.rows[name], figures[name])
+                if name in past:
+                    self.assertTrue(-NEAR < left < 0, (figures[name], self.rows[name]))
+                elif name in near:
+                    self.assertTrue(0 < left < NEAR, (figures[name], self.rows[name]))
+                else:
+                    self.assertGreaterEqual(left, 0, (figures[name], self.rows[name]))
+        return figures
+
+    def test_every_limited_figure_has_its_row(self):
+        self.assertEqual(MIRROR_LIMITED - set(self.rows), set())
+
+    def test_reference_without_a_row_misses_it(self):
+        reference = REFERENCE.read_text()
+        cut = re.sub(r'(?ms)^\[\[spec\]\]\nname = "mirror_rout"\n.*?(?=^\[\[)', "", reference)
+        self.assertNotEqual(cut, reference)
+        self.assertEqual(MIRROR_LIMITED - set(bench_rows("mirror", cut)), {"rout_c_mohm"})
+
+    def test_second_row_on_a_figure_fails(self):
+        reference = REFERENCE.read_text() + '\n[[spec]]\nname = "mirror_gate_high"\nfigure = "mirror.gate_v"\nmin = 0.2\n'
+        with self.assertRaisesRegex(BenchFailed, "two rows of mirror judge gate_v"):
+            bench_rows("mirror", reference)
+
+    def test_gate_just_past_its_row(self):
+        self.check_rows("mirror_gate_just_past", past={"gate_v"})
+
+    def test_gate_just_inside_its_row(self):
+        self.check_rows("mirror_gate_just_inside", near={"gate_v"})
+
+    def test_rout_just_past_its_row(self):
+        self.check_rows("mirror_rout_just_past", past={"rout_c_mohm"})
+
+    def test_rout_just_inside_its_row(self):
+        self.check_rows("mirror_rout_just_inside", near={"rout_c_mohm"})
+
+    def check_errors(self, side):
+        """The error stand-ins on one side of their rows, which between them take every output past both limits."""
+        ends = set()
+        for case, (above, below) in ERROR_CASES.items():
+            stand_in = f"mirror_errors_{side}_{case}"
+            signs = {f"out_{output}_error_pct": sign for outputs, sign in ((above, 1), (below, -1)) for output in outputs}
+            figures = self.check_rows(stand_in, **{"past" if side == "past" else "near": set(signs)})
+            for name, sign in signs.items():
+                with self.subTest(stand_in=stand_in, figure=name):
+                    self.assertGreater(sign * figures[name], 0)
+                ends.add((name, sign))
+        self.assertEqual(ends, {(f"{name}_error_pct", sign) for name in OUTPUTS for sign in (1, -1)})
+
+    def test_output_errors_just_past_their_rows(self):
+        self.check_errors("past")
+
+    def test_output_errors_just_inside_their_rows(self):
+        self.check_errors("inside")
+
 
 # figures that each block of the loop bench prints
 LOOP_FIGURES = {
@@ -248,22 +397,6 @@ SWEEP_LOW, SWEEP_HIGH = 1.4, 1.95
 KNOWN_MISSES = [
     "test_peak_between_sweep_points",
 ]
-
-
-def loop_rows():
-    """Limits of the loop bench's rows in the reference, as (min, max) by figure."""
-    rows = {}
-    config = tomllib.loads(REFERENCE.read_text())
-    specs = list(config.get("spec", []))
-    includes = config.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        specs += tomllib.loads((ROOT / include).read_text()).get("spec", [])
-    for spec in specs:
-        bench, _, figure = spec["figure"].partition(".")
-        # a row over mismatch samples judges a statistic, not each run's figure
-        if bench == "opamp_loop" and "samples" not in spec:
-            rows[figure] = (spec.get("min"), spec.get("max"))
-    return rows
 
 
 def bench_block(bench, name):
@@ -368,7 +501,7 @@ class LoopBench(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        cls.rows = loop_rows()
+        cls.rows = bench_rows("opamp_loop")
 
     def holds(self, name, value):
         low, high = self.rows[name]

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Tests of the centroid check on pairs drawn from tests/cases/centroid."""
 
+import re
 import unittest
 
 from drawing import VIA, Drawing, box, gate_contact, grow, known, ring, square, squares
 from harness import CaseTests, Check, InputTests, add_case_tests, verdict
 from mirror_drawing import FINGER_PITCH, ISLAND_PITCH, draw_mirror
+from mirror_drawing import HEIGHT as MIRROR_HEIGHT
+from mirror_drawing import LENGTH as MIRROR_LENGTH
 
 LENGTH = 2000
 HEIGHT = 4000
@@ -26,6 +29,26 @@ DRAINS = {"A": "da", "B": "db"}
 
 DEFAULT_PATTERN = "D A B B A A B B A D"
 DEFAULT_LABELS = ["ga", "gb", "da", "db", "tail", "vss"]
+
+CENTROID_LINE = re.compile(r"^centroid (\S+): \d+ fingers?, offset (\S+) nm \(dx (\S+), dy (\S+)\)$", re.M)
+SPAN_LINE = re.compile(r"^\w+: \d+ fingers?, gates span (\S+) x (\S+) nm$", re.M)
+WORST_LINE = re.compile(r"^worst centroid: (\S+), (\S+) nm, limit", re.M)
+
+
+def area_centroid(fingers):
+    """Centroid of fingers given as (x, length), all on one diffusion height, weighed by area."""
+    return sum(x * length for x, length in fingers) / sum(length for _, length in fingers)
+
+
+def gate_span(fingers):
+    """Left and right edges of the gates of fingers given as (x, length)."""
+    return min(x - length / 2 for x, length in fingers), max(x + length / 2 for x, length in fingers)
+
+
+def hand_offsets(devices):
+    """Each device's centroid less the centre of the gates' extent, from its fingers as (x, length)."""
+    left, right = gate_span([finger for fingers in devices.values() for finger in fingers])
+    return {device: area_centroid(fingers) - (left + right) / 2 for device, fingers in devices.items()}
 
 
 def draw_finger(drawing, x, length, up, contacted=True):
@@ -182,7 +205,27 @@ class Cases(CaseTests, unittest.TestCase):
 add_case_tests(Cases)
 
 
-class Inputs(InputTests, unittest.TestCase):
+class PrintedFigures:
+    """Mixed into a TestCase of the check: its printed figures against a hand calculation."""
+
+    def assertPrinted(self, output, offsets, span=None):
+        """The offsets, gate span and worst device that the check prints against those worked out here."""
+        printed = {device: tuple(map(float, values)) for device, *values in CENTROID_LINE.findall(output)}
+        self.assertEqual(set(printed), set(offsets), output)
+        for device, dx in offsets.items():
+            for name, value, expected in zip(("offset", "dx", "dy"), printed[device], (abs(dx), dx, 0)):
+                self.assertAlmostEqual(value, expected, places=3, msg=f"{device} {name}\n{output}")
+        worst = WORST_LINE.search(output)
+        self.assertIsNotNone(worst, output)
+        self.assertAlmostEqual(float(worst[2]), max(map(abs, offsets.values())), places=3, msg=output)
+        self.assertEqual(abs(offsets[worst[1]]), max(map(abs, offsets.values())), output)
+        if span is not None:
+            printed_span = SPAN_LINE.search(output)
+            self.assertIsNotNone(printed_span, output)
+            self.assertEqual(tuple(map(float, printed_span.groups())), span, output)
+
+
+class Inputs(PrintedFigures, InputTests, unittest.TestCase):
     check = CHECK
 
     def run_moved(self, dx):
@@ -198,36 +241,35 @@ class Inputs(InputTests, unittest.TestCase):
         self.assertNotChecked(*CHECK.run(self.whole, "--device", "ga", "--device", "vss", "--dummy", "vss"), "both a device and the dummy")
 
     def test_offset_just_past_limit_against_hand_calculation(self):
-        # Finger 3 is an inner gb finger, so the gates' extent stays put; gb's four equal fingers share its 25 nm.
+        # Finger 3 is an inner gb finger, so the gates' extent stays put and gb's centroid moves by
+        # a quarter of the 25 nm, one of its four equal fingers. ga's stays on the centre.
+        expected = {"ga": 0.0, "gb": 25 / 4}
         status, _, output = self.run_moved(25)
-        expected = 25 / 4
-        self.assertEqual(expected, 6.25)
         self.assertEqual(status, 1, output)
-        self.assertIn("centroid gb: 4 fingers, offset 6.250 nm (dx 6.250, dy 0.000)", output)
-        self.assertIn("centroid ga: 4 fingers, offset 0.000 nm (dx 0.000, dy 0.000)", output)
-        self.assertIn("FAIL centroid of gb is 6.250 nm off the pair centre, past 5 nm", output)
+        self.assertPrinted(output, expected)
+        self.assertIn(f"FAIL centroid of gb is {expected['gb']:.3f} nm off the pair centre, past 5 nm", output)
 
     def test_offset_at_limit_against_hand_calculation(self):
+        # As above, gb's centroid moves by a quarter of the 20 nm, onto the 5 nm limit, which passes.
+        expected = {"ga": 0.0, "gb": 20 / 4}
         status, _, output = self.run_moved(20)
-        expected = 20 / 4
-        self.assertEqual(expected, 5.0)
         self.assertEqual(status, 0, output)
-        self.assertIn("centroid gb: 4 fingers, offset 5.000 nm (dx 5.000, dy 0.000)", output)
-        self.assertIn("worst centroid: gb, 5.000 nm, limit 5 nm", output)
+        self.assertPrinted(output, expected)
 
     def test_unequal_lengths_against_hand_calculation(self):
-        # In A B B A on a 3400 nm pitch, ga's fingers sit at 0 and 10200 nm, 2000 and 2800 nm long.
-        # Weighed by area, ga's centroid is at 2800 * 10200 / 4800 = 5950 nm. The gates span
-        # -1000 to 10200 + 1400 = 11600 nm, centred at 5300 nm, and gb's two fingers at 5100 nm.
+        # In A B B A the fingers sit one pitch apart from 0, and ga's second one is 2800 nm long.
+        # Each device's centroid is weighed by finger area and taken from the centre of the gates'
+        # extent, which runs from the left edge of the first finger to the right edge of the last.
+        devices = {"ga": [(0, LENGTH), (3 * PITCH, 2800)], "gb": [(PITCH, LENGTH), (2 * PITCH, LENGTH)]}
+        expected = hand_offsets(devices)
+        left, right = gate_span([finger for fingers in devices.values() for finger in fingers])
         drawn = self.folder / "unequal.gds"
         draw_case({"pair": {"pattern": "D A B B A D", "finger": [{"index": 4, "length": 2800}]}}, drawn)
         status, _, output = CHECK.run(drawn, *CHECK.options)
-        self.assertEqual(3 * PITCH, 10200)
-        self.assertEqual(2800 * 10200 / 4800 - (11600 - 1000) / 2, 650.0)
         self.assertEqual(status, 1, output)
-        self.assertIn("centroid ga: 2 fingers, offset 650.000 nm (dx 650.000, dy 0.000)", output)
-        self.assertIn("centroid gb: 2 fingers, offset 200.000 nm (dx -200.000, dy 0.000)", output)
-        self.assertIn("worst centroid: ga, 650.000 nm, limit 5 nm", output)
+        self.assertPrinted(output, expected, span=(right - left, HEIGHT))
+        self.assertIn(f"FAIL centroid of ga is {abs(expected['ga']):.3f} nm off the pair centre, past 5 nm", output)
+        self.assertIn(f"FAIL centroid of gb is {abs(expected['gb']):.3f} nm off the pair centre, past 5 nm", output)
 
     def test_verdict_counts_problems(self):
         drawn = self.folder / "abab.gds"
@@ -252,7 +294,7 @@ class MirrorCases(CaseTests, unittest.TestCase):
 add_case_tests(MirrorCases)
 
 
-class MirrorInputs(InputTests, unittest.TestCase):
+class MirrorInputs(PrintedFigures, InputTests, unittest.TestCase):
     check = MIRROR_CHECK
 
     def test_drain_mode_without_gate_fails(self):
@@ -273,22 +315,27 @@ class MirrorInputs(InputTests, unittest.TestCase):
 
     def test_diode_without_fingers_fails(self):
         # The default mirror has no diode, so a device named after the gate finds no finger.
-        status, _, output = MIRROR_CHECK.run(self.whole, *MIRROR_CHECK.options, "--device", "gate")
+        status, stdout, output = MIRROR_CHECK.run(self.whole, *MIRROR_CHECK.options, "--device", "gate")
         self.assertEqual(status, 1, output)
-        self.assertIn("gate", output)
+        self.assertIn("FAIL gate has no finger", output)
+        self.assertEqual(verdict(stdout), "centroid: FAIL, 1 problem", output)
 
     def test_unequal_lengths_against_hand_calculation(self):
-        # out_c's fingers sit at 8000 - 1500 = 6500 nm and 24000 + 1500 = 25500 nm, and the gates
-        # span -2500 to 34500 nm, centred at 16000 nm. With the first finger 2400 nm long, weighed
-        # by area, out_c's centroid is at (2400 * 6500 + 2000 * 25500) / 4400 = 15136.364 nm.
+        # The mirror fingers of a b c d e e d c b a stand two to an island, half a finger pitch
+        # either side of its centre, and out_c's first finger is 2400 nm long. Each output's
+        # centroid is weighed by finger area and taken from the centre of the gates' extent.
+        devices = {f"out_{output}": [] for output in "abcde"}
+        for slot, output in enumerate("abcdeedcba"):
+            x = slot // 2 * ISLAND_PITCH + (FINGER_PITCH // 2 if slot % 2 else -FINGER_PITCH // 2)
+            devices[f"out_{output}"].append((x, 2400 if slot == 2 else MIRROR_LENGTH))
+        expected = hand_offsets(devices)
+        left, right = gate_span([finger for fingers in devices.values() for finger in fingers])
         drawn = self.folder / "unequal.gds"
         draw_mirror({"mirror": {"finger": [{"index": 3, "length": 2400}]}}, drawn)
         status, _, output = MIRROR_CHECK.run(drawn, *MIRROR_CHECK.options)
-        self.assertEqual((ISLAND_PITCH - FINGER_PITCH // 2, 3 * ISLAND_PITCH + FINGER_PITCH // 2), (6500, 25500))
-        self.assertAlmostEqual((2400 * 6500 + 2000 * 25500) / 4400 - 16000, -863.636, places=3)
         self.assertEqual(status, 1, output)
-        self.assertIn("centroid out_c: 2 fingers, offset 863.636 nm (dx -863.636, dy 0.000)", output)
-        self.assertIn("worst centroid: out_c, 863.636 nm, limit 5 nm", output)
+        self.assertPrinted(output, expected, span=(right - left, MIRROR_HEIGHT))
+        self.assertIn(f"FAIL centroid of out_c is {abs(expected['out_c']):.3f} nm off the array centre, past 5 nm", output)
 
 
 if __name__ == "__main__":

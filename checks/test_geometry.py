@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Tests of the geometry check on arrays drawn from tests/cases/geometry."""
 
+import math
+import re
 import unittest
 
 from drawing import Drawing, bounds, box, grow, known, ring, squares
@@ -31,6 +33,8 @@ IMPLANT_SPLIT_INSET = 1500
 IMPLANT_ENCLOSURE = 125
 STRAP = 500
 WIRE = 800
+NESTED_RING = 1000
+NESTED_SPACE = 300
 
 DEFAULT_ROLES = """
 D D D D D
@@ -41,8 +45,11 @@ D D D D D
 """
 
 
-def draw_unit(drawing, x, y, role):
-    """One PNP unit with its lower-left corner at (x, y); the role decides its emitter wiring."""
+def draw_unit(drawing, x, y, role, emitter_implant="psdm", collector_implant=True, nested=False):
+    """One PNP unit with its lower-left corner at (x, y); the role decides its emitter wiring.
+
+    A nested unit's emitter is a ring of diffusion around a second emitter, both under its contacts.
+    """
     def inset(by):
         return (x + by, y + by, x + PITCH - by, y + PITCH - by)
 
@@ -50,8 +57,11 @@ def draw_unit(drawing, x, y, role):
     emitter = inset((PITCH - EMITTER) // 2)
     contacts = squares(emitter, 300)
     pad = grow(bounds(contacts), 80)
-    drawing.draw("diff", emitter)
-    drawing.draw("psdm", inset(IMPLANT_SPLIT_INSET))
+    if nested:
+        drawing.draw("diff", *ring(emitter, NESTED_RING), grow(emitter, -NESTED_RING - NESTED_SPACE))
+    else:
+        drawing.draw("diff", emitter)
+    drawing.draw(emitter_implant, inset(IMPLANT_SPLIT_INSET))
     drawing.draw("licon", *contacts)
     drawing.draw("li1", pad)
 
@@ -59,7 +69,8 @@ def draw_unit(drawing, x, y, role):
     drawing.draw("nwell", well)
     drawing.draw("pnp", grow(well, 100))
     base = inset(BASE_INSET)
-    drawing.draw("tap", *ring(base, BASE_WIDTH))
+    if role != "N":
+        drawing.draw("tap", *ring(base, BASE_WIDTH))
     drawing.draw("nsdm", *ring(grow(base, IMPLANT_ENCLOSURE), IMPLANT_SPLIT_INSET - BASE_INSET + IMPLANT_ENCLOSURE))
     drawing.draw("li1", *ring(base, BASE_WIDTH))
     for side in ring(base, BASE_WIDTH):
@@ -67,7 +78,8 @@ def draw_unit(drawing, x, y, role):
 
     collector = inset(0)
     drawing.draw("tap", *ring(collector, COLLECTOR_WIDTH))
-    drawing.draw("psdm", *ring(collector, COLLECTOR_WIDTH + IMPLANT_ENCLOSURE))
+    if collector_implant:
+        drawing.draw("psdm", *ring(collector, COLLECTOR_WIDTH + IMPLANT_ENCLOSURE))
     drawing.draw("li1", *ring(collector, COLLECTOR_WIDTH))
     for side in ring(collector, COLLECTOR_WIDTH):
         drawing.draw("licon", *squares(side, 120))
@@ -77,7 +89,7 @@ def draw_unit(drawing, x, y, role):
         drawing.draw("li1", box(x + COLLECTOR_WIDTH, centre[1] - STRAP // 2, x + BASE_INSET, centre[1] + STRAP // 2))
         drawing.draw("li1", box(x + PITCH - BASE_INSET, centre[1] - STRAP // 2, x + PITCH - COLLECTOR_WIDTH, centre[1] + STRAP // 2))
 
-    if role == "D":
+    if role in "DN":
         inner = inset(BASE_INSET + BASE_WIDTH)
         drawing.draw("li1", box(centre[0] - STRAP // 2, inner[1], centre[0] + STRAP // 2, pad[1]))
         drawing.draw("li1", box(centre[0] - STRAP // 2, pad[3], centre[0] + STRAP // 2, inner[3]))
@@ -97,24 +109,36 @@ def draw_case(case, path):
     """Draws a case's array into a GDS file.
 
     The roles are a picture of the array, top row first: S is Q1, M a Q8 unit, D a dummy,
-    F a dummy whose emitter floats, B a dummy whose base floats, and . an empty position.
-    Moves shift a whole unit by nm, and the ring can be left out, cut, left without contacts
-    or set at another gap.
+    F a dummy whose emitter floats, B a dummy whose base floats, N a dummy without a base tap,
+    and . an empty position. Moves shift a whole unit by nm, and nested units have a second
+    emitter inside their own. The emitter implant and the units' collector implant can be
+    changed, and lone emitters without collector or base can be added by their centres.
+    The ring can be left out, cut, left without contacts or set at another gap, and a list of
+    rings draws each of them.
     """
     known(case, {"expect", "says", "never_says", "array"}, "case")
     array = case.get("array", {})
-    known(array, {"roles", "move", "ring", "labels", "omit_layers"}, "array")
-    known(array.get("ring", {}), {"draw", "gap", "width", "cut", "contacts"}, "ring")
+    known(array, {"roles", "move", "nested", "emitter_implant", "collector_implant", "emitter", "ring", "labels", "omit_layers"}, "array")
+    guards = array.get("ring", {})
+    guards = guards if isinstance(guards, list) else [guards]
+    for guard in guards:
+        known(guard, {"draw", "gap", "width", "cut", "contacts"}, "ring")
     for move in array.get("move", []):
         known(move, {"column", "row", "dx", "dy"}, "move")
+    for position in array.get("nested", []):
+        known(position, {"column", "row"}, "nested")
+    for lone in array.get("emitter", []):
+        known(lone, {"x", "y"}, "emitter")
     picture = [line.split() for line in array.get("roles", DEFAULT_ROLES).strip().splitlines()]
     grid = len(picture)
-    if any(len(symbols) != grid or not set(symbols) <= set("SMDFB.") for symbols in picture):
-        raise ValueError(f"roles must be a square of S, M, D, F, B and .: {picture}")
+    if any(len(symbols) != grid or not set(symbols) <= set("SMDFBN.") for symbols in picture):
+        raise ValueError(f"roles must be a square of S, M, D, F, B, N and .: {picture}")
     moves = {(m["column"], m["row"]): (m.get("dx", 0), m.get("dy", 0)) for m in array.get("move", [])}
-    guard = array.get("ring", {})
-    gap = guard.get("gap", 1000)
-    width = guard.get("width", 500)
+    nested = {(n["column"], n["row"]) for n in array.get("nested", [])}
+    emitter_implant = array.get("emitter_implant", "psdm")
+    if emitter_implant not in ("psdm", "nsdm"):
+        raise ValueError(f"emitter_implant must be psdm or nsdm: {emitter_implant}")
+    collector_implant = array.get("collector_implant", True)
     drawing = Drawing("dt_pnp_array", array.get("omit_layers", []), LAYERS)
     labels = array.get("labels", ["e1", "e8", "vss"])
 
@@ -126,35 +150,49 @@ def draw_case(case, path):
             if role == ".":
                 continue
             dx, dy = moves.get((column, row), (0, 0))
-            centre = draw_unit(drawing, column * PITCH + dx, row * PITCH + dy, role)
+            centre = draw_unit(drawing, column * PITCH + dx, row * PITCH + dy, role, emitter_implant, collector_implant, (column, row) in nested)
             if role == "S":
                 singles.append((centre, column * PITCH + dx))
             elif role == "M":
                 multiples.append(centre)
 
-    # guard ring, its li1 always drawn so that vss reaches the units
+    # lone emitters
+    for lone in array.get("emitter", []):
+        emitter = grow((lone["x"], lone["y"], lone["x"], lone["y"]), EMITTER // 2)
+        well = grow(emitter, (PITCH - EMITTER) // 2 - NWELL_INSET)
+        drawing.draw("diff", emitter)
+        drawing.draw("psdm", grow(emitter, (PITCH - EMITTER) // 2 - IMPLANT_SPLIT_INSET))
+        drawing.draw("nwell", well)
+        drawing.draw("pnp", grow(well, 100))
+
+    # guard rings, their li1 always drawn so that vss reaches the units
     side = grid * PITCH
-    outer = grow((0, 0, side, side), gap + width)
-    sides = ring(outer, width)
-    if guard.get("cut", False):
-        middle = side // 2
-        right = sides.pop()
-        sides += [box(right[0], right[1], right[2], middle - 500), box(right[0], middle + 500, right[2], right[3])]
-    drawing.draw("li1", *sides)
-    if guard.get("draw", True):
-        drawing.draw("tap", *sides)
-        drawing.draw("psdm", *[grow(s, IMPLANT_ENCLOSURE) for s in sides])
-        if guard.get("contacts", True):
-            for s in sides:
-                drawing.draw("licon", *squares(s, 120))
+    outlines = []
+    for guard in guards:
+        width = guard.get("width", 500)
+        outlines.append(grow((0, 0, side, side), guard.get("gap", 1000) + width))
+        sides = ring(outlines[-1], width)
+        if guard.get("cut", False):
+            middle = side // 2
+            right = sides.pop()
+            sides += [box(right[0], right[1], right[2], middle - 500), box(right[0], middle + 500, right[2], right[3])]
+        drawing.draw("li1", *sides)
+        if guard.get("draw", True):
+            drawing.draw("tap", *sides)
+            drawing.draw("psdm", *[grow(s, IMPLANT_ENCLOSURE) for s in sides])
+            if guard.get("contacts", True):
+                for s in sides:
+                    drawing.draw("licon", *squares(s, 120))
+    outer = bounds(outlines)
     for index in range(grid):
         along = index * PITCH + PITCH // 2
         half = STRAP // 2
         drawing.draw("li1", box(along - half, outer[1], along + half, 0), box(along - half, side, along + half, outer[3]))
         drawing.draw("li1", box(outer[0], along - half, 0, along + half), box(side, along - half, outer[2], along + half))
 
-    # vss on met1 over the ring's left side
-    left = box(outer[0], PITCH + PITCH // 2, outer[0] + width, PITCH + PITCH // 2 + 1500)
+    # vss on met1 over the left side of the first ring
+    first = outlines[0]
+    left = box(first[0], PITCH + PITCH // 2, first[0] + guards[0].get("width", 500), PITCH + PITCH // 2 + 1500)
     mcons = squares(left, 60)
     drawing.draw("mcon", *mcons)
     if "vss" in labels:
@@ -198,14 +236,23 @@ class Inputs(InputTests, unittest.TestCase):
     check = CHECK
 
     def test_centroid_against_hand_calculation(self):
-        # A move of (240, 320) nm is 400 nm long, and eight units share it.
         moved = self.folder / "moved.gds"
-        draw_case({"array": {"move": [{"column": 1, "row": 1, "dx": 240, "dy": 320}]}}, moved)
+        move = (240, 320)
+        draw_case({"array": {"move": [{"column": 1, "row": 1, "dx": move[0], "dy": move[1]}]}}, moved)
         status, _, output = CHECK.run(moved)
-        self.assertNotEqual(status, 0, output)
-        expected = (240**2 + 320**2) ** 0.5 / 8
-        self.assertEqual(expected, 50.0)
-        self.assertIn("centroid e8: 8 units, offset 50.000 nm (dx 30.000, dy 40.000)", output)
+        self.assertEqual(status, 1, output)
+
+        # One Q8 unit moved by (dx, dy) shifts the mean of the eight unit centres by an eighth of
+        # the move, and the offset is the length of that shift.
+        dx, dy = move[0] / 8, move[1] / 8
+        offset = math.hypot(dx, dy)
+        figure = re.search(r"^centroid e8: 8 units, offset (\S+) nm \(dx (\S+), dy (\S+)\)$", output, re.MULTILINE)
+        self.assertIsNotNone(figure, output)
+        for printed, computed in zip(figure.groups(), (offset, dx, dy)):
+            self.assertAlmostEqual(float(printed), computed, delta=0.0005)
+        problem = re.search(r"^FAIL centroid of e8 is (\S+) nm off the array centre, past 5 nm$", output, re.MULTILINE)
+        self.assertIsNotNone(problem, output)
+        self.assertAlmostEqual(float(problem.group(1)), offset, delta=0.0005)
 
 
 if __name__ == "__main__":

@@ -137,7 +137,7 @@ fn weight_and_tc_match_the_card_study() {
     let tc = |core: &Core, weight: f64| tc_ppm(&temperatures.iter().map(|&t| core.unloaded(t, weight)).collect::<Vec<_>>());
 
     for &(tc1, weight, study_tc) in study.iter().filter(|line| line.1 == 0.519) {
-        let predicted = if tc1 == 0.0 { tc(&flat_core, weight) } else { tc(&card_core, weight) };
+        let predicted = if tc1 == 0.0 { tc(&flat_core, weight) } else { tc(&card_core, weight) }.unwrap();
         println!("tc1 {tc1} weight {weight}: sizing {predicted:.2} ppm/°C, study {study_tc:.2} ppm/°C");
         assert!((predicted / study_tc - 1.0).abs() < 0.05, "tc1 {tc1}: sizing {predicted} against study {study_tc}");
     }
@@ -148,7 +148,7 @@ fn weight_and_tc_match_the_card_study() {
     };
     let study_weight = study.iter().map(|line| line.1).min_by(|a, b| worst_at(*a).total_cmp(&worst_at(*b))).unwrap();
     let (weight, _) =
-        minimax_weight(0.45, 0.6, 0.001, |w| Ok(vec![tc(&flat_core, w), tc(&card_core, w)])).unwrap();
+        minimax_weight(0.45, 0.6, 0.001, |w| Ok(vec![tc(&flat_core, w)?, tc(&card_core, w)?])).unwrap();
     println!("minimax weight: sizing {weight:.5}, study {study_weight}");
     assert!((weight - study_weight).abs() <= 0.001, "sizing {weight} against study {study_weight}");
 }

@@ -94,7 +94,7 @@ impl Core<'_> {
 }
 
 /// Box-method TC of `vref` over the points, in ppm/°C.
-pub fn tc_ppm(taps: &[Taps]) -> f64 {
+pub fn tc_ppm(taps: &[Taps]) -> Result<f64, SizingError> {
     let first = taps.first().map_or(0.0, |tap| tap.celsius);
     let last = taps.last().map_or(0.0, |tap| tap.celsius);
     let values: Vec<f64> = taps.iter().map(|tap| tap.vref).collect();
@@ -207,6 +207,12 @@ mod tests {
         assert!((values[0] - 0.1).abs() < 1e-9 && (values[1] - 0.1).abs() < 1e-9);
         let (swapped, _) = minimax_weight(0.3, 0.7, 0.01, |w| Ok(vec![(w - 0.6).abs(), (w - 0.4).abs()])).unwrap();
         assert!((swapped - 0.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn tc_of_no_taps_is_an_error() {
+        let error = tc_ppm(&[]).unwrap_err();
+        assert!(matches!(error, SizingError::NoTemperatureSpan { points: 0, .. }), "{error}");
     }
 
     #[test]

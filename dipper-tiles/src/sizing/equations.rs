@@ -1,5 +1,7 @@
 //! Equations of "Thermocompensation principles of low-voltage reference sources"
 
+use super::SizingError;
+
 pub const BOLTZMANN: f64 = 1.380649e-23;
 pub const CHARGE: f64 = 1.602176634e-19;
 pub const ZERO_CELSIUS: f64 = 273.15;
@@ -45,11 +47,17 @@ pub fn zero_tc_weight(ptat_slope: f64, ctat_slope: f64) -> Option<f64> {
 }
 
 /// Box-method TC in ppm/°C: (max - min) / (mean × span).
-pub fn box_tc_ppm(values: &[f64], span_celsius: f64) -> f64 {
+pub fn box_tc_ppm(values: &[f64], span_celsius: f64) -> Result<f64, SizingError> {
+    if values.is_empty() || !(span_celsius > 0.0) {
+        return Err(SizingError::NoTemperatureSpan { points: values.len(), span: span_celsius });
+    }
+    if let Some(&value) = values.iter().find(|value| !(value.is_finite() && **value > 0.0)) {
+        return Err(SizingError::BadVref(value));
+    }
     let max = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
     let min = values.iter().cloned().fold(f64::INFINITY, f64::min);
     let mean = values.iter().sum::<f64>() / values.len() as f64;
-    (max - min) / (mean * span_celsius) * 1e6
+    Ok((max - min) / (mean * span_celsius) * 1e6)
 }
 
 #[cfg(test)]
@@ -102,8 +110,28 @@ mod tests {
 
     #[test]
     fn box_tc_of_a_known_spread() {
-        // 1 mV over a mean of 0.5 V and 165 °C
-        let tc = box_tc_ppm(&[0.5005, 0.4995, 0.5], 165.0);
-        assert!((tc - 1e-3 / (0.5 * 165.0) * 1e6).abs() < 1e-9);
+        // 1 mV over a mean of 0.5 V and 165 °C, with the maximum first and then the minimum first
+        let expected = 1e-3 / (0.5 * 165.0) * 1e6;
+        let max_first = box_tc_ppm(&[0.5005, 0.4995, 0.5], 165.0).unwrap();
+        assert!((max_first - expected).abs() < 1e-9, "{max_first}");
+        let min_first = box_tc_ppm(&[0.4995, 0.5005, 0.5], 165.0).unwrap();
+        assert!((min_first - expected).abs() < 1e-9, "{min_first}");
+    }
+
+    #[test]
+    fn box_tc_without_points_or_span_is_an_error() {
+        let empty = box_tc_ppm(&[], 165.0).unwrap_err();
+        assert!(matches!(empty, SizingError::NoTemperatureSpan { points: 0, .. }), "{empty}");
+        assert!(empty.to_string().contains("has 0 points"), "{empty}");
+        let flat = box_tc_ppm(&[0.5], 0.0).unwrap_err();
+        assert!(matches!(flat, SizingError::NoTemperatureSpan { points: 1, .. }), "{flat}");
+    }
+
+    #[test]
+    fn box_tc_of_a_garbled_vref_is_an_error() {
+        for value in [f64::NAN, f64::INFINITY, 0.0, -0.5] {
+            let error = box_tc_ppm(&[0.5, value, 0.5005], 165.0).unwrap_err();
+            assert!(matches!(error, SizingError::BadVref(_)), "{value}: {error}");
+        }
     }
 }

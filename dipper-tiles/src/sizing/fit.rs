@@ -97,6 +97,12 @@ pub fn least_squares(rows: &[Vec<f64>], values: &[f64], what: &'static str) -> R
     Ok(solution.iter().zip(&scales).map(|(x, scale)| x / scale).collect())
 }
 
+/// Largest magnitude of the misses. A NaN is kept, where `f64::max` would drop it and let a
+/// garbled point pass the residual limit.
+fn worst_miss(misses: impl Iterator<Item = f64>) -> f64 {
+    misses.fold(0.0, |worst: f64, miss| if worst.is_nan() || miss.is_nan() { f64::NAN } else { worst.max(miss.abs()) })
+}
+
 /// VBE(T, I) = E_G + (V_0 - E_G)·T/T0 - X·φT·ln(T/T0) + m·φT·ln(I/I0).
 ///
 /// This is the Gummel-Poon diode at a fixed emitter current, linear in its four constants.
@@ -143,7 +149,7 @@ impl VbeFit {
             worst_residual: 0.0,
         };
         let misses: Vec<f64> = points.iter().map(|&(t, i, v)| fit.vbe(t, i) - v).collect();
-        fit.worst_residual = misses.iter().fold(0.0, |worst, miss| f64::max(worst, miss.abs()));
+        fit.worst_residual = worst_miss(misses.iter().copied());
         fit.rms_residual = (misses.iter().map(|x| x * x).sum::<f64>() / misses.len() as f64).sqrt();
         if !(fit.worst_residual <= VBE_RESIDUAL_LIMIT) {
             return Err(FitError::Residual { what: "VBE", worst: fit.worst_residual, limit: VBE_RESIDUAL_LIMIT });
@@ -208,7 +214,7 @@ impl ResistorCurve {
             tc1: constants[1] / constants[0],
             tc2: constants[2] / constants[0],
         };
-        let worst = points.iter().fold(0.0, |worst: f64, &(t, r)| worst.max((curve.at(t) / r - 1.0).abs()));
+        let worst = worst_miss(points.iter().map(|&(t, r)| curve.at(t) / r - 1.0));
         if !(worst <= RESISTANCE_RESIDUAL_LIMIT) || !(curve.resistance > 0.0) {
             return Err(FitError::Residual { what: "resistor", worst, limit: RESISTANCE_RESIDUAL_LIMIT });
         }
@@ -477,6 +483,117 @@ mod tests {
         }
         let error = VbeFit::fit(&points, 300.15, 1e-6).unwrap_err();
         assert!(matches!(error, FitError::Residual { .. }), "{error}");
+    }
+
+    /// Exact points at 1/8, 1 and 8 times the reference current, with the three at 25 °C moved by
+    /// +scatter, -2·scatter and +scatter. That pattern sums to zero and to zero against ln(I/I0), so
+    /// it is orthogonal to every column of the fit, which still returns the exact constants and
+    /// misses the middle point by 2·scatter. That point goes first in the list or last.
+    fn scattered_vbe(scatter: f64, worst_last: bool) -> Vec<(f64, f64, f64)> {
+        let mut points = synthetic(&known(), &[0.125e-6, 1e-6, 8e-6]);
+        let start = points.iter().position(|point| point.0 == kelvin(25.0)).unwrap();
+        for (offset, shift) in [scatter, -2.0 * scatter, scatter].into_iter().enumerate() {
+            points[start + offset].2 += shift;
+        }
+        let worst = points.remove(start + 1);
+        if worst_last {
+            points.push(worst);
+        } else {
+            points.insert(0, worst);
+        }
+        points
+    }
+
+    #[test]
+    fn vbe_fit_just_inside_the_limit_reports_its_worst_point() {
+        // worst miss 2 × 0.99e-4 V = 1.98e-4 V, 1% inside 2e-4 V
+        for worst_last in [false, true] {
+            let fit = VbeFit::fit(&scattered_vbe(0.99e-4, worst_last), 300.15, 1e-6).unwrap();
+            assert!((fit.worst_residual - 1.98e-4).abs() < 1e-9, "worst last {worst_last}: {}", fit.worst_residual);
+        }
+    }
+
+    #[test]
+    fn vbe_fit_just_past_the_limit_fails() {
+        // worst miss 2 × 1.01e-4 V = 2.02e-4 V, 1% past 2e-4 V
+        for worst_last in [false, true] {
+            let error = VbeFit::fit(&scattered_vbe(1.01e-4, worst_last), 300.15, 1e-6).unwrap_err();
+            match error {
+                FitError::Residual { what: "VBE", worst, .. } => {
+                    assert!((worst - 2.02e-4).abs() < 1e-9, "worst last {worst_last}: {worst}")
+                }
+                _ => panic!("worst last {worst_last}: {error}"),
+            }
+            assert!(error.to_string().contains("misses a point by 2.020e-4"), "{error}");
+        }
+    }
+
+    /// A 10 kΩ resistor with a bow, at five temperatures 41.25 °C apart from -40 to 125 °C. The
+    /// points move by (1, -4, 6, -4, 1)·shift ohms, the fourth difference, which is orthogonal to
+    /// any quadratic in T, so the fit returns the exact curve. The shift is chosen so that the
+    /// middle point, at 42.5 °C, misses by `miss` relative to its value and the others by less.
+    /// That point goes first in the list or last.
+    fn shifted_resistor(miss: f64, worst_last: bool) -> (ResistorCurve, Vec<(f64, f64)>) {
+        let curve = ResistorCurve { resistance: 10_000.0, reference_celsius: 27.0, tc1: -2.47e-3, tc2: 2.7e-6 };
+
+        // R/(R + 6·shift) - 1 = -miss
+        let shift = miss * curve.at(42.5) / (6.0 * (1.0 - miss));
+        let mut points: Vec<(f64, f64)> = [1.0, -4.0, 6.0, -4.0, 1.0]
+            .iter()
+            .enumerate()
+            .map(|(index, weight)| {
+                let celsius = -40.0 + 41.25 * index as f64;
+                (celsius, curve.at(celsius) + weight * shift)
+            })
+            .collect();
+
+        let worst = points.remove(2);
+        if worst_last {
+            points.push(worst);
+        } else {
+            points.insert(0, worst);
+        }
+        (curve, points)
+    }
+
+    #[test]
+    fn resistor_fit_just_inside_the_limit_passes() {
+        // middle point misses by 0.99e-4, 1% inside 1e-4
+        for worst_last in [false, true] {
+            let (curve, points) = shifted_resistor(0.99e-4, worst_last);
+            let fit = ResistorCurve::fit(&points, 27.0).unwrap();
+            assert!((fit.resistance / curve.resistance - 1.0).abs() < 1e-9, "{}", fit.resistance);
+            assert!((fit.tc1 - curve.tc1).abs() < 1e-12 && (fit.tc2 - curve.tc2).abs() < 1e-14, "{fit:?}");
+        }
+    }
+
+    #[test]
+    fn resistor_fit_just_past_the_limit_fails() {
+        // middle point misses by 1.01e-4, 1% past 1e-4, and the next worst by about 0.67e-4
+        for worst_last in [false, true] {
+            let (_, points) = shifted_resistor(1.01e-4, worst_last);
+            let error = ResistorCurve::fit(&points, 27.0).unwrap_err();
+            match error {
+                FitError::Residual { what: "resistor", worst, .. } => {
+                    assert!((worst - 1.01e-4).abs() < 1e-12, "worst last {worst_last}: {worst}")
+                }
+                _ => panic!("worst last {worst_last}: {error}"),
+            }
+            assert!(error.to_string().contains("misses a point by 1.010e-4"), "{error}");
+        }
+    }
+
+    #[test]
+    fn garbled_point_fails_each_fit() {
+        let mut points = synthetic(&known(), &[0.125e-6, 1e-6]);
+        points[5].2 = f64::NAN;
+        let error = VbeFit::fit(&points, 300.15, 1e-6).unwrap_err();
+        assert!(matches!(error, FitError::Residual { what: "VBE", worst, .. } if worst.is_nan()), "{error}");
+
+        let mut points: Vec<(f64, f64)> = (0..34).map(|i| (-40.0 + 5.0 * i as f64, 14_000.0)).collect();
+        points[3].1 = f64::NAN;
+        let error = ResistorCurve::fit(&points, 27.0).unwrap_err();
+        assert!(matches!(error, FitError::Residual { what: "resistor", worst, .. } if worst.is_nan()), "{error}");
     }
 
     #[test]

@@ -27,6 +27,8 @@ pub enum SizingError {
     SmallDivider { divider: f64, r5: f64 },
     NoZeroTc(&'static str),
     DesignPointFile { path: String, message: String },
+    NoTemperatureSpan { points: usize, span: f64 },
+    BadVref(f64),
 }
 
 impl fmt::Display for SizingError {
@@ -47,6 +49,10 @@ impl fmt::Display for SizingError {
             }
             SizingError::NoZeroTc(variant) => write!(f, "{variant}: the slopes of Ur and Ud do not cancel at any weight"),
             SizingError::DesignPointFile { path, message } => write!(f, "design point {path}: {message}; run dipper size"),
+            SizingError::NoTemperatureSpan { points, span } => {
+                write!(f, "the box-method TC needs points over a span of temperature, and has {points} points over {span} °C")
+            }
+            SizingError::BadVref(value) => write!(f, "the box-method TC got a vref of {value} V, which is not a positive number"),
         }
     }
 }
@@ -187,8 +193,8 @@ fn ideal_variant(model: &Core, card: &Core, temperatures: &[f64], from_r5: bool,
     };
     let tcs = |weight: f64| -> Result<Vec<f64>, SizingError> {
         Ok(vec![
-            tc_ppm(&sweep(temperatures, |t| Ok(taps(model, t, weight)))?),
-            tc_ppm(&sweep(temperatures, |t| Ok(taps(card, t, weight)))?),
+            tc_ppm(&sweep(temperatures, |t| Ok(taps(model, t, weight)))?)?,
+            tc_ppm(&sweep(temperatures, |t| Ok(taps(card, t, weight)))?)?,
         ])
     };
     let (weight, figures) = minimax_weight(0.2, 0.99, 0.001, tcs)?;
@@ -227,8 +233,8 @@ pub fn size(fits: &Fits, inputs: &DesignInputs) -> Result<Sizing, SizingError> {
         let [divider_model, divider_card] = curves(&fits.divider_unit.curve, total, fits);
         let loaded_tcs = |weight: f64| -> Result<Vec<f64>, SizingError> {
             Ok(vec![
-                tc_ppm(&sweep(temperatures, |t| model.loaded(t, weight, &divider_model))?),
-                tc_ppm(&sweep(temperatures, |t| card.loaded(t, weight, &divider_card))?),
+                tc_ppm(&sweep(temperatures, |t| model.loaded(t, weight, &divider_model))?)?,
+                tc_ppm(&sweep(temperatures, |t| card.loaded(t, weight, &divider_card))?)?,
             ])
         };
         // The divider current adds a share of Ud to vptat, so the loaded weight lies well above the unloaded one.
@@ -266,8 +272,8 @@ pub fn size(fits: &Fits, inputs: &DesignInputs) -> Result<Sizing, SizingError> {
         },
         weight_target: chosen.target,
         weight,
-        tc_model_ppm: tc_ppm(&model_taps),
-        tc_card_ppm: tc_ppm(&card_taps),
+        tc_model_ppm: tc_ppm(&model_taps)?,
+        tc_card_ppm: tc_ppm(&card_taps)?,
         resistor: vec![
             resistor("r2", inputs.r2_units, inputs.core_unit, &fits.core_unit.curve),
             resistor("r3", chosen.r3_units, inputs.divider_unit, &fits.divider_unit.curve),

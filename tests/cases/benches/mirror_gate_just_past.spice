@@ -1,0 +1,11 @@
+* Mirror stand-in that holds its gate line at 99 mV, just below the gate row
+* out_c's shunt carries 10 nA at 27 C and 1.8 V, so its source is 10 nA short of the current wanted
+.subckt dt_pmos_mirror vdd gate cascode out_a out_b out_c out_d out_e
+isource_a vdd out_a 1.00u
+isource_b vdd out_b 1.00u
+isource_c vdd out_c 0.99u
+rshunt_c vdd out_c 112meg
+isource_d vdd out_d 1.00u
+isource_e vdd out_e 1.00u
+vhold_gate gate 0 0.099
+.ends dt_pmos_mirror

@@ -1,0 +1,12 @@
+# the vss ring 800 nm wide on the left, 340 nm on the right and 500 nm at top and bottom
+expect = "pass"
+says = ["ring vss (p-tap): closed, hole 10000 x 10000 nm, width 340 nm"]
+
+[[rings]]
+kind = "p"
+net = "vss"
+widths = { left = 800, right = 340 }
+
+[[rings]]
+kind = "n"
+net = "vdd"

@@ -274,6 +274,7 @@ The reference's resistors, as series chains of equal sky130_fd_pr__res_xhigh_po 
 - a position of the outer ring is empty, or holds a unit whose emitter or base is not on `vss`,
 - no closed p-tap ring lies wholly outside the unit outline, or the nearest such ring is closer to it than the set gap of 1000 nm or is not on `vss`,
 - an emitter is on no labelled net or on a net with two labels,
+- the units don't form an odd square grid, a position holds two emitters, an emitter lies outside the unit outline, or a dummy has no base tap,
 - the file, a layer or a label is missing, or the GDS can't be read.
 
 The units' collector rings abut into a closed contour on the outline, so they never count as the array's ring.
@@ -295,7 +296,7 @@ The fingers of a mirror share one gate net, so `--by drain` tells them apart by 
 
 ### Ring check
 
-`checks/rings.py` checks that each ring it is given is a closed tap of its kind on its own labelled net, that the rings nest in the order given, and that every diffusion lies inside the innermost one. An n-tap that leaves its n-well fails too. LVS can't see a ring with a gap in one side, because the open ring is still one net, so this check catches it (case `p_ring_slot`), and a missing ring label fails here as well (case `label_missing`). `make check-rings` runs it on `dt_guard_ring` and on the ring of `dt_nmos_pair`, and `checks/test_rings.py` draws the cases of `tests/cases/rings/`.
+`checks/rings.py` checks that each ring it is given is a closed tap of its kind on its own labelled net, that the rings nest in the order given, and that every diffusion lies inside the innermost one. An n-tap that leaves its n-well fails too. LVS can't see a ring with a gap in one side, because the open ring is still one net, so this check catches it (case `p_ring_slot`), a missing ring label fails here as well (case `label_missing`), and so does a met1 strap that shorts the `vss` ring to the `vdd` ring (case `supplies_strapped`). `make check-rings` runs it on `dt_guard_ring` and on the ring of `dt_nmos_pair`, and `checks/test_rings.py` draws the cases of `tests/cases/rings/`.
 
 ### Resistor check
 
@@ -308,7 +309,7 @@ The fingers of a mirror share one gate net, so `--by drain` tells them apart by 
 - a missing port, or a device that isn't a res_xhigh_po segment
 - a missing, empty or garbled netlist or design point, which it can't check
 
-The segments are all one material, so the weight R3/(R3+R4) is taken from the sums of l/w and must lie within 0.0005 of the design point's 0.605769. `make check-resistors` extracts both cells with `signoff extract` and runs the check. `checks/test_resistors.py` runs it on the netlists in `tests/cases/resistors/`, which `checks/resistor_cases.py` generates. They include one segment more and one less, sizes and the weight just inside and just past their limits, and unequal errors in both orders. The planted fault `resistor_segment_dropped` draws R4 with one segment fewer, which LVS passes because the netlist follows the drawing, and this check catches it.
+The segments are all one material, so the weight R3/(R3+R4) is taken from the sums of l/w and must lie within 0.0005 of the design point's 0.605769. `make check-resistors` extracts both cells with `signoff extract` and runs the check. `checks/test_resistors.py` runs it on the netlists in `tests/cases/resistors/`, which `checks/resistor_cases.py` generates. They include one segment more and one less, sizes and the weight just inside and just past their limits, unequal errors in both orders, a resistor whose two ends are one net, a segment past `NAME_b`, and netlists and design points that break the format (a line after `.ends`, a second `.subckt`, a missing weight, a unit count that is not whole). The planted fault `resistor_segment_dropped` draws R4 with one segment fewer, which LVS passes because the netlist follows the drawing, and this check catches it.
 
 ## Sizing
 

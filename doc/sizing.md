@@ -90,12 +90,13 @@ These figures come from ideal mirrors and an ideal op-amp. The block adds the op
 
 | Test | Compares | Result (`cargo test --test sizing`, 2026-12-25) |
 |---|---|---|
-| `equations` unit tests | φT at 300.15 K, I_T for 57.45 kΩ and n = 8, the paper's slope at 0.68 V and 300 K, the weight of an unloaded divider, each with a hand calculation | pass |
+| `equations` unit tests | φT at 300.15 K, I_T for 57.45 kΩ and n = 8, the paper's slope at 0.68 V and 300 K, the weight of an unloaded divider, and the box-method TC with its maximum first and its minimum first, each with a hand calculation | pass |
+| `fit` unit tests | a VBE fit that misses its worst point by 1.98e-4 and 2.02e-4 V, and a resistor fit that misses by 0.99e-4 and 1.01e-4 relative, each with that point first and last in the list | pass |
 | `fit_again_matches_the_committed_file` | a fresh fit with `sizing/fit.toml`, within 1e-4 in m and E_G, 10 µV in V_0, 0.01 in X, 1e-5 relative in R and 1e-7/K in tc1 | pass |
 | `fitted_slope_matches_a_finite_difference` | the fitted dVBE/dT at 27 °C with two ngspice operating points at 26 and 28 °C, within 1% | pass |
 | `ptat_current_matches_the_ideal_core_within_five_percent` | I_T(T) with the study deck of the ideal-amplifier core at 34 temperatures | worst error 0.086% |
 | `weight_and_tc_match_the_card_study` | TC at weight 0.519 with the card-TC study, within 5%, and the minimax weight with the study's grid, within 0.001 | 37.00 against 37.48 and 34.44 against 34.02 ppm/°C, weight 0.51929 against 0.519 |
 | `weight` unit tests | a candidate 0.00049 and one 0.00051 from its target, two candidates with unequal errors in both orders, and a tie | pass |
-| missing, garbled and incomplete inputs | a missing fit file, a garbled one, one with a constant left out and one with a zero resistance, a failing ngspice run, a kit folder without models, a fit with one current only, and a fit that misses its points | each fails with a message |
+| missing, garbled and incomplete inputs | a missing fit file, a garbled one, one with a constant left out and one with a zero resistance, a failing ngspice run, a kit folder without models, a fit with one current only, a fit that misses its points, a NaN point in the VBE or the resistor fit, and a box-method TC with no points or no span of temperature | each fails with a message |
 
 The study decks are copies in `tests/fixtures/`, and the comparison with the ideal core is the sizing's side of the it_model row. The block's side comes with the `itrack` bench.

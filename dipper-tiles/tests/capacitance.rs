@@ -1,5 +1,9 @@
+use std::path::Path;
+
+use dipper_tiles::ngspice;
 use dipper_tiles::primitive::mim_cap;
 use dipper_tiles::primitive::mim_cap::reference_mim_cap;
+use dipper_tiles::tech::Tech;
 use dipper_tiles::write::spice;
 
 /// The capacitance in fF of every MIM instance of a netlist, from its w and l in microns.
@@ -37,4 +41,21 @@ fn card_sum_agrees_with_the_library() {
     let params = reference_mim_cap();
     let netlist = spice::subcircuit(&mim_cap(&params).unwrap());
     assert!((capacitance(&netlist) - params.capacitance()).abs() < 1e-6);
+}
+
+/// The card sum against ngspice: an AC run at 1 kHz of the built subcircuit with the kit's typical
+/// models, where the plates' capacitance is the source current's imaginary part over 2π·1 kHz.
+#[test]
+fn reference_cap_in_ngspice_agrees_with_the_card_sum() {
+    let subcircuit = spice::subcircuit(&mim_cap(&reference_mim_cap()).unwrap());
+    let deck = format!(
+        "* dt_mim_cap at 1 kHz\n.lib sky130.lib.spice tt\n{subcircuit}\nXcap top 0 dt_mim_cap\nVtest top 0 dc 0 ac 1\n\
+         .control\nac lin 1 1k 1k\nlet femtofarads = abs(imag(i(vtest))) / (2 * pi * 1k) * 1e15\necho cap_ff $&femtofarads\n.endc\n.end\n"
+    );
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("capacitance-{}", std::process::id()));
+    let pdk_root = Tech::open("sky130").expect("sky130 under PDK_ROOT").pdk_root;
+    let output = ngspice::run(&deck, &folder, &pdk_root).unwrap();
+    let simulated = output.rows("cap_ff", 1).unwrap()[0][0];
+    let summed = capacitance(&subcircuit);
+    assert!((simulated / summed - 1.0).abs() < 0.005, "ngspice gives {simulated} fF, the card sum {summed} fF");
 }

@@ -11,7 +11,7 @@ use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
 use dipper_tiles::primitive::mirror::reference_mirror;
 use dipper_tiles::primitive::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
 use dipper_tiles::primitive::pair::input_pair;
-use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams};
+use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams, PnpPlacement};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
 use dipper_tiles::tech::Tech;
@@ -30,13 +30,13 @@ const DESIGN_POINT: &str = "build/sizing/design_point.toml";
 struct Options {
     out: PathBuf,
     kit: String,
-    design_point: PathBuf,
+    design_point: Option<PathBuf>,
     array: PnpArrayParams,
     pair: PairOptions,
     mim: MimOptions,
 }
 
-/// The pair's size as given; it is checked when the pair is drawn, after the kit.
+/// The pair's size as given; it is checked after the kit and before any cell is drawn.
 struct PairOptions {
     model: String,
     width: i64,
@@ -116,7 +116,7 @@ fn parse(arguments: &[String]) -> Result<Options, String> {
     Ok(Options {
         out: PathBuf::from(flag(&pairs, "--out", "build")),
         kit: flag(&pairs, "--kit", "sky130").to_string(),
-        design_point: PathBuf::from(flag(&pairs, "--design-point", DESIGN_POINT)),
+        design_point: pairs.iter().find(|(flag, _)| *flag == "--design-point").map(|(_, path)| PathBuf::from(path)),
         array: PnpArrayParams { grid: number("--grid", defaults.grid)?, ratio: number("--ratio", defaults.ratio)?, ..defaults },
         pair: PairOptions {
             model: flag(&pairs, "--pair-device", MosKind::Nfet.model()).to_string(),
@@ -141,12 +141,32 @@ fn write(path: &Path, contents: &[u8]) -> Result<(), String> {
     fs::write(path, contents).map_err(|e| format!("can't write {}: {e}", path.display()))
 }
 
+/// The design point given, else the one that `dipper size --out DIR` left beside the output,
+/// else the one of the default build.
+fn design_point(options: &Options) -> Result<DesignPoint, String> {
+    if let Some(path) = &options.design_point {
+        return DesignPoint::read(path).map_err(|e| e.to_string());
+    }
+    let beside = options.out.join("sizing").join("design_point.toml");
+    let default = PathBuf::from(DESIGN_POINT);
+    let path = if beside.exists() { &beside } else { &default };
+    if !path.exists() {
+        let looked = if beside == default { default.display().to_string() } else { format!("{} or {}", beside.display(), default.display()) };
+        return Err(format!(
+            "no design point at {looked}; run `dipper size --out {}` or give --design-point FILE",
+            options.out.display()
+        ));
+    }
+    DesignPoint::read(path).map_err(|e| e.to_string())
+}
+
 fn build(options: &Options) -> Result<(), String> {
     let started = Instant::now();
-    Tech::open(&options.kit).map_err(|e| e.to_string())?;
-    let point = DesignPoint::read(&options.design_point).map_err(|e| e.to_string())?;
 
-    // Every cell is drawn before anything is written, so a bad parameter leaves no partial build.
+    // parameters, all checked before the first cell is drawn
+    Tech::open(&options.kit).map_err(|e| e.to_string())?;
+    PnpPlacement::new(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?;
+    let point = design_point(options)?;
     let input = &options.pair;
     let device = Mos::new(&input.model, input.width, input.length, input.fingers).map_err(|e| format!("pair: {e}"))?;
     let mim = &options.mim;
@@ -155,6 +175,8 @@ fn build(options: &Options) -> Result<(), String> {
         None => MimCapParams::for_capacitance("dt_mim_cap", mim.capacitance),
     }
     .map_err(|e| format!("dt_mim_cap: {e}"))?;
+
+    // cells
     let cells: Vec<Cell> = vec![
         pnp_array(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?,
         guard_ring_cell(),
@@ -182,12 +204,17 @@ fn build(options: &Options) -> Result<(), String> {
     library.add(block).map_err(|e| e.to_string())?;
     let cells = library.cells();
 
+    // views in memory, then on disk all at once
+    let mut files: Vec<(PathBuf, Vec<u8>)> = Vec::new();
     for cell in cells {
-        let gds_path = options.out.join("gds").join(format!("{}.gds", cell.name()));
         let mut bytes = Vec::new();
         gds::library(&[cell]).write(&mut bytes).map_err(|e| format!("{}: GDS: {e:?}", cell.name()))?;
-        write(&gds_path, &bytes)?;
-        write(&options.out.join("spice").join(format!("{}.spice", cell.name())), spice::netlist(cell).as_bytes())?;
+        files.push((Path::new("gds").join(format!("{}.gds", cell.name())), bytes));
+        files.push((Path::new("spice").join(format!("{}.spice", cell.name())), spice::netlist(cell).into_bytes()));
+    }
+    install(&options.out, &files)?;
+
+    for cell in cells {
         println!("{}: {} shapes, {} devices", cell.name(), cell.shapes().len(), cell.devices().len());
     }
     println!(
@@ -199,6 +226,132 @@ fn build(options: &Options) -> Result<(), String> {
     );
     println!("built {} cells into {} in {:.2} s", cells.len(), options.out.display(), started.elapsed().as_secs_f64());
     Ok(())
+}
+
+/// A folder beside the output for this run's files, so that they can be renamed into place.
+fn staging_folder(out: &Path) -> PathBuf {
+    let named = match out.file_name() {
+        Some(_) => out.to_path_buf(),
+        None => fs::canonicalize(out).unwrap_or_else(|_| out.to_path_buf()),
+    };
+    let label = format!("staging-{}", std::process::id());
+    match (named.parent(), named.file_name()) {
+        (Some(parent), Some(name)) => parent.join(format!(".{}.{label}", name.to_string_lossy())),
+        _ => named.join(format!(".dipper.{label}")),
+    }
+}
+
+/// Makes a folder and its missing parents, noting each one made so that a failure can remove it.
+fn make_folders(folder: &Path, made: &mut Vec<PathBuf>) -> Result<(), String> {
+    let missing: Vec<&Path> = folder.ancestors().take_while(|path| !path.as_os_str().is_empty() && !path.exists()).collect();
+    for path in missing.into_iter().rev() {
+        fs::create_dir(path).map_err(|e| format!("can't make {}: {e}", path.display()))?;
+        made.push(path.to_path_buf());
+    }
+    Ok(())
+}
+
+/// Writes the files under the output folder, every one of them or none.
+///
+/// They are written into a staging folder first, and each destination is checked before the
+/// first is moved. A file that is replaced is kept in the staging folder until the last move, so
+/// that a move that fails can put back what was there.
+fn install(out: &Path, files: &[(PathBuf, Vec<u8>)]) -> Result<(), String> {
+    let staging = staging_folder(out);
+    let mut made = Vec::new();
+    let result = stage_and_move(out, &staging, files, &mut made);
+
+    // clean-up, on success and failure alike
+    let removed = match fs::remove_dir_all(&staging) {
+        Err(e) if e.kind() != std::io::ErrorKind::NotFound => Err(format!("can't remove {}: {e}", staging.display())),
+        _ => Ok(()),
+    };
+    if result.is_err() {
+        for folder in made.iter().rev() {
+            let _ = fs::remove_dir(folder);
+        }
+    }
+    result.and(removed)
+}
+
+fn stage_and_move(out: &Path, staging: &Path, files: &[(PathBuf, Vec<u8>)], made: &mut Vec<PathBuf>) -> Result<(), String> {
+    if let Some(parent) = staging.parent() {
+        make_folders(parent, made)?;
+    }
+
+    // A folder of this name can only be left by an earlier run whose process had our id.
+    if staging.exists() {
+        fs::remove_dir_all(staging).map_err(|e| format!("can't remove {}: {e}", staging.display()))?;
+    }
+    fs::create_dir(staging).map_err(|e| format!("can't make {}: {e}", staging.display()))?;
+
+    // new files
+    for (name, contents) in files {
+        let path = staging.join("new").join(name);
+        if let Some(folder) = path.parent() {
+            fs::create_dir_all(folder).map_err(|e| format!("can't make {}: {e}", folder.display()))?;
+        }
+        fs::write(&path, contents).map_err(|e| format!("can't write {}: {e}", path.display()))?;
+    }
+
+    // destinations
+    for (name, _) in files {
+        let target = out.join(name);
+        for folder in target.ancestors().skip(1).take(name.components().count()) {
+            if folder.exists() && !folder.is_dir() {
+                return Err(format!("can't write {}: {} is not a folder", target.display(), folder.display()));
+            }
+        }
+        match fs::metadata(&target) {
+            Ok(found) if !found.is_file() => return Err(format!("can't write {}: it is not a regular file", target.display())),
+            Err(e) if e.kind() != std::io::ErrorKind::NotFound => return Err(format!("can't write {}: {e}", target.display())),
+            _ => (),
+        }
+    }
+
+    // moves, undone in reverse if one fails
+    let mut moved: Vec<(PathBuf, Option<PathBuf>)> = Vec::new();
+    let mut result = Ok(());
+    for (name, _) in files {
+        let target = out.join(name);
+        match move_into_place(&staging.join("new").join(name), &target, &staging.join("previous").join(name), made) {
+            Ok(kept) => moved.push((target, kept)),
+            Err(message) => {
+                result = Err(message);
+                break;
+            }
+        }
+    }
+    if result.is_err() {
+        for (target, kept) in moved.into_iter().rev() {
+            let _ = match kept {
+                Some(kept) => fs::rename(kept, &target),
+                None => fs::remove_file(&target),
+            };
+        }
+    }
+    result
+}
+
+/// Renames a staged file onto its target, keeping the file it replaces, if any, at `previous`.
+fn move_into_place(staged: &Path, target: &Path, previous: &Path, made: &mut Vec<PathBuf>) -> Result<Option<PathBuf>, String> {
+    if let Some(folder) = target.parent() {
+        make_folders(folder, made)?;
+    }
+    let kept = if target.exists() {
+        fs::create_dir_all(previous.parent().expect("a staged file has a folder")).map_err(|e| format!("can't make a folder for {}: {e}", previous.display()))?;
+        fs::rename(target, previous).map_err(|e| format!("can't move {} aside: {e}", target.display()))?;
+        Some(previous.to_path_buf())
+    } else {
+        None
+    };
+    if let Err(e) = fs::rename(staged, target) {
+        if let Some(kept) = &kept {
+            let _ = fs::rename(kept, target);
+        }
+        return Err(format!("can't move {} into place: {e}", target.display()));
+    }
+    Ok(kept)
 }
 
 /// Flags of the form `--name value`, each allowed once.
@@ -268,11 +421,18 @@ fn sizing(arguments: &[String]) -> Result<(), String> {
 
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let help = arguments.first().is_some_and(|command| ["build", "fit", "size", "--help", "-h"].contains(&command.as_str()))
+        && arguments.iter().any(|argument| argument == "--help" || argument == "-h");
+    if help {
+        println!("{USAGE}");
+        return ExitCode::SUCCESS;
+    }
     let result = match arguments.first().map(String::as_str) {
         Some("build") => parse(&arguments[1..]).and_then(|options| build(&options)),
         Some("fit") => fit(&arguments[1..]),
         Some("size") => sizing(&arguments[1..]),
-        _ => Err(USAGE.to_string()),
+        Some(command) => Err(format!("unknown command '{command}'\n{USAGE}")),
+        None => Err(USAGE.to_string()),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use std::sync::OnceLock;
@@ -12,6 +13,12 @@ fn scratch(name: &str) -> PathBuf {
 
 fn dipper(arguments: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_dipper")).args(arguments).output().unwrap()
+}
+
+/// dipper run from an empty folder of its own, so that no build/ of the checkout is in reach.
+fn dipper_in(folder: &Path, arguments: &[&str]) -> Output {
+    std::fs::create_dir_all(folder).unwrap();
+    Command::new(env!("CARGO_BIN_EXE_dipper")).args(arguments).current_dir(folder).output().unwrap()
 }
 
 /// A design point sized from the committed fit, made once for every test.
@@ -70,6 +77,7 @@ fn unknown_kit_writes_nothing() {
 #[test]
 fn undrawable_parameters_write_nothing() {
     refused(&["--grid", "4"], &scratch("even"), "grid 4 is even");
+    refused(&["--ratio", "0"], &scratch("ratio-zero"), "ratio 0 is too small; Q8 needs at least 2 units");
     refused(&["--ratio", "10"], &scratch("ratio"), "doesn't fit the ring");
     refused(&["--ratio", "1"], &scratch("odd"), "ratio 1 can't be common-centroid");
     refused(&["--grid", "five"], &scratch("garbled"), "takes a whole number");
@@ -214,7 +222,40 @@ fn built_load_has_the_requested_sizes() {
 
 #[test]
 fn no_command_is_an_error() {
-    assert!(!dipper(&[]).status.success());
+    let output = dipper(&[]);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("usage: dipper build"));
+}
+
+#[test]
+fn unknown_command_is_named() {
+    let output = dipper(&["frobnicate"]);
+    assert_eq!(output.status.code(), Some(1));
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(message.starts_with("dipper: unknown command 'frobnicate'\nusage: dipper build"), "{message}");
+}
+
+#[test]
+fn help_prints_the_usage_and_writes_nothing() {
+    let folder = scratch("help");
+    let cases: [&[&str]; 8] = [
+        &["--help"],
+        &["-h"],
+        &["build", "--help"],
+        &["build", "-h"],
+        &["fit", "-h"],
+        &["size", "--help"],
+        &["build", "--out", "built", "--grid", "7", "--help"],
+        &["size", "--out", "sized", "-h"],
+    ];
+    for arguments in cases {
+        let output = dipper_in(&folder, arguments);
+        assert_eq!(output.status.code(), Some(0), "{arguments:?}: {}", String::from_utf8_lossy(&output.stderr));
+        assert!(String::from_utf8_lossy(&output.stdout).starts_with("usage: dipper build"), "{arguments:?}");
+        assert!(output.stderr.is_empty(), "{arguments:?}");
+    }
+    assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 0, "help wrote into {}", folder.display());
+    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 fn root() -> PathBuf {
@@ -335,6 +376,8 @@ fn bad_design_points_write_nothing() {
         ("mixed", "r4", "width_um", "0.69", "r3 and r4 have segments of different sizes"),
         ("word", "r3", "units", "many", "design point "),
         ("huge", "r3", "units", "20000", "dt_resistor_divider: 20041 segments are more than the 10000 that one row takes"),
+        ("long", "r5", "length_um", "1000000", "dt_resistor_core: r5: length 1000000000 nm is over the 200000 nm that one segment may have"),
+        ("longer", "r3", "length_um", "200.005", "dt_resistor_divider: r3: length 200005 nm is over the 200000 nm that one segment may have"),
     ];
     for (name, resistor, key, value, says) in cases {
         let point = edited_point(name, resistor, key, value);
@@ -343,4 +386,181 @@ fn bad_design_points_write_nothing() {
     refused(&["--design-point", "tests/cases/no_such_design_point.toml"], &scratch("point-missing"), "design point tests/cases/no_such_design_point.toml");
     let garbled = root().join("tests/cases/design_point_garbled.toml");
     refused(&["--design-point", garbled.to_str().unwrap()], &scratch("point-garbled"), "design_point_garbled.toml");
+}
+
+#[test]
+fn sizes_past_the_bounds_write_nothing() {
+    // the probes of issue 17
+    refused(&["--pair-width", "1000000"], &scratch("probe-width"), "finger width 1000000000 nm is over the 100000 nm that the kit's models cover");
+    refused(&["--pair-length", "1000000"], &scratch("probe-length"), "gate length 1000000000 nm is over the 100000 nm that the kit's models cover");
+    refused(&["--pair-fingers", "1000000"], &scratch("probe-fingers"), "1000000 fingers are over the 64 that one device may have");
+    refused(&["--grid", "4001"], &scratch("probe-grid"), "grid 4001 is over the largest of 15");
+    refused(&["--pair-width", "2000"], &scratch("probe-wide"), "finger width 2000000 nm is over the 100000 nm");
+
+    // just past each bound
+    refused(&["--pair-width", "100.005"], &scratch("past-width"), "finger width 100005 nm is over the 100000 nm");
+    refused(&["--pair-length", "100.005"], &scratch("past-length"), "gate length 100005 nm is over the 100000 nm");
+    refused(&["--pair-fingers", "66"], &scratch("past-fingers"), "66 fingers are over the 64");
+    refused(&["--pair-fingers", "65"], &scratch("past-fingers-odd"), "65 fingers are over the 64");
+    refused(&["--grid", "16"], &scratch("past-grid-even"), "grid 16 is even");
+    refused(&["--grid", "17"], &scratch("past-grid"), "grid 17 is over the largest of 15");
+    refused(&["--mim-capacitance", "1000000"], &scratch("mim-huge"), "549517 units are over the 256");
+}
+
+#[test]
+fn sizes_at_the_bounds_build() {
+    let out = scratch("bound-width");
+    let output = build(&out, &["--pair-width", "100"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(sizes(&out.join("spice/dt_nmos_pair.spice"))[0].1, "400");
+    std::fs::remove_dir_all(&out).unwrap();
+
+    let out = scratch("bound-length");
+    let output = build(&out, &["--pair-length", "100"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(sizes(&out.join("spice/dt_nmos_pair.spice"))[0].2, "100");
+    std::fs::remove_dir_all(&out).unwrap();
+
+    let out = scratch("bound-fingers");
+    let output = build(&out, &["--pair-fingers", "64"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(sizes(&out.join("spice/dt_nmos_pair.spice"))[0].3, "64");
+    std::fs::remove_dir_all(&out).unwrap();
+
+    // 15 by 15 holds a core of 13 by 13, so 168 units around the single one
+    let out = scratch("bound-grid");
+    let output = build(&out, &["--grid", "15", "--ratio", "168"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(out.join("spice/dt_pnp_array.spice")).unwrap();
+    assert_eq!(text.lines().filter(|line| line.starts_with('x')).count(), 225, "{text}");
+    assert_eq!(text.lines().filter(|line| line.starts_with("xq8_")).count(), 168, "{text}");
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn design_point_beside_the_output_is_read() {
+    // dipper runs in an empty folder, so the default build/sizing/design_point.toml is not there
+    let folder = scratch("beside");
+    let fit = root().join("sizing/fit.toml");
+    let sized = dipper_in(&folder, &["size", "--fit", fit.to_str().unwrap(), "--out", "o"]);
+    assert!(sized.status.success(), "{}", String::from_utf8_lossy(&sized.stderr));
+    let output = dipper_in(&folder, &["build", "--out", "o"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(folder.join("o/spice/dt_resistor_core.spice").is_file());
+    assert!(!folder.join("build").exists());
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn missing_design_point_names_where_it_looked() {
+    let folder = scratch("no-point");
+    let output = dipper_in(&folder, &["build", "--out", "o"]);
+    assert_eq!(output.status.code(), Some(1));
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(
+        message,
+        "dipper: no design point at o/sizing/design_point.toml or build/sizing/design_point.toml; run `dipper size --out o` or give --design-point FILE\n"
+    );
+
+    // without --out both places are the same one
+    let output = dipper_in(&folder, &["build"]);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(message.contains("no design point at build/sizing/design_point.toml; run `dipper size --out build`"), "{message}");
+    assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 0, "wrote into {}", folder.display());
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+/// Every file and folder under a folder, with each file's bytes, following symbolic links.
+fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
+    let mut found = BTreeMap::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(next) = pending.pop() {
+        for entry in std::fs::read_dir(&next).unwrap() {
+            let path = entry.unwrap().path();
+            let name = path.strip_prefix(folder).unwrap().to_path_buf();
+            if path.is_dir() {
+                found.insert(name, None);
+                pending.push(path);
+            } else {
+                found.insert(name, Some(std::fs::read(&path).unwrap()));
+            }
+        }
+    }
+    found
+}
+
+/// Builds into a folder that holds an earlier build, expecting a failure that leaves it as it was.
+fn failed_build_leaves(out: &Path, arguments: &[&str], says: &str) {
+    let before = snapshot(out);
+    let output = build(out, arguments);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{arguments:?} passed");
+    assert!(message.contains(says), "{arguments:?} said: {message}");
+    assert!(before == snapshot(out), "{arguments:?} changed {}", out.display());
+    let parent = out.parent().unwrap();
+    let left: Vec<String> = std::fs::read_dir(parent)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .filter(|name| name.contains(".staging-"))
+        .collect();
+    assert!(left.is_empty(), "{arguments:?} left {left:?}");
+}
+
+#[test]
+fn failed_build_leaves_the_output_unchanged() {
+    // Each rebuild would change dt_pnp_array and add dt_pmos_pair, so a partial one would show.
+    let other = ["--grid", "7", "--pair-device", "sky130_fd_pr__pfet_01v8"];
+    let parent = scratch("unchanged");
+    let out = parent.join("out");
+    std::fs::create_dir_all(&parent).unwrap();
+    assert!(build(&out, &[]).status.success());
+
+    // dt_resistor_core fails after the cells before it were drawn
+    let point = edited_point("unchanged-grid", "r5", "length_um", "20.002");
+    let mut arguments = other.to_vec();
+    arguments.extend(["--design-point", point.to_str().unwrap()]);
+    failed_build_leaves(&out, &arguments, "dt_resistor_core: r5: length 20002 nm is off the 5 nm grid");
+
+    // a folder where the last file would go
+    let in_the_way = out.join("spice/dt_opamp.spice");
+    std::fs::remove_file(&in_the_way).unwrap();
+    std::fs::create_dir(&in_the_way).unwrap();
+    failed_build_leaves(&out, &other, "spice/dt_opamp.spice: it is not a regular file");
+    std::fs::remove_dir(&in_the_way).unwrap();
+
+    // a file where the gds folder would be
+    let gds = out.join("gds");
+    std::fs::rename(&gds, parent.join("gds-aside")).unwrap();
+    std::fs::write(&gds, "not a folder").unwrap();
+    failed_build_leaves(&out, &other, "is not a folder");
+    std::fs::remove_file(&gds).unwrap();
+    std::fs::rename(parent.join("gds-aside"), &gds).unwrap();
+    std::fs::remove_dir_all(&parent).unwrap();
+}
+
+#[test]
+fn failed_move_puts_back_what_was_moved() {
+    // spice/ links to a folder on another file system, so that a rename into it fails after
+    // gds/dt_pnp_array.gds was moved into place, and that move must be undone
+    let elsewhere = Path::new("/dev/shm").join(format!("dipper-cli-{}-spice", std::process::id()));
+    let parent = scratch("rollback");
+    let out = parent.join("out");
+    std::fs::create_dir_all(&parent).unwrap();
+    use std::os::unix::fs::MetadataExt;
+    let devices = (std::fs::metadata(&parent).unwrap().dev(), std::fs::metadata("/dev/shm").map(|found| found.dev()));
+    assert!(devices.1.is_ok_and(|device| device != devices.0), "this test needs /dev/shm on another file system than {}", parent.display());
+
+    assert!(build(&out, &[]).status.success());
+    let _ = std::fs::remove_dir_all(&elsewhere);
+    std::fs::create_dir(&elsewhere).unwrap();
+    for entry in std::fs::read_dir(out.join("spice")).unwrap() {
+        let path = entry.unwrap().path();
+        std::fs::copy(&path, elsewhere.join(path.file_name().unwrap())).unwrap();
+    }
+    std::fs::remove_dir_all(out.join("spice")).unwrap();
+    std::os::unix::fs::symlink(&elsewhere, out.join("spice")).unwrap();
+
+    failed_build_leaves(&out, &["--grid", "7"], "can't move");
+    std::fs::remove_dir_all(&elsewhere).unwrap();
+    std::fs::remove_dir_all(&parent).unwrap();
 }

@@ -42,7 +42,10 @@ pub enum MosError {
     UnknownDevice(String),
     ShortGate(i64),
     NarrowFinger(i64),
+    LongGate(i64),
+    WideFinger(i64),
     NoFingers,
+    TooManyFingers(u32),
     OffGrid { what: &'static str, value: i64 },
 }
 
@@ -61,13 +64,26 @@ impl fmt::Display for MosError {
             MosError::NarrowFinger(width) => {
                 write!(f, "finger width {width} nm is under the kit's {} nm", rules::GATE_WIDTH_MIN)
             }
+            MosError::LongGate(length) => {
+                write!(f, "gate length {length} nm is over the {LONGEST_GATE} nm that the kit's models cover")
+            }
+            MosError::WideFinger(width) => {
+                write!(f, "finger width {width} nm is over the {WIDEST_FINGER} nm that the kit's models cover")
+            }
             MosError::NoFingers => write!(f, "a device needs at least one finger"),
+            MosError::TooManyFingers(fingers) => write!(f, "{fingers} fingers are over the {MOST_FINGERS} that one device may have"),
             MosError::OffGrid { what, value } => write!(f, "{what} {value} nm is off the {} nm grid", rules::GRID),
         }
     }
 }
 
 impl std::error::Error for MosError {}
+
+/// The largest wmax and lmax of the kit's nfet_01v8 and pfet_01v8 model bins are both 1e-4 m.
+pub const WIDEST_FINGER: i64 = 100_000;
+pub const LONGEST_GATE: i64 = 100_000;
+/// At the largest size the pair puts two devices of 64 fingers on one diffusion, about 12.8 mm by 0.1 mm.
+pub const MOST_FINGERS: u32 = 64;
 
 /// A multi-finger MOS device: the width is that of one finger.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -143,8 +159,17 @@ impl Mos {
         if width < rules::GATE_WIDTH_MIN {
             return Err(MosError::NarrowFinger(width));
         }
+        if length > LONGEST_GATE {
+            return Err(MosError::LongGate(length));
+        }
+        if width > WIDEST_FINGER {
+            return Err(MosError::WideFinger(width));
+        }
         if fingers == 0 {
             return Err(MosError::NoFingers);
+        }
+        if fingers > MOST_FINGERS {
+            return Err(MosError::TooManyFingers(fingers));
         }
         Ok(Mos { kind, width, length, fingers })
     }
@@ -470,10 +495,25 @@ mod tests {
     }
 
     #[test]
+    fn sizes_past_the_models_are_refused() {
+        let model = "sky130_fd_pr__nfet_01v8";
+        assert_eq!(Mos::new(model, 100_005, 150, 1), Err(MosError::WideFinger(100_005)));
+        assert_eq!(Mos::new(model, 1000, 100_005, 1), Err(MosError::LongGate(100_005)));
+        assert_eq!(Mos::new(model, 1000, 150, 65), Err(MosError::TooManyFingers(65)));
+        assert_eq!(Mos::new(model, 1_000_000_000, 150, 1), Err(MosError::WideFinger(1_000_000_000)));
+        assert_eq!(Mos::new(model, 1000, 150, u32::MAX), Err(MosError::TooManyFingers(u32::MAX)));
+        assert!(Mos::new(model, 100_000, 100_000, 64).is_ok());
+        assert!(Mos::new("sky130_fd_pr__pfet_01v8", 100_000, 100_000, 64).is_ok());
+    }
+
+    #[test]
     fn messages_name_the_value_and_the_limit() {
         assert_eq!(MosError::ShortGate(145).to_string(), "gate length 145 nm is under the kit's 150 nm");
         assert!(MosError::UnknownDevice("nokit".into()).to_string().starts_with("unknown device 'nokit'"));
         assert_eq!(MosError::OffGrid { what: "gate length", value: 152 }.to_string(), "gate length 152 nm is off the 5 nm grid");
+        assert_eq!(MosError::WideFinger(1_000_000_000).to_string(), "finger width 1000000000 nm is over the 100000 nm that the kit's models cover");
+        assert_eq!(MosError::LongGate(100_005).to_string(), "gate length 100005 nm is over the 100000 nm that the kit's models cover");
+        assert_eq!(MosError::TooManyFingers(65).to_string(), "65 fingers are over the 64 that one device may have");
     }
 
     #[test]

@@ -22,6 +22,10 @@ pub const GENERIC_MODEL: &str = "sky130_fd_pr__res_xhigh_po";
 /// Shortest body that the kit's generator offers (its lmin).
 pub const LENGTH_MIN: i64 = 500;
 
+/// Longest body that we draw, ten times the cells' 20 um segments. A row of the most segments
+/// then stays within about ten square millimetres.
+pub const LENGTH_MAX: i64 = 200_000;
+
 /// Poly of a head past the body's marker. Magic counts the marker's last 80 nm as head too, and
 /// asks 2.16 um of head past the body it extracts.
 pub const HEAD: i64 = 2080;
@@ -45,6 +49,7 @@ pub const SPACING: i64 = 480;
 pub enum ResistorError {
     Width(i64),
     Short(i64),
+    Long(i64),
     OffGrid { what: &'static str, value: i64 },
 }
 
@@ -56,6 +61,7 @@ impl fmt::Display for ResistorError {
                 write!(f, "width {width} nm is not one of the kit's res_xhigh_po widths ({} um)", widths.join(", "))
             }
             ResistorError::Short(length) => write!(f, "length {length} nm is under the kit's {LENGTH_MIN} nm"),
+            ResistorError::Long(length) => write!(f, "length {length} nm is over the {LENGTH_MAX} nm that one segment may have"),
             ResistorError::OffGrid { what, value } => write!(f, "{what} {value} nm is off the {} nm grid", rules::GRID),
         }
     }
@@ -99,6 +105,9 @@ impl Resistor {
         }
         if length < LENGTH_MIN {
             return Err(ResistorError::Short(length));
+        }
+        if length > LENGTH_MAX {
+            return Err(ResistorError::Long(length));
         }
         Ok(Resistor { width, length })
     }
@@ -201,6 +210,8 @@ mod tests {
         assert_eq!(Resistor::new(1410, 20_002), Err(ResistorError::OffGrid { what: "length", value: 20_002 }));
         assert_eq!(Resistor::new(1411, 20_000), Err(ResistorError::OffGrid { what: "width", value: 1411 }));
         assert_eq!(Resistor::new(1410, 495), Err(ResistorError::Short(495)));
+        assert_eq!(Resistor::new(1410, 200_005), Err(ResistorError::Long(200_005)));
+        assert!(Resistor::new(1410, 200_000).is_ok());
         assert!(Resistor::new(1410, 500).is_ok());
         for (width, _) in WIDTHS {
             assert!(Resistor::new(width, 20_000).is_ok(), "{width}");

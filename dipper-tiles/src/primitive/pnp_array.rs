@@ -37,6 +37,8 @@ impl Default for PnpArrayParams {
 pub enum ParamError {
     EvenGrid(u32),
     GridTooSmall(u32),
+    GridTooLarge(u32),
+    NoRatio,
     RatioNotPaired(u32),
     RatioDoesNotFit { ratio: u32, room: u32 },
     GuardGap(i64),
@@ -48,6 +50,12 @@ impl fmt::Display for ParamError {
         match self {
             ParamError::EvenGrid(grid) => write!(f, "grid {grid} is even; the single unit needs a centre position"),
             ParamError::GridTooSmall(grid) => write!(f, "grid {grid} leaves no room for a dummy ring; use 5 or more"),
+            ParamError::GridTooLarge(grid) => write!(
+                f,
+                "grid {grid} is over the largest of {LARGEST_GRID}, an array of about {} um a side",
+                LARGEST_GRID as i64 * PnpUnit::PITCH / 1000
+            ),
+            ParamError::NoRatio => write!(f, "ratio 0 is too small; Q8 needs at least 2 units"),
             ParamError::RatioNotPaired(ratio) => {
                 write!(f, "ratio {ratio} can't be common-centroid; it must be an even number of units")
             }
@@ -66,6 +74,9 @@ impl fmt::Display for ParamError {
 
 impl std::error::Error for ParamError {}
 
+/// Positions on each side of the largest array, 100 um on the 6.7 um pitch.
+pub const LARGEST_GRID: u32 = 15;
+
 /// The placement of a PNP array: each position's role, row by row from the bottom.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct PnpPlacement {
@@ -82,9 +93,15 @@ impl PnpPlacement {
         if grid < 5 {
             return Err(ParamError::GridTooSmall(grid));
         }
+        if grid > LARGEST_GRID {
+            return Err(ParamError::GridTooLarge(grid));
+        }
         let core = grid - 2;
         let room = core * core - 1;
-        if params.ratio == 0 || params.ratio % 2 != 0 {
+        if params.ratio == 0 {
+            return Err(ParamError::NoRatio);
+        }
+        if params.ratio % 2 != 0 {
             return Err(ParamError::RatioNotPaired(params.ratio));
         }
         if params.ratio > room {
@@ -364,7 +381,26 @@ mod tests {
         assert_eq!(PnpPlacement::new(&with(5, 7)), Err(ParamError::RatioNotPaired(7)));
         assert_eq!(PnpPlacement::new(&with(5, 10)), Err(ParamError::RatioDoesNotFit { ratio: 10, room: 8 }));
         assert!(PnpPlacement::new(&with(7, 24)).is_ok());
+        assert_eq!(PnpPlacement::new(&with(17, 8)), Err(ParamError::GridTooLarge(17)));
+        assert_eq!(PnpPlacement::new(&with(4001, 8)), Err(ParamError::GridTooLarge(4001)));
+        assert_eq!(PnpPlacement::new(&with(u32::MAX, 8)), Err(ParamError::GridTooLarge(u32::MAX)));
+        assert_eq!(PnpPlacement::new(&with(5, 0)), Err(ParamError::NoRatio));
+        assert_eq!(PnpPlacement::new(&with(5, 2)).unwrap().count(Role::Multiple), 2);
+        assert_eq!(PnpPlacement::new(&with(15, 168)).unwrap().count(Role::Multiple), 168);
+        assert_eq!(PnpPlacement::new(&with(15, 170)), Err(ParamError::RatioDoesNotFit { ratio: 170, room: 168 }));
         let gap = PnpArrayParams { guard_gap: 265, ..PnpArrayParams::default() };
         assert_eq!(PnpPlacement::new(&gap), Err(ParamError::GuardGap(265)));
+    }
+
+    #[test]
+    fn messages_name_the_bound() {
+        assert_eq!(ParamError::GridTooLarge(17).to_string(), "grid 17 is over the largest of 15, an array of about 100 um a side");
+        assert_eq!(ParamError::NoRatio.to_string(), "ratio 0 is too small; Q8 needs at least 2 units");
+    }
+
+    #[test]
+    fn largest_grid_draws() {
+        let cell = pnp_array(&PnpArrayParams { grid: LARGEST_GRID, ..PnpArrayParams::default() }).unwrap();
+        assert_eq!(cell.devices().len(), 225);
     }
 }

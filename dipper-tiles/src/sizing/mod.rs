@@ -48,7 +48,7 @@ impl fmt::Display for SizingError {
                 write!(f, "the divider of {divider:.0} Ω is under 3 × R5 ({r5:.0} Ω)")
             }
             SizingError::NoZeroTc(variant) => write!(f, "{variant}: the slopes of Ur and Ud do not cancel at any weight"),
-            SizingError::DesignPointFile { path, message } => write!(f, "design point {path}: {message}; run dipper size"),
+            SizingError::DesignPointFile { path, message } => write!(f, "design point {path}: {message}; run `dipper size` or give --design-point FILE"),
             SizingError::NoTemperatureSpan { points, span } => {
                 write!(f, "the box-method TC needs points over a span of temperature, and has {points} points over {span} °C")
             }

@@ -10,14 +10,18 @@ On a fresh machine two commands do everything:
 
 ```
 make          # builds every view into build/
-make test     # unit tests, then signoff run signoff/reference.toml
+make test     # the layout checks, the unit tests, the tests of the checks and benches, then signoff
 ```
 
-`make` first runs `dipper size`, which reads the committed fit `sizing/fit.toml`, prints the sizing report, and writes the design point into `build/sizing/`. `make fit` runs `dipper fit`, which fits the kit's PNP and resistor from ngspice and writes `sizing/fit.toml` again.
+The kit is read from `$PDK_ROOT/sky130A`, and from `/opt/pdk/sky130A` when PDK_ROOT is unset.
 
-`make` then runs `dipper build`, which reads the design point, writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell and prints how long it took. `dipper build --kit KIT --grid N --ratio N --out DIR` changes the kit and the PNP array's parameters, `--pair-device MODEL --pair-width UM --pair-length UM --pair-fingers N` the input pair's, `--mim-capacitance PF --mim-unit UM` the capacitor's, and `--design-point FILE` the design point that the resistors are drawn from. A kit that isn't on the machine, a missing or garbled design point, or a parameter that can't be drawn is refused with a message, and nothing is written.
+`make` first runs `dipper size`, which reads the committed fit `sizing/fit.toml`, prints the sizing report, and writes the design point and the report into `build/sizing/` (`design_point.toml` and `report.txt`). `make fit` runs `dipper fit`, which fits the kit's PNP and resistor from ngspice and writes `sizing/fit.toml` again.
 
-CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test` and prints `signoff/pending`.
+`make` then runs `dipper build`, which reads the design point, writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell and prints how long it took. `dipper build --kit KIT --grid N --ratio N --out DIR` changes the kit and the PNP array's parameters, `--pair-device MODEL --pair-width UM --pair-length UM --pair-fingers N` the input pair's, `--mim-capacitance PF --mim-unit UM` the capacitor's, and `--design-point FILE` the design point that the resistors are drawn from. Without `--design-point` it reads `DIR/sizing/design_point.toml` when that file exists, so `dipper size --out DIR` and `dipper build --out DIR` go together, and `build/sizing/design_point.toml` otherwise. `--help` or `-h` prints the usage of the program or of a subcommand.
+
+A kit that isn't on the machine, a missing or garbled design point, or a parameter that can't be drawn is refused with a message before anything is drawn. Sizes have upper bounds as well as lower ones: a finger width or gate length of at most 100 µm (where the kit's model bins end), 64 fingers a device, a PNP grid of at most 15, 256 capacitor plates and resistor segments of at most 200 µm. Every view is drawn and converted in memory, written into a staging folder beside the output and moved into place only when every destination can take it, so a failed build leaves the output folder as it was.
+
+`make test` builds first, runs the layout checks of `make checks` on the built cells, then `cargo test`, the tests of the layout checks (`checks/test_*.py`) and of the benches (`benches/test_benches.py`), and last `signoff run signoff/reference.toml`. CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
@@ -25,6 +29,7 @@ CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test`
 |---|---|
 | `signoff` | sign-off of every layout and figure (DRC, LVS, extraction, benches) |
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, rule decks and the tools' set-up |
 | Rust (cargo) | the library and the `dipper` program |
 | ngspice | the sizing fit and the sizing tests, in batch mode with one thread |
 | Python with klayout (`$PYTHON_EXE`) | the layout checks and their tests |
@@ -37,7 +42,7 @@ GDS is written with the crate gds21 at 0.2.0. The newest version that crates.io 
 
 `Mos` draws a sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8 from its finger width, gate length and finger count. The fingers stand side by side on one diffusion with source and drain strips alternating between them, so an even count puts the source at both ends. Every strip is 0.34 µm wide and contacted over its whole height on li1 and met1, and each gate is contacted on a poly head 0.3 µm past the diffusion. A pfet brings its own n-well.
 
-The netlist lists one instance a device with `w`, `l` and `nf`. Both the kit's models and its netgen setup take `w` as the width of all fingers together, so four fingers of 15 µm are `w=60 nf=4`, and netgen adds up the fingers that Magic extracts one by one. A gate under 0.15 µm, a finger under 0.42 µm, no finger, another device name and a size off the 5 nm grid are refused.
+The netlist lists one instance a device with `w`, `l` and `nf`. Both the kit's models and its netgen setup take `w` as the width of all fingers together, so four fingers of 15 µm are `w=60 nf=4`, and netgen adds up the fingers that Magic extracts one by one. A gate under 0.15 µm, a finger under 0.42 µm, no finger, a gate or finger over 100 µm, more than 64 fingers, another device name and a size off the 5 nm grid are refused.
 
 A device on its own joins its gates on a met1 bar above the diffusion, its sources on a met1 bar below and its drains on a met2 bus across the middle. A primitive puts fingers of several devices on one diffusion with `Row` and wires them itself. Single nfets and pfets at the least size with one to four fingers, a 5 µm by 4 µm nfet, dt_pmos_pair and small pairs of both kinds passed DRC, LVS and extraction in a scratch run of `signoff` outside the project on 2026-12-25. They are not cells of the library, so CI doesn't run them.
 
@@ -136,7 +141,7 @@ The reference's mirror: five outputs `out_a` to `out_e` of one pfet_01v8 unit ea
 
 ### dt_opamp_bias
 
-The op-amp's bias mirror on the gate line: M8, a diode-connected half unit that sets the gate line's level, and a half-unit copy that feeds the tail's bias diode on `nbias`. A half unit is the mirror unit's finger (W 15 µm, L 15 µm) in two fingers instead of four, so at half the unit current it runs at the unit's current density and the gate line sits where every mirror unit needs it. It is the mirror primitive without a cascode row and with a diode, and the fingers run `gate nbias nbias gate` between a dummy at each end.
+The op-amp's bias mirror on the gate line: M8, a diode-connected half unit that sets the gate line's level, and a half-unit copy that feeds the tail's bias diode on `nbias`. A half unit is the mirror unit's finger (W 15 µm, L 15 µm) in two fingers instead of four, so at half the unit current it runs at the unit's current density and the gate line sits where every mirror unit needs it. It is the mirror primitive without a cascode row and with a diode, and the fingers run `nbias gate gate nbias` between a dummy at each end.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -218,7 +223,7 @@ The op-amp's compensation capacitor: 16.7 pF of sky130_fd_pr__cap_mim_m3_1 in te
 | `top` | met4, tab above the middle of the top row | top plates |
 | `bottom` | met3, tab below the middle of the bottom row | bottom plates |
 
-The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.73 µm the effective side is 28.705 µm, and one unit holds 2.00 × 28.705² + 0.19 × 2 × (28.705 + 28.705) = 1647.95 + 21.82 = 1669.77 fF. The ten units hold 16697.7 fF, 0.014% under 16.7 pF. A scratch ngspice run of the built netlist at tt on 2026-12-25 (an AC run at 1 kHz with the models that the benches use) gave 16.681 pF.
+The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.73 µm the effective side is 28.705 µm, and one unit holds 2.00 × 28.705² + 0.19 × 2 × (28.705 + 28.705) = 1647.95 + 21.82 = 1669.77 fF. The ten units hold 16697.7 fF, 0.014% under 16.7 pF. An AC run of the built netlist in ngspice at 1 kHz with the kit's typical models gives 16681.1 fF, 0.1% under the sum (`cargo test -p dipper-tiles --test capacitance`, 2026-12-25, which fails beyond 0.5%).
 
 Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom` (`signoff run signoff/reference.toml`, 2026-12-25). Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 17.4 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
 

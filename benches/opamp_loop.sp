@@ -1,10 +1,7 @@
 Op-amp loop bench: dt_opamp closed around the core of the reference
 
-* supply: vsupply sets the DC level and carries the AC of the PSRR run, and vramp adds the
-* settling run's ramp. A transient operating point holds a source with a time function at its
-* value at time zero, so a DC sweep must not move such a source (plan, section Operating point).
-vsupply vdd ramp dc {vdd} ac 0
-vramp ramp 0 dc 0 pwl(0 0 1 0)
+* supply: vsupply sets the DC level and carries the AC of the PSRR run
+vsupply vdd 0 dc {vdd} ac 0
 
 * op-amp: vb on the non-inverting input (M1, diode side), va on the inverting one
 xop vdd 0 vb va gl dt_opamp
@@ -24,10 +21,12 @@ xdivider vctat vref vref vptat 0 dt_resistor_divider
 xq3 0 0 vctat sky130_fd_pr__pnp_05v5_W3p40L3p40
 cload vref 0 1p
 
-* behavioural start-up stand-in of the plan's study deck, until the start-up circuit is drawn
-* It pulls the gate line and x down while vctat is below 0.3 V, and never below vss.
-bstart gl 0 i = 2e-6/(1 + exp(min((v(vctat) - 0.3)/0.02, 40)))*(1 - exp(-max(v(gl), 0)/0.03))
-bstartx xop.x 0 i = 2e-6/(1 + exp(min((v(vctat) - 0.3)/0.02, 40)))*(1 - exp(-max(v(xop.x), 0)/0.03))
+* start-up on a supply pin of its own, sensing the op-amp's n6, pulling the gate line, x and d1
+vstartup vdd startup_vdd 0
+xstartup startup_vdd 0 vctat xop.n6 pull_gate pull_x pull_d1 dt_startup
+vpull_gate gl pull_gate 0
+vpull_x xop.x pull_x 0
+vpull_d1 xop.d1 pull_d1 0
 
 .options gmin=1e-12 reltol=1e-6
 .control
@@ -83,60 +82,13 @@ alter iinj ac = 0
 * end block loop_gain
 
 * block psrr
+* only the figure at 1 kHz is read, so three points around it do
 alter vsupply ac = 1
-ac dec 20 10 100meg
+ac lin 3 900 1.1k
 let rejection = -db(v(vref))
 meas ac psrr_1k_db find rejection at=1k
 print psrr_1k_db
 alter vsupply ac = 0
 * end block psrr
-
-* block line_regulation
-* peak-to-peak of vref from 1.4 to 1.95 V, over 0.55 V
-* Each supply gets its own transient operating point from zero. A DC sweep would start each
-* point from the one before and could carry a dead state across the whole range.
-setplot const
-let line_vrefs = vector(4)
-let line_offsets = vector(4)
-let line_index = 0
-foreach line_supply 1.4 1.6 1.8 1.95
-  alter vsupply dc = $line_supply
-  op
-  let line_vrefs[line_index] = v(vref)
-  let line_offsets[line_index] = (v(vb) - v(va))*1000
-  let line_index = line_index + 1
-end
-let line_reg_mv_per_v = (maximum(line_vrefs) - minimum(line_vrefs))/0.55*1000
-let line_offset_mv = maximum(abs(line_offsets))
-print line_reg_mv_per_v line_offset_mv
-* end block line_regulation
-
-* block settling
-* cold start on a 10 us ramp: the transient's own operating point is taken at the DC value of 0 V
-alter vsupply dc = 0
-alter @vramp[pwl] = [ 0 0 10u $supply ]
-option reltol=1e-4
-option noinit
-tran 0.5u 300u 0 0.5u
-* Settling ends where vref last enters the band of 1% around the operating point, interpolated
-* between the last sample outside the band and the next one. A vref that is still outside the
-* band at 300 us gives 300, and one that never leaves it gives 0.
-let excess = abs(v(vref) - $vref_dc) - 0.01*$vref_dc
-let outside = excess gt 0
-let sample = vector(length(time))
-let last = maximum(sample*outside)
-let count = length(time)
-if maximum(outside) eq 0
-  let settle_us = 0
-else
-  if last ge count - 1
-    let settle_us = 300
-  else
-    let next = last + 1
-    let settle_us = (time[last] + (time[next] - time[last])*excess[last]/(excess[last] - excess[next]))*1e6
-  end
-end
-print settle_us
-* end block settling
 .endc
 .end

@@ -346,6 +346,104 @@ parts that they name.
        currents through the loop-opening source, for ``gate_bus_pf`` and
        the loop gain, are AC ones. Rows it_model and supply_current come with their benches
        (not built yet).
+   * - S11
+     - high
+     - A plain start-up (a pull-up of six pfets of W 0.42 µm and L 20 µm,
+       a sense nfet on ``vctat`` and nfet pull-downs on the gate line and
+       ``x``) never settles at ff_highres_hot, -40 °C, 1.8 and 1.95 V.
+       After each release ``x`` sits 0.3 V above its balance and slews back
+       at the tail current, which is biased from the rising gate line, so
+       the core decays until the start-up fires again, with a period of
+       about 24 µs. An ideal 0.2 µA tail floor alone did not cure it.
+     - ``dt_startup`` releases on the second stage's own current, sensed on
+       ``n6``, rather than on ``vctat``, so it lets go only once M5 conducts
+       and ``x`` has come down to its working range. It pulls ``x``, the gate
+       line and ``d1``. A floor of about 0.1 µA from six long pfets
+       (``dt_opamp_floor``) keeps the tail alive when the gate line rises.
+       The candidates tried are in ``doc/startup.md``.
+     - Rows opamp_settling, startup_fire, startup_idd, startup_leak and
+       startup_crossings_down/up on the extracted cells at every corner
+       (``doc/startup.md``); fault ``startup_disabled``.
+   * - S12
+     - medium
+     - A pull-up whose gates sit on ``vss`` conducts only once ``vdd``
+       passes the pfet's threshold, so the pull-downs acted after a 10 µs
+       ramp.
+     - A pfet capacitor of W 16 µm and L 8 µm from ``vdd`` to the start-up's
+       control node couples the ramp into it, so it fires during the ramp,
+       and the weak DC pull-up keeps the DC guarantee.
+     - Row startup_fire (at most 10 µs) at 63 conditions.
+   * - S13
+     - medium
+     - Pull-downs of W 1 µm and L 1 µm sank tens of µA and left ``vref`` at
+       1.37 V after 300 µs at ff_highres_hot, -40 °C, 1.95 V.
+     - The pulls are mirror copies of a diode fed by the pull-up, at most
+       about 10 µA at the start, and they let go on the second stage's
+       current, so an overdriven core releases them. The gate line's pull
+       is half that of ``x``.
+     - Row opamp_settling at ff_highres_hot and ff_hot, -40 °C, 1.95 V, and
+       row opamp_offset at every condition, which an overdriven operating
+       point would fail.
+   * - S14
+     - low
+     - nfet_01v8 and pfet_01v8 at W 0.42 µm and L 20 µm stop ngspice at ss
+       (Pclm below zero), and L 40 µm has no model bin.
+     - Every start-up and floor device is at most 15 µm long, and every
+       size ran at all seven corners in the study before it was drawn.
+     - The benches at every corner. Any ngspice error voids a signoff run.
+   * - S15
+     - high
+     - The plan's study deck read the loop gain with a voltage injection
+       alone, which leaves out the gate line's pole when 20 pF of gates
+       load it (70.4° against 37.6° by Middlebrook's method).
+     - Cc 16.7 pF in series with Rz. Rz grew from five to six segments
+       (178 kΩ) with the tail floor, which costs about 2° of margin.
+     - Rows opamp_phase_margin and opamp_phase_margin_card, and the loop
+       bench's test case on a stand-in with a known answer.
+   * - T1
+     - high
+     - ngspice drops the model card's TC of res_xhigh_po, so in silicon the
+       bodies are about 17% higher at -40 °C and 20% lower at 125 °C than
+       in sign-off, which moves Rz and the core current. With the card's
+       TC the stand-in bench took 118 to 131 µs at ff_highres_hot, -40 °C.
+     - The settling and the margin hold a second time with the sheet
+       resistance scaled by the card's factor. A deck can't override the
+       kit's parameter after signoff's header, so the card bench is a
+       command that includes a scaled copy of the kit's resistor
+       parameter file (``benches/card_tc.py``).
+     - Rows opamp_settling_card and opamp_phase_margin_card at every corner,
+       -40 and 125 °C and 1.4, 1.8 and 1.95 V.
+   * - T2
+     - medium
+     - At 1.2 V and -40 °C the loop can't hold balance (-16.8 to -31.5 mV),
+       so a 1.2 V point under a balance row would fail a gating row.
+     - The supply bench takes ``balance_mv`` over 1.4 to 1.95 V and prints
+       the 1.2 V difference without a row.
+     - The supply bench (not built yet).
+   * - T3
+     - medium
+     - A tail floor fed from the start-up's branch must keep flowing after
+       release and would break the start-up's 50 nA.
+     - The floor is its own branch of the op-amp, ``dt_opamp_floor``, on the
+       op-amp's supply, not the start-up's pin.
+     - Rows startup_idd and startup_idd_tt read only the start-up's own
+       pin. Row supply_current comes with the reference's current bench
+       (not built yet).
+   * - T4
+     - low
+     - Inside the block the start-up's currents have no port, so the
+       block's bench can't read the fire time, own current or leak.
+     - The loop bench around the cells reads them through 0 V sources on
+       the start-up's own supply and pull pins.
+     - Rows startup_fire, startup_idd, startup_idd_tt and startup_leak.
+   * - T5
+     - low
+     - The mirror (348.75 by 37.50 µm) and the capacitor (120.92 by
+       92.69 µm) can't share a 50,000 µm² block in any arrangement that
+       180° turns allow.
+     - The mirror in two rows, or the capacitor as a strip, with a trial
+       floorplan first.
+     - The reference's layout and the stretch row area (not built yet).
 
 "Not built yet" means that the case stands on the pending list that CI prints
 until its part and the test land together.

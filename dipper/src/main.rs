@@ -11,6 +11,7 @@ use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
 use dipper_tiles::primitive::mirror::reference_mirror;
 use dipper_tiles::primitive::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
 use dipper_tiles::primitive::pair::input_pair;
+use dipper_tiles::primitive::startup::{opamp_floor, startup};
 use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams, PnpPlacement};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
@@ -190,6 +191,8 @@ fn build(options: &Options) -> Result<(), String> {
         mim_cap(&capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
         resistor_core(&point).map_err(|e| format!("dt_resistor_core: {e}"))?,
         resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
+        startup(),
+        opamp_floor(),
     ];
 
     // blocks, placed from the cells above

@@ -61,7 +61,7 @@ fn build_writes_gds_and_spice_and_prints_its_time() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(out.join("gds/dt_pnp_array.gds").is_file());
     assert!(out.join("spice/dt_pnp_array.spice").is_file());
-    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_opamp_bias", "dt_opamp_sink", "dt_opamp_tail", "dt_opamp_load", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider", "dt_opamp"] {
+    for cell in ["dt_guard_ring", "dt_nmos_pair", "dt_pmos_mirror", "dt_opamp_bias", "dt_opamp_sink", "dt_opamp_tail", "dt_opamp_load", "dt_mim_cap", "dt_resistor_core", "dt_resistor_divider", "dt_startup", "dt_opamp_floor", "dt_opamp"] {
         assert!(out.join(format!("gds/{cell}.gds")).is_file(), "{cell}");
         assert!(out.join(format!("spice/{cell}.spice")).is_file(), "{cell}");
     }
@@ -217,6 +217,55 @@ fn built_load_has_the_requested_sizes() {
     for line in [".subckt dt_opamp_load vdd d1 x n6", "xm3 d1 d1 vdd vdd ", "xm4 x d1 vdd vdd ", "xm5 n6 x vdd vdd "] {
         assert!(text.contains(line), "{line} missing from {text}");
     }
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn built_startup_and_floor_have_the_requested_sizes() {
+    let owned = |items: [&str; 4]| -> (String, String, String, String) { (items[0].into(), items[1].into(), items[2].into(), items[3].into()) };
+    let out = scratch("startup");
+    let output = build(&out, &[]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    let spice = out.join("spice/dt_startup.spice");
+    let mut built = sizes(&spice);
+    built.sort();
+    let mut expected = vec![
+        owned(["xmp1", "0.42", "15", "1"]),
+        owned(["xmp2", "0.42", "15", "1"]),
+        owned(["xmk", "16", "8", "4"]),
+        owned(["xmd", "0.42", "4", "1"]),
+        owned(["xms", "5", "4", "2"]),
+        owned(["xmg", "5", "4", "2"]),
+        owned(["xmx", "10", "4", "4"]),
+        owned(["xmr", "2.5", "4", "1"]),
+    ];
+    expected.sort();
+    assert_eq!(built, expected);
+    let text = std::fs::read_to_string(&spice).unwrap();
+    for line in [
+        ".subckt dt_startup vdd vss vctat sense pull_gate pull_x pull_d1",
+        "xmp1 n1 vctat vdd vdd ",
+        "xmp2 en vctat n1 vdd ",
+        "xmk vdd en vdd vdd ",
+        "xmd en en vss vss ",
+        "xms en sense vss vss ",
+        "xmg pull_gate en vss vss ",
+        "xmx pull_x en vss vss ",
+        "xmr pull_d1 en vss vss ",
+    ] {
+        assert!(text.contains(line), "{line} missing from {text}");
+    }
+
+    let spice = out.join("spice/dt_opamp_floor.spice");
+    let expected: Vec<_> = (1..=6).map(|index| owned([&format!("xm{index}"), "0.42", "15", "1"])).collect();
+    assert_eq!(sizes(&spice), expected);
+    let text = std::fs::read_to_string(&spice).unwrap();
+    for line in [".subckt dt_opamp_floor vdd vss floor", "xm1 n1 vss vdd vdd ", "xm6 floor vss n5 vdd "] {
+        assert!(text.contains(line), "{line} missing from {text}");
+    }
+    let opamp = std::fs::read_to_string(out.join("spice/dt_opamp.spice")).unwrap();
+    assert!(opamp.contains("xfloor vdd vss nbias dt_opamp_floor\n"), "{opamp}");
     std::fs::remove_dir_all(&out).unwrap();
 }
 

@@ -8,6 +8,7 @@ pub mod opamp;
 pub mod pair;
 pub mod pnp_array;
 pub mod resistor;
+pub mod startup;
 
 pub use guard_ring::{guard_ring_cell, GuardRing, RingError, Tap, Well};
 pub use load::{load, load_in_order, LoadDevice, LoadError, LoadParams};
@@ -16,3 +17,4 @@ pub use mirror::{mirror, MirrorError, MirrorParams, Output};
 pub use pair::{pair, PairError};
 pub use pnp_array::{centroid_offsets, check_centroids, pnp_array, ParamError, PnpArrayParams, PnpPlacement, Role, PNP_ARRAY_PORTS};
 pub use resistor::{chain_offsets, resistor_array, resistor_core, resistor_divider, Chain, ResistorArrayError, ResistorArrayParams};
+pub use startup::{opamp_floor, startup, SeriesChain, FLOOR_PORTS, STARTUP_PORTS};

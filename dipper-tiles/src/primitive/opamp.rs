@@ -32,7 +32,8 @@ pub fn opamp_bias() -> MirrorParams<'static> {
 /// M1 on the load's diode side takes `inp` and M2 on the output side `inn`. The load M3 to M5
 /// gives `x`, M5 copies the load current into the 1:2 mirror M6 and M7, and M7 pulls the gate
 /// line `out` down against the half-size diode M8. The tail and its bias diode are fed from the
-/// gate line through a half-unit copy. The compensation capacitor runs from `x` through Rz to
+/// gate line through a half-unit copy, and dt_opamp_floor adds about 0.1 uA into the diode, so the
+/// tail keeps some current when the gate line rises. The compensation capacitor runs from `x` through Rz to
 /// `vdd` and sits at the end of the row rather than over the devices, because capm may not
 /// straddle the edges of wells, diffusion, poly, li1 or met1 below it (capm.10).
 pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
@@ -47,6 +48,7 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
         Part { cell: "dt_opamp_load", name: "load", connections: vec![("vdd", "vdd"), ("d1", "d1"), ("x", "x"), ("n6", "n6")] },
         Part { cell: "dt_opamp_sink", name: "sink", connections: vec![("vss", "vss"), ("gate", "n6"), ("out", "out")] },
         Part { cell: "dt_opamp_bias", name: "bias", connections: vec![("vdd", "vdd"), ("gate", "out"), ("nbias", "nbias")] },
+        Part { cell: "dt_opamp_floor", name: "floor", connections: vec![("vdd", "vdd"), ("vss", "vss"), ("floor", "nbias")] },
         Part { cell: "dt_opamp_zero", name: "zero", connections: vec![("rz_a", "x"), ("rz_b", "xz"), ("vss", "vss")] },
         Part { cell: "dt_mim_cap", name: "cc", connections: vec![("top", "xz"), ("bottom", "vdd")] },
     ];
@@ -64,7 +66,7 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
     for port in ["vdd", "vss", "out"] {
         cell.pin(port, MET3, routed.tracks[port]);
     }
-    for net in ["x", "tail"] {
+    for net in ["x", "tail", "n6", "d1"] {
         cell.label(net, MET3, routed.tracks[net]);
     }
     Ok(cell)
@@ -73,7 +75,7 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
 /// Segments of Rz, each 1.41 um wide and 20 um long, about 29.6 kOhm at the typical corner. The
 /// size matches the divider's segment of today's design point, but Rz does not follow the design
 /// point: its value comes from the loop bench.
-pub const ZERO_SEGMENTS: u32 = 5;
+pub const ZERO_SEGMENTS: u32 = 6;
 
 /// dt_opamp_zero: Rz, in series with the compensation capacitor. Its zero sits near the gate
 /// line's pole, which the 20 pF of mirror gates on the gate line bring down to about 50 kHz.
@@ -123,7 +125,51 @@ pub fn opamp_load() -> LoadParams<'static> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::primitive::mirror;
+    use crate::primitive::mim_cap::reference_mim_cap;
+    use crate::primitive::pair::input_pair;
+    use crate::primitive::{load, mim_cap, mirror, opamp_floor, pair, resistor_array};
+
+    fn library() -> Library {
+        let mut library = Library::new();
+        let cells = [
+            mirror(&opamp_tail()).unwrap(),
+            pair(&input_pair()).unwrap(),
+            load(&opamp_load()).unwrap(),
+            mirror(&opamp_sink()).unwrap(),
+            mirror(&opamp_bias()).unwrap(),
+            opamp_floor(),
+            resistor_array(&opamp_zero()).unwrap(),
+            mim_cap(&reference_mim_cap()).unwrap(),
+        ];
+        for cell in cells {
+            library.add(cell).unwrap();
+        }
+        library
+    }
+
+    #[test]
+    fn floor_feeds_the_bias_diode() {
+        let cell = opamp(&library()).unwrap();
+        assert_eq!(cell.ports(), OPAMP_PORTS);
+        let parts: Vec<&str> = cell.instances().iter().map(|instance| instance.name.as_str()).collect();
+        assert_eq!(parts, ["tail", "pair", "load", "sink", "bias", "floor", "zero", "cc"]);
+        let floor = cell.instances().iter().find(|instance| instance.name == "floor").unwrap();
+        assert_eq!(floor.cell.name(), "dt_opamp_floor");
+        assert_eq!(floor.nets, ["vdd", "vss", "nbias"]);
+        let tail = cell.instances().iter().find(|instance| instance.name == "tail").unwrap();
+        assert_eq!(tail.nets[1], "nbias", "the tail's bias diode sits on the floor's net");
+    }
+
+    #[test]
+    fn inner_nets_are_labelled_on_their_tracks() {
+        let cell = opamp(&library()).unwrap();
+        let labels: Vec<&str> = cell.labels().iter().map(|label| label.net.as_str()).collect();
+        assert_eq!(labels, ["x", "tail", "n6", "d1"]);
+        for label in cell.labels() {
+            assert_eq!(label.layer, MET3, "{}", label.net);
+            assert!(cell.shapes().iter().any(|shape| shape.layer == MET3 && shape.rect == label.rect), "{} has no track under it", label.net);
+        }
+    }
 
     #[test]
     fn zero_resistor_is_one_chain_of_narrow_segments() {

@@ -12,7 +12,10 @@ bvref vref 0 v = {base} - {slope}*abs(v(vdd) - {peak})
 vva va 0 0.6
 bvb vp va v = ({offset_low_mv} + ({offset_high_mv} - {offset_low_mv})*(v(vdd) - 1.4)/0.55)*1e-3
 
+
 .control
+set vref_dc = 1.1995
+set supply = 1.8
 * bench block line_regulation
 .endc
 .end

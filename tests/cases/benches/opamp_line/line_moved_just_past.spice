@@ -1,9 +1,9 @@
-* vref rising with vdd, its highest point at 1.95 V
+* flat vref 10.5 uV below the operating point's
 .param base=1.2
-.param slope=1e-3
+.param slope=0
 .param peak=1.95
-.param offset_low_mv=0.25
-.param offset_high_mv=-0.4
+.param offset_low_mv=0.1
+.param offset_high_mv=0.1
 vsupply vdd ramp dc 1.8 ac 0
 vramp ramp 0 dc 0 pwl(0 0 1 0)
 
@@ -13,6 +13,8 @@ vva va 0 0.6
 bvb vb va v = ({offset_low_mv} + ({offset_high_mv} - {offset_low_mv})*(v(vdd) - 1.4)/0.55)*1e-3
 
 .control
+set vref_dc = "1.2000105"
+set supply = 1.8
 * bench block line_regulation
 .endc
 .end

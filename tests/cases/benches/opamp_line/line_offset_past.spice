@@ -1,9 +1,9 @@
-* offset just inside 5 mV at 1.4 V, flat vref
+* offset just past 5 mV at 1.95 V, flat vref
 .param base=1.2
 .param slope=0
 .param peak=1.95
-.param offset_low_mv=4.9995
-.param offset_high_mv=0.3
+.param offset_low_mv=-0.2
+.param offset_high_mv=-5.0005
 vsupply vdd ramp dc 1.8 ac 0
 vramp ramp 0 dc 0 pwl(0 0 1 0)
 
@@ -12,7 +12,17 @@ bvref vref 0 v = {base} - {slope}*abs(v(vdd) - {peak})
 vva va 0 0.6
 bvb vb va v = ({offset_low_mv} + ({offset_high_mv} - {offset_low_mv})*(v(vdd) - 1.4)/0.55)*1e-3
 
+* op-amp stand-in for the operating point block
+xop vdd 0 vb va gl dt_opamp
+
+.subckt dt_opamp vdd vss inp inn out
+vtail tail vss 0.35
+vpair x tail 0.45
+vgate out vss 0.62
+.ends dt_opamp
+
 .control
+* bench block operating_point
 * bench block line_regulation
 .endc
 .end

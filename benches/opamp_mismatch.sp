@@ -1,0 +1,47 @@
+Op-amp mismatch bench: dt_opamp closed around the core of the reference, operating point alone
+
+* supply
+vsupply vdd 0 dc {vdd}
+
+* op-amp: vb on the non-inverting input (M1, diode side), va on the inverting one
+xop vdd 0 vb va gl dt_opamp
+
+* five mirror units on the gate bus, cascode gates on vss
+xmirror vdd gl 0 va vb vptat vctat ibias dt_pmos_mirror
+vibias ibias 0 0.6
+
+* core: Q1 and Q8 in the array, R2 and R5, the divider, and Q3 as one kit PNP
+xpnp va vc 0 dt_pnp_array
+xcore vb vc vptat 0 0 dt_resistor_core
+xdivider vctat vref vref vptat 0 dt_resistor_divider
+xq3 0 0 vctat sky130_fd_pr__pnp_05v5_W3p40L3p40
+cload vref 0 1p
+
+* start-up on a supply pin of its own, sensing the op-amp's n6, pulling the gate line, x and d1
+vstartup vdd startup_vdd 0
+xstartup startup_vdd 0 vctat xop.n6 pull_gate pull_x pull_d1 dt_startup
+vpull_gate gl pull_gate 0
+vpull_x xop.x pull_x 0
+vpull_d1 xop.d1 pull_d1 0
+
+.options gmin=1e-12 reltol=1e-6
+.control
+* Every operating point comes from a 300 us transient from zero alone (plan, section Operating
+* point): a lone op lands on false points in this block (design review S6 and S7).
+optran 0 0 0 2u 300u 0
+
+* block operating_point
+op
+let gate_v = v(gl)
+let tail_v = v(xop.tail)
+let pair_v = v(xop.x) - v(xop.tail)
+let offset_mv = (v(vb) - v(va))*1000
+let vref = v(vref)
+print gate_v tail_v pair_v offset_mv vref
+let vref_dc = v(vref)
+let supply = v(vdd)
+set vref_dc = "$&vref_dc"
+set supply = "$&supply"
+* end block operating_point
+.endc
+.end

@@ -18,11 +18,17 @@ the plan. S1 to S4 concern parts that are not built, so their fix is a rule
 that the part must follow. S5 to S10 come from the plan's later review of
 the op-amp's current-mode second stage, which worked copies of the closed-loop
 study deck at the corners. Their fixes are in the plan, and the op-amp's loop
-bench covers the part of each that is built. So far the PNP array ``dt_pnp_array``, the
+bench covers the part of each that is built. S11 to S15 come from scratch runs
+of the loop bench with a drawn start-up in place of its stand-in, and T1 to T5
+from a review of the start-up's requirements, the floorplan and the CI budget.
+Their fixes are in the start-up circuit ``dt_startup``, the op-amp's tail floor
+``dt_opamp_floor`` and the split benches (``doc/startup.md``), except T2 and
+T5, whose parts are not built. So far the PNP array ``dt_pnp_array``, the
 guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair``, the
 mirror ``dt_pmos_mirror``, the resistor arrays, the MIM capacitor and the
-op-amp ``dt_opamp`` with its own cells are built, and the op-amp is benched
-in a loop around the core's cells. All pass signoff's DRC and
+op-amp ``dt_opamp`` with its own cells and the start-up circuit are built,
+and the op-amp is benched in a loop around the core's cells with the start-up
+in place. All pass signoff's DRC and
 extraction, and all but the guard ring pass its LVS. signoff's LVS can't run
 on the guard ring cell, which holds no device, so our ring check stands in
 for it. The tests of R9 and
@@ -259,14 +265,12 @@ parts that they name.
      - The start-up pulls ``x`` down as well as the gate line, and Cc stays
        on ``vdd``. The start-up bench ramps from a supply whose DC value is
        0 V.
-     - Row opamp_settling of the loop bench, with the study deck's stand-in
-       for both pulls, at every corner and at -40, 27 and 125 °C. With Cc
-       of 16.7 pF and Rz of 148 kΩ the slowest is 97.5 µs, at
-       ff_highres_hot and -40 °C (signoff run of 2026-12-25,
-       ``doc/opamp.md``). The same run takes 113.2 µs there at 1.8 V and
-       110.8 µs at 1.95 V, where no row runs. Row settling and the fault
-       ``startup_disabled`` come with the start-up circuit (not built
-       yet).
+     - Row opamp_settling of the cold-start bench with ``dt_startup``,
+       which pulls ``x``, the gate line and ``d1``, at every corner, -40, 27
+       and 125 °C and 1.4, 1.8 and 1.95 V: 67.6 µs at worst (sf_hot,
+       -40 °C, 1.4 V, signoff run of 2026-12-26, ``doc/startup.md``). The
+       fault ``startup_disabled`` fails that row. Row settling and its
+       fault entry come with the reference (not built yet).
    * - S6
      - high
      - When direct iteration, gmin stepping and source stepping fail,

@@ -196,7 +196,7 @@ The op-amp's first-stage load: three pfet_01v8 devices of W 200 µm and L 2 µm,
 
 ### dt_opamp
 
-The two-stage op-amp with a current-mode second stage, the library's first block. It places `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias`, `dt_opamp_zero` and `dt_mim_cap` as instances in one row and wires them through met3 channels above and below it. The circuit, the devices, the layout, the loop bench around the core's cells and its results at every corner are explained in [the op-amp's document](doc/opamp.md).
+The two-stage op-amp with a current-mode second stage, the library's first block. It places `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias`, `dt_opamp_floor`, `dt_opamp_zero` and `dt_mim_cap` as instances in one row and wires them through met3 channels above and below it. The circuit, the devices, the layout, the benches around the core's cells and their results at every corner are explained in [the op-amp's document](doc/opamp.md), and its start-up in [the start-up's document](doc/startup.md).
 
 | Port | Layer | Net |
 |---|---|---|
@@ -205,14 +205,50 @@ The two-stage op-amp with a current-mode second stage, the library's first block
 | `inn` | met3, left edge, below the row | gate of M2, on the output side |
 | `out` | met3, track above the row | the gate line |
 
-`x` and `tail` are labelled on their met3 tracks in the top cell.
+`x`, `tail`, `n6` and `d1` are labelled on their met3 tracks in the top cell, so the benches reach them and the start-up connects to them.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 55358 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
-| Wiring capacitance | 2057.3 fF | the same run |
+| Area | 59788 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
+| Wiring capacitance | 2204.7 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 | Planted fault `opamp_inputs_shorted` | LVS fails, "the ports inp and inn are shorted" | `signoff run signoff/reference.toml --only lvs` on a patched copy, 2026-12-25 |
+
+### dt_startup
+
+The start-up circuit: a pull-up of two long pfets with their gates on `vctat` feeds a diode, three nfet copies of the diode pull the gate line, `x` and `d1` down, and a copy of M6 on the op-amp's `n6` releases them once the second stage runs. A pfet capacitor of W 16 µm and L 8 µm couples the supply ramp into the control node, so it fires during the ramp. The nfets stand in one row in a p-tap ring on `vss`, and the pfets in one n-well inside an n-tap ring on `vdd` above it. The circuit, its study and its results are in [the start-up's document](doc/startup.md).
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd` | met1, on the upper ring's left side | the start-up's own supply pin |
+| `vss` | met1, on the lower ring's left side | sources, bulk and guard ring |
+| `vctat` | met2, top edge | gates of the pull-up |
+| `sense` | met2, bottom edge | gate of the release, on `n6` |
+| `pull_gate`, `pull_x`, `pull_d1` | met2, right edge | drains of the three pulls |
+
+| Figure | Value | Run |
+|---|---|---|
+| Instances | pull-up 2 × `w=0.42 l=15`, capacitor `w=16 l=8 nf=4`, diode `w=0.42 l=4`, pulls `w=10`, `w=5` and `w=2.5` at `l=4`, release `w=5 l=4` | `dipper build`, 2026-12-26 |
+| Area | 914.6 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
+| Wiring capacitance | 114.6 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+| Planted fault `startup_disabled` | row opamp_settling fails | the same run |
+
+### dt_opamp_floor
+
+The op-amp's tail floor: six pfets of W 0.42 µm and L 15 µm in series from `vdd` to `floor`, every gate on `vss`, in an n-tap ring on `vdd`. In `dt_opamp` it feeds about 0.1 µA into the tail's bias diode `nbias`, so the tail keeps some current when the gate line rises during the start.
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd` | met1, on the ring's left side | sources, n-well and ring |
+| `vss` | met2, bottom edge | the six gates |
+| `floor` | met2, right edge | the chain's end, `nbias` in `dt_opamp` |
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 236.5 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
+| Wiring capacitance | 46.3 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
 
 ### dt_mim_cap
 
@@ -237,7 +273,7 @@ Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom` (`
 
 ### dt_opamp_zero
 
-Rz, the resistor in series with the op-amp's compensation capacitor: five segments of sky130_fd_pr__res_xhigh_po, 1.41 µm wide and 20 µm long, in series, 148 kΩ at the typical corner (five of the divider's 29.59 kΩ segments). Its zero cancels most of the phase that the gate line's pole takes near the loop's unity-gain frequency (see [the op-amp's document](doc/opamp.md)). It is drawn by the resistor primitive of `dt_resistor_divider`, with a dummy on `vss` at each end and a p-tap guard ring on `vss`.
+Rz, the resistor in series with the op-amp's compensation capacitor: six segments of sky130_fd_pr__res_xhigh_po, 1.41 µm wide and 20 µm long, in series, 178 kΩ at the typical corner (six of the divider's 29.59 kΩ segments). It grew from five segments with the tail floor, which costs about 2° of phase margin (see [the start-up's document](doc/startup.md)). Its zero cancels most of the phase that the gate line's pole takes near the loop's unity-gain frequency (see [the op-amp's document](doc/opamp.md)). It is drawn by the resistor primitive of `dt_resistor_divider`, with a dummy on `vss` at each end and a p-tap guard ring on `vss`.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -246,9 +282,9 @@ Rz, the resistor in series with the op-amp's compensation capacitor: five segmen
 
 | Figure | Value | Run |
 |---|---|---|
-| Instances | 5 × `l=20` of sky130_fd_pr__res_xhigh_po_1p41 in series | `dipper build`, 2026-12-25 |
-| Area | 478.0 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
-| Wiring capacitance | 7.5 fF | the same run |
+| Instances | 6 × `l=20` of sky130_fd_pr__res_xhigh_po_1p41 in series | `dipper build`, 2026-12-26 |
+| Area | 509.7 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
+| Wiring capacitance | 8.7 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 
 ### dt_resistor_core and dt_resistor_divider
@@ -341,4 +377,4 @@ The reference is sized in Rust from the equations of the paper, with VBE(T) of t
 | `sizing/` | the committed fit of the kit's devices |
 | `tests/faults/` | patches of the planted faults |
 | `checks/` | the layout checks and their tests |
-| `doc/` | the design review table, the sizing, the mirror, the resistors, the op-amp, and in `doc/figures/` pictures rendered from built cells with their generator |
+| `doc/` | the design review table, the sizing, the mirror, the resistors, the op-amp, the start-up, and in `doc/figures/` pictures rendered from built cells and bench runs with their generators |

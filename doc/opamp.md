@@ -8,11 +8,13 @@ The op-amp holds the core in balance. Its inputs sit on the two PNP branches, an
 
 The first stage is the NMOS input pair M1 and M2 (`dt_nmos_pair`) on a tail source, with the PMOS load M3 and M4 (`dt_opamp_load`). M3 is diode-connected on `d1`, and M4 gives the stage's output `x`. M1 sits on the diode side and takes `inp`. M2 sits on the output side and takes `inn`, so a rise of `inp` pulls `d1` down, and M4 then pulls `x` up.
 
-The second stage copies the first stage's load current. M5 has the load's size and its gate on `x`, so at balance, where `x` sits at `d1`, it carries half the tail current. M5 feeds M6, the diode of a 1:2 NMOS mirror (`dt_opamp_sink`), and M7 pulls twice that current out of the gate line `out`. M8 is a diode-connected half unit on the gate line (in `dt_opamp_bias`), which carries that current and sets the line's level. Every node of this path is referenced to `vdd` or `vss` the same way at any supply, so `x` does not have to move with `vdd` and the input needs no offset to follow it.
+The second stage copies the first stage's load current. M5 has the load's size and its gate on `x`, which sits near `d1` at balance, so M5 carries about the load's current. It feeds M6, the diode of a 1:2 NMOS mirror (`dt_opamp_sink`), on the node `n6`, and M7 pulls twice that current out of the gate line `out`. M8 is a diode-connected half unit on the gate line (in `dt_opamp_bias`), which carries that current and sets the line's level. Every node of this path is referenced to `vdd` or `vss` the same way at any supply, so `x` does not have to move with `vdd` and the input needs no offset to follow it.
 
-The tail is biased from the gate line itself. A half-unit copy beside M8 drives the NMOS diode of `dt_opamp_tail`, and the tail source mirrors it 1:1. The tail current is then half a unit current, M5 carries a quarter, and M7 and M8 half a unit, so M8 runs at the mirror unit's current density.
+The tail is biased from the gate line itself. A half-unit copy beside M8 drives the NMOS diode of `dt_opamp_tail` on the node `nbias`, and the tail source mirrors it 1:1. M7 and M8 carry half a unit current, so M8 runs at the mirror unit's current density, and M5 carries a quarter. The tail carries half a unit as well, plus the floor described next.
 
-Cc, 16.7 pF of MIM capacitor (`dt_mim_cap`), runs from `x` through Rz, 148 kΩ of res_xhigh_po (`dt_opamp_zero`), to `vdd`. Cc makes `x` the loop's dominant pole, and Rz puts a zero near the gate line's own pole, which the mirror units' 20 pF of gates bring down to about 50 kHz. A capacitor from `x` to `vss` would cost about 40 dB of PSRR at 1 kHz (design review S5). The loop bench sets both sizes (section Compensation).
+A tail biased this way has a weakness during start-up. When the gate line rises, the half-unit copy turns off and the tail starves, so `x` comes back only slowly. `dt_opamp_floor`, six long pfets in series from `vdd` into `nbias` with their gates on `vss`, adds about 0.1 µA to the tail diode, so the tail always keeps some current. The start-up circuit `dt_startup` pulls the gate line, `x` and `d1` down after power-up and lets go once the second stage runs, sensed on `n6`. It is described in [the start-up's document](startup.md).
+
+Cc, 16.7 pF of MIM capacitor (`dt_mim_cap`), runs from `x` through Rz, 178 kΩ of res_xhigh_po (`dt_opamp_zero`), to `vdd`. Cc makes `x` the loop's dominant pole, and Rz puts a zero near the gate line's own pole, which the mirror units' 20 pF of gates bring down to about 50 kHz. A capacitor from `x` to `vss` would cost about 40 dB of PSRR at 1 kHz (design review S5). The loop bench sets both sizes (section Compensation).
 
 ## Devices
 
@@ -24,10 +26,11 @@ Cc, 16.7 pF of MIM capacitor (`dt_mim_cap`), runs from `x` through Rz, 148 kΩ o
 | M8 | half-size mirror unit, diode-connected on the gate line | pfet, W 30 µm, L 15 µm, 2 fingers | `dt_opamp_bias` |
 | bias | half-unit copy from the gate line, and the NMOS diode it feeds | pfet W 30 µm, L 15 µm; nfet W 5 µm, L 4 µm | `dt_opamp_bias`, `dt_opamp_tail` |
 | tail | NMOS tail source | nfet, W 5 µm, L 4 µm | `dt_opamp_tail` |
+| floor | about 0.1 µA from `vdd` into the tail's diode, gates on `vss` | pfet, 6 in series, W 0.42 µm, L 15 µm each | `dt_opamp_floor` |
 | Cc | compensation from `x` to `vdd`, through Rz | cap_mim_m3_1, 16.7 pF in 10 plates | `dt_mim_cap` |
-| Rz | zero of the compensation, from `x` to Cc | res_xhigh_po, 5 segments of 1.41 µm by 20 µm, 148 kΩ | `dt_opamp_zero` |
+| Rz | zero of the compensation, from `x` to Cc | res_xhigh_po, 6 segments of 1.41 µm by 20 µm, 178 kΩ | `dt_opamp_zero` |
 
-M8 and the bias copy are half of the mirror unit that `dt_pmos_mirror` uses (W 60 µm, L 15 µm), drawn from the same 15 µm by 15 µm finger. The study deck of the plan uses W 15 µm and L 10 µm, half of its W 30 µm by L 10 µm unit. The unit grew for mismatch (see the mirror's document), and a half unit must keep the unit's length and current density, or the gate line would sit away from where the mirror units need it.
+M8 and the bias copy are half of the mirror unit that `dt_pmos_mirror` uses (W 60 µm, L 15 µm), drawn from the same 15 µm by 15 µm finger. The study deck of the plan uses W 15 µm and L 10 µm, half of its W 30 µm by L 10 µm unit. The unit grew for mismatch (see the mirror's document), and a half unit must keep the unit's length and current density, or the gate line would sit away from where the mirror units need it. The floor's pfets are 15 µm long, because at L 20 µm such narrow devices stop ngspice at ss (design review S14).
 
 Ratioed devices are drawn from equal unit fingers in common centroid, because their ratio errors add to the input offset. M3, M4 and M5 run m3 m4 m5 five times and then backwards, M6 and M7 run o o g g o o, and the tail and its diode t g g t. `make check-centroid` measures every device of these groups in the built GDS and finds each centroid 0.000 nm from its row's centre.
 
@@ -37,47 +40,60 @@ Ratioed devices are drawn from equal unit fingers in common centroid, because th
 | `inp`, `inn` | inputs, on met3 at the left edge, `inp` above the row and `inn` below it |
 | `out` | the gate line, on a met3 track above the row |
 
-The inner nets `x` and `tail` are labelled on their met3 tracks in the top cell, so a bench can probe them.
+The inner nets `x`, `tail`, `n6` and `d1` are labelled on their met3 tracks in the top cell, so the benches can probe them and the start-up connects to them.
 
 ## Layout
 
-`dt_opamp` is the first block of the library. It places the signed-off cells as instances (README, section Hierarchy) in one row, tail, pair, load, sink, bias, Rz and capacitor from left to right, each in its own guard ring. The row router of `route.rs` wires them. Every pin leaves its cell on met2, a pin on a cell's top or bottom edge straight to a met3 channel on that side, and a pin on a side edge out into the gap beside the cell and up to the channel above. Each net has one met3 track in each channel that it reaches, and a net in both channels joins its two tracks with a met3 column right of the row. The tracks of those nets lie nearest the row, in the order of their columns, so no track crosses another net's column.
+`dt_opamp` is the first block of the library. It places the signed-off cells as instances (README, section Hierarchy) in one row, tail, pair, load, sink, bias, floor, Rz and capacitor from left to right, each in its own guard ring. The floor stands next to the bias cell, whose diode `nbias` it feeds. The row router of `route.rs` wires them. Every pin leaves its cell on met2, a pin on a cell's top or bottom edge straight to a met3 channel on that side, and a pin on a side edge out into the gap beside the cell and up to the channel above. Each net has one met3 track in each channel that it reaches, and a net in both channels joins its two tracks with a met3 column right of the row. The tracks of those nets lie nearest the row, in the order of their columns, so no track crosses another net's column.
 
 The capacitor stands at the end of the row rather than over the devices. The kit's rule capm.10 forbids capm across the edges of wells, diffusion, poly, li1 or met1, and over the op-amp's devices it would cross many. The deck that signoff runs does not hold capm.10, so no check would have caught it. The capacitor is the tallest cell, and the channel above the row lies above it, so most of the block's area is empty. A floorplan that folds the row around the capacitor would save much of it.
 
 ## The loop around the core
 
-The op-amp's figures only mean something with the core around it, because the gate line's load sets the second pole and the PNPs set the input common mode. `benches/opamp_loop.sp` closes `dt_opamp` around the library's own cells: `dt_pmos_mirror` with its cascode gates on `vss`, `dt_pnp_array` for Q1 and Q8, `dt_resistor_core` for R2 and R5, and `dt_resistor_divider` for R3 and R4. Q3 is one kit PNP in the deck, `ibias` is held at 0.6 V and `vref` carries 1 pF. Until the start-up circuit is drawn, the bench uses the behavioural stand-in of the plan's study deck, which pulls both the gate line and `x` down with up to 2 µA while `vctat` is below 0.3 V. signoff runs the bench on the extracted netlists.
+The op-amp's figures only mean something with the core around it, because the gate line's load sets the second pole and the PNPs set the input common mode. Every bench of the op-amp closes `dt_opamp` around the library's own cells: `dt_pmos_mirror` with its cascode gates on `vss`, `dt_pnp_array` for Q1 and Q8, `dt_resistor_core` for R2 and R5, and `dt_resistor_divider` for R3 and R4. Q3 is one kit PNP in the deck, `ibias` is held at 0.6 V and `vref` carries 1 pF. `dt_startup` is in place in each of them, on a supply pin of its own, sensing `n6` and pulling the gate line, `x` and `d1`. No bench holds a behavioural source. signoff runs the benches on the extracted netlists.
 
-Every operating point comes from a 300 µs transient from zero (`optran 0 0 0 2u 300u 0`), never from direct iteration, which lands on false points in this block (design review S6 and S7). The bench sets no `.nodeset` or `.ic`. The supply is split into `vsupply`, which sets the DC level and carries the AC of the PSRR run, and `vramp`, which adds the cold-start ramp. A transient operating point holds a source with a time function at its time-zero value, so the level must never be set through the ramp source.
-
-| Figure | How it is taken | Row |
+| Bench | What it runs | Rows |
 |---|---|---|
-| `gate_v` | gate line at the operating point | `opamp_gate`, at least 0.1 V |
-| `tail_v` | tail node | `opamp_tail`, at least 0.1 V |
-| `pair_v` | `x` less the tail node | `opamp_pair`, at least 0.1 V |
-| `offset_mv` | v(`vb`) - v(`va`), signed | `opamp_offset`, within ±0.3 mV; `opamp_offset_sigma`, 40 samples at tt, σ at most 0.7 mV |
-| `loop_gain_db` | loop gain at 10 Hz, opened between the op-amp's output and the mirrors' gate bus (see below) | `opamp_loop_gain`, at least 30 dB |
-| `unity_hz`, `phase_margin_deg` | where the loop gain crosses 0 dB, and 180° plus its phase there. A loop that is positive at 10 Hz is moved down a turn, so its margin comes out negative | `opamp_phase_margin`, at least 60° |
-| `gate_bus_pf` | capacitance of the mirrors' gate bus, from the injection current at 1 kHz | none |
-| `psrr_1k_db` | -20 log of `vref` for 1 V of supply ripple at 1 kHz | none here; the reference's stretch row psrr_1k comes with its own bench |
-| `line_reg_mv_per_v` | peak-to-peak of `vref` over operating points at 1.4, 1.6, 1.8 and 1.95 V, over 0.55 V | `opamp_line_regulation`, at most 2 mV/V |
-| `line_offset_mv` | largest input difference over those operating points | `opamp_line_balance`, at most 5 mV |
-| `settle_us` | time after a cold start on a 10 µs ramp at which `vref` last enters the band of 1% around the operating point, interpolated between samples. 300 if it is still outside at 300 µs | `opamp_settling`, at most 100 µs |
+| `benches/opamp_loop.sp` | operating point, loop gain by Middlebrook's method, PSRR at 1 kHz from a three-point AC run | opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_loop_gain, opamp_phase_margin |
+| `benches/opamp_mismatch.sp` | operating point alone, for the mismatch samples | opamp_offset_sigma |
+| `benches/opamp_line.sp` | operating point, then a DC sweep of the supply | opamp_line_regulation, opamp_line_balance |
+| `benches/opamp_start.sp` | operating point, cold start, the start-up's own figures | opamp_settling and the start-up's rows |
+| `benches/opamp_card.sp` with `benches/card_tc.py` | loop gain and cold start with the card's TC of res_xhigh_po | opamp_phase_margin_card, opamp_settling_card |
+| `benches/startup_loop.sp` | the gate line opened and swept, for the start-up | startup_crossings_down, startup_crossings_up |
 
-The loop is opened at the gate line by two AC runs, as Middlebrook's method asks. The first drives a series source `vinj` between the op-amp's output `gl` and the gate bus `gbus`, and the second a current `iinj` into `gl`. The voltage ratio Tv and the current ratio Ti combine into the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone is exact only where the driving side is stiff against the load. Here the load is about 20 pF of gates and the driving side is M8's diode, about 135 kΩ (1/gm8, with gm8 from the hand calculation below), so near 40 kHz the two are alike, and Tv alone reads the bus current as gain and drops the gate line's pole. At tt, 27 °C and 1.8 V, with Cc at 16.7 pF and no Rz, Tv gave 70.4° (`signoff run signoff/reference.toml`, 2026-12-25), where the full method gives 37.6° on a scratch copy of the same run's netlists. The test case `loop_nominal` shows the same error on a stand-in whose answer is known.
+The start-up's rows, the card bench and the loop-break bench are explained in [the start-up's document](startup.md). This document covers the op-amp's own figures.
 
-Every row holds at every corner of the locked file and at -40, 27 and 125 °C. The loop-gain and phase-margin rows also run at 1.4, 1.8 and 1.95 V whatever the corner's supply, which makes 63 conditions. The line regulation takes an operating point from zero at each supply, rather than a DC sweep, because a sweep starts each point from the one before and would carry a dead state across the whole range. The four supplies are a short form. A peak of `vref` between two of them would be missed, and the test case `line_peak_between_points` shows it.
+Every operating point of the closed loop comes from a 300 µs transient from zero (`optran 0 0 0 2u 300u 0`), never from direct iteration, which lands on false points in this block (design review S6 and S7). The benches set no `.nodeset` or `.ic`. In the cold-start bench the supply is split into `vsupply`, which sets the DC level, and `vramp`, which adds the ramp. A transient operating point holds a source with a time function at its time-zero value, so the level must never be set through the ramp source.
 
-`benches/test_benches.py` runs each block of the bench's control script on small decks in `tests/cases/benches/opamp_loop/`, whose signals are DC, PWL and controlled sources with known answers. The cases include a value just past each row's limit, a `vref` that never enters the band (300), two excursions in both orders, rising and falling `vref` over the supply range, a loop of the wrong sign, and missing nets, which must make the run fail.
+| Figure | Bench | How it is taken | Row |
+|---|---|---|---|
+| `gate_v` | loop | gate line at the operating point | `opamp_gate`, at least 0.1 V |
+| `tail_v` | loop | tail node | `opamp_tail`, at least 0.1 V |
+| `pair_v` | loop | `x` less the tail node | `opamp_pair`, at least 0.1 V |
+| `offset_mv` | loop, mismatch | v(`vb`) - v(`va`), signed | `opamp_offset`, within ±0.3 mV; `opamp_offset_sigma`, 40 samples at tt, σ at most 0.7 mV |
+| `loop_gain_db` | loop | loop gain at 10 Hz, opened between the op-amp's output and the mirrors' gate bus (see below) | `opamp_loop_gain`, at least 30 dB |
+| `unity_hz`, `phase_margin_deg` | loop | where the loop gain crosses 0 dB, and 180° plus its phase there. A loop that is positive at 10 Hz is moved down a turn, so its margin comes out negative | `opamp_phase_margin`, at least 60° |
+| `gate_bus_pf` | loop | capacitance of the mirrors' gate bus, from the injection current at 1 kHz | none |
+| `psrr_1k_db` | loop | -20 log of `vref` for 1 V of supply ripple at 1 kHz | none here; the reference's stretch row psrr_1k comes with its own bench |
+| `line_reg_mv_per_v` | line | peak-to-peak of `vref` over the sweep from 1.4 to 1.95 V, over 0.55 V | `opamp_line_regulation`, at most 2 mV/V |
+| `line_offset_mv` | line | largest input difference over the sweep | `opamp_line_balance`, at most 5 mV |
+| `settle_us` | start | time after a cold start on a 10 µs ramp at which `vref` last enters the band of 1% around the operating point, interpolated between samples. 300 if it is still outside at 300 µs | `opamp_settling`, at most 100 µs |
+
+The loop is opened at the gate line by two AC runs, as Middlebrook's method asks. The first drives a series source `vinj` between the op-amp's output `gl` and the gate bus `gbus`, and the second a current `iinj` into `gl`. The voltage ratio Tv and the current ratio Ti combine into the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone is exact only where the driving side is stiff against the load. Here the load is about 20 pF of gates and the driving side is M8's diode, about 135 kΩ (1/gm8, with gm8 from the hand calculation below), so near 40 kHz the two are alike, and Tv alone reads the bus current as gain and drops the gate line's pole. At tt, 27 °C and 1.8 V, with Cc at 16.7 pF and no Rz, Tv gave 70.4° (`signoff run signoff/reference.toml`, 2026-12-25), where the full method gives 37.6° on a scratch copy of the same run's netlists. The test case `loop_nominal` shows the same error on a two-pole circuit whose answer is known.
+
+The loop and cold-start rows run at every corner of the locked file, at -40, 27 and 125 °C, and at 1.4, 1.8 and 1.95 V whatever the corner's supply, which makes 63 conditions. The mismatch row takes 40 samples at tt, 27 °C and 1.8 V. The line bench takes its operating point at each corner's own supply and -40, 27 and 125 °C, 21 conditions, and from there sweeps the supply from 1.4 to 1.95 V in 50 mV steps. Each point of the sweep starts from the one before, so a dead state at the first point would be carried across the whole range. The bench therefore compares the sweep's `vref` at the corner's own supply with the operating point's, and a difference above 10 µV is printed as a line regulation of 1000, which fails the row. In the signoff run of 2026-12-26 the largest difference was 0.50 µV (tt, 27 °C). Two weaknesses remain. A peak of `vref` between two sweep points 50 mV apart would be missed, and the sweep's points no longer start from zero, so a supply at which the block would not start is not seen there. The cold starts of the start bench at 1.4, 1.8 and 1.95 V cover starting.
+
+`benches/test_benches.py` runs each block of the benches' control scripts on small decks whose signals are DC, PWL and controlled sources with known answers. The decks lie in `tests/cases/benches/`, in `opamp_loop/`, `opamp_line/`, `opamp_start/`, `opamp_card/` and `startup_loop/`. The cases include a value just past and just inside each row's limit, a `vref` that never enters the band (300), two excursions in both orders, rising and falling `vref` over the supply range, a sweep moved from the operating point by just more and just less than 10 µV, a dead sweep, a loop of the wrong sign, and missing nets, which must make the run fail. The two weaknesses above are kept as listed expected failures, `test_peak_between_sweep_points` on the case `line_peak_between_sweep_points` and `test_sweep_points_start_from_zero` on `line_start_up_above_1v6`.
 
 ## Compensation
 
-The gate bus carries the gates of five mirror units of 900 µm² each, and the bench reads 18.4 to 21.0 pF on it after extraction (`signoff run signoff/reference.toml`, 2026-12-25), more than twice the 7.6 to 8.4 pF that the plan assumed for a unit of 300 µm². M8 and the bias copy add another 900 µm² of gate on the op-amp's side. The gate line's pole, gm8 over that capacitance, then sits near 50 kHz, about where the loop crosses unity.
+The gate bus carries the gates of five mirror units of 900 µm² each, and the loop bench reads 18.3 to 21.0 pF on it after extraction (`signoff run signoff/reference.toml`, 2026-12-26), more than twice the 7.6 to 8.4 pF that the plan assumed for a unit of 300 µm². M8 and the bias copy add another 900 µm² of gate on the op-amp's side. The gate line's pole, gm8 over that capacitance, then sits near 50 kHz, close to where the loop crosses unity.
+
+Cc and Rz were found in three steps. The first two ran on the loop bench of the time, which used the behavioural start-up stand-in of the plan's study deck. It pulled both the gate line and `x` down with up to 2 µA while `vctat` was below 0.3 V, and it had no tail floor.
 
 The first layout had Cc alone, 15 pF. Its settling missed by a hair at 27 °C (100.9 µs at ss_lowres_cold, `signoff sim signoff/reference.toml opamp_loop --at temp=-40,27,125`, 2026-12-25), and 16.7 pF passed. Those runs measured the margin with a voltage injection alone, which read 63 to 74°. With the full method the loop has far less. On the schematic netlists with 15 pF it gives 34.2° at tt, 27 °C and 1.8 V, and a 2 nA step into the gate line rings, its first three peaks (+154, -56 and +23 µV) falling by a ratio of about 0.38 each, which a second-order loop shows at a damping factor near 0.3, or a margin near 33° (scratch runs of 2026-12-25). The low margin is the likely reason why the settling time jumped about with Cc.
 
-We then tried the ways to move the unity-gain frequency away from the gate line's pole, on scratch copies of the bench with the extracted netlists of the 16.7 pF layout, at tt, 27 °C and 1.8 V (2026-12-25).
+We then tried the ways to move the unity-gain frequency away from the gate line's pole, on scratch copies of the loop bench with the stand-in and the extracted netlists of the 16.7 pF layout, at tt, 27 °C and 1.8 V (2026-12-25).
 
 | Change | Phase margin |
 |---|---|
@@ -89,9 +105,9 @@ We then tried the ways to move the unity-gain frequency away from the gate line'
 | the same, 150 kΩ | 65.8° |
 | the same, 200 kΩ | 68.9° |
 
-A larger Cc costs area and slows settling, and doubling M7 and M8 costs half a unit of supply current. It raises the gate line's pole but leaves the unity-gain frequency where it was, because the second stage's gain 2 gm5 / gm8 does not change. Rz costs nothing in current and little area, so we took it. Its zero sits at 1/(2π Rz Cc), 64 kHz with the final sizes. At res low it moves up with Rz's sheet resistance, which is why ss_lowres_cold sets the least margin.
+A larger Cc costs area and slows settling, and doubling M7 and M8 costs half a unit of supply current. It raises the gate line's pole but leaves the unity-gain frequency where it was, because the second stage's gain 2 gm5 / gm8 does not change. Rz costs nothing in current and little area, so we took it. Its zero sits at 1/(2π Rz Cc), 54 kHz with the final sizes. At res low it moves up with Rz's sheet resistance, which is why ss_lowres_cold sets the least margin.
 
-Settling is slow in two ways, and the sizes pull them in opposite directions. When the stand-in lets go, every mirror is fully on and `vb` lies well above `va`, so the op-amp lifts the gate line. `x` rises fast on the full tail current, but once the gate line overshoots, the tail, which is biased from the gate line itself, is starved, and `x` comes back slowly. In the cold, the load's diode node `d1` follows `vdd` up the ramp and is left near it, so M4 is off until M1 discharges the load's 800 µm² of gate with its share of a small tail current, while the stand-in's residual current holds the core at `vctat` near 0.38 V (a scratch run at ff_highres_hot, -40 °C, 2026-12-25). A larger Cc or Rz slows the way out of that state. The signoff run with six segments of Rz (178 kΩ) and 16.7 pF gave a least margin of 64.4° but settled in 104.5 µs at ff_highres_hot, -40 °C. We swept both sizes on scratch copies of that run's extracted netlists, scaling the length of Rz's segments, at every corner and temperature at the corners' own supplies (2026-12-25).
+With the stand-in, settling was slow in two ways, and the sizes pulled them in opposite directions. When the stand-in let go, every mirror was fully on and `vb` lay well above `va`, so the op-amp lifted the gate line. `x` rose fast on the full tail current, but once the gate line overshot, the tail, which is biased from the gate line itself, was starved, and `x` came back slowly. In the cold, the load's diode node `d1` followed `vdd` up the ramp and was left near it, so M4 stayed off until M1 discharged the load's 800 µm² of gate with its share of a small tail current, while the stand-in's residual current held the core at `vctat` near 0.38 V (a scratch run at ff_highres_hot, -40 °C, 2026-12-25). A larger Cc or Rz slowed the way out of that state. An earlier signoff run with six segments of Rz (178 kΩ) and 16.7 pF gave a least margin of 64.4° but settled in 104.5 µs at ff_highres_hot, -40 °C. We swept both sizes on scratch copies of that run's extracted netlists, scaling the length of Rz's segments, at every corner and temperature at the corners' own supplies (2026-12-25).
 
 | Cc | Rz | Slowest settling | Where | Least phase margin | Where |
 |---|---|---|---|---|---|
@@ -102,7 +118,9 @@ Settling is slow in two ways, and the sizes pull them in opposite directions. Wh
 | 16.7 pF | 178 kΩ | 104.5 µs | ff_highres_hot, -40 °C | 64.6° | ss_lowres_cold, 125 °C |
 | 18.3 pF | 148 kΩ | 105.3 µs | ff_highres_hot, -40 °C | 65.5° | ss_lowres_cold, 125 °C |
 
-We took 16.7 pF and five segments of Rz (148 kΩ), the pair that keeps both rows with the most in hand. The signoff run of the redrawn layout confirms it (section Results), though it settles in 97.5 µs where the sweep gave 89.9 µs, because the sweep scaled the six segments of the earlier layout rather than drawing five. The margins are thin on both sides, so the real start-up circuit must not slow the start, and must cover the cold fast corners at higher supplies, where no row looks yet. Both slow modes belong to the stand-in as much as to the op-amp. A start-up that also pulls `d1` down would remove the slower one.
+With the stand-in we took 16.7 pF and five segments of Rz (148 kΩ), the pair that kept both rows with the most in hand. The signoff run of that layout (2026-12-25) settled in 97.5 µs at ff_highres_hot, -40 °C, where the sweep gave 89.9 µs, because the sweep scaled the six segments of the earlier layout rather than drawing five.
+
+The third step came with the real start-up circuit, which replaced the stand-in (see [the start-up's document](startup.md)). It pulls `d1` down as well, which removes the slower of the two modes, and the tail floor keeps the tail from starving. The floor raises the first stage's gm and costs about 2° of phase margin. In the start-up's study, with 16.7 pF and five segments, the least margin fell to 59.9° at ss_lowres_cold, -40 °C and 1.95 V, and to 59.2° with the card's TC (scratch runs of 2026-12-25). The start-up settles fast enough to leave room for the larger Rz, so Rz went to six segments (178 kΩ, `ZERO_SEGMENTS` in `dipper-tiles/src/primitive/opamp.rs`). The signoff run of that layout gives a least margin of 62.7° and a slowest settling of 67.6 µs (section Results).
 
 ## Hand calculation
 
@@ -110,50 +128,54 @@ At low frequency the loop is three gains in a row. A change of the gate line mov
 
     L(f) = gm_u R2 × gm1 (1 + j2πf Rz Cc) / (j2πf Cc) × 2 gm5 / gm8 / (1 + j2πf C_gl / gm8)
 
-At tt, 27 °C and 1.8 V the kit's models give gm_u = 14.6 µS (a unit at 0.95 µA), gm1 = 6.03 µS (a pair device at 0.233 µA), gm5 = 3.97 µS and gm8 = 7.39 µS, from a scratch copy of the bench on the schematic netlists that printed each device's gm (2026-12-25). R2 is 57.45 kΩ in the design point, and Rz is five of the divider's segments, 5 × 29.59 = 147.95 kΩ. The core's gain gm_u R2 is 0.84, and the second stage's 2 gm5 / gm8 is 1.07. The bench reads 19.5 pF on the bus at this condition, and M8 and the bias copy add a fifth of that for their 900 µm² of gate, so C_gl is about 23.4 pF. The three corner frequencies are then
+The gm values come from an earlier scratch copy of the loop bench on the schematic netlists that printed each device's gm at tt, 27 °C and 1.8 V (2026-12-25), before the tail floor and the start-up were added. It gave gm_u = 14.6 µS (a unit at 0.95 µA), gm1 = 6.03 µS (a pair device at 0.233 µA), gm5 = 3.97 µS and gm8 = 7.39 µS. R2 is 57.45 kΩ in the design point, and Rz is six of the divider's segments, 6 × 29.59 = 177.5 kΩ. The core's gain gm_u R2 is 0.84, and the second stage's 2 gm5 / gm8 is 1.07. The loop bench reads 19.5 pF on the bus at this condition (`signoff run signoff/reference.toml`, 2026-12-26), and M8 and the bias copy add a fifth of that for their 900 µm² of gate, so C_gl is about 23.4 pF. The three corner frequencies are then
 
     integrator:   0.84 × 1.07 × 6.03 µS / (2π × 16.7 pF) = 51.9 kHz
     gate line:    7.39 µS / (2π × 23.4 pF) = 50.3 kHz
-    zero:         1 / (2π × 147.95 kΩ × 16.7 pF) = 64.4 kHz
+    zero:         1 / (2π × 177.5 kΩ × 16.7 pF) = 53.7 kHz
 
-and |L| falls to 1 where (51.9 kHz / f) × sqrt(1 + (f / 64.4 kHz)²) / sqrt(1 + (f / 50.3 kHz)²) = 1, at 47.0 kHz. The bench gives 52.8 kHz at the same condition (`signoff run signoff/reference.toml`, 2026-12-25), 12% above. A factor of 2 in any of the gains, a swapped ratio such as M7 at half of M6, or a zero at the wrong decade would show. An AC run of the same scratch copy gave the core's gain, (v(`vb`) - v(`va`)) over the gate bus, as 0.840 at 1 kHz against 0.841 from gm_u R2. The phase margin does not follow from this model, because the tail is biased from the gate line and adds its own path around the second stage. The model gives 83° where the bench gives 68.0°.
+and |L| falls to 1 where (51.9 kHz / f) × sqrt(1 + (f / 53.7 kHz)²) / sqrt(1 + (f / 50.3 kHz)²) = 1, at 50.3 kHz. The zero and the gate line's pole nearly cancel, so the crossing lies close to the integrator's frequency. The bench gives 70.5 kHz at the same condition (`signoff run signoff/reference.toml`, 2026-12-26), 40% above. With five segments and no floor the same model gave 47.0 kHz against the bench's 52.8 kHz (`signoff run signoff/reference.toml`, 2026-12-25), 12% above, so the gap has grown.
+
+Most of the new gap is likely the floor, which the gm values leave out. It adds about 0.1 µA to a tail that carried 0.466 µA in the scratch copy (twice the pair device's 0.233 µA), and near weak inversion gm1 grows in proportion. A gm1 a fifth larger, about 7.3 µS, would move the model's crossing to about 61 kHz, with the bench 16% above it. The gm values have not been taken again with the floor in place, so until then the model agrees with the bench only to about 40%. A factor of 2 in any of the gains, a swapped ratio such as M7 at half of M6, or a zero at the wrong decade would still show. An AC run of the earlier scratch copy gave the core's gain, (v(`vb`) - v(`va`)) over the gate bus, as 0.840 at 1 kHz against 0.841 from gm_u R2. The phase margin does not follow from this model, because the tail is biased from the gate line and adds its own path around the second stage. The model gives 88° where the bench gives 68.1°.
 
 ## Results
 
-The figures below come from `signoff run signoff/reference.toml` on 2026-12-25, with Cc at 16.7 pF and Rz at 148 kΩ, on the extracted netlists, each at the corner's own supply. They were copied from the logs of the run's bench folders.
+The figures below come from `signoff run signoff/reference.toml`, 2026-12-26, with Cc at 16.7 pF, Rz at 178 kΩ and the start-up in place, on the extracted netlists. Each line is at the corner's own supply. The op-amp's operating point, loop gain, unity-gain frequency, phase margin, bus capacitance and PSRR come from the loop bench, the line regulation from the line bench and the settling from the start bench, all copied from the logs of the run's bench folders.
 
 | Corner | Supply | Temp | gate_v (V) | tail_v (V) | pair_v (V) | offset_mv | loop_gain_db | unity_hz | phase_margin_deg | gate_bus_pf | psrr_1k_db | line_reg_mv_per_v | settle_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | -40 | 0.615 | 0.253 | 0.585 | -0.012 | 71.7 | 44.9k | 67.8 | 20.5 | 56.5 | 0.58 | 77.0 |
-| tt | 1.8 | 27 | 0.707 | 0.215 | 0.767 | -0.002 | 71.7 | 52.8k | 68.0 | 19.5 | 57.5 | 0.38 | 46.0 |
-| tt | 1.8 | 125 | 0.840 | 0.149 | 1.017 | -0.019 | 74.5 | 63.1k | 67.8 | 18.6 | 58.3 | 0.32 | 24.2 |
-| ss_cold | 1.4 | -40 | 0.204 | 0.238 | 0.184 | -0.068 | 71.0 | 44.8k | 68.1 | 20.7 | 51.9 | 0.59 | 52.7 |
-| ss_cold | 1.4 | 27 | 0.296 | 0.200 | 0.367 | -0.038 | 71.7 | 52.6k | 68.3 | 19.6 | 56.0 | 0.39 | 31.7 |
-| ss_cold | 1.4 | 125 | 0.429 | 0.135 | 0.617 | -0.051 | 71.3 | 63.2k | 67.8 | 18.7 | 57.4 | 0.33 | 18.8 |
-| ff_hot | 1.95 | -40 | 0.776 | 0.266 | 0.735 | 0.003 | 70.8 | 44.9k | 67.7 | 20.4 | 56.7 | 0.56 | 74.8 |
-| ff_hot | 1.95 | 27 | 0.867 | 0.227 | 0.917 | 0.011 | 71.4 | 52.6k | 68.1 | 19.5 | 57.6 | 0.37 | 44.1 |
-| ff_hot | 1.95 | 125 | 1.001 | 0.162 | 1.167 | -0.005 | 76.0 | 64.9k | 67.4 | 18.6 | 58.6 | 0.33 | 24.4 |
-| sf_hot | 1.4 | -40 | 0.178 | 0.270 | 0.124 | -0.089 | 63.3 | 45.1k | 68.2 | 20.7 | 44.7 | 0.82 | 56.2 |
-| sf_hot | 1.4 | 27 | 0.269 | 0.232 | 0.307 | -0.035 | 71.4 | 53.8k | 68.1 | 19.6 | 55.8 | 0.40 | 33.3 |
-| sf_hot | 1.4 | 125 | 0.402 | 0.166 | 0.557 | -0.038 | 76.2 | 65.8k | 67.3 | 18.7 | 57.6 | 0.32 | 19.9 |
-| fs_cold | 1.4 | -40 | 0.251 | 0.229 | 0.244 | -0.058 | 72.8 | 44.7k | 68.2 | 20.6 | 54.2 | 0.50 | 47.4 |
-| fs_cold | 1.4 | 27 | 0.342 | 0.192 | 0.426 | -0.035 | 71.8 | 52.9k | 68.3 | 19.6 | 56.5 | 0.37 | 24.3 |
-| fs_cold | 1.4 | 125 | 0.476 | 0.127 | 0.676 | -0.053 | 69.3 | 63.0k | 68.0 | 18.6 | 57.4 | 0.35 | 22.3 |
-| ss_lowres_cold | 1.4 | -40 | 0.196 | 0.234 | 0.181 | -0.070 | 72.2 | 54.6k | 62.0 | 21.0 | 52.5 | 0.59 | 30.4 |
-| ss_lowres_cold | 1.4 | 27 | 0.285 | 0.195 | 0.364 | -0.040 | 72.6 | 62.9k | 62.3 | 19.9 | 57.8 | 0.39 | 25.8 |
-| ss_lowres_cold | 1.4 | 125 | 0.415 | 0.129 | 0.614 | -0.055 | 67.1 | 74.3k | 62.0 | 19.0 | 59.2 | 0.33 | 22.5 |
-| ff_highres_hot | 1.4 | -40 | 0.231 | 0.266 | 0.186 | -0.058 | 69.2 | 37.5k | 73.9 | 20.4 | 51.4 | 0.56 | 97.5 |
-| ff_highres_hot | 1.4 | 27 | 0.325 | 0.229 | 0.368 | -0.029 | 70.7 | 46.0k | 73.6 | 19.3 | 54.6 | 0.37 | 60.2 |
-| ff_highres_hot | 1.4 | 125 | 0.461 | 0.165 | 0.618 | -0.038 | 75.1 | 57.2k | 72.6 | 18.4 | 56.0 | 0.33 | 32.4 |
+| tt | 1.8 | -40 | 0.615 | 0.246 | 0.592 | 0.092 | 53.0 | 61.0k | 68.8 | 20.5 | 53.4 | 1.42 | 49.6 |
+| tt | 1.8 | 27 | 0.707 | 0.208 | 0.774 | 0.086 | 56.6 | 70.5k | 68.1 | 19.5 | 54.6 | 1.10 | 33.3 |
+| tt | 1.8 | 125 | 0.840 | 0.142 | 1.023 | 0.050 | 59.1 | 81.9k | 66.8 | 18.6 | 55.2 | 0.96 | 27.4 |
+| ss_cold | 1.4 | -40 | 0.204 | 0.236 | 0.186 | -0.029 | 60.0 | 51.8k | 70.4 | 20.7 | 50.7 | 1.37 | 54.0 |
+| ss_cold | 1.4 | 27 | 0.296 | 0.198 | 0.369 | -0.008 | 63.3 | 61.4k | 70.0 | 19.6 | 53.7 | 1.04 | 48.8 |
+| ss_cold | 1.4 | 125 | 0.429 | 0.133 | 0.619 | -0.037 | 66.2 | 74.8k | 68.1 | 18.7 | 54.9 | 0.87 | 43.3 |
+| ff_hot | 1.95 | -40 | 0.775 | 0.255 | 0.745 | 0.149 | 50.8 | 69.1k | 67.1 | 20.4 | 53.9 | 1.48 | 39.4 |
+| ff_hot | 1.95 | 27 | 0.867 | 0.217 | 0.927 | 0.135 | 54.3 | 77.0k | 66.8 | 19.5 | 54.8 | 1.16 | 32.3 |
+| ff_hot | 1.95 | 125 | 1.001 | 0.152 | 1.176 | 0.106 | 55.2 | 88.7k | 65.4 | 18.6 | 54.6 | 1.06 | 28.0 |
+| sf_hot | 1.4 | -40 | 0.178 | 0.268 | 0.126 | -0.042 | 56.8 | 51.2k | 70.7 | 20.7 | 46.1 | 1.53 | 67.6 |
+| sf_hot | 1.4 | 27 | 0.269 | 0.230 | 0.309 | -0.005 | 63.3 | 61.9k | 69.9 | 19.6 | 53.4 | 1.08 | 54.7 |
+| sf_hot | 1.4 | 125 | 0.402 | 0.164 | 0.560 | -0.016 | 68.0 | 77.0k | 67.8 | 18.7 | 54.9 | 0.94 | 44.9 |
+| fs_cold | 1.4 | -40 | 0.250 | 0.227 | 0.246 | -0.011 | 59.4 | 52.8k | 70.3 | 20.6 | 51.9 | 1.41 | 47.3 |
+| fs_cold | 1.4 | 27 | 0.342 | 0.189 | 0.429 | 0.005 | 61.7 | 62.6k | 69.9 | 19.6 | 53.8 | 1.12 | 42.8 |
+| fs_cold | 1.4 | 125 | 0.476 | 0.124 | 0.679 | -0.030 | 63.0 | 75.3k | 68.3 | 18.7 | 54.6 | 0.98 | 38.8 |
+| ss_lowres_cold | 1.4 | -40 | 0.196 | 0.232 | 0.182 | -0.035 | 61.0 | 61.2k | 64.5 | 21.0 | 51.5 | 1.28 | 55.8 |
+| ss_lowres_cold | 1.4 | 27 | 0.285 | 0.193 | 0.365 | -0.013 | 64.1 | 70.6k | 64.6 | 19.9 | 55.1 | 0.96 | 48.2 |
+| ss_lowres_cold | 1.4 | 125 | 0.415 | 0.127 | 0.616 | -0.043 | 63.7 | 84.3k | 63.4 | 19.0 | 56.5 | 0.79 | 41.7 |
+| ff_highres_hot | 1.4 | -40 | 0.231 | 0.263 | 0.188 | -0.007 | 57.9 | 45.1k | 76.0 | 20.4 | 49.8 | 1.58 | 51.8 |
+| ff_highres_hot | 1.4 | 27 | 0.325 | 0.226 | 0.371 | 0.014 | 60.1 | 49.7k | 77.1 | 19.3 | 51.2 | 1.24 | 42.6 |
+| ff_highres_hot | 1.4 | 125 | 0.461 | 0.161 | 0.621 | -0.003 | 65.9 | 70.8k | 71.5 | 18.4 | 53.3 | 1.19 | 39.7 |
 
-Over all 63 conditions of the AC rows (every corner, -40, 27 and 125 °C, and 1.4, 1.8 and 1.95 V) the same run gives a phase margin of 61.7 to 73.9° (least at ss_lowres_cold, -40 °C, 1.95 V), a loop gain at 10 Hz of 63.3 to 76.2 dB (least at sf_hot, -40 °C, 1.4 V), a unity-gain frequency of 37.3 to 74.3 kHz and a PSRR at 1 kHz of 44.7 to 60.5 dB. Forty mismatch samples at tt give an input offset σ of 0.620 mV against the 0.7 mV allocation, and they also print a phase margin of 67.4 to 69.1° and a settling time of 43.8 to 48.7 µs, which no row judges. Every row holds, the phase margin by 1.7° and the settling by 2.5 µs at their worst.
+Over all 63 conditions (every corner, -40, 27 and 125 °C, and 1.4, 1.8 and 1.95 V) the same run gives a phase margin of 62.7 to 77.1° (least at ss_lowres_cold, -40 °C, 1.95 V), a loop gain at 10 Hz of 50.2 to 68.0 dB (least at ff_highres_hot, -40 °C, 1.95 V), a unity-gain frequency of 45.1 to 88.7 kHz, a PSRR at 1 kHz of 46.1 to 56.9 dB and a settling time of 25.8 to 67.6 µs (slowest at sf_hot, -40 °C, 1.4 V). The input difference lies between -0.043 and +0.166 mV. Forty mismatch samples at tt give an input offset σ of 0.489 mV against the 0.7 mV allocation. The line regulation is 0.79 to 1.58 mV/V over the 21 conditions of the line bench (largest at ff_highres_hot, -40 °C). Every row holds. The phase margin has the least in hand (2.7°), then the tail's voltage (0.121 V against 0.1 V, at fs_cold, 125 °C, 1.95 V) and the line regulation (1.58 against 2 mV/V).
 
-Those runs also settle where no row looks. At ff_highres_hot and -40 °C, `vref` takes 113.2 µs at 1.8 V and 110.8 µs at 1.95 V to enter its band, because the settling row runs only at each corner's own supply (1.4 V there). The start-up circuit must cover that case, as the plan already expects of 1.95 V and -40 °C.
+The line regulation is 1.9 to 3.6 times what the layout without the floor and the start-up gave at the same conditions (0.32 to 0.82 mV/V in the signoff run of 2026-12-25), and the input difference now moves with the supply. In the loop bench's operating points at tt and 27 °C it goes from 0.000 mV at 1.4 V to 0.120 mV at 1.95 V, while `vref` rises by 0.61 mV. We have not traced the cause. The floor's current, which depends on `vdd`, is a candidate.
+
+That run predates two late changes to the benches. Its loop bench read the PSRR from the full AC sweep rather than the three-point run, and its 40 mismatch samples ran the loop bench (their folders lie under `spec/opamp_loop/`, and `benches/opamp_mismatch.sp` is not among the run's inputs). Both take the same operating point, and 1 kHz is a point of both AC runs, so these figures should not move, but they have not been rerun with the final decks. The start-up's rows and the rows with the card's TC are in [the start-up's document](startup.md).
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 55358 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
-| Wiring capacitance | 2057.3 fF | the same run |
+| Area | 59788 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
+| Wiring capacitance | 2204.7 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
-| Centroid offsets of every ratioed group | 0.000 nm | `make check-centroid`, 2026-12-25 |
+| Centroid offsets of every ratioed group | 0.000 nm | `checks/centroid.py` on the op-amp's cells as `make check-centroid` runs it, on the build of 2026-12-26 |
 | Inputs shorted by one met3 shape (`tests/faults/opamp_inputs_shorted.patch`) | LVS fails, "the ports inp and inn are shorted" | the fault entry of the same run |

@@ -26,9 +26,9 @@ vpull_d1 xop.d1 pull_d1 0
 
 .options gmin=1e-12 reltol=1e-6
 .control
-* Every operating point comes from a 300 us transient from zero alone (plan, section Operating
-* point): a lone op lands on false points in this block (design review S6 and S7).
-optran 0 0 0 2u 300u 0
+* A plain op. With dt_startup in the deck the block has no DC state without current, and op
+* lands on the point of the 300 us transient from zero (design review U1). The cold-start bench
+* holds the two against each other at its 63 conditions.
 
 * block operating_point
 op

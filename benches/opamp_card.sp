@@ -52,6 +52,7 @@ let vref = v(vref)
 print gate_v tail_v pair_v offset_mv vref
 let vref_dc = v(vref)
 let supply = v(vdd)
+set op_plot = $curplot
 set vref_dc = "$&vref_dc"
 set supply = "$&supply"
 * end block operating_point

@@ -40,19 +40,18 @@ let vref = v(vref)
 print gate_v tail_v pair_v offset_mv vref
 let vref_dc = v(vref)
 let supply = v(vdd)
+set op_plot = $curplot
 set vref_dc = "$&vref_dc"
 set supply = "$&supply"
 * end block operating_point
 
 * block line_regulation
 * peak-to-peak of vref from 1.4 to 1.95 V over 0.55 V, and the largest input difference
-* Each point of the sweep starts from the one before, the first from the operating point. Direct
-* iteration failed at every point of our runs on this block, so each point is in fact a 300 us
-* transient operating point begun from there. At ss_cold and ss_lowres_cold, -40, 27 and 125 C,
-* the sweep gave the vref of separate transient operating points at 1.4, 1.6, 1.8 and 1.95 V
-* within 1 nV. A sweep would carry a dead state across the whole range, so its vref at the
-* corner's own supply must lie within 10 uV of the operating point's, and a larger move is printed
-* as a line regulation of 1000.
+* Each point of the sweep starts from the one before, the first from the operating point. A sweep
+* would carry a dead state across the whole range, so its vref at the corner's own supply must lie
+* within 10 uV of the plain op's at that supply, and a larger move is printed as a line regulation
+* of 1000. The op's vref is read from its own plot, because the string $vref_dc holds six digits
+* only, which rounds by up to 5 uV.
 dc vsupply 1.4 1.95 0.05
 let sweep_vref = v(vref)
 let sweep_supply = v(vdd)
@@ -61,7 +60,7 @@ let index = maximum(vector(length(sweep_supply))*matched)
 if maximum(matched) eq 0
   let line_moved_uv = 1e6
 else
-  let line_moved_uv = abs(sweep_vref[index] - $vref_dc)*1e6
+  let line_moved_uv = abs(sweep_vref[index] - {$op_plot}.vref_dc)*1e6
 end
 let line_reg_mv_per_v = (maximum(sweep_vref) - minimum(sweep_vref))/0.55*1000
 if line_moved_uv gt 10

@@ -1,7 +1,7 @@
 Op-amp loop bench: dt_opamp closed around the core of the reference
 
-* supply: vsupply sets the DC level and carries the AC of the PSRR run
-vsupply vdd 0 dc {vdd} ac 0
+* supply
+vsupply vdd 0 dc {vdd}
 
 * op-amp: vb on the non-inverting input (M1, diode side), va on the inverting one
 xop vdd 0 vb va gl dt_opamp
@@ -44,6 +44,7 @@ let vref = v(vref)
 print gate_v tail_v pair_v offset_mv vref
 let vref_dc = v(vref)
 let supply = v(vdd)
+set op_plot = $curplot
 set vref_dc = "$&vref_dc"
 set supply = "$&supply"
 * end block operating_point
@@ -80,15 +81,5 @@ meas ac phase_margin_deg find margin when magnitude=0
 print loop_gain_db unity_hz phase_margin_deg
 alter iinj ac = 0
 * end block loop_gain
-
-* block psrr
-* only the figure at 1 kHz is read, so three points around it do
-alter vsupply ac = 1
-ac lin 3 900 1.1k
-let rejection = -db(v(vref))
-meas ac psrr_1k_db find rejection at=1k
-print psrr_1k_db
-alter vsupply ac = 0
-* end block psrr
 .endc
 .end

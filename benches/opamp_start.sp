@@ -44,6 +44,7 @@ let vref = v(vref)
 print gate_v tail_v pair_v offset_mv vref
 let vref_dc = v(vref)
 let supply = v(vdd)
+set op_plot = $curplot
 set vref_dc = "$&vref_dc"
 set supply = "$&supply"
 * end block operating_point
@@ -75,6 +76,15 @@ else
 end
 print settle_us
 * end block settling
+
+* block agreement
+* the plain op against the mean of vref over the last 20 us of the cold start
+* The op's vref is read from its own plot, because the string $vref_dc holds six digits only,
+* which rounds by up to 5 uV.
+meas tran vref_end avg v(vref) from=280u to=300u
+let op_agreement_uv = abs(vref_end - {$op_plot}.vref_dc)*1e6
+print op_agreement_uv
+* end block agreement
 
 * block startup
 * fire time: the summed pull first reaches 100 nA, interpolated from the sample before

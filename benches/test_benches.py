@@ -397,19 +397,19 @@ class MirrorBench(unittest.TestCase):
 BLOCK_FIGURES = {
     "operating_point": ["gate_v", "tail_v", "pair_v", "offset_mv", "vref"],
     "loop_gain": ["loop_gain_db", "unity_hz", "phase_margin_deg", "gate_bus_pf"],
-    "psrr": ["psrr_1k_db"],
     "line_regulation": ["line_moved_uv", "line_reg_mv_per_v", "line_offset_mv"],
     "settling": ["settle_us"],
+    "agreement": ["op_agreement_uv"],
     "startup": ["startup_fire_us", "startup_idd_na", "startup_leak_na"],
     "crossings": ["crossings_down", "crossings_up", "crossing_down_v", "crossing_up_v"],
 }
 
 # every op-amp bench, with the blocks that it runs
 BENCH_BLOCKS = {
-    LOOP_DECK: ["operating_point", "loop_gain", "psrr"],
+    LOOP_DECK: ["operating_point", "loop_gain"],
     MISMATCH_DECK: ["operating_point"],
     LINE_DECK: ["operating_point", "line_regulation"],
-    START_DECK: ["operating_point", "settling", "startup"],
+    START_DECK: ["operating_point", "settling", "agreement", "startup"],
     CARD_DECK: ["operating_point", "loop_gain", "settling"],
     CROSSING_DECK: ["crossings"],
 }
@@ -628,7 +628,7 @@ class LoopBench(unittest.TestCase):
         return (low is None or value >= low) and (high is None or value <= high)
 
     def test_every_limited_figure_has_its_row(self):
-        limited = {"gate_v", "tail_v", "pair_v", "offset_mv", "loop_gain_db", "phase_margin_deg"}
+        limited = {"gate_v", "tail_v", "pair_v", "offset_mv", "vref", "loop_gain_db", "phase_margin_deg"}
         self.assertEqual(limited - set(self.rows), set())
 
     # operating point
@@ -644,7 +644,7 @@ class LoopBench(unittest.TestCase):
 
     def test_operating_point_just_past_each_row(self):
         cases = {"op_gate_low": "gate_v", "op_tail_low": "tail_v", "op_pair_low": "pair_v",
-                 "op_offset_high": "offset_mv", "op_offset_low": "offset_mv"}
+                 "op_offset_high": "offset_mv", "op_offset_low": "offset_mv", "op_vref_low": "vref", "op_vref_high": "vref"}
         for case, past in cases.items():
             with self.subTest(case=case):
                 figures = run_loop_case(case)
@@ -719,21 +719,6 @@ class LoopBench(unittest.TestCase):
         self.assertAlmostEqual(figures["phase_margin_deg"], negative["phase_margin_deg"] - 180, delta=0.1)
         self.assertFalse(self.holds("phase_margin_deg", figures["phase_margin_deg"]), figures)
 
-    # supply rejection
-
-    def test_psrr_through_a_pole(self):
-        params = case_params("psrr_rc")
-
-        def rejection(frequency):
-            return -20 * math.log10(params["fraction"] / abs(1 + 2j * math.pi * frequency * params["rref"] * params["cref"]))
-
-        self.assertGreater(rejection(1e3) - rejection(10), 3)
-        figures = run_loop_case("psrr_rc")
-        self.assertAlmostEqual(figures["psrr_1k_db"], rejection(1e3), delta=1e-3)
-
-    def test_psrr_without_vref_fails(self):
-        with self.assertRaises(BenchFailed):
-            run_loop_case("psrr_missing_vref")
 
 class LineBench(unittest.TestCase):
 
@@ -746,7 +731,7 @@ class LineBench(unittest.TestCase):
         return (low is None or value >= low) and (high is None or value <= high)
 
     def test_every_limited_figure_has_its_row(self):
-        self.assertEqual({"line_reg_mv_per_v", "line_offset_mv"} - set(self.rows), set())
+        self.assertEqual({"line_reg_mv_per_v", "line_offset_mv", "vref"} - set(self.rows), set())
 
     def check_line(self, case):
         figures = run_case(LINE_DECK, case)
@@ -795,14 +780,25 @@ class LineBench(unittest.TestCase):
         self.assertLess(figures["line_moved_uv"], 1e-3)
 
     def test_sweep_moved_from_the_operating_point(self):
-        # vref_dc is set 10.5 uV and 9.5 uV away from the flat vref of 1.2 V
-        past = run_case(LINE_DECK, "line_moved_just_past")
-        inside = run_case(LINE_DECK, "line_moved_just_inside")
-        self.assertAlmostEqual(past["line_moved_uv"], 10.5, delta=1e-3)
-        self.assertAlmostEqual(inside["line_moved_uv"], 9.5, delta=1e-3)
-        self.assertEqual(past["line_reg_mv_per_v"], 1000)
-        self.assertEqual(inside["line_reg_mv_per_v"], 0)
-        self.assertFalse(self.holds("line_reg_mv_per_v", past["line_reg_mv_per_v"]))
+        # vref_dc is set 10.5 uV and 9.5 uV away from the flat vref of 1.2 V, on either side
+        for side in ("", "_above"):
+            with self.subTest(side=side):
+                past = run_case(LINE_DECK, f"line_moved_just_past{side}")
+                self.assertAlmostEqual(past["line_moved_uv"], 10.5, delta=1e-3)
+                self.assertEqual(past["line_reg_mv_per_v"], 1000)
+                self.assertFalse(self.holds("line_reg_mv_per_v", past["line_reg_mv_per_v"]))
+        for side in ("", "_below"):
+            with self.subTest(side=side):
+                inside = run_case(LINE_DECK, f"line_moved_just_inside{side}")
+                self.assertAlmostEqual(inside["line_moved_uv"], 9.5, delta=1e-3)
+                self.assertEqual(inside["line_reg_mv_per_v"], 0)
+
+    def test_sweep_guard_reads_every_digit_of_the_operating_point(self):
+        # The op's vref reaches the guard as a vector. Its string form holds six digits, 1.20001,
+        # which would put the sweep 0.5 uV from it rather than 10.5 uV.
+        text = case_text(LINE_DECK, "line_moved_just_past")
+        self.assertIn('set vref_dc = "1.2000105"', text)
+        self.assertIn("{$op_plot}.vref_dc", bench_block(LINE_DECK.read_text(), "line_regulation"))
 
     def test_supply_off_the_sweep_fails_its_row(self):
         figures = run_case(LINE_DECK, "line_supply_off_grid")
@@ -810,17 +806,20 @@ class LineBench(unittest.TestCase):
         self.assertFalse(self.holds("line_reg_mv_per_v", figures["line_reg_mv_per_v"]))
 
     def test_dead_sweep_fails_its_row(self):
-        for case in ("line_dead_sweep", "line_start_up_above_1v6"):
-            with self.subTest(case=case):
-                figures = run_case(LINE_DECK, case)
-                # the whole vref of 1.2004 V at 1.8 V, lost
-                self.assertAlmostEqual(figures["line_moved_uv"], 1.2004e6, delta=1)
-                self.assertFalse(self.holds("line_reg_mv_per_v", figures["line_reg_mv_per_v"]))
+        figures = run_case(LINE_DECK, "line_dead_sweep")
+        # the whole vref of 1.2004 V at 1.8 V, lost
+        self.assertAlmostEqual(figures["line_moved_uv"], 1.2004e6, delta=1)
+        self.assertFalse(self.holds("line_reg_mv_per_v", figures["line_reg_mv_per_v"]))
+
+    def test_dead_operating_point_fails_its_row(self):
+        # A plain op lands on this stand-in's dead state, and the sweep carries it from there, so
+        # the sweep agrees with the op and only the op's own vref can fail.
+        figures = run_case(LINE_DECK, "line_start_up_above_1v6")
+        self.assertEqual(figures["vref"], 0)
+        self.assertTrue(self.holds("line_reg_mv_per_v", figures["line_reg_mv_per_v"]))
+        self.assertFalse(self.holds("vref", figures["vref"]))
 
     def test_sweep_points_start_from_zero(self):
-        text = case_text(LINE_DECK, "line_start_up_above_1v6")
-        self.assertIn(re.search(r"(?m)^optran .*\n", text)[0], LINE_DECK.read_text())
-
         # From zero, the step of vdd through ckick lifts vref, which holds only if it passes the threshold.
         params = case_params("line_start_up_above_1v6", LINE_DECK)
         share = params["ckick"] / (params["ckick"] + params["cref"])
@@ -848,6 +847,9 @@ class StartBench(unittest.TestCase):
     def test_every_row_on_its_figure(self):
         self.assertEqual({name: figure for name, (figure, _, _) in self.rows.items()}, {
             "opamp_settling": "settle_us",
+            "opamp_settling_corner": "settle_us",
+            "opamp_op_agreement": "op_agreement_uv",
+            "opamp_vref_op": "vref",
             "startup_fire": "startup_fire_us",
             "startup_idd": "startup_idd_na",
             "startup_idd_tt": "startup_idd_na",
@@ -916,6 +918,37 @@ class StartBench(unittest.TestCase):
         for case in ("settle_missing_vref_dc", "settle_missing_supply"):
             with self.subTest(case=case), self.assertRaises(BenchFailed):
                 run_case(START_DECK, case)
+
+    # operating point against the end of the cold start
+
+    def test_agreement_around_its_row_in_both_signs(self):
+        for case, past in (("agreement_past_high", True), ("agreement_past_low", True),
+                           ("agreement_inside_high", False), ("agreement_inside_low", False)):
+            with self.subTest(case=case):
+                points = pwl_points(case, "vvref")
+                expected = abs(pwl_mean(points, 280e-6, 300e-6) - pwl_at(points, 0)) * 1e6
+                agreement = run_case(START_DECK, case)["op_agreement_uv"]
+                self.assertAlmostEqual(agreement, expected, delta=1e-3)
+                self.assertAlmostEqual(expected, 20.5 if past else 19.5, delta=1e-6)
+                self.assertEqual(self.holds("opamp_op_agreement", agreement), not past)
+
+    def test_agreement_reads_every_digit_of_the_operating_point(self):
+        # 20.4 uV, which the six digits of the string $vref_dc would round to 20.0 uV and pass
+        agreement = run_case(START_DECK, "agreement_op_digits")["op_agreement_uv"]
+        self.assertAlmostEqual(agreement, 20.4, delta=1e-3)
+        self.assertFalse(self.holds("opamp_op_agreement", agreement))
+
+    def test_agreement_without_the_operating_point_fails(self):
+        with self.assertRaises(BenchFailed):
+            run_case(START_DECK, "agreement_missing_op_vref")
+
+    def test_operating_vref_around_its_band(self):
+        for case, level, inside in (("vref_op_below", 0.5499, False), ("vref_op_low_inside", 0.5501, True),
+                                    ("vref_op_high_inside", 0.6299, True), ("vref_op_above", 0.6301, False)):
+            with self.subTest(case=case):
+                vref = run_case(START_DECK, case)["vref"]
+                self.assertAlmostEqual(vref, level, delta=1e-9)
+                self.assertEqual(self.holds("opamp_vref_op", vref), inside)
 
     # fire time
 

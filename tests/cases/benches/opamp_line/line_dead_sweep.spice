@@ -16,6 +16,8 @@ vvb vb va 0
 * The sweep's first point starts from zero, where vref = 0 is a solution, and each later one from the point before.
 .control
 set vref_dc = 1.2004
+let vref_dc = 1.2004
+set op_plot = $curplot
 set supply = 1.8
 * bench block line_regulation
 .endc

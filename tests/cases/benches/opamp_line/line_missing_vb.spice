@@ -15,6 +15,8 @@ bvb vp va v = ({offset_low_mv} + ({offset_high_mv} - {offset_low_mv})*(v(vdd) - 
 
 .control
 set vref_dc = 1.1995
+let vref_dc = 1.1995
+set op_plot = $curplot
 set supply = 1.8
 * bench block line_regulation
 .endc

@@ -14,6 +14,8 @@ bvb vb va v = ({offset_low_mv} + ({offset_high_mv} - {offset_low_mv})*(v(vdd) - 
 
 .control
 set vref_dc = "1.2000105"
+let vref_dc = 1.2000105
+set op_plot = $curplot
 set supply = 1.8
 * bench block line_regulation
 .endc

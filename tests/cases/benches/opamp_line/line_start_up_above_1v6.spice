@@ -24,7 +24,6 @@ vgate out vss 0.62
 .ends dt_opamp
 
 .control
-optran 0 0 0 2u 300u 0
 * bench block operating_point
 * bench block line_regulation
 .endc

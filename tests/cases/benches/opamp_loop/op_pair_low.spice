@@ -3,7 +3,7 @@
 .param tail_v=0.35
 .param pair_v=0.0999
 .param offset_mv=0.05
-.param vref=1.2
+.param vref=0.59
 vsupply vdd ramp dc 1.8 ac 0
 vramp ramp 0 dc 0 pwl(0 0 1 0)
 vinj gbus gl dc 0 ac 0

@@ -1,0 +1,18 @@
+* operating vref just inside its band at the top
+vsupply vdd ramp dc 1.8 ac 0
+vramp ramp 0 dc 0 pwl(0 0 1 0)
+vva va 0 0.6
+vvb vb va 0.05m
+vvref vref 0 0.6299
+xop vdd 0 vb va gl dt_opamp
+
+.subckt dt_opamp vdd vss inp inn out
+vtail tail vss 0.35
+vpair x tail 0.45
+vgate out vss 0.62
+.ends dt_opamp
+
+.control
+* bench block operating_point
+.endc
+.end

@@ -915,7 +915,7 @@ class StartBench(unittest.TestCase):
         self.assertAlmostEqual(figures["settle_us"], entry * 1e6, delta=0.05)
 
     def test_settling_without_its_variables_fails(self):
-        for case in ("settle_missing_vref_dc", "settle_missing_supply"):
+        for case in ("settle_missing_vref_dc", "settle_missing_supply", "settle_missing_vref"):
             with self.subTest(case=case), self.assertRaises(BenchFailed):
                 run_case(START_DECK, case)
 

@@ -33,8 +33,11 @@ pub fn opamp_bias() -> MirrorParams<'static> {
 /// gives `x`, M5 copies the load current into the 1:2 mirror M6 and M7, and M7 pulls the gate
 /// line `out` down against the half-size diode M8. The tail and its bias diode are fed from the
 /// gate line through a half-unit copy, and dt_opamp_floor adds about 0.1 uA into the diode, so the
-/// tail keeps some current when the gate line rises. The compensation capacitor runs from `x` through Rz to
-/// `vdd` and sits at the end of the row rather than over the devices, because capm may not
+/// tail keeps some current when the gate line rises. The compensation capacitor runs from `x` to
+/// `xz`, and Rz from `xz` to `vdd`. Rz sits on the supply's side so that its segments are held to
+/// `vdd` at DC. On the side of `x`, a high-impedance node, Newton steps of a plain op drove them far
+/// enough to overflow the kit's res_xhigh_po body model, which ngspice reports as an error. The
+/// capacitor sits at the end of the row rather than over the devices, because capm may not
 /// straddle the edges of wells, diffusion, poly, li1 or met1 below it (capm.10).
 pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
     let mut cell = Cell::new("dt_opamp", &OPAMP_PORTS);
@@ -49,8 +52,8 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
         Part { cell: "dt_opamp_sink", name: "sink", connections: vec![("vss", "vss"), ("gate", "n6"), ("out", "out")] },
         Part { cell: "dt_opamp_bias", name: "bias", connections: vec![("vdd", "vdd"), ("gate", "out"), ("nbias", "nbias")] },
         Part { cell: "dt_opamp_floor", name: "floor", connections: vec![("vdd", "vdd"), ("vss", "vss"), ("floor", "nbias")] },
-        Part { cell: "dt_opamp_zero", name: "zero", connections: vec![("rz_a", "x"), ("rz_b", "xz"), ("vss", "vss")] },
-        Part { cell: "dt_mim_cap", name: "cc", connections: vec![("top", "xz"), ("bottom", "vdd")] },
+        Part { cell: "dt_opamp_zero", name: "zero", connections: vec![("rz_a", "xz"), ("rz_b", "vdd"), ("vss", "vss")] },
+        Part { cell: "dt_mim_cap", name: "cc", connections: vec![("top", "xz"), ("bottom", "x")] },
     ];
     let routed = place_row(&mut cell, library, &parts)?;
 

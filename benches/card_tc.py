@@ -18,11 +18,10 @@ HEADER_PARAM = re.compile(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)[ \t]*$")
 CARD_TEMP = 25.0
 TC2 = 2.7e-6
 
-# ngspice lines that make a run worthless, as signoff counts them
-ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                        r"Unable to open input file|^Too (few|many) parameters for subcircuit|^Warning from checkvalid|"
-                        r"^Warning: (upper|lower) limit|^Warning : IC on non-existent node", re.M)
+# figures as ngspice's print gives them, and the deck's print lines
+FIGURE_LINE = re.compile(r"(?m)^(\w+) = (.*?)[ \t]*$")
+PRINT_LINE = re.compile(r"(?mi)^[ \t]*print[ \t]+(.*?)[ \t]*$")
+NAME = re.compile(r"\w+")
 
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
@@ -66,6 +65,38 @@ def only_one(pattern, text, what):
     if len(found) != 1:
         raise CardFailed(f"{len(found)} {what}, not exactly one")
     return found[0]
+
+
+def deck_figures(body):
+    """The names that the deck's print lines print."""
+    names = []
+    for line in PRINT_LINE.findall(body):
+        for name in line.split():
+            if not NAME.fullmatch(name):
+                raise CardFailed(f"the deck prints {name!r}, which is no figure's name")
+            names.append(name.lower())
+    if not names:
+        raise CardFailed("the deck prints no figures")
+    return names
+
+
+def check_figures(log, names):
+    """Each of the deck's figures must be in the log, and every value printed under it a finite number."""
+    printed = set()
+    for name, text in FIGURE_LINE.findall(log):
+        name = name.lower()
+        if name not in names:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise CardFailed(f"{name} = {text} is no number") from None
+        if not math.isfinite(value):
+            raise CardFailed(f"{name} = {text} is no finite number")
+        printed.add(name)
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise CardFailed(f"ngspice printed no {', '.join(missing)}")
 
 
 def temperature():
@@ -120,6 +151,7 @@ def run(deck_path):
 
     # title, the scaled header, the cells, and the deck without its own title
     body = Path(deck_path).read_text().split("\n", 1)[1]
+    names = deck_figures(body)
     deck = folder / "run.sp"
     deck.write_text(f"* {Path(deck_path).stem} with the card's TC at {temp:g} C\n{header}\n.include {netlist}\n{body}")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
@@ -129,9 +161,10 @@ def run(deck_path):
     print(f"card_sheet_ohm = {sheet!r}")
     print(f"card_factor = {scale!r}")
 
-    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(log)]
-    if done.returncode != 0 or errors:
-        raise CardFailed(f"ngspice exit code {done.returncode}, {errors[:3]}; see {folder / 'run.log'}")
+    # ngspice's own errors void the run in signoff, which reads this log.
+    if done.returncode != 0:
+        raise CardFailed(f"ngspice exit code {done.returncode}; see {folder / 'run.log'}")
+    check_figures(log, names)
 
 
 def main():

@@ -35,26 +35,68 @@ vpull_d1 xop.d1 pull_d1 0
 * false point later in a sweep that changed the sign would show as an extra crossing.
 
 * block crossings
-* bus from vdd down to 0 V, then back up from where the first sweep ended, in 20 mV steps
-* With the loop open, each bus voltage has a state of its own, so a DC sweep is right here. Each
-* point starts from the one before, and the two directions can differ where the block has more
-* than one state. Two crossings closer than one step would be missed.
+* The bus is swept from vdd down to 0 V and back up, and each direction counts the sign changes of
+* v(gl) - v(gbus). A coarse sweep of about 100 mV steps spans the bus, and every coarse step whose
+* ends differ in sign (or where one end is exactly zero) is swept again at a fifth of that step, so
+* the count runs over steps of at most 20 mV wherever the sign changes. Two crossings inside one
+* coarse step that leaves the sign as it was are missed.
 let supply = @vsupply[dc]
-dc vbus $&supply 0 -20m
-set down_plot = $curplot
-dc vbus 0 $&supply 20m
-set up_plot = $curplot
-
-* sign changes of v(gl) - v(gbus) in each sweep, and the bus voltage of the first one
-* A sample at exactly zero belongs to neither side, so a touch is no crossing. No crossing
-* gives a bus voltage of -1.
-setplot const
+let intervals = ceil(supply/0.1)
+let coarse = supply/intervals
+let fine = coarse/5
 let found = vector(2)
 let first_v = vector(2)
 let direction = 0
-foreach sweep $down_plot $up_plot
-  let difference = {$sweep}.gl - {$sweep}.gbus
-  let bus = {$sweep}.gbus
+foreach sense -1 1
+  let step = $sense*coarse
+  let start = supply*(1 - $sense)/2
+  let stop = supply - start + step/2
+  dc vbus $&start $&stop $&step
+  set coarse_plot = $curplot
+
+  * coarse points, with the fine ones between them where the sign changes
+  setplot new
+  set sweep_plot = $curplot
+  let length_max = 5*intervals + 1
+  let bus = vector(length_max)
+  let level = vector(length_max)
+  let points = length({$coarse_plot}.gbus)
+  let count = 0
+  let index = 0
+  while index lt points
+    let bus[count] = {$coarse_plot}.gbus[index]
+    let level[count] = {$coarse_plot}.gl[index]
+    let count = count + 1
+    if index lt points - 1
+      let here = {$coarse_plot}.gl[index] - {$coarse_plot}.gbus[index]
+      let next = {$coarse_plot}.gl[index + 1] - {$coarse_plot}.gbus[index + 1]
+      if (here gt 0) - (here lt 0) ne (next gt 0) - (next lt 0)
+        let fine_step = $sense*fine
+        let fine_start = {$coarse_plot}.gbus[index] + fine_step
+        let fine_stop = {$coarse_plot}.gbus[index + 1] - fine_step/2
+        dc vbus $&fine_start $&fine_stop $&fine_step
+        set fine_plot = $curplot
+        setplot $sweep_plot
+        let fine_points = length({$fine_plot}.gbus)
+        let inner = 0
+        while inner lt fine_points
+          let bus[count] = {$fine_plot}.gbus[inner]
+          let level[count] = {$fine_plot}.gl[inner]
+          let count = count + 1
+          let inner = inner + 1
+        end
+      end
+    end
+    let index = index + 1
+  end
+  let gbus = bus[0, count - 1]
+  let gl = level[0, count - 1]
+  setscale gbus
+
+  * sign changes of v(gl) - v(gbus), and the bus voltage of the first one
+  * A sample at exactly zero belongs to neither side, so a touch is no crossing. No crossing
+  * gives a bus voltage of -1.
+  let difference = gl - gbus
   let crossings = 0
   let first = -1
   let side = 0
@@ -67,7 +109,7 @@ foreach sweep $down_plot $up_plot
         if now ne side
           let crossings = crossings + 1
           if crossings eq 1
-            let first = bus[previous] + (bus[index] - bus[previous])*difference[previous]/(difference[previous] - difference[index])
+            let first = gbus[previous] + (gbus[index] - gbus[previous])*difference[previous]/(difference[previous] - difference[index])
           end
         end
       end
@@ -76,8 +118,16 @@ foreach sweep $down_plot $up_plot
     end
     let index = index + 1
   end
-  let found[direction] = crossings
-  let first_v[direction] = first
+
+  * curves for the start-up's document, left in the run's folder
+  if $sense lt 0
+    wrdata loop_down.txt gl gbus
+  else
+    wrdata loop_up.txt gl gbus
+  end
+  setplot const
+  let found[direction] = {$sweep_plot}.crossings
+  let first_v[direction] = {$sweep_plot}.first
   let direction = direction + 1
 end
 let crossings_down = found[0]
@@ -86,11 +136,5 @@ let crossing_down_v = first_v[0]
 let crossing_up_v = first_v[1]
 print crossings_down crossings_up crossing_down_v crossing_up_v
 * end block crossings
-
-* curves for the start-up's document, left in the run's folder
-setplot $down_plot
-wrdata loop_down.txt v(gl) v(gbus)
-setplot $up_plot
-wrdata loop_up.txt v(gl) v(gbus)
 .endc
 .end

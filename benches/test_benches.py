@@ -1,6 +1,7 @@
 """Bench decks run on stand-in cells whose answers are known."""
 
 import cmath
+import importlib.util
 import math
 import os
 import re
@@ -19,6 +20,7 @@ START_DECK = ROOT / "benches" / "opamp_start.sp"
 CARD_DECK = ROOT / "benches" / "opamp_card.sp"
 CROSSING_DECK = ROOT / "benches" / "startup_loop.sp"
 CARD_SCRIPT = ROOT / "benches" / "card_tc.py"
+LOOP_BREAK_SCRIPT = ROOT / "doc" / "figures" / "loop_break.py"
 CASES = ROOT / "tests" / "cases" / "benches"
 REFERENCE = ROOT / "signoff" / "reference.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -437,6 +439,11 @@ KNOWN_MISSES = {
         # at 1.4, 1.8 and 1.95 V are what hold starting.
         "test_sweep_points_start_from_zero",
     },
+    "CrossingBench": {
+        # The sweep steps by about 100 mV and goes finer only where a coarse step's ends differ in
+        # sign, so two crossings inside one coarse step are missed.
+        "test_two_crossings_inside_one_coarse_step",
+    },
 }
 
 
@@ -613,7 +620,12 @@ def run_card(case_header, deck, temp="-40", environment=None):
         environment = {key: value for key, value in environment.items() if value is not None}
         done = subprocess.run(["python3", str(CARD_SCRIPT), str(CASES / CARD_DECK.stem / deck)], capture_output=True,
                               text=True, env=environment, timeout=600)
-    figures = {name: float(value) for name, value in FIGURE_LINE.findall(done.stdout)}
+    figures = {}
+    for name, value in FIGURE_LINE.findall(done.stdout):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = math.nan
     return done.returncode, done.stdout + done.stderr, figures
 
 
@@ -1025,17 +1037,67 @@ class CrossingBench(unittest.TestCase):
                     self.assertEqual(self.holds(row, figures[names[direction]]), expected[direction] == 1)
 
     def test_sweeps_cover_the_bus_both_ways(self):
-        block = bench_block(CROSSING_DECK.read_text(), "crossings")
-        sweeps = re.findall(r"(?m)^dc vbus (\S+) (\S+) (\S+)$", block)
-        self.assertEqual([(start, stop) for start, stop, _ in sweeps], [("$&supply", "0"), ("0", "$&supply")])
-        steps = [float(step.replace("m", "e-3")) for _, _, step in sweeps]
-        self.assertEqual([step < 0 for step in steps], [True, False])
-        # 20 mV steps hold the bench's CPU time in the CI budget; finer steps cost proportionally more
-        self.assertLessEqual(max(map(abs, steps)), 20e-3)
+        # 1.8 V is 18 coarse steps of 100 mV, and 1.95 V is 20 of 97.5 mV
+        for case, supply, coarse in (("cross_one", 1.8, 0.1), ("cross_one_1v95", 1.95, 0.0975)):
+            _, curves = run_crossing_case(case)
+            for (points, start, stop) in ((curves[0], supply, 0.0), (curves[1], 0.0, supply)):
+                with self.subTest(case=case, start=start):
+                    buses = [bus for bus, _ in points]
+                    self.assertAlmostEqual(buses[0], start, delta=1e-9)
+                    self.assertAlmostEqual(buses[-1], stop, delta=1e-9)
+                    steps = [abs(after - before) for before, after in zip(buses, buses[1:])]
+                    self.assertTrue(all((after - before) * (stop - start) > 0 for before, after in zip(buses, buses[1:])))
+                    self.assertLessEqual(max(steps), coarse + 1e-9)
+                    # the coarse step across the crossing at 0.5023 V, in fifths
+                    low = math.floor(0.5023 / coarse) * coarse
+                    near = [abs(after - before) for before, after in zip(buses, buses[1:])
+                            if min(before, after) > low - 1e-9 and max(before, after) < low + coarse + 1e-9]
+                    self.assertEqual(len(near), 5)
+                    self.assertTrue(all(abs(step - coarse / 5) < 1e-9 for step in near))
+                    self.assertEqual(len(points), round(supply / coarse) + 5)
+
+    def test_two_crossings_in_neighbouring_coarse_steps(self):
+        # zero at 0.47 and 0.53 V, on either side of the coarse point at 0.5 V
+        figures = run_case(CROSSING_DECK, "cross_two_neighbouring_steps")
+        expected = {"crossings_down": 2, "crossings_up": 2, "crossing_down_v": 0.53, "crossing_up_v": 0.47}
+        for name, value in expected.items():
+            with self.subTest(figure=name):
+                self.assertAlmostEqual(figures[name], value, delta=1e-9)
+
+    def test_two_crossings_inside_one_coarse_step(self):
+        # zero at 0.435 and 0.465 V, both between the coarse points at 0.4 and 0.5 V
+        figures = run_case(CROSSING_DECK, "cross_two_one_step")
+        self.assertEqual((figures["crossings_down"], figures["crossings_up"]), (2, 2))
 
     def test_missing_output_fails(self):
         with self.assertRaises(BenchFailed):
             run_case(CROSSING_DECK, "cross_missing_gl")
+
+
+def run_crossing_case(case):
+    """The crossing block's figures of a case, and its two sweeps as the start-up document's picture reads them."""
+    text = re.sub(r"(?m)^\* bench block crossings\n", lambda _: bench_block(CROSSING_DECK.read_text(), "crossings"),
+                  case_text(CROSSING_DECK, case))
+    found = importlib.util.spec_from_file_location("loop_break", LOOP_BREAK_SCRIPT)
+    picture = importlib.util.module_from_spec(found)
+    found.loader.exec_module(picture)
+    with tempfile.TemporaryDirectory(prefix="crossing-run-") as folder:
+        Path(folder, ".spiceinit").write_text(SPICEINIT)
+        Path(folder, "run.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        log = done.stdout + done.stderr
+        errors = [match.group(0) for match in ERROR_LINE.finditer(log)]
+        if done.returncode != 0 or errors:
+            raise BenchFailed(f"ngspice exit code {done.returncode}, {errors[:3]}\n{log[-2000:]}")
+        curves = [picture.curve(Path(folder, name)) for name in ("loop_down.txt", "loop_up.txt")]
+    return read_figures(log, BLOCK_FIGURES["crossings"]), curves
+
+
+def card_module():
+    found = importlib.util.spec_from_file_location("card_tc", CARD_SCRIPT)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
 
 
 class CardScript(unittest.TestCase):
@@ -1094,6 +1156,34 @@ class CardScript(unittest.TestCase):
         code, log, _ = run_card("header_nom", "probe_error.sp")
         self.assertNotEqual(code, 0)
         self.assertIn("card_tc: ngspice", log)
+
+    def test_exit_code_fails(self):
+        code, log, figures = run_card("header_nom", "probe_exit_code.sp")
+        self.assertNotEqual(code, 0)
+        self.assertIn("card_tc: ngspice exit code 1", log)
+        # the figure itself was printed, so only the exit code failed it
+        self.assertIn("card_rs", figures)
+
+    def test_missing_figure_fails(self):
+        code, log, _ = run_card("header_nom", "probe_missing.sp")
+        self.assertNotEqual(code, 0)
+        self.assertIn("card_tc: ngspice printed no card_rs", log)
+
+    def test_figure_not_a_number_fails(self):
+        for deck, message in (("probe_infinite.sp", "card_rs = inf is no finite number"),
+                              ("probe_complex.sp", "card_rs = 0.0000000000e+00,4.8413995910e+01 is no number")):
+            with self.subTest(deck=deck):
+                code, log, _ = run_card("header_nom", deck)
+                self.assertNotEqual(code, 0)
+                self.assertIn(f"card_tc: {message}", log)
+
+    def test_figures_read_from_the_deck(self):
+        card = card_module()
+        body = CARD_DECK.read_text().split("\n", 1)[1]
+        self.assertEqual(sorted(card.deck_figures(body)), sorted(name for block in BENCH_BLOCKS[CARD_DECK] for name in BLOCK_FIGURES[block]))
+        for text, message in (("print v(gl)\n", "'v(gl)', which is no figure's name"), ("op\n", "prints no figures")):
+            with self.subTest(text=text), self.assertRaisesRegex(card.CardFailed, re.escape(message)):
+                card.deck_figures(text)
 
 
 class BenchDecks(unittest.TestCase):

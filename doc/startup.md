@@ -71,7 +71,9 @@ The start-up's supply pin and its three pull terminals are fed through 0 V sourc
 
 ngspice does not apply the model card's TC of res_xhigh_po, and a deck can't change the kit's sheet-resistance parameter after signoff's header has set it (a later `.param`, one right after the include, and `alterparam` were all ignored in our tries). `card_tc.py` therefore copies the header, replaces the include of the kit's resistor parameter file with a scaled copy written into the run's folder, and runs the deck on it. The factor is 1 + tc1 (T − 25) + tc2 (T − 25)² with the card's tc1 = −1.47e-3 − 5e-7 rs and tc2 = 2.7e-6, so 1.17 at −40 °C and 0.78 at 125 °C for rs = 2000 Ω/sq.
 
-The loop-break bench opens the gate line between the op-amp's output and the mirrors' bus, drives the bus from `vdd` down to 0 V and back up in 20 mV steps, and counts the sign changes of v(`gl`) − v(`gbus`) in each direction. It sets no `optran`, because with it every point whose direct iteration failed fell back to a 300 µs transient, about 570 s of CPU a run.
+The loop-break bench opens the gate line between the op-amp's output and the mirrors' bus, drives the bus from `vdd` down to 0 V and back up, and counts the sign changes of v(`gl`) − v(`gbus`) in each direction. It sets no `optran`, because with it every point whose direct iteration failed fell back to a 300 µs transient, about 570 s of CPU a run.
+
+Even without it, direct iteration fails at most points of the sweep on the extracted cells, also with itl2 at 500 or reltol at 1e-4, and each such point costs about 0.5 s of gmin stepping from scratch. The bench therefore sweeps the bus in `vdd`/n steps of at most 100 mV (97.5 mV at 1.95 V) and sweeps again at a fifth of that step inside every coarse step whose ends differ in sign, so the crossing is counted and placed on steps of at most 20 mV. Both directions use the same points. Two crossings inside one coarse step that leaves the sign as it was would be missed, which a 20 mV sweep would have caught down to 20 mV apart. At the 21 conditions this took 225 s of CPU against 655 s for the 20 mV sweep, with the same crossings to within 0.1 µV except at ff_hot, where the output jumps across one step and the crossing moves by up to 10 mV (`signoff sim signoff/reference.toml startup_loop`, 2026-12-26).
 
 ## Results
 

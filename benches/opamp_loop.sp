@@ -28,7 +28,11 @@ vpull_gate gl pull_gate 0
 vpull_x xop.x pull_x 0
 vpull_d1 xop.d1 pull_d1 0
 
-.options gmin=1e-12 reltol=1e-6
+* noopiter: direct iteration failed at every operating point and sweep point of our runs on this
+* block, and at one sweep point it first overflowed the body model of res_xhigh_po, an ngspice error
+* that voids the run (signoff run of 2026-12-26, opamp_line at fs_cold, -40 C). Gmin stepping from
+* the start avoids it.
+.options gmin=1e-12 reltol=1e-6 noopiter
 .control
 * A plain op. With dt_startup in the deck the block has no DC state without current, and op
 * lands on the point of the 300 us transient from zero (design review U1). The cold-start bench

@@ -277,7 +277,7 @@ Rz, the resistor in series with the op-amp's compensation capacitor: six segment
 
 | Port | Layer | Net |
 |---|---|---|
-| `rz_a`, `rz_b` | met2, above or below the ring | the two ends, `x` and the capacitor's top plate in `dt_opamp` |
+| `rz_a`, `rz_b` | met2, above or below the ring | the two ends, the capacitor's top plate `xz` and `vdd` in `dt_opamp` |
 | `vss` | met1, on the ring's left side | substrate, dummies and guard ring |
 
 | Figure | Value | Run |

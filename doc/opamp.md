@@ -14,7 +14,7 @@ The tail is biased from the gate line itself. A half-unit copy beside M8 drives 
 
 A tail biased this way has a weakness during start-up. When the gate line rises, the half-unit copy turns off and the tail starves, so `x` comes back only slowly. `dt_opamp_floor`, six long pfets in series from `vdd` into `nbias` with their gates on `vss`, adds about 0.1 µA to the tail diode, so the tail always keeps some current. The start-up circuit `dt_startup` pulls the gate line, `x` and `d1` down after power-up and lets go once the second stage runs, sensed on `n6`. It is described in [the start-up's document](startup.md).
 
-Cc, 16.7 pF of MIM capacitor (`dt_mim_cap`), runs from `x` through Rz, 178 kΩ of res_xhigh_po (`dt_opamp_zero`), to `vdd`. Cc makes `x` the loop's dominant pole, and Rz puts a zero near the gate line's own pole, which the mirror units' 20 pF of gates bring down to about 50 kHz. A capacitor from `x` to `vss` would cost about 40 dB of PSRR at 1 kHz (design review S5). The loop bench sets both sizes (section Compensation).
+Cc, 16.7 pF of MIM capacitor (`dt_mim_cap`), runs from `x` to `xz`, and Rz, 178 kΩ of res_xhigh_po (`dt_opamp_zero`), from `xz` to `vdd`. Cc makes `x` the loop's dominant pole, and Rz puts a zero near the gate line's own pole, which the mirror units' 20 pF of gates bring down to about 50 kHz. A capacitor from `x` to `vss` would cost about 40 dB of PSRR at 1 kHz (design review S5). The loop bench sets both sizes (section Compensation).
 
 ## Devices
 
@@ -27,8 +27,8 @@ Cc, 16.7 pF of MIM capacitor (`dt_mim_cap`), runs from `x` through Rz, 178 kΩ o
 | bias | half-unit copy from the gate line, and the NMOS diode it feeds | pfet W 30 µm, L 15 µm; nfet W 5 µm, L 4 µm | `dt_opamp_bias`, `dt_opamp_tail` |
 | tail | NMOS tail source | nfet, W 5 µm, L 4 µm | `dt_opamp_tail` |
 | floor | about 0.1 µA from `vdd` into the tail's diode, gates on `vss` | pfet, 6 in series, W 0.42 µm, L 15 µm each | `dt_opamp_floor` |
-| Cc | compensation from `x` to `vdd`, through Rz | cap_mim_m3_1, 16.7 pF in 10 plates | `dt_mim_cap` |
-| Rz | zero of the compensation, from `x` to Cc | res_xhigh_po, 6 segments of 1.41 µm by 20 µm, 178 kΩ | `dt_opamp_zero` |
+| Cc | compensation from `x` (bottom plate) to `xz` (top plate) | cap_mim_m3_1, 16.7 pF in 10 plates | `dt_mim_cap` |
+| Rz | zero of the compensation, from Cc's `xz` to `vdd` | res_xhigh_po, 6 segments of 1.41 µm by 20 µm, 178 kΩ | `dt_opamp_zero` |
 
 M8 and the bias copy are half of the mirror unit that `dt_pmos_mirror` uses (W 60 µm, L 15 µm), drawn from the same 15 µm by 15 µm finger. The study deck of the plan uses W 15 µm and L 10 µm, half of its W 30 µm by L 10 µm unit. The unit grew for mismatch (see the mirror's document), and a half unit must keep the unit's length and current density, or the gate line would sit away from where the mirror units need it. The floor's pfets are 15 µm long, because at L 20 µm such narrow devices stop ngspice at ss (design review S14).
 
@@ -54,30 +54,35 @@ The op-amp's figures only mean something with the core around it, because the ga
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `benches/opamp_loop.sp` | operating point, loop gain by Middlebrook's method, PSRR at 1 kHz from a three-point AC run | opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_loop_gain, opamp_phase_margin |
-| `benches/opamp_mismatch.sp` | operating point alone, for the mismatch samples | opamp_offset_sigma |
-| `benches/opamp_line.sp` | operating point, then a DC sweep of the supply | opamp_line_regulation, opamp_line_balance |
-| `benches/opamp_start.sp` | operating point, cold start, the start-up's own figures | opamp_settling and the start-up's rows |
-| `benches/opamp_card.sp` with `benches/card_tc.py` | loop gain and cold start with the card's TC of res_xhigh_po | opamp_phase_margin_card, opamp_settling_card |
+| `benches/opamp_loop.sp` | operating point, loop gain by Middlebrook's method | opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop, opamp_loop_gain, opamp_phase_margin |
+| `benches/opamp_mismatch.sp` | operating point alone, for the mismatch samples | opamp_offset_sigma, opamp_vref_op_mismatch |
+| `benches/opamp_line.sp` | operating point, then a DC sweep of the supply | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line |
+| `benches/opamp_start.sp` | operating point, cold start, the operating point against the cold start's end, the start-up's own figures | opamp_settling, opamp_settling_corner, opamp_op_agreement, opamp_vref_op and the start-up's rows |
+| `benches/opamp_card.sp` with `benches/card_tc.py` | loop gain and cold start with the card's TC of res_xhigh_po | opamp_phase_margin_card, opamp_settling_card, opamp_vref_op_card |
 | `benches/startup_loop.sp` | the gate line opened and swept, for the start-up | startup_crossings_down, startup_crossings_up |
 
 The start-up's rows, the card bench and the loop-break bench are explained in [the start-up's document](startup.md). This document covers the op-amp's own figures.
 
-Every operating point of the closed loop comes from a 300 µs transient from zero (`optran 0 0 0 2u 300u 0`), never from direct iteration, which lands on false points in this block (design review S6 and S7). The benches set no `.nodeset` or `.ic`. In the cold-start bench the supply is split into `vsupply`, which sets the DC level, and `vramp`, which adds the ramp. A transient operating point holds a source with a time function at its time-zero value, so the level must never be set through the ramp source.
+Every bench takes a plain `op`, and sets no `.nodeset` or `.ic`. Until the start-up was drawn, the block had a state without current, and a plain `op` could land on it or on a false point (design review S6 and S7), so every operating point came from a 300 µs transient from zero (`optran 0 0 0 2u 300u 0`). That cost 15 to 20 s of CPU each and most of the CI time (design review U1). With `dt_startup` in place no such state is left, and the cold-start bench holds the two against each other: the plain `op`'s `vref` must lie within 20 µV of the mean `vref` over the last 20 µs of the 300 µs cold start, and between 0.55 and 0.63 V (rows opamp_op_agreement and opamp_vref_op, at 63 conditions). Every other bench holds its own operating point's `vref` in the same band, so a dead or false point fails as itself there too.
+
+A plain `op` first voided two runs of the signoff run of 2026-12-26. Direct iteration fails on this block, and during ngspice's gmin stepping the Newton steps drove the inner nodes of Rz, which then hung from `x`, far enough that the body model of res_xhigh_po overflowed ("out of range for ^"). We moved Rz to the supply's side of Cc, so its segments are held to `vdd` at DC. The loop is the same series RC from `x` to `vdd`, and Cc's bottom plate, with its larger capacitance to the substrate, now sits on `x`.
+
+In the cold-start bench the supply is split into `vsupply`, which sets the DC level, and `vramp`, which adds the ramp. The bench sets the ramp with `alter` just before its transient, so the plain `op` sees the DC level alone. The operating point's `vref` is read from the `op`'s own plot, because ngspice's string form of a vector (`$&vref_dc`) holds six digits only, which rounds by up to 5 µV.
 
 | Figure | Bench | How it is taken | Row |
 |---|---|---|---|
 | `gate_v` | loop | gate line at the operating point | `opamp_gate`, at least 0.1 V |
+| `vref` | every bench with an operating point | `vref` at the plain `op` | `opamp_vref_op` and one row a bench, between 0.55 and 0.63 V |
 | `tail_v` | loop | tail node | `opamp_tail`, at least 0.1 V |
 | `pair_v` | loop | `x` less the tail node | `opamp_pair`, at least 0.1 V |
 | `offset_mv` | loop, mismatch | v(`vb`) - v(`va`), signed | `opamp_offset`, within ±0.3 mV; `opamp_offset_sigma`, 40 samples at tt, σ at most 0.7 mV |
 | `loop_gain_db` | loop | loop gain at 10 Hz, opened between the op-amp's output and the mirrors' gate bus (see below) | `opamp_loop_gain`, at least 30 dB |
 | `unity_hz`, `phase_margin_deg` | loop | where the loop gain crosses 0 dB, and 180° plus its phase there. A loop that is positive at 10 Hz is moved down a turn, so its margin comes out negative | `opamp_phase_margin`, at least 60° |
 | `gate_bus_pf` | loop | capacitance of the mirrors' gate bus, from the injection current at 1 kHz | none |
-| `psrr_1k_db` | loop | -20 log of `vref` for 1 V of supply ripple at 1 kHz | none here; the reference's stretch row psrr_1k comes with its own bench |
 | `line_reg_mv_per_v` | line | peak-to-peak of `vref` over the sweep from 1.4 to 1.95 V, over 0.55 V | `opamp_line_regulation`, at most 2 mV/V |
 | `line_offset_mv` | line | largest input difference over the sweep | `opamp_line_balance`, at most 5 mV |
-| `settle_us` | start | time after a cold start on a 10 µs ramp at which `vref` last enters the band of 1% around the operating point, interpolated between samples. 300 if it is still outside at 300 µs | `opamp_settling`, at most 100 µs |
+| `settle_us` | start | time after a cold start on a 10 µs ramp at which `vref` last enters the band of 1% around the operating point, interpolated between samples. 300 if it is still outside at 300 µs | `opamp_settling` at 63 conditions and `opamp_settling_corner` at each corner's own supply and temperature, at most 100 µs |
+| `op_agreement_uv` | start | \|`vref` at the `op` less its mean over the last 20 µs of the cold start\| | `opamp_op_agreement`, at most 20 µV |
 
 The loop is opened at the gate line by two AC runs, as Middlebrook's method asks. The first drives a series source `vinj` between the op-amp's output `gl` and the gate bus `gbus`, and the second a current `iinj` into `gl`. The voltage ratio Tv and the current ratio Ti combine into the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2). A voltage injection alone is exact only where the driving side is stiff against the load. Here the load is about 20 pF of gates and the driving side is M8's diode, about 135 kΩ (1/gm8, with gm8 from the hand calculation below), so near 40 kHz the two are alike, and Tv alone reads the bus current as gain and drops the gate line's pole. At tt, 27 °C and 1.8 V, with Cc at 16.7 pF and no Rz, Tv gave 70.4° (`signoff run signoff/reference.toml`, 2026-12-25), where the full method gives 37.6° on a scratch copy of the same run's netlists. The test case `loop_nominal` shows the same error on a two-pole circuit whose answer is known.
 

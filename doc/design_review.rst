@@ -449,5 +449,49 @@ parts that they name.
        floorplan first.
      - The reference's layout and the stretch row area (not built yet).
 
+   * - U1
+     - high
+     - A clean clone of project main a89cd2f ran ``.ci/run`` in 46 minutes
+       on eight cores. The spec check took 191 CPU-minutes and the fault
+       ``startup_disabled`` 38 more, nearly all of it the 300 µs transient
+       operating point that every analysis took, so two cores would need
+       about two hours.
+     - Every deck that holds the start-up takes a plain ``op``. The loop
+       bench drops its PSRR run, which no row read, the loop-break bench
+       sweeps coarse and refines only where the sign changes, and the
+       fault is judged on a settling row of seven conditions. A plain
+       ``op`` then voided runs twice with the resistor model's overflow,
+       so Rz moved to the supply's side of Cc and the benches skip direct
+       iteration (``doc/opamp.md``).
+     - Row opamp_op_agreement: the ``op``'s ``vref`` within 20 µV of the
+       mean over the last 20 µs of the cold start at 63 conditions, at most
+       0.049 µV. The benches and the fault took 23.6 CPU-minutes in the
+       signoff run of 2026-12-26 (``doc/benches.md``).
+   * - U2
+     - medium
+     - Under ``startup_disabled`` the cold-start bench passed its settling
+       row at ss_cold, 125 °C, 1.4 V, because its operating point was the
+       dead state (``vref`` 3.1 mV) and the band of 1% around it was met.
+     - Every bench holds its own operating point's ``vref`` between 0.55
+       and 0.63 V, and the cold-start bench also holds it against the end
+       of the cold start.
+     - Rows opamp_vref_op and opamp_op_agreement at 63 conditions, and
+       opamp_vref_op_loop, opamp_vref_op_line, opamp_vref_op_card and
+       opamp_vref_op_mismatch. The block's row vref_op comes with the
+       reference's start-up bench (not built yet).
+   * - U5
+     - low
+     - The line bench's guard compared the DC sweep's point at the
+       operating supply with the transient operating point within 10 µV.
+       Without the kit's compatibility mode the two lie 16.5 µV apart and
+       the bench prints 1000. The guard also read the operating point
+       through ngspice's string form, which holds six digits and rounds by
+       up to 5 µV.
+     - The guard compares the sweep's point with a plain ``op`` at the same
+       supply, read as a vector from the ``op``'s own plot.
+     - The line bench's tests: the sweep 10.5 µV and 9.5 µV from the
+       ``op``, on either side, and the cold-start bench's case of 20.4 µV,
+       which six digits would round to 20.0 µV.
+
 "Not built yet" means that the case stands on the pending list that CI prints
 until its part and the test land together.

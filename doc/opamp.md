@@ -65,7 +65,7 @@ The start-up's rows, the card bench and the loop-break bench are explained in [t
 
 Every bench takes a plain `op`, and sets no `.nodeset` or `.ic`. Until the start-up was drawn, the block had a state without current, and a plain `op` could land on it or on a false point (design review S6 and S7), so every operating point came from a 300 µs transient from zero (`optran 0 0 0 2u 300u 0`). That cost 15 to 20 s of CPU each and most of the CI time (design review U1). With `dt_startup` in place no such state is left, and the cold-start bench holds the two against each other: the plain `op`'s `vref` must lie within 20 µV of the mean `vref` over the last 20 µs of the 300 µs cold start, and between 0.55 and 0.63 V (rows opamp_op_agreement and opamp_vref_op, at 63 conditions). Every other bench holds its own operating point's `vref` in the same band, so a dead or false point fails as itself there too.
 
-A plain `op` first voided two runs of the signoff run of 2026-12-26. Direct iteration fails on this block, and during ngspice's gmin stepping the Newton steps drove the inner nodes of Rz, which then hung from `x`, far enough that the body model of res_xhigh_po overflowed ("out of range for ^"). We moved Rz to the supply's side of Cc, so its segments are held to `vdd` at DC. The loop is the same series RC from `x` to `vdd`, and Cc's bottom plate, with its larger capacitance to the substrate, now sits on `x`.
+A plain `op` first voided three runs of our signoff runs of 2026-12-26 with an ngspice error, `out of range for ^` in the body model of res_xhigh_po. Direct iteration fails on this block at every operating point and sweep point, and its Newton steps, or those of the gmin stepping after it, drove a resistor's terminals far enough apart to overflow the model's voltage coefficient. Twice it was a segment of Rz, whose inner nodes then hung from `x`, a node of high impedance. We moved Rz to the supply's side of Cc, so its segments are held to `vdd` at DC. The loop keeps the same series RC from `x` to `vdd`, and Cc's bottom plate, with its larger capacitance to the substrate, now sits on `x`. The third was a segment of R5 at one point of the line bench's sweep, in the direct iteration. Every bench therefore sets `noopiter` and goes to gmin stepping at once.
 
 In the cold-start bench the supply is split into `vsupply`, which sets the DC level, and `vramp`, which adds the ramp. The bench sets the ramp with `alter` just before its transient, so the plain `op` sees the DC level alone. The operating point's `vref` is read from the `op`'s own plot, because ngspice's string form of a vector (`$&vref_dc`) holds six digits only, which rounds by up to 5 µV.
 

@@ -60,11 +60,11 @@ The op-amp's bench is split so that each condition runs only the blocks that its
 
 | Bench | Blocks | Rows | Runs |
 |---|---|---|---|
-| `benches/opamp_loop.sp` | operating point, loop gain (Middlebrook), PSRR at 1 kHz | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset | 63 |
-| `benches/opamp_mismatch.sp` | operating point | opamp_offset_sigma | 40 samples at tt |
-| `benches/opamp_line.sp` | operating point, line regulation | opamp_line_regulation, opamp_line_balance | 21 |
-| `benches/opamp_start.sp` | operating point, cold start on a 10 µs ramp, start-up figures | opamp_settling, startup_fire, startup_idd, startup_idd_tt, startup_leak | 63 |
-| `benches/opamp_card.sp` with `benches/card_tc.py` | operating point, loop gain, cold start, with the card's TC | opamp_settling_card, opamp_phase_margin_card | 42 |
+| `benches/opamp_loop.sp` | operating point, loop gain (Middlebrook) | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop | 63 |
+| `benches/opamp_mismatch.sp` | operating point | opamp_offset_sigma, opamp_vref_op_mismatch | 40 samples at tt |
+| `benches/opamp_line.sp` | operating point, line regulation | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line | 21 |
+| `benches/opamp_start.sp` | operating point, cold start on a 10 µs ramp, the operating point against the cold start's end, start-up figures | opamp_settling, opamp_op_agreement, opamp_vref_op, startup_fire, startup_idd, startup_idd_tt, startup_leak; opamp_settling_corner at each corner's own supply and temperature | 70 |
+| `benches/opamp_card.sp` with `benches/card_tc.py` | operating point, loop gain, cold start, with the card's TC | opamp_settling_card, opamp_phase_margin_card, opamp_vref_op_card | 42 |
 | `benches/startup_loop.sp` | loop-break sweep | startup_crossings_down, startup_crossings_up | 21 |
 
 The start-up's supply pin and its three pull terminals are fed through 0 V sources, so the cold start reads its own current and its pull currents. The fire time is where the summed pull first reaches 100 nA. The own current and the leak are the means over the last 20 µs of the 300 µs run, because a single sample of a source current there alternates from one time point to the next by up to a few hundred nA (the trapezoidal rule ringing, not the circuit).
@@ -127,4 +127,4 @@ The pulls are copies of md at the same length, so each pull carries its width ra
 
 ## Fault
 
-`tests/faults/startup_disabled.patch` moves the drains of mx, mg and mr onto `vss` in the drawing and the netlist, so the start-up pulls nothing. The `[[fault]]` entry runs row opamp_settling on the patched copy, and it fails. In the signoff run of 2026-12-26, 60 of the 63 runs gave a settling time of 100 µs or more, and in 27 of them the transient operating point stayed in the zero state (`vref` below 0.1 V). The entry on the reference's row settling comes with the reference.
+`tests/faults/startup_disabled.patch` moves the drains of mx, mg and mr onto `vss` in the drawing and the netlist, so the start-up pulls nothing. The `[[fault]]` entry runs row opamp_settling_corner on the patched copy, seven runs at each corner's own supply and temperature, rather than opamp_settling at 63, to keep CI short (see [the benches' page](benches.md)). In the signoff run of 2026-12-26 on commit eba7e9a all seven runs missed the row. Five never entered the band (300 µs), and at ff_hot and tt the tail floor started the block by itself after 185.0 and 197.6 µs. The entry on the reference's row settling comes with the reference.

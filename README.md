@@ -377,4 +377,4 @@ The reference is sized in Rust from the equations of the paper, with VBE(T) of t
 | `sizing/` | the committed fit of the kit's devices |
 | `tests/faults/` | patches of the planted faults |
 | `checks/` | the layout checks and their tests |
-| `doc/` | the design review table, the sizing, the mirror, the resistors, the op-amp, the start-up, and in `doc/figures/` pictures rendered from built cells and bench runs with their generators |
+| `doc/` | the design review table, the sizing, the mirror, the resistors, the op-amp, the start-up, the benches' CI time, and in `doc/figures/` pictures rendered from built cells and bench runs with their generators |

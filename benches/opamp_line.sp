@@ -35,13 +35,24 @@ vpull_d1 xop.d1 pull_d1 0
 * holds the two against each other at its 63 conditions.
 
 * block operating_point
+* A plain op first. Its gmin stepping can land on a false point of the resistor model's voltage
+* coefficient (vref at -12.6 kV in one mismatch sample of our runs) or on a dead state, so a point
+* with vref outside 0.3 to 1.5 V or an input difference above 5 mV is taken again from a 300 us
+* transient from zero, as every point was before the start-up was drawn. The transient then stays
+* set for every later op of the run. op_fallback tells which way the point came.
 op
+let op_fallback = 0
+if (v(vref) lt 0.3) or (v(vref) gt 1.5) or (abs(v(vb) - v(va)) gt 5e-3)
+  optran 0 0 0 2u 300u 0
+  op
+  let op_fallback = 1
+end
 let gate_v = v(gl)
 let tail_v = v(xop.tail)
 let pair_v = v(xop.x) - v(xop.tail)
 let offset_mv = (v(vb) - v(va))*1000
 let vref = v(vref)
-print gate_v tail_v pair_v offset_mv vref
+print gate_v tail_v pair_v offset_mv vref op_fallback
 let vref_dc = v(vref)
 let supply = v(vdd)
 set op_plot = $curplot
@@ -51,14 +62,32 @@ set supply = "$&supply"
 
 * block line_regulation
 * peak-to-peak of vref from 1.4 to 1.95 V over 0.55 V, and the largest input difference
-* Each point of the sweep starts from the one before, the first from the operating point. A sweep
-* would carry a dead state across the whole range, so its vref at the corner's own supply must lie
-* within 10 uV of the plain op's at that supply, and a larger move is printed as a line regulation
-* of 1000. The op's vref is read from its own plot, because the string $vref_dc holds six digits
-* only, which rounds by up to 5 uV.
-dc vsupply 1.4 1.95 0.05
-let sweep_vref = v(vref)
-let sweep_supply = v(vdd)
+* Each supply takes a plain op of its own, with the operating point's fallback. A DC sweep of the
+* supply landed on a false point at tt, -40 C in our runs (vref some kilovolts off), and it can't take a
+* point again. The point at the corner's own supply must lie within 10 uV of the operating point's,
+* and a larger move is printed as a line regulation of 1000. The operating point's vref is read
+* from its own plot, because the string $vref_dc holds six digits only, which rounds by up to 5 uV.
+set line_plot = $curplot
+let sweep_supply = 1.4 + 0.05*vector(12)
+let sweep_vref = vector(12)
+let sweep_offset = vector(12)
+let point = 0
+while point lt 12
+  let level = sweep_supply[point]
+  alter vsupply dc = $&level
+  op
+  if (v(vref) lt 0.3) or (v(vref) gt 1.5) or (abs(v(vb) - v(va)) gt 5e-3)
+    optran 0 0 0 2u 300u 0
+    op
+  end
+  let here_vref = v(vref)
+  let here_offset = v(vb) - v(va)
+  set here_plot = $curplot
+  setplot $line_plot
+  let sweep_vref[point] = {$here_plot}.here_vref
+  let sweep_offset[point] = {$here_plot}.here_offset
+  let point = point + 1
+end
 let matched = abs(sweep_supply - $supply) lt 1e-6
 let index = maximum(vector(length(sweep_supply))*matched)
 if maximum(matched) eq 0
@@ -70,7 +99,7 @@ let line_reg_mv_per_v = (maximum(sweep_vref) - minimum(sweep_vref))/0.55*1000
 if line_moved_uv gt 10
   let line_reg_mv_per_v = 1000
 end
-let line_offset_mv = maximum(abs(v(vb) - v(va)))*1000
+let line_offset_mv = maximum(abs(sweep_offset))*1000
 print line_moved_uv line_reg_mv_per_v line_offset_mv
 * end block line_regulation
 .endc

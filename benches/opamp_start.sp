@@ -39,13 +39,24 @@ vpull_d1 xop.d1 pull_d1 0
 * holds the two against each other at its 63 conditions.
 
 * block operating_point
+* A plain op first. Its gmin stepping can land on a false point of the resistor model's voltage
+* coefficient (vref at -12.6 kV in one mismatch sample of our runs) or on a dead state, so a point
+* with vref outside 0.3 to 1.5 V or an input difference above 5 mV is taken again from a 300 us
+* transient from zero, as every point was before the start-up was drawn. The transient then stays
+* set for every later op of the run. op_fallback tells which way the point came.
 op
+let op_fallback = 0
+if (v(vref) lt 0.3) or (v(vref) gt 1.5) or (abs(v(vb) - v(va)) gt 5e-3)
+  optran 0 0 0 2u 300u 0
+  op
+  let op_fallback = 1
+end
 let gate_v = v(gl)
 let tail_v = v(xop.tail)
 let pair_v = v(xop.x) - v(xop.tail)
 let offset_mv = (v(vb) - v(va))*1000
 let vref = v(vref)
-print gate_v tail_v pair_v offset_mv vref
+print gate_v tail_v pair_v offset_mv vref op_fallback
 let vref_dc = v(vref)
 let supply = v(vdd)
 set op_plot = $curplot

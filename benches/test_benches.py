@@ -397,7 +397,7 @@ class MirrorBench(unittest.TestCase):
 
 # figures that each block of the op-amp's benches prints
 BLOCK_FIGURES = {
-    "operating_point": ["gate_v", "tail_v", "pair_v", "offset_mv", "vref"],
+    "operating_point": ["gate_v", "tail_v", "pair_v", "offset_mv", "vref", "op_fallback"],
     "loop_gain": ["loop_gain_db", "unity_hz", "phase_margin_deg", "gate_bus_pf"],
     "line_regulation": ["line_moved_uv", "line_reg_mv_per_v", "line_offset_mv"],
     "settling": ["settle_us"],
@@ -434,10 +434,6 @@ KNOWN_MISSES = {
     "LineBench": {
         # The sweep's points lie 50 mV apart, so a peak of vref between two of them is missed.
         "test_peak_between_sweep_points",
-        # The supply points come from a sweep that continues from the point before, so a supply at
-        # which vref does not start from zero is no longer seen as such. The start bench's cold starts
-        # at 1.4, 1.8 and 1.95 V are what hold starting.
-        "test_sweep_points_start_from_zero",
     },
     "CrossingBench": {
         # The sweep steps by about 100 mV and goes finer only where a coarse step's ends differ in
@@ -479,8 +475,8 @@ def run_loop_case(case, bench=None):
 def sweep_supplies():
     """The supplies of the line block's sweep, from its start, stop and step."""
     block = bench_block(LINE_DECK.read_text(), "line_regulation")
-    low, high, step = (float(value) for value in re.search(r"(?m)^dc vsupply (\S+) (\S+) (\S+)$", block).groups())
-    return [round(low + step * n, 9) for n in range(round((high - low) / step) + 1)]
+    low, step, count = re.search(r"(?m)^let sweep_supply = (\S+) \+ (\S+)\*vector\((\d+)\)$", block).groups()
+    return [round(float(low) + float(step) * n, 9) for n in range(int(count))]
 
 
 def case_params(case, deck=LOOP_DECK):
@@ -647,7 +643,7 @@ class LoopBench(unittest.TestCase):
 
     def test_operating_point_inside_every_row(self):
         figures = run_loop_case("op_nominal")
-        params = case_params("op_nominal")
+        params = case_params("op_nominal") | {"op_fallback": 0}
         for name in BLOCK_FIGURES["operating_point"]:
             with self.subTest(figure=name):
                 self.assertAlmostEqual(figures[name], params[name], delta=1e-9)
@@ -660,11 +656,24 @@ class LoopBench(unittest.TestCase):
         for case, past in cases.items():
             with self.subTest(case=case):
                 figures = run_loop_case(case)
-                params = case_params(case)
+                params = case_params(case) | {"op_fallback": 0}
                 for name in BLOCK_FIGURES["operating_point"]:
                     self.assertAlmostEqual(figures[name], params[name], delta=1e-9)
                     if name in self.rows:
                         self.assertEqual(self.holds(name, figures[name]), name != past, name)
+
+    def test_plain_operating_point_kept(self):
+        self.assertEqual(run_loop_case("op_nominal")["op_fallback"], 0)
+
+    def test_fallback_keeps_what_it_finds(self):
+        # Both stand-ins are static, so the transient from zero finds the same point, which must
+        # still fail its row.
+        for case, name in (("op_offset_large", "offset_mv"), ("op_vref_false", "vref")):
+            with self.subTest(case=case):
+                figures = run_loop_case(case)
+                self.assertEqual(figures["op_fallback"], 1)
+                self.assertAlmostEqual(figures[name], case_params(case)[name], delta=1e-9)
+                self.assertFalse(self.holds(name, figures[name]))
 
     def test_missing_tail_fails(self):
         with self.assertRaises(BenchFailed):
@@ -823,16 +832,17 @@ class LineBench(unittest.TestCase):
         self.assertAlmostEqual(figures["line_moved_uv"], 1.2004e6, delta=1)
         self.assertFalse(self.holds("line_reg_mv_per_v", figures["line_reg_mv_per_v"]))
 
-    def test_dead_operating_point_fails_its_row(self):
-        # A plain op lands on this stand-in's dead state, and the sweep carries it from there, so
-        # the sweep agrees with the op and only the op's own vref can fail.
+    def test_dead_operating_point_taken_again(self):
+        # A plain op lands on this stand-in's dead state. The fallback's transient from zero kicks
+        # vref over its threshold at 1.8 V, and the supplies below 1.62 V stay dead.
         figures = run_case(LINE_DECK, "line_start_up_above_1v6")
-        self.assertEqual(figures["vref"], 0)
-        self.assertTrue(self.holds("line_reg_mv_per_v", figures["line_reg_mv_per_v"]))
-        self.assertFalse(self.holds("vref", figures["vref"]))
+        self.assertEqual(figures["op_fallback"], 1)
+        self.assertAlmostEqual(figures["vref"], 1.2004, delta=1e-9)
+        self.assertFalse(self.holds("line_reg_mv_per_v", figures["line_reg_mv_per_v"]))
 
     def test_sweep_points_start_from_zero(self):
-        # From zero, the step of vdd through ckick lifts vref, which holds only if it passes the threshold.
+        # A dead point is taken again from zero, where the step of vdd through ckick lifts vref,
+        # which holds only if it passes the threshold.
         params = case_params("line_start_up_above_1v6", LINE_DECK)
         share = params["ckick"] / (params["ckick"] + params["cref"])
         levels = []

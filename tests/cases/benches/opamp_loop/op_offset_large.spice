@@ -1,0 +1,24 @@
+* input difference of 6 mV, past the fallback's 5 mV
+.param gate_v=0.62
+.param tail_v=0.35
+.param pair_v=0.45
+.param offset_mv=6
+.param vref=0.59
+vsupply vdd ramp dc 1.8 ac 0
+vramp ramp 0 dc 0 pwl(0 0 1 0)
+vinj gbus gl dc 0 ac 0
+vva va 0 0.6
+vvb vb va {offset_mv*1e-3}
+vvref vref 0 {vref}
+xop vdd 0 vb va gl dt_opamp
+
+.subckt dt_opamp vdd vss inp inn out
+vtail tail vss {tail_v}
+vpair x tail {pair_v}
+vgate out vss {gate_v}
+.ends dt_opamp
+
+.control
+* bench block operating_point
+.endc
+.end

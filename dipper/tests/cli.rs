@@ -231,25 +231,26 @@ fn built_startup_and_floor_have_the_requested_sizes() {
     let mut built = sizes(&spice);
     built.sort();
     let mut expected = vec![
-        owned(["xmp1", "0.42", "15", "1"]),
-        owned(["xmp2", "0.42", "15", "1"]),
         owned(["xmk", "16", "8", "4"]),
         owned(["xmd", "0.42", "4", "1"]),
-        owned(["xms", "5", "4", "2"]),
+        owned(["xms", "5", "4", "1"]),
+        owned(["xmv", "10", "1", "1"]),
         owned(["xmg", "5", "4", "2"]),
         owned(["xmx", "10", "4", "4"]),
         owned(["xmr", "2.5", "4", "1"]),
     ];
+    expected.extend((1..=6).map(|index| owned([&format!("xmp{index}"), "0.42", "15", "1"])));
     expected.sort();
     assert_eq!(built, expected);
     let text = std::fs::read_to_string(&spice).unwrap();
     for line in [
         ".subckt dt_startup vdd vss vctat sense pull_gate pull_x pull_d1",
         "xmp1 n1 vctat vdd vdd ",
-        "xmp2 en vctat n1 vdd ",
+        "xmp6 en vctat n5 vdd ",
         "xmk vdd en vdd vdd ",
         "xmd en en vss vss ",
-        "xms en sense vss vss ",
+        "xms en sense nv vss ",
+        "xmv nv vctat vss vss ",
         "xmg pull_gate en vss vss ",
         "xmx pull_x en vss vss ",
         "xmr pull_d1 en vss vss ",
@@ -258,14 +259,25 @@ fn built_startup_and_floor_have_the_requested_sizes() {
     }
 
     let spice = out.join("spice/dt_opamp_floor.spice");
-    let expected: Vec<_> = (1..=6).map(|index| owned([&format!("xm{index}"), "0.42", "15", "1"])).collect();
-    assert_eq!(sizes(&spice), expected);
+    let mut built = sizes(&spice);
+    built.sort();
+    let mut expected: Vec<_> = (1..=6).map(|index| owned([&format!("xm{index}"), "0.42", "15", "1"])).collect();
+    expected.extend([owned(["xmf", "5", "4", "2"]), owned(["xmt", "5", "4", "2"]), owned(["xmh", "2.5", "4", "1"])]);
+    expected.sort();
+    assert_eq!(built, expected);
     let text = std::fs::read_to_string(&spice).unwrap();
-    for line in [".subckt dt_opamp_floor vdd vss floor", "xm1 n1 vss vdd vdd ", "xm6 floor vss n5 vdd "] {
+    for line in [
+        ".subckt dt_opamp_floor vdd vss tail n6",
+        "xm1 n1 vss vdd vdd ",
+        "xm6 floor vss n5 vdd ",
+        "xmf floor floor vss vss ",
+        "xmt tail floor vss vss ",
+        "xmh n6 floor vss vss ",
+    ] {
         assert!(text.contains(line), "{line} missing from {text}");
     }
     let opamp = std::fs::read_to_string(out.join("spice/dt_opamp.spice")).unwrap();
-    assert!(opamp.contains("xfloor vdd vss nbias dt_opamp_floor\n"), "{opamp}");
+    assert!(opamp.contains("xfloor vdd vss tail n6 dt_opamp_floor\n"), "{opamp}");
     std::fs::remove_dir_all(&out).unwrap();
 }
 

@@ -8,7 +8,11 @@ use crate::geometry::{bounds, snap, Point, Rect};
 use crate::tech::{rules, MET1, MET2, NSDM};
 
 pub const STARTUP_PORTS: [&str; 7] = ["vdd", "vss", "vctat", "sense", "pull_gate", "pull_x", "pull_d1"];
-pub const FLOOR_PORTS: [&str; 3] = ["vdd", "vss", "floor"];
+pub const FLOOR_PORTS: [&str; 4] = ["vdd", "vss", "tail", "n6"];
+
+/// The start-up's pull-up, six pfets from `vdd` to `en`. An even count leaves `en` at the right
+/// end of the chain's top row, next to its riser.
+pub const PULL_UP_DEVICES: [&str; 6] = ["mp1", "mp2", "mp3", "mp4", "mp5", "mp6"];
 
 /// The floor's six pfets from `vdd` to `floor`.
 pub const FLOOR_DEVICES: [&str; 6] = ["m1", "m2", "m3", "m4", "m5", "m6"];
@@ -44,7 +48,17 @@ pub fn diode() -> Mos {
     Mos::new(MosKind::Nfet.model(), 420, 4_000, 1).expect("md's size is legal")
 }
 
-/// The finger of ms and of the pulls, the same as the op-amp's nfet mirrors: 2.5 um, L 4 um.
+/// ms, the sense device gated from the op-amp's `n6`, as wide as M6: one finger of 5 um, L 4 um.
+pub fn sense_device() -> Mos {
+    Mos::new(MosKind::Nfet.model(), 5_000, 4_000, 1).expect("ms's size is legal")
+}
+
+/// mv, in series with ms and gated from `vctat`: one finger of 10 um, L 1 um.
+pub fn release_gate() -> Mos {
+    Mos::new(MosKind::Nfet.model(), 10_000, 1_000, 1).expect("mv's size is legal")
+}
+
+/// The finger of the pulls, the same as the op-amp's nfet mirrors: 2.5 um, L 4 um.
 pub fn pull_finger() -> Mos {
     Mos::new(MosKind::Nfet.model(), 2_500, 4_000, 1).expect("the pulls' finger is legal")
 }
@@ -185,7 +199,7 @@ pub fn startup() -> Cell {
     };
     let diode_shapes = diode_row.draw(&mut cell, Point::new(0, finger.width - diode.width));
     let fingers = |device, count, head| vec![Slot { device, head }; count];
-    let slots = [fingers(0, 1, Head::Above), fingers(1, 4, Head::Above), fingers(2, 2, Head::Above), fingers(3, 2, Head::Below)].concat();
+    let slots = [fingers(0, 1, Head::Above), fingers(1, 4, Head::Above), fingers(2, 2, Head::Above)].concat();
     let row = Row {
         kind: MosKind::Nfet,
         width: finger.width,
@@ -195,24 +209,50 @@ pub fn startup() -> Cell {
             RowDevice { name: "mr", drain: "pull_d1", gate: "en", source: "vss" },
             RowDevice { name: "mx", drain: "pull_x", gate: "en", source: "vss" },
             RowDevice { name: "mg", drain: "pull_gate", gate: "en", source: "vss" },
-            RowDevice { name: "ms", drain: "en", gate: "sense", source: "vss" },
         ],
         slots,
-        strips: vec!["pull_d1", "vss", "pull_x", "vss", "pull_x", "vss", "pull_gate", "vss", "en", "vss"],
+        strips: vec!["pull_d1", "vss", "pull_x", "vss", "pull_x", "vss", "pull_gate", "vss"],
     };
     let shapes = row.draw(&mut cell, Point::new(diode_shapes.diff.x1 + rules::DIFFTAP_SPACING, 0));
 
-    // One implant over both diffusions, because the gap between them is under nsdm.2.
-    let implant = diode_shapes.diff.union(&shapes.diff).grow(rules::IMPLANT_ENCLOSURE);
-    cell.draw(NSDM, implant);
-    let nfets = implant.union(&diode_shapes.bounds).union(&shapes.bounds);
+    // release stack: ms from en down to nv, then mv from nv to vss, each on a diffusion of its
+    // own with its top level with the row
+    let sense = sense_device();
+    let sense_row = Row {
+        kind: MosKind::Nfet,
+        width: sense.width,
+        length: sense.length,
+        bulk: "vss",
+        devices: vec![RowDevice { name: "ms", drain: "en", gate: "sense", source: "nv" }],
+        slots: vec![Slot { device: 0, head: Head::Below }],
+        strips: vec!["en", "nv"],
+    };
+    let sense_shapes = sense_row.draw(&mut cell, Point::new(shapes.diff.x1 + rules::DIFFTAP_SPACING, finger.width - sense.width));
+    let gate = release_gate();
+    let gate_row = Row {
+        kind: MosKind::Nfet,
+        width: gate.width,
+        length: gate.length,
+        bulk: "vss",
+        devices: vec![RowDevice { name: "mv", drain: "nv", gate: "vctat", source: "vss" }],
+        slots: vec![Slot { device: 0, head: Head::Above }],
+        strips: vec!["nv", "vss"],
+    };
+    let gate_shapes = gate_row.draw(&mut cell, Point::new(sense_shapes.diff.x1 + rules::DIFFTAP_SPACING, finger.width - gate.width));
+    let (upper, lower) = (sense_shapes.strips[1], gate_shapes.strips[0]);
+    cell.draw(MET1, Rect::new(upper.x0, upper.y0.max(lower.y0), lower.x1, upper.y1.min(lower.y1)));
 
-    // en bar over the heads above, reaching the en strips of md and ms
+    // One implant over every diffusion, because the gaps between them are under nsdm.2.
+    let diffs = [diode_shapes.diff, shapes.diff, sense_shapes.diff, gate_shapes.diff];
+    let implant = bounds(&diffs).expect("four diffusions").grow(rules::IMPLANT_ENCLOSURE);
+    cell.draw(NSDM, implant);
+    let nfets = [implant, diode_shapes.bounds, shapes.bounds, sense_shapes.bounds, gate_shapes.bounds].iter().fold(implant, |all, rect| all.union(rect));
+
+    // en bar over the heads of md and the pulls, reaching the en strips of md and ms
     let mut heads = vec![diode_shapes.heads[0]];
-    heads.extend(row.slots.iter().zip(&shapes.heads).filter(|(slot, _)| slot.head == Head::Above).map(|(_, head)| *head));
+    heads.extend(shapes.heads.iter().copied());
     let mut en_bar = bounds(&heads).expect("the pulls have fingers");
-    let en_strips: Vec<Rect> =
-        [diode_shapes.strips[1]].into_iter().chain(shapes.strips.iter().zip(&row.strips).filter(|(_, net)| **net == "en").map(|(strip, _)| *strip)).collect();
+    let en_strips = [diode_shapes.strips[1], sense_shapes.strips[0]];
     for strip in &en_strips {
         en_bar = en_bar.union(&Rect::new(strip.x0, en_bar.y0, strip.x1, en_bar.y1));
     }
@@ -220,9 +260,8 @@ pub fn startup() -> Cell {
     for strip in &en_strips {
         cell.draw(MET1, Rect::new(strip.x0, strip.y1, strip.x1, en_bar.y0));
     }
-    let below: Vec<Rect> = row.slots.iter().zip(&shapes.heads).filter(|(slot, _)| slot.head == Head::Below).map(|(_, head)| *head).collect();
-    let sense_bar = bounds(&below).expect("ms has fingers");
-    cell.draw(MET1, sense_bar);
+    let sense_bar = sense_shapes.heads[0];
+    let release_head = gate_shapes.heads[0];
 
     // pfets above. mk's heads hang below its diffusion, so we measure them on a scratch cell to
     // place the rows where the n-tap ring clears the p-tap ring.
@@ -239,7 +278,7 @@ pub fn startup() -> Cell {
     let hang = capacitor_row.draw_only(&mut Cell::new("scratch", &[]), Point::new(0, 0)).bounds.y0;
     let ring_top = nfets.y1 + RING_GAP + GuardRing::WIDTH;
     let y = ring_top + RING_SPACING + GuardRing::WIDTH + RING_GAP - hang;
-    let chain = SeriesChain { finger: chain_finger(), bulk: "vdd", gate: "vctat", names: vec!["mp1", "mp2"], nets: vec!["vdd", "n1", "en"] };
+    let chain = SeriesChain { finger: chain_finger(), bulk: "vdd", gate: "vctat", names: PULL_UP_DEVICES.to_vec(), nets: vec!["vdd", "n1", "n2", "n3", "n4", "n5", "en"] };
     let drawn = chain.draw(&mut cell, Point::new(0, y));
     let en_riser_x = drawn.diff.x1 + (RISER_GAP - SPINE) / 2;
     let capacitor_shapes = capacitor_row.draw(&mut cell, Point::new(drawn.diff.x1 + RISER_GAP, y));
@@ -265,7 +304,10 @@ pub fn startup() -> Cell {
     let nets = ["pull_gate", "pull_x", "pull_d1", "vss"];
     let (height, centres) = buses(nets.len(), finger.width);
     for (net, centre) in nets.iter().zip(&centres) {
-        let own: Vec<Rect> = shapes.strips.iter().zip(&row.strips).filter(|(_, strip)| *strip == net).map(|(metal, _)| *metal).collect();
+        let mut own: Vec<Rect> = shapes.strips.iter().zip(&row.strips).filter(|(_, strip)| *strip == net).map(|(metal, _)| *metal).collect();
+        if *net == "vss" {
+            own.push(gate_shapes.strips[1]);
+        }
         let y0 = shapes.diff.y0 + centre - height / 2;
         let line = if *net == "vss" {
             Rect::new(p_ring.outer().x0, y0, own.last().expect("the row has vss strips").x1, y0 + height)
@@ -286,7 +328,13 @@ pub fn startup() -> Cell {
     // sense down and vctat up, past the rings
     riser(&mut cell, "sense", sense_bar, sense_bar.x0, BUS, extent.y0 - STUB);
     let top_head = *drawn.heads.last().expect("the chain has rows");
-    riser(&mut cell, "vctat", Rect::new(drawn.spine.x0, top_head.y0, drawn.spine.x1, top_head.y1), drawn.spine.x0, SPINE, extent.y1 + STUB);
+    let top = extent.y1 + STUB;
+    riser(&mut cell, "vctat", Rect::new(drawn.spine.x0, top_head.y0, drawn.spine.x1, top_head.y1), drawn.spine.x0, SPINE, top);
+    let x = release_head.centre().x - SPINE / 2;
+    let column = Rect::new(x, release_head.y0, x + SPINE, top);
+    cell.draw(MET2, column);
+    bus_vias(&mut cell, Rect::new(column.x0, release_head.y0, column.x1, release_head.y1));
+    cell.draw(MET2, Rect::new(drawn.spine.x0, top - SPINE, column.x1, top));
 
     // mk's strips up into the n-tap ring, and the chain's vdd end over to mk's first strip
     for strip in &capacitor_shapes.strips {
@@ -312,15 +360,41 @@ pub fn startup() -> Cell {
     cell
 }
 
-/// dt_opamp_floor: six pfets of W 0.42 um and L 15 um in series from `vdd` to `floor`, every gate
-/// on `vss`, in an n-well inside an n-tap ring on `vdd`. In the op-amp `floor` feeds about 0.1 uA
-/// into the tail's bias diode on `nbias`, so the tail keeps some current when the gate line rises.
+/// dt_opamp_floor: six pfets of W 0.42 um and L 15 um in series from `vdd`, every gate on `vss`,
+/// into mf, an nfet diode of its own on `floor`. mt copies its current 1:1 into the tail node and
+/// mh copies half of it out of `n6`, beside M6. The tail then carries the floor f on top of its
+/// share of the gate line, M5 carries f/2 more, and mh takes that f/2 back before M6, so M6 and M7
+/// see the same current whatever f is and the input needs no difference to follow the supply.
 ///
-/// The chain climbs from its `vdd` end at the bottom right, which runs into the ring's right side,
-/// to `floor` at the top right, which leaves on met2 to the right past the ring. The gates leave
-/// on a met2 riser below the ring.
+/// The nfets stand in one row in a p-tap ring on `vss`, their gates on a bar above, with `tail`
+/// and `n6` leaving on met2 buses to the right. The chain sits above in an n-tap ring on `vdd` and
+/// climbs from its `vdd` end at the bottom right to `floor` at the top right, which comes down on
+/// a met2 column right of the chain to the nfets' gate bar. The chain's gates come down on met2 to
+/// the p-tap ring.
 pub fn opamp_floor() -> Cell {
     let mut cell = Cell::new("dt_opamp_floor", &FLOOR_PORTS);
+
+    // nfet row: mh, mt and the diode mf, all gated from floor
+    let finger = pull_finger();
+    let slots = vec![Slot { device: 0, head: Head::Above }, Slot { device: 1, head: Head::Above }, Slot { device: 1, head: Head::Above }, Slot { device: 2, head: Head::Above }, Slot { device: 2, head: Head::Above }];
+    let row = Row {
+        kind: MosKind::Nfet,
+        width: finger.width,
+        length: finger.length,
+        bulk: "vss",
+        devices: vec![
+            RowDevice { name: "mh", drain: "n6", gate: "floor", source: "vss" },
+            RowDevice { name: "mt", drain: "tail", gate: "floor", source: "vss" },
+            RowDevice { name: "mf", drain: "floor", gate: "floor", source: "vss" },
+        ],
+        slots,
+        strips: vec!["n6", "vss", "tail", "vss", "floor", "vss"],
+    };
+    let shapes = row.draw(&mut cell, Point::new(0, 0));
+    let implant = shapes.diff.grow(rules::IMPLANT_ENCLOSURE);
+    cell.draw(NSDM, implant);
+
+    // chain above, measured on a scratch cell first so the rings clear each other
     let chain = SeriesChain {
         finger: chain_finger(),
         bulk: "vdd",
@@ -328,24 +402,70 @@ pub fn opamp_floor() -> Cell {
         names: FLOOR_DEVICES.to_vec(),
         nets: vec!["vdd", "n1", "n2", "n3", "n4", "n5", "floor"],
     };
-    let drawn = chain.draw(&mut cell, Point::new(0, 0));
+    let scratch = chain.draw(&mut Cell::new("scratch", &[]), Point::new(0, 0));
+    let gate_bar = bounds(&shapes.heads).expect("the row has fingers");
+    let column_x = scratch.bounds.x1.max(shapes.bounds.x1) + RISER_GAP;
+    let bar = gate_bar.union(&Rect::new(gate_bar.x0, gate_bar.y0, column_x + SPINE, gate_bar.y1));
+    let floor_strip = shapes.strips[4];
+    cell.draw(MET1, bar.union(&Rect::new(floor_strip.x0, bar.y0, floor_strip.x1, bar.y1)));
+    cell.draw(MET1, Rect::new(floor_strip.x0, floor_strip.y1, floor_strip.x1, bar.y0));
+    let nfets = implant.union(&shapes.bounds).union(&bar);
+    let ring_top = nfets.y1 + RING_GAP + GuardRing::WIDTH;
+    let y = ring_top + RING_SPACING + GuardRing::WIDTH + RING_GAP - scratch.bounds.y0;
+    let drawn = chain.draw(&mut cell, Point::new(0, y));
+    let pfets = drawn.bounds.union(&Rect::new(column_x, drawn.bounds.y0, column_x + SPINE, drawn.bounds.y1));
 
-    // n-tap ring on vdd over a filled n-well
-    let ring = GuardRing::new(drawn.bounds.grow(RING_GAP), GuardRing::WIDTH, Tap::N, Well::Filled, "vdd").expect("the default width fits");
-    ring.draw(&mut cell);
-    ring.pin(&mut cell);
-    let extent = ring.extent();
+    // rings of the same width, one above the other
+    let x0 = nfets.x0.min(pfets.x0) - RING_GAP;
+    let x1 = nfets.x1.max(pfets.x1) + RING_GAP;
+    let p_ring = GuardRing::new(Rect::new(x0, nfets.y0 - RING_GAP, x1, nfets.y1 + RING_GAP), GuardRing::WIDTH, Tap::P, Well::Ring, "vss").expect("the default width fits");
+    let n_ring = GuardRing::new(Rect::new(x0, pfets.y0 - RING_GAP, x1, pfets.y1 + RING_GAP), GuardRing::WIDTH, Tap::N, Well::Filled, "vdd").expect("the default width fits");
+    for ring in [&p_ring, &n_ring] {
+        ring.draw(&mut cell);
+        ring.pin(&mut cell);
+    }
+    let extent = p_ring.extent().union(&n_ring.extent());
     let start = drawn.start;
-    cell.draw(MET1, Rect::new(start.x0, start.y0, ring.inner.x1 + ring.width / 2, start.y1));
+    cell.draw(MET1, Rect::new(start.x0, start.y0, n_ring.inner.x1 + n_ring.width / 2, start.y1));
 
-    // floor out to the right, the gates down
-    let centre = drawn.end.centre().y;
-    let line = Rect::new(drawn.end.x0, centre - JOIN / 2, extent.x1 + STUB, centre + JOIN / 2);
-    cell.draw(MET2, line);
-    bus_vias(&mut cell, Rect::new(drawn.end.x0, line.y0, drawn.end.x1, line.y1));
-    cell.pin("floor", MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
+    // buses over the nfet row: n6 and tail out to the right, vss into the ring's left side
+    let nets = ["n6", "tail", "vss"];
+    let (height, centres) = buses(nets.len(), finger.width);
+    for (net, centre) in nets.iter().zip(&centres) {
+        let own: Vec<Rect> = shapes.strips.iter().zip(&row.strips).filter(|(_, strip)| *strip == net).map(|(metal, _)| *metal).collect();
+        let y0 = shapes.diff.y0 + centre - height / 2;
+        let line = if *net == "vss" {
+            Rect::new(p_ring.outer().x0, y0, own.last().expect("the row has vss strips").x1, y0 + height)
+        } else {
+            Rect::new(own[0].x0, y0, extent.x1 + STUB, y0 + height)
+        };
+        cell.draw(MET2, line);
+        for strip in &own {
+            bus_vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
+        }
+        if *net == "vss" {
+            bus_vias(&mut cell, Rect::new(p_ring.outer().x0, line.y0, p_ring.outer().x0 + p_ring.width, line.y1));
+        } else {
+            cell.pin(net, MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
+        }
+    }
+
+    // floor from the chain's top right over and down to the gate bar
+    let end = drawn.end;
+    let centre = end.centre().y;
+    cell.draw(MET2, Rect::new(end.x0, centre - JOIN / 2, column_x + SPINE, centre + JOIN / 2));
+    bus_vias(&mut cell, Rect::new(end.x0, centre - JOIN / 2, end.x1, centre + JOIN / 2));
+    let column = Rect::new(column_x, bar.y0, column_x + SPINE, centre + JOIN / 2);
+    cell.draw(MET2, column);
+    bus_vias(&mut cell, Rect::new(column.x0, bar.y0, column.x1, bar.y1));
+
+    // the chain's gates down to the p-tap ring's top side
     let head = drawn.heads[0];
-    riser(&mut cell, "vss", Rect::new(drawn.spine.x0, head.y0, drawn.spine.x1, head.y1), drawn.spine.x0, SPINE, extent.y0 - STUB);
+    let ring_side = p_ring.outer().y1 - p_ring.width;
+    let gates = Rect::new(drawn.spine.x0, ring_side, drawn.spine.x0 + SPINE, head.y1);
+    cell.draw(MET2, gates);
+    bus_vias(&mut cell, Rect::new(gates.x0, head.y0, gates.x1, head.y1));
+    bus_vias(&mut cell, Rect::new(gates.x0, ring_side, gates.x1, p_ring.outer().y1));
 
     cell
 }
@@ -370,19 +490,23 @@ mod tests {
         assert_eq!(cell.ports(), STARTUP_PORTS);
         let pfet = MosKind::Pfet.model();
         let nfet = MosKind::Nfet.model();
-        let expected = [
-            ("mp1", pfet, ["n1", "vctat", "vdd", "vdd"], ["0.42", "15", "1"]),
-            ("mp2", pfet, ["en", "vctat", "n1", "vdd"], ["0.42", "15", "1"]),
+        let mut expected = vec![
             ("mk", pfet, ["vdd", "en", "vdd", "vdd"], ["16", "8", "4"]),
             ("md", nfet, ["en", "en", "vss", "vss"], ["0.42", "4", "1"]),
-            ("ms", nfet, ["en", "sense", "vss", "vss"], ["5", "4", "2"]),
+            ("ms", nfet, ["en", "sense", "nv", "vss"], ["5", "4", "1"]),
+            ("mv", nfet, ["nv", "vctat", "vss", "vss"], ["10", "1", "1"]),
             ("mg", nfet, ["pull_gate", "en", "vss", "vss"], ["5", "4", "2"]),
             ("mx", nfet, ["pull_x", "en", "vss", "vss"], ["10", "4", "4"]),
             ("mr", nfet, ["pull_d1", "en", "vss", "vss"], ["2.5", "4", "1"]),
         ];
-        for (name, model, nets, [w, l, nf]) in expected {
+        let nets = ["vdd", "n1", "n2", "n3", "n4", "n5", "en"];
+        let pull_up: Vec<[&str; 4]> = (0..6).map(|index| [nets[index + 1], "vctat", nets[index], "vdd"]).collect();
+        for (name, nets) in PULL_UP_DEVICES.iter().zip(&pull_up) {
+            expected.push((name, pfet, *nets, ["0.42", "15", "1"]));
+        }
+        for (name, model, nets, [w, l, nf]) in &expected {
             let device = by_name(&cell, name);
-            assert_eq!(device.model, model, "{name}");
+            assert_eq!(device.model, *model, "{name}");
             assert_eq!(device.nets, nets, "{name}");
             assert_eq!(device.params, [("w", w.to_string()), ("l", l.to_string()), ("nf", nf.to_string())], "{name}");
         }
@@ -390,25 +514,38 @@ mod tests {
     }
 
     #[test]
+    fn release_needs_sense_and_vctat_in_series() {
+        // the only path from en to vss besides md runs through ms and then mv
+        let cell = startup();
+        let from_en: Vec<&Device> = cell.devices().iter().filter(|device| device.nets[0] == "en" || device.nets[2] == "en").filter(|device| device.model == MosKind::Nfet.model() && device.name != "md").collect();
+        assert_eq!(from_en.len(), 1);
+        assert_eq!((from_en[0].name.as_str(), from_en[0].nets[1].as_str()), ("ms", "sense"));
+        let on_nv: Vec<&str> = cell.devices().iter().filter(|device| device.nets[0] == "nv" || device.nets[2] == "nv").map(|device| device.name.as_str()).collect();
+        assert_eq!(on_nv, ["ms", "mv"]);
+        let mv = by_name(&cell, "mv");
+        assert_eq!([mv.nets[1].as_str(), mv.nets[2].as_str()], ["vctat", "vss"]);
+    }
+
+    #[test]
     fn pull_mirror_stands_side_by_side() {
         // md and its three copies share the gate length and a row, their diffusions level at the top
         let cell = startup();
         let diffs = on(&cell, DIFF);
-        let mirror: Vec<&Device> = ["md", "mr", "mx", "mg"].iter().map(|name| by_name(&cell, name)).collect();
+        let mirror: Vec<&Device> = ["md", "mr", "mx", "mg", "ms"].iter().map(|name| by_name(&cell, name)).collect();
         assert!(mirror.iter().all(|device| device.params[1].1 == "4"));
         let diff_of = |device: &Device| *diffs.iter().find(|diff| diff.contains(&Rect::centred(device.centre, 10, 10))).expect("every device stands on a diffusion");
         let tops: Vec<i64> = mirror.iter().map(|device| diff_of(device).y1).collect();
         assert!(tops.iter().all(|top| *top == tops[0]), "{tops:?}");
         let mut xs: Vec<i64> = mirror.iter().map(|device| device.centre.x).collect();
         xs.dedup();
-        assert_eq!(xs.len(), 4);
+        assert_eq!(xs.len(), 5);
     }
 
     #[test]
-    fn floor_is_a_chain_of_six_from_vdd_to_floor() {
+    fn floor_is_a_chain_of_six_into_its_own_diode() {
         let cell = opamp_floor();
         assert_eq!(cell.ports(), FLOOR_PORTS);
-        assert_eq!(cell.devices().len(), 6);
+        assert_eq!(cell.devices().len(), 9);
         let mut net = "vdd";
         for name in FLOOR_DEVICES {
             let device = by_name(&cell, name);
@@ -418,6 +555,20 @@ mod tests {
             net = device.nets[0].as_str();
         }
         assert_eq!(net, "floor");
+    }
+
+    #[test]
+    fn floor_copies_one_into_the_tail_and_half_out_of_n6() {
+        let cell = opamp_floor();
+        let width = |name: &str| by_name(&cell, name).params[0].1.parse::<f64>().unwrap();
+        for (name, drain) in [("mf", "floor"), ("mt", "tail"), ("mh", "n6")] {
+            let device = by_name(&cell, name);
+            assert_eq!(device.model, MosKind::Nfet.model(), "{name}");
+            assert_eq!(device.nets, [drain, "floor", "vss", "vss"], "{name}");
+            assert_eq!(device.params[1].1, "4", "{name}: one length for the mirror");
+        }
+        assert_eq!(width("mt"), width("mf"));
+        assert_eq!(2.0 * width("mh"), width("mf"));
     }
 
     #[test]
@@ -499,7 +650,8 @@ mod tests {
         let floor = opamp_floor();
         let edge = floor.bounds().unwrap();
         let pin = |net: &str| floor.pins().iter().find(|pin| pin.net == net).unwrap().rect;
-        assert_eq!(pin("floor").x1, edge.x1);
-        assert_eq!(pin("vss").y0, edge.y0);
+        assert_eq!(pin("tail").x1, edge.x1);
+        assert_eq!(pin("n6").x1, edge.x1);
+        assert!(pin("vdd").y0 > pin("vss").y1, "the n-tap ring stands above the p-tap ring");
     }
 }

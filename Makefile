@@ -22,6 +22,7 @@ test: build checks
 	$(PYTHON_EXE) checks/test_rings.py
 	$(PYTHON_EXE) checks/test_resistors.py
 	$(PYTHON_EXE) benches/test_benches.py
+	$(PYTHON_EXE) benches/test_startup.py
 	signoff run signoff/reference.toml
 
 checks: check-geometry check-centroid check-rings check-resistors

@@ -259,25 +259,14 @@ fn built_startup_and_floor_have_the_requested_sizes() {
     }
 
     let spice = out.join("spice/dt_opamp_floor.spice");
-    let mut built = sizes(&spice);
-    built.sort();
-    let mut expected: Vec<_> = (1..=6).map(|index| owned([&format!("xm{index}"), "0.42", "15", "1"])).collect();
-    expected.extend([owned(["xmf", "5", "4", "2"]), owned(["xmt", "5", "4", "2"]), owned(["xmh", "2.5", "4", "1"])]);
-    expected.sort();
-    assert_eq!(built, expected);
+    let expected: Vec<_> = (1..=6).map(|index| owned([&format!("xm{index}"), "0.42", "15", "1"])).collect();
+    assert_eq!(sizes(&spice), expected);
     let text = std::fs::read_to_string(&spice).unwrap();
-    for line in [
-        ".subckt dt_opamp_floor vdd vss tail n6",
-        "xm1 n1 vss vdd vdd ",
-        "xm6 floor vss n5 vdd ",
-        "xmf floor floor vss vss ",
-        "xmt tail floor vss vss ",
-        "xmh n6 floor vss vss ",
-    ] {
+    for line in [".subckt dt_opamp_floor vdd vss floor", "xm1 n1 vss vdd vdd ", "xm6 floor vss n5 vdd "] {
         assert!(text.contains(line), "{line} missing from {text}");
     }
     let opamp = std::fs::read_to_string(out.join("spice/dt_opamp.spice")).unwrap();
-    assert!(opamp.contains("xfloor vdd vss tail n6 dt_opamp_floor\n"), "{opamp}");
+    assert!(opamp.contains("xfloor vdd vss nbias dt_opamp_floor\n"), "{opamp}");
     std::fs::remove_dir_all(&out).unwrap();
 }
 

@@ -32,9 +32,8 @@ pub fn opamp_bias() -> MirrorParams<'static> {
 /// M1 on the load's diode side takes `inp` and M2 on the output side `inn`. The load M3 to M5
 /// gives `x`, M5 copies the load current into the 1:2 mirror M6 and M7, and M7 pulls the gate
 /// line `out` down against the half-size diode M8. The tail and its bias diode are fed from the
-/// gate line through a half-unit copy. dt_opamp_floor adds its own current f to the tail and takes
-/// f/2 out of `n6`, so the tail keeps some current when the gate line rises, and M6 and M7 still
-/// carry what the gate line's share asks for. The compensation capacitor runs from `x` through Rz to
+/// gate line through a half-unit copy, and dt_opamp_floor adds about 0.1 uA into the diode, so the
+/// tail keeps some current when the gate line rises. The compensation capacitor runs from `x` through Rz to
 /// `vdd` and sits at the end of the row rather than over the devices, because capm may not
 /// straddle the edges of wells, diffusion, poly, li1 or met1 below it (capm.10).
 pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
@@ -49,7 +48,7 @@ pub fn opamp(library: &Library) -> Result<Cell, RouteError> {
         Part { cell: "dt_opamp_load", name: "load", connections: vec![("vdd", "vdd"), ("d1", "d1"), ("x", "x"), ("n6", "n6")] },
         Part { cell: "dt_opamp_sink", name: "sink", connections: vec![("vss", "vss"), ("gate", "n6"), ("out", "out")] },
         Part { cell: "dt_opamp_bias", name: "bias", connections: vec![("vdd", "vdd"), ("gate", "out"), ("nbias", "nbias")] },
-        Part { cell: "dt_opamp_floor", name: "floor", connections: vec![("vdd", "vdd"), ("vss", "vss"), ("tail", "tail"), ("n6", "n6")] },
+        Part { cell: "dt_opamp_floor", name: "floor", connections: vec![("vdd", "vdd"), ("vss", "vss"), ("floor", "nbias")] },
         Part { cell: "dt_opamp_zero", name: "zero", connections: vec![("rz_a", "x"), ("rz_b", "xz"), ("vss", "vss")] },
         Part { cell: "dt_mim_cap", name: "cc", connections: vec![("top", "xz"), ("bottom", "vdd")] },
     ];
@@ -149,18 +148,16 @@ mod tests {
     }
 
     #[test]
-    fn floor_feeds_the_tail_and_n6() {
+    fn floor_feeds_the_bias_diode() {
         let cell = opamp(&library()).unwrap();
         assert_eq!(cell.ports(), OPAMP_PORTS);
         let parts: Vec<&str> = cell.instances().iter().map(|instance| instance.name.as_str()).collect();
         assert_eq!(parts, ["tail", "pair", "load", "sink", "bias", "floor", "zero", "cc"]);
         let floor = cell.instances().iter().find(|instance| instance.name == "floor").unwrap();
         assert_eq!(floor.cell.name(), "dt_opamp_floor");
-        assert_eq!(floor.nets, ["vdd", "vss", "tail", "n6"]);
+        assert_eq!(floor.nets, ["vdd", "vss", "nbias"]);
         let tail = cell.instances().iter().find(|instance| instance.name == "tail").unwrap();
-        assert_eq!(tail.nets[2], "tail", "the floor's copy sits beside the tail source");
-        let sink = cell.instances().iter().find(|instance| instance.name == "sink").unwrap();
-        assert_eq!(sink.nets[1], "n6", "and its half copy beside M6");
+        assert_eq!(tail.nets[1], "nbias", "the tail's bias diode sits on the floor's net");
     }
 
     #[test]

@@ -8,7 +8,7 @@ use crate::geometry::{bounds, snap, Point, Rect};
 use crate::tech::{rules, MET1, MET2, NSDM};
 
 pub const STARTUP_PORTS: [&str; 7] = ["vdd", "vss", "vctat", "sense", "pull_gate", "pull_x", "pull_d1"];
-pub const FLOOR_PORTS: [&str; 4] = ["vdd", "vss", "tail", "n6"];
+pub const FLOOR_PORTS: [&str; 3] = ["vdd", "vss", "floor"];
 
 /// The start-up's pull-up, six pfets from `vdd` to `en`. An even count leaves `en` at the right
 /// end of the chain's top row, next to its riser.
@@ -360,41 +360,15 @@ pub fn startup() -> Cell {
     cell
 }
 
-/// dt_opamp_floor: six pfets of W 0.42 um and L 15 um in series from `vdd`, every gate on `vss`,
-/// into mf, an nfet diode of its own on `floor`. mt copies its current 1:1 into the tail node and
-/// mh copies half of it out of `n6`, beside M6. The tail then carries the floor f on top of its
-/// share of the gate line, M5 carries f/2 more, and mh takes that f/2 back before M6, so M6 and M7
-/// see the same current whatever f is and the input needs no difference to follow the supply.
+/// dt_opamp_floor: six pfets of W 0.42 um and L 15 um in series from `vdd` to `floor`, every gate
+/// on `vss`, in an n-well inside an n-tap ring on `vdd`. In the op-amp `floor` feeds about 0.1 uA
+/// into the tail's bias diode on `nbias`, so the tail keeps some current when the gate line rises.
 ///
-/// The nfets stand in one row in a p-tap ring on `vss`, their gates on a bar above, with `tail`
-/// and `n6` leaving on met2 buses to the right. The chain sits above in an n-tap ring on `vdd` and
-/// climbs from its `vdd` end at the bottom right to `floor` at the top right, which comes down on
-/// a met2 column right of the chain to the nfets' gate bar. The chain's gates come down on met2 to
-/// the p-tap ring.
+/// The chain climbs from its `vdd` end at the bottom right, which runs into the ring's right side,
+/// to `floor` at the top right, which leaves on met2 to the right past the ring. The gates leave
+/// on a met2 riser below the ring.
 pub fn opamp_floor() -> Cell {
     let mut cell = Cell::new("dt_opamp_floor", &FLOOR_PORTS);
-
-    // nfet row: mh, mt and the diode mf, all gated from floor
-    let finger = pull_finger();
-    let slots = vec![Slot { device: 0, head: Head::Above }, Slot { device: 1, head: Head::Above }, Slot { device: 1, head: Head::Above }, Slot { device: 2, head: Head::Above }, Slot { device: 2, head: Head::Above }];
-    let row = Row {
-        kind: MosKind::Nfet,
-        width: finger.width,
-        length: finger.length,
-        bulk: "vss",
-        devices: vec![
-            RowDevice { name: "mh", drain: "n6", gate: "floor", source: "vss" },
-            RowDevice { name: "mt", drain: "tail", gate: "floor", source: "vss" },
-            RowDevice { name: "mf", drain: "floor", gate: "floor", source: "vss" },
-        ],
-        slots,
-        strips: vec!["n6", "vss", "tail", "vss", "floor", "vss"],
-    };
-    let shapes = row.draw(&mut cell, Point::new(0, 0));
-    let implant = shapes.diff.grow(rules::IMPLANT_ENCLOSURE);
-    cell.draw(NSDM, implant);
-
-    // chain above, measured on a scratch cell first so the rings clear each other
     let chain = SeriesChain {
         finger: chain_finger(),
         bulk: "vdd",
@@ -402,70 +376,24 @@ pub fn opamp_floor() -> Cell {
         names: FLOOR_DEVICES.to_vec(),
         nets: vec!["vdd", "n1", "n2", "n3", "n4", "n5", "floor"],
     };
-    let scratch = chain.draw(&mut Cell::new("scratch", &[]), Point::new(0, 0));
-    let gate_bar = bounds(&shapes.heads).expect("the row has fingers");
-    let column_x = scratch.bounds.x1.max(shapes.bounds.x1) + RISER_GAP;
-    let bar = gate_bar.union(&Rect::new(gate_bar.x0, gate_bar.y0, column_x + SPINE, gate_bar.y1));
-    let floor_strip = shapes.strips[4];
-    cell.draw(MET1, bar.union(&Rect::new(floor_strip.x0, bar.y0, floor_strip.x1, bar.y1)));
-    cell.draw(MET1, Rect::new(floor_strip.x0, floor_strip.y1, floor_strip.x1, bar.y0));
-    let nfets = implant.union(&shapes.bounds).union(&bar);
-    let ring_top = nfets.y1 + RING_GAP + GuardRing::WIDTH;
-    let y = ring_top + RING_SPACING + GuardRing::WIDTH + RING_GAP - scratch.bounds.y0;
-    let drawn = chain.draw(&mut cell, Point::new(0, y));
-    let pfets = drawn.bounds.union(&Rect::new(column_x, drawn.bounds.y0, column_x + SPINE, drawn.bounds.y1));
+    let drawn = chain.draw(&mut cell, Point::new(0, 0));
 
-    // rings of the same width, one above the other
-    let x0 = nfets.x0.min(pfets.x0) - RING_GAP;
-    let x1 = nfets.x1.max(pfets.x1) + RING_GAP;
-    let p_ring = GuardRing::new(Rect::new(x0, nfets.y0 - RING_GAP, x1, nfets.y1 + RING_GAP), GuardRing::WIDTH, Tap::P, Well::Ring, "vss").expect("the default width fits");
-    let n_ring = GuardRing::new(Rect::new(x0, pfets.y0 - RING_GAP, x1, pfets.y1 + RING_GAP), GuardRing::WIDTH, Tap::N, Well::Filled, "vdd").expect("the default width fits");
-    for ring in [&p_ring, &n_ring] {
-        ring.draw(&mut cell);
-        ring.pin(&mut cell);
-    }
-    let extent = p_ring.extent().union(&n_ring.extent());
+    // n-tap ring on vdd over a filled n-well
+    let ring = GuardRing::new(drawn.bounds.grow(RING_GAP), GuardRing::WIDTH, Tap::N, Well::Filled, "vdd").expect("the default width fits");
+    ring.draw(&mut cell);
+    ring.pin(&mut cell);
+    let extent = ring.extent();
     let start = drawn.start;
-    cell.draw(MET1, Rect::new(start.x0, start.y0, n_ring.inner.x1 + n_ring.width / 2, start.y1));
+    cell.draw(MET1, Rect::new(start.x0, start.y0, ring.inner.x1 + ring.width / 2, start.y1));
 
-    // buses over the nfet row: n6 and tail out to the right, vss into the ring's left side
-    let nets = ["n6", "tail", "vss"];
-    let (height, centres) = buses(nets.len(), finger.width);
-    for (net, centre) in nets.iter().zip(&centres) {
-        let own: Vec<Rect> = shapes.strips.iter().zip(&row.strips).filter(|(_, strip)| *strip == net).map(|(metal, _)| *metal).collect();
-        let y0 = shapes.diff.y0 + centre - height / 2;
-        let line = if *net == "vss" {
-            Rect::new(p_ring.outer().x0, y0, own.last().expect("the row has vss strips").x1, y0 + height)
-        } else {
-            Rect::new(own[0].x0, y0, extent.x1 + STUB, y0 + height)
-        };
-        cell.draw(MET2, line);
-        for strip in &own {
-            bus_vias(&mut cell, Rect::new(strip.x0, line.y0, strip.x1, line.y1));
-        }
-        if *net == "vss" {
-            bus_vias(&mut cell, Rect::new(p_ring.outer().x0, line.y0, p_ring.outer().x0 + p_ring.width, line.y1));
-        } else {
-            cell.pin(net, MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
-        }
-    }
-
-    // floor from the chain's top right over and down to the gate bar
-    let end = drawn.end;
-    let centre = end.centre().y;
-    cell.draw(MET2, Rect::new(end.x0, centre - JOIN / 2, column_x + SPINE, centre + JOIN / 2));
-    bus_vias(&mut cell, Rect::new(end.x0, centre - JOIN / 2, end.x1, centre + JOIN / 2));
-    let column = Rect::new(column_x, bar.y0, column_x + SPINE, centre + JOIN / 2);
-    cell.draw(MET2, column);
-    bus_vias(&mut cell, Rect::new(column.x0, bar.y0, column.x1, bar.y1));
-
-    // the chain's gates down to the p-tap ring's top side
+    // floor out to the right, the gates down
+    let centre = drawn.end.centre().y;
+    let line = Rect::new(drawn.end.x0, centre - JOIN / 2, extent.x1 + STUB, centre + JOIN / 2);
+    cell.draw(MET2, line);
+    bus_vias(&mut cell, Rect::new(drawn.end.x0, line.y0, drawn.end.x1, line.y1));
+    cell.pin("floor", MET2, Rect::new(line.x1 - BUS, line.y0, line.x1, line.y1));
     let head = drawn.heads[0];
-    let ring_side = p_ring.outer().y1 - p_ring.width;
-    let gates = Rect::new(drawn.spine.x0, ring_side, drawn.spine.x0 + SPINE, head.y1);
-    cell.draw(MET2, gates);
-    bus_vias(&mut cell, Rect::new(gates.x0, head.y0, gates.x1, head.y1));
-    bus_vias(&mut cell, Rect::new(gates.x0, ring_side, gates.x1, p_ring.outer().y1));
+    riser(&mut cell, "vss", Rect::new(drawn.spine.x0, head.y0, drawn.spine.x1, head.y1), drawn.spine.x0, SPINE, extent.y0 - STUB);
 
     cell
 }
@@ -542,10 +470,10 @@ mod tests {
     }
 
     #[test]
-    fn floor_is_a_chain_of_six_into_its_own_diode() {
+    fn floor_is_a_chain_of_six_from_vdd_to_floor() {
         let cell = opamp_floor();
         assert_eq!(cell.ports(), FLOOR_PORTS);
-        assert_eq!(cell.devices().len(), 9);
+        assert_eq!(cell.devices().len(), 6);
         let mut net = "vdd";
         for name in FLOOR_DEVICES {
             let device = by_name(&cell, name);
@@ -555,20 +483,6 @@ mod tests {
             net = device.nets[0].as_str();
         }
         assert_eq!(net, "floor");
-    }
-
-    #[test]
-    fn floor_copies_one_into_the_tail_and_half_out_of_n6() {
-        let cell = opamp_floor();
-        let width = |name: &str| by_name(&cell, name).params[0].1.parse::<f64>().unwrap();
-        for (name, drain) in [("mf", "floor"), ("mt", "tail"), ("mh", "n6")] {
-            let device = by_name(&cell, name);
-            assert_eq!(device.model, MosKind::Nfet.model(), "{name}");
-            assert_eq!(device.nets, [drain, "floor", "vss", "vss"], "{name}");
-            assert_eq!(device.params[1].1, "4", "{name}: one length for the mirror");
-        }
-        assert_eq!(width("mt"), width("mf"));
-        assert_eq!(2.0 * width("mh"), width("mf"));
     }
 
     #[test]
@@ -650,8 +564,7 @@ mod tests {
         let floor = opamp_floor();
         let edge = floor.bounds().unwrap();
         let pin = |net: &str| floor.pins().iter().find(|pin| pin.net == net).unwrap().rect;
-        assert_eq!(pin("tail").x1, edge.x1);
-        assert_eq!(pin("n6").x1, edge.x1);
-        assert!(pin("vdd").y0 > pin("vss").y1, "the n-tap ring stands above the p-tap ring");
+        assert_eq!(pin("floor").x1, edge.x1);
+        assert_eq!(pin("vss").y0, edge.y0);
     }
 }

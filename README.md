@@ -216,23 +216,21 @@ The two-stage op-amp with a current-mode second stage, the library's first block
 
 ### dt_startup
 
-The start-up circuit: a pull-up of two long pfets with their gates on `vctat` feeds a diode, three nfet copies of the diode pull the gate line, `x` and `d1` down, and a copy of M6 on the op-amp's `n6` releases them once the second stage runs. A pfet capacitor of W 16 µm and L 8 µm couples the supply ramp into the control node, so it fires during the ramp. The nfets stand in one row in a p-tap ring on `vss`, and the pfets in one n-well inside an n-tap ring on `vdd` above it. The circuit, its study and its results are in [the start-up's document](doc/startup.md).
+The start-up circuit: a pull-up of six long pfets with their gates on `vctat` feeds a diode, three nfet copies of the diode pull the gate line, `x` and `d1` down, and two nfets in series release them, ms on the op-amp's `n6` and mv on `vctat`, so the pulls let go only once the second stage runs and the core is up. A pfet capacitor of W 16 µm and L 8 µm couples the supply ramp into the control node, so it fires during the ramp. The nfets stand in a p-tap ring on `vss`, the pulls on one diffusion and md, ms and mv on diffusions of their own, and the pfets in one n-well inside an n-tap ring on `vdd` above it. The circuit, its study and its results are in [the start-up's document](doc/startup.md).
 
 | Port | Layer | Net |
 |---|---|---|
 | `vdd` | met1, on the upper ring's left side | the start-up's own supply pin |
 | `vss` | met1, on the lower ring's left side | sources, bulk and guard ring |
-| `vctat` | met2, top edge | gates of the pull-up |
-| `sense` | met2, bottom edge | gate of the release, on `n6` |
+| `vctat` | met2, top edge | gates of the pull-up and of mv |
+| `sense` | met2, bottom edge | gate of ms, on `n6` |
 | `pull_gate`, `pull_x`, `pull_d1` | met2, right edge | drains of the three pulls |
 
 | Figure | Value | Run |
 |---|---|---|
-| Instances | pull-up 2 × `w=0.42 l=15`, capacitor `w=16 l=8 nf=4`, diode `w=0.42 l=4`, pulls `w=10`, `w=5` and `w=2.5` at `l=4`, release `w=5 l=4` | `dipper build`, 2026-12-26 |
-| Area | 914.6 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
-| Wiring capacitance | 114.6 fF | the same run |
+| Instances | pull-up 6 × `w=0.42 l=15`, capacitor `w=16 l=8 nf=4`, diode `w=0.42 l=4`, pulls `w=10`, `w=5` and `w=2.5` at `l=4`, release ms `w=5 l=4` and mv `w=10 l=1` | `dipper build`, 2026-12-26 |
+| Area | 1,488.1 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-26 |
 | DRC, LVS, extraction | pass | the same run |
-| Planted fault `startup_disabled` | row opamp_settling fails | the same run |
 
 ### dt_opamp_floor
 

@@ -12,7 +12,7 @@ The second stage copies the first stage's load current. M5 has the load's size a
 
 The tail is biased from the gate line itself. A half-unit copy beside M8 drives the NMOS diode of `dt_opamp_tail` on the node `nbias`, and the tail source mirrors it 1:1. M7 and M8 carry half a unit current, so M8 runs at the mirror unit's current density, and M5 carries a quarter. The tail carries half a unit as well, plus the floor described next.
 
-A tail biased this way has a weakness during start-up. When the gate line rises, the half-unit copy turns off and the tail starves, so `x` comes back only slowly. `dt_opamp_floor`, six long pfets in series from `vdd` into `nbias` with their gates on `vss`, adds about 0.1 µA to the tail diode, so the tail always keeps some current. The start-up circuit `dt_startup` pulls the gate line, `x` and `d1` down after power-up and lets go once the second stage runs, sensed on `n6`. It is described in [the start-up's document](startup.md).
+A tail biased this way has a weakness during start-up. When the gate line rises, the half-unit copy turns off and the tail starves, so `x` comes back only slowly. `dt_opamp_floor`, six long pfets in series from `vdd` into `nbias` with their gates on `vss`, adds about 0.1 µA to the tail diode, so the tail always keeps some current. The start-up circuit `dt_startup` pulls the gate line, `x` and `d1` down after power-up and lets go once the second stage runs and `vctat` is up, sensed on `n6` and `vctat` together. It is described in [the start-up's document](startup.md).
 
 Cc, 16.7 pF of MIM capacitor (`dt_mim_cap`), runs from `x` through Rz, 178 kΩ of res_xhigh_po (`dt_opamp_zero`), to `vdd`. Cc makes `x` the loop's dominant pole, and Rz puts a zero near the gate line's own pole, which the mirror units' 20 pF of gates bring down to about 50 kHz. A capacitor from `x` to `vss` would cost about 40 dB of PSRR at 1 kHz (design review S5). The loop bench sets both sizes (section Compensation).
 
@@ -168,7 +168,7 @@ The figures below come from `signoff run signoff/reference.toml`, 2026-12-26, wi
 
 Over all 63 conditions (every corner, -40, 27 and 125 °C, and 1.4, 1.8 and 1.95 V) the same run gives a phase margin of 62.7 to 77.1° (least at ss_lowres_cold, -40 °C, 1.95 V), a loop gain at 10 Hz of 50.2 to 68.0 dB (least at ff_highres_hot, -40 °C, 1.95 V), a unity-gain frequency of 45.1 to 88.7 kHz, a PSRR at 1 kHz of 46.1 to 56.9 dB and a settling time of 25.8 to 67.6 µs (slowest at sf_hot, -40 °C, 1.4 V). The input difference lies between -0.043 and +0.166 mV. Forty mismatch samples at tt give an input offset σ of 0.489 mV against the 0.7 mV allocation. The line regulation is 0.79 to 1.58 mV/V over the 21 conditions of the line bench (largest at ff_highres_hot, -40 °C). Every row holds. The phase margin has the least in hand (2.7°), then the tail's voltage (0.121 V against 0.1 V, at fs_cold, 125 °C, 1.95 V) and the line regulation (1.58 against 2 mV/V).
 
-The line regulation is 1.9 to 3.6 times what the layout without the floor and the start-up gave at the same conditions (0.32 to 0.82 mV/V in the signoff run of 2026-12-25), and the input difference now moves with the supply. In the loop bench's operating points at tt and 27 °C it goes from 0.000 mV at 1.4 V to 0.120 mV at 1.95 V, while `vref` rises by 0.61 mV. We have not traced the cause. The floor's current, which depends on `vdd`, is a candidate.
+The line regulation is 1.9 to 3.6 times what the layout without the floor and the start-up gave at the same conditions (0.32 to 0.82 mV/V in the signoff run of 2026-12-25), and the input difference now moves with the supply. In the loop bench's operating points at tt and 27 °C it goes from 0.000 mV at 1.4 V to 0.120 mV at 1.95 V, while `vref` rises by 0.61 mV. The cause is the floor. The tail carries T + f, so at `x` = `d1` M5 would carry (T + f)/2, while M7, twice M6, must carry T against M8. The loop therefore holds an input difference that grows with f, and f follows `vdd` (35 to 197 nA at ff, -40 °C). With the floor's devices removed from the extracted netlist the line regulation at ff_highres_hot and -40 °C falls from 1.58 to 0.56 mV/V (design review U3). A floor that takes f/2 back out of `n6` removes the difference, but it leaves M5 at (T + f)/2, and with the higher gm5 the least phase margin fell to 54.9°, and to 51.0° with the card's TC. The floors that were tried are in [the start-up's document](startup.md), section Study.
 
 That run predates two late changes to the benches. Its loop bench read the PSRR from the full AC sweep rather than the three-point run, and its 40 mismatch samples ran the loop bench (their folders lie under `spec/opamp_loop/`, and `benches/opamp_mismatch.sp` is not among the run's inputs). Both take the same operating point, and 1 kHz is a point of both AC runs, so these figures should not move, but they have not been rerun with the final decks. The start-up's rows and the rows with the card's TC are in [the start-up's document](startup.md).
 

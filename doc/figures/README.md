@@ -8,11 +8,13 @@ $PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_core.gds doc/figures/dt_
 $PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_divider.gds doc/figures/dt_resistor_divider.png --cell dt_resistor_divider
 ```
 
-`loop_break.py` draws the loop-break curves of one run of the bench `startup_loop` as an SVG picture, from the two files that the deck leaves in the run's folder. `startup_loop_sf_hot_cold.svg` was drawn from the signoff run of 2026-12-26 with
+`loop_break.py` draws the loop-break curves of one run of the bench `startup_loop` as an SVG picture, from the two files that the deck leaves in the run's folder. `startup_loop_sf_hot_cold.svg` was drawn from the run of `signoff sim signoff/reference.toml startup_loop` of 2026-12-26 on the start-up that releases on `n6` and `vctat` together, with
 
 ```
-python3 doc/figures/loop_break.py build/signoff/reference/spec/startup_loop/sf_hot_temp_-40 doc/figures/startup_loop_sf_hot_cold.svg --title "Loop break at sf_hot, -40 C, 1.4 V"
+python3 doc/figures/loop_break.py OUT/spec/startup_loop/sf_hot_temp_-40 doc/figures/startup_loop_sf_hot_cold.svg --title "Loop break at sf_hot, -40 C, 1.4 V"
 ```
+
+where OUT is the run's `--out` folder (`build/signoff/reference` for a full `signoff run`).
 
 | Colour | Layer |
 |---|---|

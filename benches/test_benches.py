@@ -870,6 +870,7 @@ class StartBench(unittest.TestCase):
         self.assertEqual({name: figure for name, (figure, _, _) in self.rows.items()}, {
             "opamp_settling": "settle_us",
             "opamp_settling_corner": "settle_us",
+            "opamp_settling_1v2": "settle_us",
             "opamp_op_agreement": "op_agreement_uv",
             "opamp_vref_op": "vref",
             "startup_fire": "startup_fire_us",

@@ -12,7 +12,7 @@ use dipper_tiles::primitive::mirror::reference_mirror;
 use dipper_tiles::primitive::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
 use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::startup::{opamp_floor, startup};
-use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams, PnpPlacement};
+use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, pnp_unit, resistor_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams, PnpPlacement};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
 use dipper_tiles::tech::Tech;
@@ -180,6 +180,7 @@ fn build(options: &Options) -> Result<(), String> {
     // cells
     let cells: Vec<Cell> = vec![
         pnp_array(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?,
+        pnp_unit(),
         guard_ring_cell(),
         pair(&device).map_err(|e| format!("pair: {e}"))?,
         mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,

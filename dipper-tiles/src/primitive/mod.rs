@@ -7,6 +7,7 @@ pub mod mirror;
 pub mod opamp;
 pub mod pair;
 pub mod pnp_array;
+pub mod pnp_unit;
 pub mod resistor;
 pub mod startup;
 
@@ -16,5 +17,6 @@ pub use mim_cap::{mim_cap, MimCapError, MimCapParams};
 pub use mirror::{mirror, MirrorError, MirrorParams, Output};
 pub use pair::{pair, PairError};
 pub use pnp_array::{centroid_offsets, check_centroids, pnp_array, ParamError, PnpArrayParams, PnpPlacement, Role, PNP_ARRAY_PORTS};
+pub use pnp_unit::{pnp_unit, PNP_UNIT_PORTS};
 pub use resistor::{chain_offsets, resistor_array, resistor_core, resistor_divider, Chain, ResistorArrayError, ResistorArrayParams};
 pub use startup::{opamp_floor, startup, SeriesChain, FLOOR_PORTS, STARTUP_PORTS};

@@ -219,35 +219,63 @@ pub fn pnp_array(params: &PnpArrayParams) -> Result<Cell, ParamError> {
     let guard = ring.outer();
 
     // li1 bridges from every outer collector ring across the gap to the guard ring
-    let bridge = 500;
-    for index in 0..grid {
-        let along = centre_of(index, 0).x;
-        cell.draw(LI1, Rect::new(along - bridge / 2, guard.y0, along + bridge / 2, outline.y0));
-        cell.draw(LI1, Rect::new(along - bridge / 2, outline.y1, along + bridge / 2, guard.y1));
-        cell.draw(LI1, Rect::new(guard.x0, along - bridge / 2, outline.x0, along + bridge / 2));
-        cell.draw(LI1, Rect::new(outline.x1, along - bridge / 2, guard.x1, along + bridge / 2));
-    }
+    bridge_to_guard(&mut cell, &outline, &guard, grid);
 
     // ports outside the guard ring: e8 up and e1 down, both on met2 over the ring's met1, and
     // vss on the ring's left side
-    let stub = 1500;
-    let pin_side = 800;
-    let vias = |at: Point| square_array(&Rect::centred(at, 2 * rules::VIA1_PITCH, 2 * rules::VIA1_PITCH), rules::VIA1_SIZE, rules::VIA1_PITCH, 0);
     let top_multiple = centre_of(centre, core_last);
     let riser_end = Point::new(top_multiple.x, outline.y1 - strap / 2);
     cell.draw(MET1, Rect::new(top_multiple.x - strap / 2, top_multiple.y, top_multiple.x + strap / 2, riser_end.y + strap / 2));
-    cell.draw_all(VIA1, vias(riser_end));
-    cell.draw(MET2, Rect::new(top_multiple.x - strap / 2, riser_end.y - strap / 2, top_multiple.x + strap / 2, guard.y1 + stub));
-    cell.pin("e8", MET2, Rect::new(top_multiple.x - strap / 2, guard.y1 + stub - pin_side, top_multiple.x + strap / 2, guard.y1 + stub));
-
-    let single = centre_of(centre, centre);
-    cell.draw_all(VIA1, vias(single));
-    cell.draw(MET2, Rect::new(single.x - strap / 2, guard.y0 - stub, single.x + strap / 2, single.y + strap / 2));
-    cell.pin("e1", MET2, Rect::new(single.x - strap / 2, guard.y0 - stub, single.x + strap / 2, guard.y0 - stub + pin_side));
+    emitter_exit(&mut cell, "e8", riser_end, &guard, Exit::Up);
+    emitter_exit(&mut cell, "e1", centre_of(centre, centre), &guard, Exit::Down);
 
     ring.pin(&mut cell);
 
     Ok(cell)
+}
+
+/// li1 bridges across the gap between a square of `units` x `units` collector rings and the
+/// guard ring around them, one at the middle of every unit on each side.
+pub(crate) fn bridge_to_guard(cell: &mut Cell, outline: &Rect, guard: &Rect, units: u32) {
+    let bridge = 500;
+    for index in 0..units as i64 {
+        let along = index * PnpUnit::PITCH + PnpUnit::PITCH / 2;
+        let (x, y) = (outline.x0 + along, outline.y0 + along);
+        cell.draw(LI1, Rect::new(x - bridge / 2, guard.y0, x + bridge / 2, outline.y0));
+        cell.draw(LI1, Rect::new(x - bridge / 2, outline.y1, x + bridge / 2, guard.y1));
+        cell.draw(LI1, Rect::new(guard.x0, y - bridge / 2, outline.x0, y + bridge / 2));
+        cell.draw(LI1, Rect::new(outline.x1, y - bridge / 2, guard.x1, y + bridge / 2));
+    }
+}
+
+/// The side of the guard ring that an emitter leaves by.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) enum Exit {
+    Up,
+    Down,
+}
+
+/// Takes an emitter from its met1 at `from` up to met2 and out over the guard ring, and puts the
+/// port's pin at the end of the met2, 1.5 um past the ring.
+pub(crate) fn emitter_exit(cell: &mut Cell, net: &str, from: Point, guard: &Rect, exit: Exit) {
+    let strap = 800;
+    let stub = 1500;
+    let pin_side = 800;
+    let side = 2 * rules::VIA1_PITCH;
+    cell.draw_all(VIA1, square_array(&Rect::centred(from, side, side), rules::VIA1_SIZE, rules::VIA1_PITCH, 0));
+    let (x0, x1) = (from.x - strap / 2, from.x + strap / 2);
+    match exit {
+        Exit::Up => {
+            let end = guard.y1 + stub;
+            cell.draw(MET2, Rect::new(x0, from.y - strap / 2, x1, end));
+            cell.pin(net, MET2, Rect::new(x0, end - pin_side, x1, end));
+        }
+        Exit::Down => {
+            let end = guard.y0 - stub;
+            cell.draw(MET2, Rect::new(x0, end, x1, from.y + strap / 2));
+            cell.pin(net, MET2, Rect::new(x0, end, x1, end + pin_side));
+        }
+    }
 }
 
 /// Each device's centroid from a cell's device list, as (emitter net, offset from the centre in nm).

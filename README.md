@@ -74,6 +74,23 @@ The grid and the ratio are parameters. The grid must be odd and at least 5, and 
 | Wiring capacitance | 13.2 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 
+### dt_pnp_unit
+
+Q3 of the reference: one sky130_fd_pr__pnp_05v5_W3p40L3p40 unit of the array's kind, with its n-tap base ring and its p-tap collector ring, inside its own p-tap guard ring 1 µm outside the unit's outline. Base and collector are on `vss`, so the unit is a diode from `e` to ground. Q3 gives the divider its VBE copy, and since it sits in a cell of its own the divider's current stays out of the 1:8 pair, whose centroids and dummy ring are unchanged. The cell is drawn from the same unit, guard ring, bridges and emitter exit as `dt_pnp_array`.
+
+| Port | Layer | Net |
+|---|---|---|
+| `e` | met2, below the ring | emitter of Q3 |
+| `vss` | met1, on the guard ring's left side | base, collector and guard ring |
+
+| Figure | Value | Run |
+|---|---|---|
+| Instance | `X0 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40`, extracted by Magic as the kit device | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-26 |
+| Outline | 9.95 x 11.325 µm | the same run |
+| Area | 112.7 µm² | the same run |
+| Wiring capacitance | 1.26 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+
 ### dt_guard_ring
 
 A p-tap ring on `vss` around an empty 10 x 10 µm core, inside an n-tap ring on `vdd` that sits in a ring of n-well. Both rings are 0.5 µm wide, 1 µm apart and strapped on li1 and met1 all the way round. The cell is there to prove the guard ring primitive before the blocks rely on it. The primitive draws a closed p-tap ring in the substrate, or an n-tap ring whose n-well covers the ring alone or everything inside it, a given distance around an outline, and labels its net on the met1 of its left side.

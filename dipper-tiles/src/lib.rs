@@ -1,5 +1,6 @@
 //! dipper-tiles: typed SKY130 layout primitives and the blocks built from them.
 
+pub mod block;
 pub mod cell;
 pub mod device;
 pub mod geometry;

@@ -5,9 +5,10 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
+use dipper_tiles::block::{reference_floorplan, reference_outlines, two_row_mirror_floorplan, Floorplan};
 use dipper_tiles::cell::{Cell, Library};
 use dipper_tiles::device::{MimCap, Mos, MosKind};
-use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
+use dipper_tiles::primitive::mim_cap::{mim_strip, reference_mim_strip, REFERENCE_MIM_CAP_FF};
 use dipper_tiles::primitive::mirror::reference_mirror;
 use dipper_tiles::primitive::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
 use dipper_tiles::primitive::pair::input_pair;
@@ -23,7 +24,8 @@ const USAGE: &str = "usage: dipper build [--out DIR] [--kit KIT] [--grid N] [--r
                     [--mim-capacitance PF] [--mim-unit UM]
                     [--design-point FILE]
        dipper fit [--out FILE] [--run DIR] [--kit KIT]
-       dipper size [--fit FILE] [--out DIR]";
+       dipper size [--fit FILE] [--out DIR]
+       dipper floorplan [--design-point FILE] [--out FILE]";
 
 const FIT_FILE: &str = "sizing/fit.toml";
 const DESIGN_POINT: &str = "build/sizing/design_point.toml";
@@ -190,6 +192,7 @@ fn build(options: &Options) -> Result<(), String> {
         load(&opamp_load()).map_err(|e| format!("dt_opamp_load: {e}"))?,
         resistor_array(&opamp_zero()).map_err(|e| format!("dt_opamp_zero: {e}"))?,
         mim_cap(&capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
+        mim_strip(&reference_mim_strip()).map_err(|e| format!("dt_mim_strip: {e}"))?,
         resistor_core(&point).map_err(|e| format!("dt_resistor_core: {e}"))?,
         resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
         startup(),
@@ -423,9 +426,57 @@ fn sizing(arguments: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// Each instance's outline and area, then the block's, channels and spacing.
+fn floorplan_report(title: &str, plan: &Floorplan) -> String {
+    let micron = |value: i64| value as f64 / 1000.0;
+    let mut text = format!("{title}\n");
+    for placement in &plan.placements {
+        let outline = placement.outline;
+        text.push_str(&format!(
+            "  {:<8} {:<24} {:>4} at ({:>7.2}, {:>7.2})  {:>7.2} x {:>6.2} um  {:>8.1} um2\n",
+            placement.instance,
+            placement.cell,
+            format!("{:?}", placement.turn),
+            micron(outline.x0),
+            micron(outline.y0),
+            micron(outline.width()),
+            micron(outline.height()),
+            outline.area() as f64 * 1e-6
+        ));
+    }
+    let spacing = plan.area_um2() - plan.cells_area_um2() - plan.channels_area_um2();
+    text.push_str(&format!(
+        "  cells {:.1} um2, channels {:.1} um2 ({} of {:.2} x {:.2} um), spacing and risers {:.1} um2\n  block {:.2} x {:.2} um = {:.1} um2\n",
+        plan.cells_area_um2(),
+        plan.channels_area_um2(),
+        plan.channels.len(),
+        micron(plan.outline.width()),
+        micron(dipper_tiles::block::reference::CHANNEL),
+        spacing,
+        micron(plan.outline.width()),
+        micron(plan.outline.height()),
+        plan.area_um2()
+    ));
+    text
+}
+
+fn floorplan(arguments: &[String]) -> Result<(), String> {
+    let pairs = flags(arguments, &["--design-point", "--out"])?;
+    let point = DesignPoint::read(Path::new(flag(&pairs, "--design-point", DESIGN_POINT))).map_err(|e| e.to_string())?;
+    let out = PathBuf::from(flag(&pairs, "--out", "build/floorplan/dt_reference.csv"));
+    let outlines = reference_outlines(&point)?;
+    let chosen = reference_floorplan(&outlines).map_err(|e| e.to_string())?;
+    let two_rows = two_row_mirror_floorplan(&outlines).map_err(|e| e.to_string())?;
+    print!("{}", floorplan_report("dt_reference, capacitor as a strip (chosen)", &chosen));
+    print!("{}", floorplan_report("dt_reference, mirror in two rows (estimated outline)", &two_rows));
+    write(&out, chosen.listing().as_bytes())?;
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
-    let help = arguments.first().is_some_and(|command| ["build", "fit", "size", "--help", "-h"].contains(&command.as_str()))
+    let help = arguments.first().is_some_and(|command| ["build", "fit", "size", "floorplan", "--help", "-h"].contains(&command.as_str()))
         && arguments.iter().any(|argument| argument == "--help" || argument == "-h");
     if help {
         println!("{USAGE}");
@@ -435,6 +486,7 @@ fn main() -> ExitCode {
         Some("build") => parse(&arguments[1..]).and_then(|options| build(&options)),
         Some("fit") => fit(&arguments[1..]),
         Some("size") => sizing(&arguments[1..]),
+        Some("floorplan") => floorplan(&arguments[1..]),
         Some(command) => Err(format!("unknown command '{command}'\n{USAGE}")),
         None => Err(USAGE.to_string()),
     };

@@ -103,6 +103,22 @@ impl<'a> MimCapParams<'a> {
         Ok(MimCapParams { name, unit, count: count as u32 })
     }
 
+    /// `count` square units that together come nearest the capacitance in fF.
+    pub fn in_units(name: &'a str, femtofarads: i64, count: u32) -> Result<MimCapParams<'a>, MimCapError> {
+        if femtofarads <= 0 {
+            return Err(MimCapError::NoCapacitance(femtofarads));
+        }
+        if count == 0 {
+            return Err(MimCapError::NoUnits);
+        }
+        if count as u64 > MOST_UNITS {
+            return Err(MimCapError::TooManyUnits(count as u64));
+        }
+        let side = MimCap::square_side_for(femtofarads as f64 / count as f64);
+        let unit = MimCap::square(side).map_err(MimCapError::Unit)?;
+        Ok(MimCapParams { name, unit, count })
+    }
+
     /// Total capacitance in fF at the typical corner.
     pub fn capacitance(&self) -> f64 {
         self.count as f64 * self.unit.capacitance()
@@ -128,10 +144,27 @@ pub fn reference_mim_cap() -> MimCapParams<'static> {
     MimCapParams::for_capacitance("dt_mim_cap", REFERENCE_MIM_CAP_FF).expect("16.7 pF fits the kit's plates")
 }
 
+/// Plates of the capacitor drawn as a strip as wide as dt_pmos_mirror, for the reference's floorplan.
+pub const STRIP_UNITS: u32 = 13;
+
+/// The compensation capacitor as one row of 13 plates, each 1.28 pF.
+pub fn reference_mim_strip() -> MimCapParams<'static> {
+    MimCapParams::in_units("dt_mim_strip", REFERENCE_MIM_CAP_FF, STRIP_UNITS).expect("13 plates of 1.28 pF fit the kit's range")
+}
+
 /// A capacitor of `count` units in parallel. The bottom plates join on one sheet of met3 and the
 /// top plates on met4 straps, so nothing is drawn below met3 and the cell can sit over other
 /// circuits. `bottom` is labelled on a met3 tab below the sheet and `top` on a met4 tab above it.
 pub fn mim_cap(params: &MimCapParams) -> Result<Cell, MimCapError> {
+    mim_cap_in_rows(params, params.columns())
+}
+
+/// The same capacitor with every unit in one row.
+pub fn mim_strip(params: &MimCapParams) -> Result<Cell, MimCapError> {
+    mim_cap_in_rows(params, params.count.max(1))
+}
+
+fn mim_cap_in_rows(params: &MimCapParams, columns: u32) -> Result<Cell, MimCapError> {
     let unit = MimCap::new(params.unit.width, params.unit.length).map_err(MimCapError::Unit)?;
     if params.count == 0 {
         return Err(MimCapError::NoUnits);
@@ -140,7 +173,6 @@ pub fn mim_cap(params: &MimCapParams) -> Result<Cell, MimCapError> {
         return Err(MimCapError::TooManyUnits(params.count as u64));
     }
     let mut cell = Cell::new(params.name, &MIM_CAP_PORTS);
-    let columns = params.columns();
     let pitch = Point::new(unit.width + UNIT_GAP, unit.length + UNIT_GAP);
 
     // plates, row by row
@@ -281,6 +313,30 @@ mod tests {
         let pins: Vec<(&str, Layer)> = cell.pins().iter().map(|pin| (pin.net.as_str(), pin.layer)).collect();
         assert_eq!(pins, [("bottom", MET3), ("top", MET4)]);
         assert!(cell.shapes().iter().all(|shape| [shape.rect.x0, shape.rect.x1, shape.rect.y0, shape.rect.y1].iter().all(|v| v % rules::GRID == 0)));
+    }
+
+    #[test]
+    fn strip_holds_the_capacitance_in_one_row_as_wide_as_the_mirror() {
+        let params = reference_mim_strip();
+        assert_eq!((params.count, params.unit), (13, MimCap { width: 25_180, length: 25_180 }));
+        assert!((params.capacitance() - 16_700.0).abs() < 0.001 * 16_700.0, "{} fF", params.capacitance());
+        let cell = mim_strip(&params).unwrap();
+        let plates = layer(&cell, CAPM);
+        assert_eq!(plates.len(), 13);
+        assert!(plates.iter().all(|plate| plate.y0 == plates[0].y0));
+        let outline = cell.bounds().unwrap();
+        assert!(outline.width() <= 348_750, "strip {} nm wide", outline.width());
+        assert_eq!(outline.height(), 25_180 + 3_500);
+    }
+
+    #[test]
+    fn units_given_by_count_are_refused_past_each_limit() {
+        assert_eq!(MimCapParams::in_units("c", 16_700, 0), Err(MimCapError::NoUnits));
+        assert_eq!(MimCapParams::in_units("c", 0, 13), Err(MimCapError::NoCapacitance(0)));
+        assert_eq!(MimCapParams::in_units("c", 16_700, 257), Err(MimCapError::TooManyUnits(257)));
+        assert!(MimCapParams::in_units("c", 16_700, 10).is_ok());
+        // 16.7 pF in eight plates needs 2.09 pF each, past the largest plate's 1.82 pF
+        assert!(matches!(MimCapParams::in_units("c", 16_700, 8), Err(MimCapError::Unit(_))));
     }
 
     #[test]

@@ -19,6 +19,8 @@ The kit is read from `$PDK_ROOT/sky130A`, and from `/opt/pdk/sky130A` when PDK_R
 
 `make` then runs `dipper build`, which reads the design point, writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell and prints how long it took. `dipper build --kit KIT --grid N --ratio N --out DIR` changes the kit and the PNP array's parameters, `--pair-device MODEL --pair-width UM --pair-length UM --pair-fingers N` the input pair's, `--mim-capacitance PF --mim-unit UM` the capacitor's, and `--design-point FILE` the design point that the resistors are drawn from. Without `--design-point` it reads `DIR/sizing/design_point.toml` when that file exists, so `dipper size --out DIR` and `dipper build --out DIR` go together, and `build/sizing/design_point.toml` otherwise. `--help` or `-h` prints the usage of the program or of a subcommand.
 
+`dipper floorplan` builds the cells in memory, places their outlines in the trial floorplan of the reference block and prints each instance with the area of the block, its cells and its channels. It writes the floorplan as a listing to `build/floorplan/dt_reference.csv`, from which `make figures` draws the picture in [the reference's document](doc/reference.md).
+
 A kit that isn't on the machine, a missing or garbled design point, or a parameter that can't be drawn is refused with a message before anything is drawn. Sizes have upper bounds as well as lower ones: a finger width or gate length of at most 100 µm (where the kit's model bins end), 64 fingers a device, a PNP grid of at most 15, 256 capacitor plates and resistor segments of at most 200 µm. Every view is drawn and converted in memory, written into a staging folder beside the output and moved into place only when every destination can take it, so a failed build leaves the output folder as it was.
 
 `make test` builds first, runs the layout checks of `make checks` on the built cells, then `cargo test`, the tests of the layout checks (`checks/test_*.py`) and of the benches (`benches/test_benches.py`), and last `signoff run signoff/reference.toml`. CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test` and prints `signoff/pending`.
@@ -53,6 +55,8 @@ A device on its own joins its gates on a met1 bar above the diffusion, its sourc
 A block places the cells of a `Library` with `Cell::place`, giving each port of the placed cell exactly one net of the block. The GDS then holds each cell once with structure references to it, and the netlist lists the placed cells' subcircuits first and an `X` line for each instance, so each file stands alone. Instances may be mirrored about either axis or turned by 180°. An unknown cell, an instance name used twice, a port left unconnected, connected twice or not on the cell, and an origin off the 5 nm grid are refused. signoff's LVS extracts a block flat and netgen flattens the schematic's subcircuits to match it. A scratch block of two `dt_nmos_pair` instances passed DRC, LVS and extraction that way on 2026-12-25.
 
 `route::place_row` places a list of cells in one row and wires every port to its net through met3 channels above and below the row, as described in the op-amp's document. A pin that lies more than a micron inside its cell's edge, a port without a pin, or a pin on a layer other than met1 to met4 is refused. `dt_opamp` is built that way, and `dipper build` builds it after the cells that it places.
+
+The module `block` holds the cells that place other cells. So far it holds the trial floorplan of `dt_reference`, and the op-amp and the start-up will move there from `primitive`.
 
 ## Cells
 
@@ -278,6 +282,8 @@ The op-amp's compensation capacitor: 16.7 pF of sky130_fd_pr__cap_mim_m3_1 in te
 
 The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.73 µm the effective side is 28.705 µm, and one unit holds 2.00 × 28.705² + 0.19 × 2 × (28.705 + 28.705) = 1647.95 + 21.82 = 1669.77 fF. The ten units hold 16697.7 fF, 0.014% under 16.7 pF. An AC run of the built netlist in ngspice at 1 kHz with the kit's typical models gives 16681.1 fF, 0.1% under the sum (`cargo test -p dipper-tiles --test capacitance`, 2026-12-25, which fails beyond 0.5%).
 
+`dipper build` also writes `dt_mim_strip`, the same 16.7 pF as 13 plates of 25.18 µm in one row, 346.84 by 28.68 µm, which the reference's trial floorplan places as a strip of the mirror's width. It is not in `[library]` yet. A scratch run of `signoff` on 2026-12-26 passed its DRC, LVS and extraction, with 741.4 fF of wiring capacitance between its plates.
+
 Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom` (`signoff run signoff/reference.toml`, 2026-12-25). Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 17.4 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
 
 | Figure | Value | Run |
@@ -385,7 +391,7 @@ The reference is sized in Rust from the equations of the paper, with VBE(T) of t
 
 | Folder | Contents |
 |---|---|
-| `dipper-tiles/` | the library: `tech`, `geometry`, `cell`, `device` and `primitive` (a file each), `sizing`, `ngspice`, `write` |
+| `dipper-tiles/` | the library: `tech`, `geometry`, `cell`, `device`, `primitive` and `block` (a file each), `sizing`, `ngspice`, `write` |
 | `dipper/` | the command-line program |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/` | the benches of `signoff/reference.toml` and their tests on stand-in cells |
@@ -394,4 +400,4 @@ The reference is sized in Rust from the equations of the paper, with VBE(T) of t
 | `sizing/` | the committed fit of the kit's devices |
 | `tests/faults/` | patches of the planted faults |
 | `checks/` | the layout checks and their tests |
-| `doc/` | the design review table, the sizing, the mirror, the resistors, the op-amp, the start-up, the benches' CI time, and in `doc/figures/` pictures rendered from built cells and bench runs with their generators |
+| `doc/` | the design review table, the sizing, the mirror, the resistors, the op-amp, the start-up, the reference's floorplan, the benches' CI time, and in `doc/figures/` pictures rendered from built cells and bench runs with their generators |

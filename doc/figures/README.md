@@ -14,6 +14,17 @@ $PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_divider.gds doc/figures/
 python3 doc/figures/loop_break.py build/signoff/reference/spec/startup_loop/sf_hot_temp_-40 doc/figures/startup_loop_sf_hot_cold.svg --title "Loop break at sf_hot, -40 C, 1.4 V"
 ```
 
+`floorplan.py` draws the trial floorplan of `dt_reference` as an SVG picture of the cells' outlines and the channels, from the listing that `dipper floorplan` writes. `dt_reference_floorplan.svg` was drawn on 2026-12-26 with
+
+```
+cargo run --release -p dipper -- floorplan
+python3 doc/figures/floorplan.py build/floorplan/dt_reference.csv doc/figures/dt_reference_floorplan.svg
+```
+
+In it the capacitor is olive, the mirror blue, the resistors purple, the PNPs red, the start-up and the tail floor brown and the op-amp's other cells green. The channels are grey.
+
+The pictures of cells use these colours:
+
 | Colour | Layer |
 |---|---|
 | grey | n-well |

@@ -1,0 +1,58 @@
+# The reference block
+
+`dt_reference` is the whole voltage reference as one cell. It places the mirror, the PNP array, Q3, both resistor arrays, the op-amp's cells, the start-up circuit and the compensation capacitor as instances. The block is not wired yet. So far only its trial floorplan exists, the outlines of the cells placed in `dipper_tiles::block::reference`, and it comes before any wiring because the area is the hardest budget of the plan.
+
+## Floorplan
+
+![Trial floorplan of dt_reference](figures/dt_reference_floorplan.svg)
+
+The cells stand in four bands, each as wide as the mirror, with a routing channel of 12 µm between two bands, which is what each of `dt_opamp`'s channels needed. From the top down these are:
+
+- the compensation capacitor, drawn as a strip of 13 plates in one row (`dt_mim_strip`),
+- the mirror `dt_pmos_mirror`, as it is signed off,
+- the op-amp's cells, the start-up circuit, Q3 and the PNP array, with the small cells stacked in pairs,
+- `dt_resistor_divider` and `dt_resistor_core` side by side.
+
+A gap of 3 µm separates neighbouring cells in a band and cells stacked in a column, and 7 µm are left right of the widest band for the risers of pins on the cells' right edges (the mirror's five outputs and two more). Every instance is placed upright. The library turns instances only by 180°, and the floorplan doesn't need the turn yet. Nothing lies under the capacitor, as rule capm.10 asks, and no channel runs under it. The unit tests of `block::reference` check that no two outlines overlap or reach into a channel, that nothing lies under the capacitor, and that the total is the one given here.
+
+The outlines are the cells' bounds as drawn today, and `dipper floorplan` prints them with the floorplan (2026-12-26). They agree with the areas of `signoff run signoff/reference.toml --only drc,lvs,pex` of 2026-12-26 for every cell of `[library]`. The strip capacitor is not in `[library]`; it passed DRC, LVS and extraction in a scratch run of `signoff` on 2026-12-26 with 13 plates of 25.18 µm square (16.70 pF at the typical corner) and 741.4 fF of wiring capacitance between its plates, against 741.7 fF of the square `dt_mim_cap`.
+
+| Part | Cells | Plan (µm²) | Floorplan (µm²) |
+|---|---|---|---|
+| PNP array with its guard ring | `dt_pnp_array` | 1,452 | 1,451.6 |
+| Mirror, five cascoded units | `dt_pmos_mirror` | 13,078 | 13,078.1 |
+| R2 and R5 | `dt_resistor_core` | 4,664 | 4,663.7 |
+| R3 and R4 | `dt_resistor_divider` | 6,495 | 6,494.8 |
+| Compensation capacitor | `dt_mim_strip` (square `dt_mim_cap` 11,208.1) | 11,208 | 9,947.4 |
+| Op-amp devices and Rz | `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias`, `dt_opamp_zero` | 5,636 | 5,667.8 |
+| Tail floor | `dt_opamp_floor` | | 236.5 |
+| Q3 and the start-up | `dt_pnp_unit`, `dt_startup` | 500 (estimate) | 1,027.3 |
+| Sum of the cells | | about 43,000 | 42,567.2 |
+| Channels | three of 358.27 x 12 µm | | 12,897.7 |
+| Gaps, risers and empty room in the bands | | | 6,773.7 |
+| Block | 358.27 x 173.72 µm | at most 50,000 (stretch) | 62,238.7 |
+
+The floorplan misses the stretch row by 12,239 µm² (24%). The channels alone are 12,898 µm². The device band is the emptiest part: the PNP array sets its height to 39.5 µm, and its cells cover 8,383 of its 14,152 µm².
+
+The start-up and the tail floor are being redrawn and may grow. `dt_startup` has 8.1 µm of height above it in its band (446 µm²), and `dt_opamp_floor` can widen to the start-up's 54.78 µm (402 µm²), before the block's outline moves.
+
+### The two ways to place the mirror and the capacitor
+
+The design review (T5) found that the mirror as drawn (348.75 by 37.50 µm) and the square capacitor (120.92 by 92.69 µm) can't fit 50,000 µm² in any arrangement of 180° turns. Two redraws were proposed, and both were laid out with the same channels, gaps and risers.
+
+| Floorplan | Bands | Block (µm) | Area with 12 µm channels (µm²) | Area with 3 µm between bands (µm²) |
+|---|---|---|---|---|
+| Capacitor as a strip of the mirror's width (chosen) | 4 | 358.27 x 173.72 | 62,239 | 52,565 |
+| Mirror in two rows of 175 x 75 µm beside the square capacitor | 3 | 346.35 x 180.77 | 62,610 | 56,375 |
+
+The two-row mirror's outline is an estimate, because that mirror isn't drawn. Its floorplan (`two_row_mirror_floorplan`) puts the square capacitor, the two-row mirror with a 12 µm channel under it and a column of the PNP array, Q3 and Rz in the top band, which is 92.69 µm tall. The other cells need two more bands below it, since the capacitor's band is too tall for its width to be used twice. The last column gives each floorplan with only 3 µm between bands, which would hold if every route ran over the cells on met3 and met4.
+
+Neither fits 50,000 µm² with channels of 12 µm. With the mirror's width and 42,567 µm² of cells, a floorplan has 21.3 µm of height for all its channels together even if the bands were packed without a gap, so two channels of 12 µm already miss. The two-row form with its estimated outline is no better off: at its narrowest (the capacitor and the mirror side by side, 298.9 µm) it has 20.5 µm.
+
+We chose the strip. It is 371 µm² smaller with channels and 3,810 µm² smaller without, and it is simpler to wire. Each band is a row of cells, or of small cells stacked in pairs, between two channels, much as the row router of `dt_opamp` wires its row. The mirror stays as signed off, so its gate line, whose capacitance feeds the op-amp's phase margin with about 1° in hand, doesn't change, and the centroid check needs no two-row form. Only the capacitor is redrawn, by the same primitive with its plates in one row.
+
+The next places to look, in order of their share of the miss, are these:
+
+- Channels. Routes over the cells on met3 and met4 (every cell but the capacitor stops at met2) would leave only the spacing between bands, and the block would come to 52,565 µm².
+- The device band. It is 39.5 µm tall for the PNP array, and 41% of it is empty.
+- The mirror's density. It covers 2.9 times its gate area, and a mirror band 7.2 µm lower would take the last 2,565 µm² off the block without channels.

@@ -15,7 +15,7 @@ The cells stand in four bands, each as wide as the mirror, with a routing channe
 
 A gap of 3 µm separates neighbouring cells in a band and cells stacked in a column, and 7 µm are left right of the widest band for the risers of pins on the cells' right edges (the mirror's five outputs and two more). Every instance is placed upright. The library turns instances only by 180°, and the floorplan doesn't need the turn yet. Nothing lies under the capacitor, as rule capm.10 asks, and no channel runs under it. The unit tests of `block::reference` check that no two outlines overlap or reach into a channel, that nothing lies under the capacitor, and that the total is the one given here.
 
-The outlines are the cells' bounds as drawn today, and `dipper floorplan` prints them with the floorplan (2026-12-26). They agree with the areas of `signoff run signoff/reference.toml --only drc,lvs,pex` of 2026-12-26 for every cell of `[library]`. The strip capacitor is not in `[library]`; it passed DRC, LVS and extraction in a scratch run of `signoff` on 2026-12-26 with 13 plates of 25.18 µm square (16.70 pF at the typical corner) and 741.4 fF of wiring capacitance between its plates, against 741.7 fF of the square `dt_mim_cap`. Its plate of 25.18 µm is a new size of sky130_fd_pr__cap_mim_m3_1, so it was run in ngspice at the seven corners of the locked file first (sections tt, ss, ff, sf and fs, and ll and hh for the low and high capacitance corners, at each corner's temperature). Every run ended without an error and gave 1284.7 fF a plate, 1132.2 fF at ss_lowres_cold and 1441.8 fF at ff_highres_hot (2026-12-26, a scratch deck of one AC point at 1 kHz).
+The outlines are the cells' bounds as drawn today, and `dipper floorplan` prints them with the floorplan (2026-12-26). They agree with the areas of `signoff run signoff/reference.toml --only drc,lvs,pex` of 2026-12-26 for every cell of `[library]`. The strip capacitor is not in `[library]`; it passed DRC, LVS and extraction in a scratch run of `signoff` on 2026-12-26 with 13 plates of 25.18 µm square (16.70 pF at the typical corner) and 741.4 fF of wiring capacitance between its plates, against 741.7 fF of the square `dt_mim_cap`. Its plate of 25.18 µm is a new size of sky130_fd_pr__cap_mim_m3_1, so it was run in ngspice at the seven corners of the locked file, though only after it was drawn (sections tt, ss, ff, sf and fs, and ll and hh for the low and high capacitance corners, at each corner's temperature). Every run ended without an error and gave 1284.7 fF a plate at the five process corners, 1132.2 fF at ss_lowres_cold and 1441.8 fF at ff_highres_hot (2026-12-26, a scratch deck of one AC point at 1 kHz).
 
 | Part | Cells | Plan (µm²) | Floorplan (µm²) |
 |---|---|---|---|

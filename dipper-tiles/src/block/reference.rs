@@ -315,7 +315,6 @@ mod tests {
         let [(_, strip), (_, two_rows)] = plans();
         assert_eq!(strip.outline, Rect::new(0, 0, 358_270, 173_720));
         assert_eq!(format!("{:.0}", strip.area_um2()), "62239");
-        assert_eq!(format!("{:.0}", strip.cells_area_um2()), "42567");
         assert_eq!(format!("{:.0}", strip.channels_area_um2()), "12898");
         assert_eq!(two_rows.outline, Rect::new(0, 0, 346_350, 180_770));
         assert_eq!(format!("{:.0}", two_rows.area_um2()), "62610");

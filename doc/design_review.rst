@@ -23,7 +23,8 @@ of the loop bench with a drawn start-up in place of its stand-in, and T1 to T5
 from a review of the start-up's requirements, the floorplan and the CI budget.
 Their fixes are in the start-up circuit ``dt_startup``, the op-amp's tail floor
 ``dt_opamp_floor`` and the split benches (``doc/startup.md``), except T2 and
-T5, whose parts are not built. So far the PNP array ``dt_pnp_array``, the
+T5, whose parts are not built. U1 to U5 come from a review of the drawn
+start-up, the tail floor and the CI time. So far the PNP array ``dt_pnp_array``, the
 guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair``, the
 mirror ``dt_pmos_mirror``, the resistor arrays, the MIM capacitor and the
 op-amp ``dt_opamp`` with its own cells and the start-up circuit are built,
@@ -479,6 +480,35 @@ parts that they name.
        opamp_vref_op_loop, opamp_vref_op_line, opamp_vref_op_card and
        opamp_vref_op_mismatch. The block's row vref_op comes with the
        reference's start-up bench (not built yet).
+   * - U3
+     - low
+     - The floor's gates sit on ``vss``, so its current follows the supply
+       (35 to 197 nA at ff, -40 °C). At ff_highres_hot, -40 °C the
+       op-amp's line regulation is 1.58 mV/V against 0.57 mV/V without
+       the floor, and almost all of ``vref``'s change is the input
+       difference times 4.9.
+     - Not fixed. A floor into a diode of its own, copied 1:1 into the
+       tail and 1:2 out of ``n6``, met the line at 0.77 mV/V but cost phase
+       margin (54.9°, 51.0° with the card's TC), because M5 then carries
+       the floor's share and gm5 grows with it. Floors that act only while
+       the tail starves kept the margin but settled too slowly (109.1 µs
+       with the card's TC). Every attempt is in ``doc/startup.md``.
+     - Row opamp_line_regulation, tightened to 1 mV/V, stands in the
+       pending list with its best figure.
+   * - U4
+     - low
+     - The release sensed ``n6`` alone, which can read as running while the
+       core is off. At ff_highres_hot, -40 °C, 1.95 V the pulls dropped
+       at 10 µs with ``vctat`` at 0.12 V, and on a ramp to 1.2 V at ss,
+       -40 °C they let go with ``vctat`` near 0 V.
+     - ms runs in series with mv, an nfet of W 10 µm and L 1 µm on
+       ``vctat``, so ``en`` is pulled down only while both are high. The
+       pull-up grew from two to six long pfets, because the earlier
+       release overdrove the core. The release point lies at least
+       126 mV below the operating ``vctat`` at 125 °C.
+     - The release cases of the start-up alone (``benches/test_startup.py``),
+       the stretch row opamp_settling_1v2 at 21 conditions, and rows
+       opamp_settling and startup_fire to startup_leak.
    * - U5
      - low
      - The line bench's guard compared the DC sweep's point at the

@@ -23,7 +23,7 @@ The kit is read from `$PDK_ROOT/sky130A`, and from `/opt/pdk/sky130A` when PDK_R
 
 A kit that isn't on the machine, a missing or garbled design point, or a parameter that can't be drawn is refused with a message before anything is drawn. Sizes have upper bounds as well as lower ones: a finger width or gate length of at most 100 µm (where the kit's model bins end), 64 fingers a device, a PNP grid of at most 15, 256 capacitor plates and resistor segments of at most 200 µm. Every view is drawn and converted in memory, written into a staging folder beside the output and moved into place only when every destination can take it, so a failed build leaves the output folder as it was.
 
-`make test` builds first, runs the layout checks of `make checks` on the built cells, then `cargo test`, the tests of the layout checks (`checks/test_*.py`) and of the benches (`benches/test_benches.py`), and last `signoff run signoff/reference.toml`. CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test` and prints `signoff/pending`.
+`make test` builds first, runs the layout checks of `make checks` on the built cells, then `cargo test`, the tests of the layout checks (`checks/test_*.py`), of the benches (`benches/test_benches.py`) and of the start-up's release (`benches/test_startup.py`), and last `signoff run signoff/reference.toml`. CI runs `.ci/run`, which installs the Debian packages it calls, runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
@@ -230,8 +230,8 @@ The two-stage op-amp with a current-mode second stage, the library's first block
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 59788 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
-| Wiring capacitance | 2204.7 fF | the same run |
+| Area | 59788 µm² | `signoff run signoff/reference.toml -j 8` on commit efc594f, 2026-12-26 |
+| Wiring capacitance | 2204.4 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 | Planted fault `opamp_inputs_shorted` | LVS fails, "the ports inp and inn are shorted" | `signoff run signoff/reference.toml --only lvs` on a patched copy, 2026-12-25 |
 
@@ -250,8 +250,10 @@ The start-up circuit: a pull-up of six long pfets with their gates on `vctat` fe
 | Figure | Value | Run |
 |---|---|---|
 | Instances | pull-up 6 × `w=0.42 l=15`, capacitor `w=16 l=8 nf=4`, diode `w=0.42 l=4`, pulls `w=10`, `w=5` and `w=2.5` at `l=4`, release ms `w=5 l=4` and mv `w=10 l=1` | `dipper build`, 2026-12-26 |
-| Area | 1,488.1 µm² | `signoff run signoff/reference.toml --only drc,lvs,pex`, 2026-12-26 |
+| Area | 1,488.1 µm² | `signoff run signoff/reference.toml -j 8` on commit efc594f, 2026-12-26 |
+| Wiring capacitance | 153.9 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
+| Planted fault `startup_disabled` | row opamp_settling_corner fails | the same run |
 
 ### dt_opamp_floor
 

@@ -6,27 +6,27 @@ A run's time below is the last write of its `run.log` less the write of its `run
 
 ## Today's benches
 
-The figures come from `signoff run signoff/reference.toml -j 5` on commit eba7e9a (2026-12-26). Its spec check took 281 s and its faults 58 s of wall time on five cores.
+The figures come from `signoff run signoff/reference.toml -j 8` on commit efc594f (2026-12-26). Its spec check took 199 s and its faults 51 s of wall time on eight cores.
 
 | Bench | Rows | Conditions | Runs | Minutes |
 |---|---|---|---|---|
-| `mirror` | mirror_gate, mirror_out_a_error to mirror_out_e_error, mirror_rout; mirror_ab_mismatch | every corner; 40 mismatch samples at tt | 47 | 0.57 |
-| `opamp_loop` | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop | every corner at -40, 27 and 125 °C and 1.4, 1.8 and 1.95 V | 63 | 2.74 |
-| `opamp_mismatch` | opamp_offset_sigma, opamp_vref_op_mismatch | 40 mismatch samples at tt | 40 | 0.61 |
-| `opamp_line` | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line | every corner at -40, 27 and 125 °C, each at the corner's own supply | 21 | 3.25 |
-| `opamp_start` | opamp_settling, opamp_op_agreement, opamp_vref_op, startup_fire, startup_idd, startup_idd_tt, startup_leak; opamp_settling_corner | the 63 conditions of the loop bench; each corner's own supply and temperature | 70 | 6.66 |
-| `opamp_card` | opamp_settling_card, opamp_phase_margin_card, opamp_vref_op_card | every corner at -40 and 125 °C and 1.4, 1.8 and 1.95 V | 42 | 4.19 |
-| `startup_loop` | startup_crossings_down, startup_crossings_up | every corner at -40, 27 and 125 °C | 21 | 4.60 |
-| Benches | | | 304 | 22.62 |
+| `mirror` | mirror_gate, mirror_out_a_error to mirror_out_e_error, mirror_rout; mirror_ab_mismatch | every corner; 40 mismatch samples at tt | 47 | 0.70 |
+| `opamp_loop` | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop | every corner at -40, 27 and 125 °C and 1.4, 1.8 and 1.95 V | 63 | 2.43 |
+| `opamp_mismatch` | opamp_offset_sigma, opamp_vref_op_mismatch | 40 mismatch samples at tt | 40 | 0.46 |
+| `opamp_line` | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line | every corner at -40, 27 and 125 °C, each at the corner's own supply | 21 | 2.56 |
+| `opamp_start` | opamp_settling, opamp_op_agreement, opamp_vref_op, startup_fire, startup_idd, startup_idd_tt, startup_leak; opamp_settling_corner; the stretch row opamp_settling_1v2 | the 63 conditions of the loop bench; each corner's own supply and temperature; every corner at -40, 27 and 125 °C and 1.2 V | 91 | 9.55 |
+| `opamp_card` | opamp_settling_card, opamp_phase_margin_card, opamp_vref_op_card | every corner at -40 and 125 °C and 1.4, 1.8 and 1.95 V | 42 | 4.48 |
+| `startup_loop` | startup_crossings_down, startup_crossings_up | every corner at -40, 27 and 125 °C | 21 | 5.02 |
+| Benches | | | 325 | 25.20 |
 
 | Fault | Judged by | Runs | Minutes |
 |---|---|---|---|
 | `pnp_off_centre`, `guard_ring_deleted` | `make check-geometry` | none | |
 | `resistor_segment_dropped` | `make check-resistors` | none | |
 | `opamp_inputs_shorted` | LVS of `dt_opamp` | none | |
-| `startup_disabled` | row opamp_settling_corner, seven conditions | 7 | 0.96 |
+| `startup_disabled` | row opamp_settling_corner, seven conditions | 7 | 0.84 |
 
-The benches and faults come to 23.6 minutes against the 60 that they may take.
+The benches and faults come to 26.0 minutes against the 60 that they may take. The cold starts at 1.2 V of the stretch row cost 2.7 of them (21 runs at 7.8 s), and six of those runs took their operating point from the transient fallback. An operating point that falls back to the 300 µs transient costs about 10 s more than a plain `op`.
 
 ## How the time was brought down
 

@@ -145,42 +145,42 @@ Most of the new gap is likely the floor, which the gm values leave out. It adds 
 
 ## Results
 
-The figures below come from `signoff run signoff/reference.toml`, 2026-12-26, with Cc at 16.7 pF, Rz at 178 kΩ and the start-up in place, on the extracted netlists. Each line is at the corner's own supply. The op-amp's operating point, loop gain, unity-gain frequency, phase margin, bus capacitance and PSRR come from the loop bench, the line regulation from the line bench and the settling from the start bench, all copied from the logs of the run's bench folders.
+The figures below come from `signoff run signoff/reference.toml -j 8` on commit efc594f (2026-12-26), with Cc at 16.7 pF, Rz at 178 kΩ on the supply's side of Cc and the start-up of [the start-up's document](startup.md) in place, on the extracted netlists. Each line is at the corner's own supply. The operating point, loop gain, unity-gain frequency, phase margin and bus capacitance come from the loop bench, the line regulation from the line bench and the settling from the cold-start bench, all copied from the logs of the run's bench folders.
 
-| Corner | Supply | Temp | gate_v (V) | tail_v (V) | pair_v (V) | offset_mv | loop_gain_db | unity_hz | phase_margin_deg | gate_bus_pf | psrr_1k_db | line_reg_mv_per_v | settle_us |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | -40 | 0.615 | 0.246 | 0.592 | 0.092 | 53.0 | 61.0k | 68.8 | 20.5 | 53.4 | 1.42 | 49.6 |
-| tt | 1.8 | 27 | 0.707 | 0.208 | 0.774 | 0.086 | 56.6 | 70.5k | 68.1 | 19.5 | 54.6 | 1.10 | 33.3 |
-| tt | 1.8 | 125 | 0.840 | 0.142 | 1.023 | 0.050 | 59.1 | 81.9k | 66.8 | 18.6 | 55.2 | 0.96 | 27.4 |
-| ss_cold | 1.4 | -40 | 0.204 | 0.236 | 0.186 | -0.029 | 60.0 | 51.8k | 70.4 | 20.7 | 50.7 | 1.37 | 54.0 |
-| ss_cold | 1.4 | 27 | 0.296 | 0.198 | 0.369 | -0.008 | 63.3 | 61.4k | 70.0 | 19.6 | 53.7 | 1.04 | 48.8 |
-| ss_cold | 1.4 | 125 | 0.429 | 0.133 | 0.619 | -0.037 | 66.2 | 74.8k | 68.1 | 18.7 | 54.9 | 0.87 | 43.3 |
-| ff_hot | 1.95 | -40 | 0.775 | 0.255 | 0.745 | 0.149 | 50.8 | 69.1k | 67.1 | 20.4 | 53.9 | 1.48 | 39.4 |
-| ff_hot | 1.95 | 27 | 0.867 | 0.217 | 0.927 | 0.135 | 54.3 | 77.0k | 66.8 | 19.5 | 54.8 | 1.16 | 32.3 |
-| ff_hot | 1.95 | 125 | 1.001 | 0.152 | 1.176 | 0.106 | 55.2 | 88.7k | 65.4 | 18.6 | 54.6 | 1.06 | 28.0 |
-| sf_hot | 1.4 | -40 | 0.178 | 0.268 | 0.126 | -0.042 | 56.8 | 51.2k | 70.7 | 20.7 | 46.1 | 1.53 | 67.6 |
-| sf_hot | 1.4 | 27 | 0.269 | 0.230 | 0.309 | -0.005 | 63.3 | 61.9k | 69.9 | 19.6 | 53.4 | 1.08 | 54.7 |
-| sf_hot | 1.4 | 125 | 0.402 | 0.164 | 0.560 | -0.016 | 68.0 | 77.0k | 67.8 | 18.7 | 54.9 | 0.94 | 44.9 |
-| fs_cold | 1.4 | -40 | 0.250 | 0.227 | 0.246 | -0.011 | 59.4 | 52.8k | 70.3 | 20.6 | 51.9 | 1.41 | 47.3 |
-| fs_cold | 1.4 | 27 | 0.342 | 0.189 | 0.429 | 0.005 | 61.7 | 62.6k | 69.9 | 19.6 | 53.8 | 1.12 | 42.8 |
-| fs_cold | 1.4 | 125 | 0.476 | 0.124 | 0.679 | -0.030 | 63.0 | 75.3k | 68.3 | 18.7 | 54.6 | 0.98 | 38.8 |
-| ss_lowres_cold | 1.4 | -40 | 0.196 | 0.232 | 0.182 | -0.035 | 61.0 | 61.2k | 64.5 | 21.0 | 51.5 | 1.28 | 55.8 |
-| ss_lowres_cold | 1.4 | 27 | 0.285 | 0.193 | 0.365 | -0.013 | 64.1 | 70.6k | 64.6 | 19.9 | 55.1 | 0.96 | 48.2 |
-| ss_lowres_cold | 1.4 | 125 | 0.415 | 0.127 | 0.616 | -0.043 | 63.7 | 84.3k | 63.4 | 19.0 | 56.5 | 0.79 | 41.7 |
-| ff_highres_hot | 1.4 | -40 | 0.231 | 0.263 | 0.188 | -0.007 | 57.9 | 45.1k | 76.0 | 20.4 | 49.8 | 1.58 | 51.8 |
-| ff_highres_hot | 1.4 | 27 | 0.325 | 0.226 | 0.371 | 0.014 | 60.1 | 49.7k | 77.1 | 19.3 | 51.2 | 1.24 | 42.6 |
-| ff_highres_hot | 1.4 | 125 | 0.461 | 0.161 | 0.621 | -0.003 | 65.9 | 70.8k | 71.5 | 18.4 | 53.3 | 1.19 | 39.7 |
+| Corner | Supply | Temp | gate_v (V) | tail_v (V) | pair_v (V) | offset_mv | loop_gain_db | unity_hz | phase_margin_deg | gate_bus_pf | line_reg_mv_per_v | settle_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | -40 | 0.615 | 0.246 | 0.592 | 0.092 | 53.2 | 61.7k | 68.0 | 20.5 | 1.42 | 76.8 |
+| tt | 1.8 | 27 | 0.707 | 0.208 | 0.774 | 0.086 | 56.6 | 70.3k | 67.6 | 19.5 | 1.10 | 65.6 |
+| tt | 1.8 | 125 | 0.840 | 0.142 | 1.023 | 0.048 | 59.7 | 82.5k | 66.0 | 18.6 | 0.91 | 53.3 |
+| ss_cold | 1.4 | -40 | 0.204 | 0.236 | 0.186 | -0.029 | 60.0 | 51.7k | 70.0 | 20.7 | 1.37 | 62.0 |
+| ss_cold | 1.4 | 27 | 0.296 | 0.198 | 0.369 | -0.008 | 63.3 | 61.4k | 69.4 | 19.6 | 1.04 | 48.3 |
+| ss_cold | 1.4 | 125 | 0.429 | 0.133 | 0.619 | -0.037 | 66.2 | 74.4k | 67.6 | 18.7 | 0.85 | 36.2 |
+| ff_hot | 1.95 | -40 | 0.775 | 0.255 | 0.745 | 0.149 | 50.8 | 68.9k | 66.6 | 20.4 | 1.48 | 62.6 |
+| ff_hot | 1.95 | 27 | 0.867 | 0.217 | 0.927 | 0.135 | 54.3 | 76.8k | 66.3 | 19.5 | 1.16 | 61.8 |
+| ff_hot | 1.95 | 125 | 1.001 | 0.152 | 1.176 | 0.097 | 57.2 | 88.3k | 64.9 | 18.6 | 0.98 | 43.0 |
+| sf_hot | 1.4 | -40 | 0.178 | 0.268 | 0.126 | -0.042 | 56.9 | 51.3k | 70.2 | 20.7 | 1.53 | 77.1 |
+| sf_hot | 1.4 | 27 | 0.269 | 0.230 | 0.309 | -0.005 | 63.4 | 61.9k | 69.4 | 19.6 | 1.08 | 50.4 |
+| sf_hot | 1.4 | 125 | 0.402 | 0.164 | 0.560 | -0.016 | 68.1 | 76.8k | 67.2 | 18.7 | 0.89 | 35.5 |
+| fs_cold | 1.4 | -40 | 0.250 | 0.227 | 0.246 | -0.011 | 59.4 | 52.6k | 70.0 | 20.6 | 1.41 | 72.5 |
+| fs_cold | 1.4 | 27 | 0.342 | 0.189 | 0.429 | 0.005 | 61.7 | 62.3k | 69.4 | 19.6 | 1.12 | 50.4 |
+| fs_cold | 1.4 | 125 | 0.476 | 0.124 | 0.679 | -0.030 | 63.0 | 74.9k | 67.8 | 18.7 | 0.95 | 36.8 |
+| ss_lowres_cold | 1.4 | -40 | 0.196 | 0.232 | 0.182 | -0.035 | 61.0 | 60.9k | 64.2 | 21.0 | 1.28 | 59.7 |
+| ss_lowres_cold | 1.4 | 27 | 0.285 | 0.193 | 0.365 | -0.013 | 64.1 | 70.7k | 64.1 | 19.9 | 0.96 | 42.8 |
+| ss_lowres_cold | 1.4 | 125 | 0.415 | 0.127 | 0.616 | -0.043 | 63.8 | 83.8k | 63.0 | 19.0 | 0.78 | 31.6 |
+| ff_highres_hot | 1.4 | -40 | 0.231 | 0.263 | 0.188 | -0.007 | 58.1 | 45.8k | 75.2 | 20.4 | 1.58 | 69.1 |
+| ff_highres_hot | 1.4 | 27 | 0.325 | 0.226 | 0.371 | 0.014 | 61.2 | 56.1k | 73.9 | 19.3 | 1.24 | 54.6 |
+| ff_highres_hot | 1.4 | 125 | 0.461 | 0.161 | 0.621 | -0.003 | 66.0 | 70.4k | 71.0 | 18.4 | 1.07 | 42.3 |
 
-Over all 63 conditions (every corner, -40, 27 and 125 °C, and 1.4, 1.8 and 1.95 V) the same run gives a phase margin of 62.7 to 77.1° (least at ss_lowres_cold, -40 °C, 1.95 V), a loop gain at 10 Hz of 50.2 to 68.0 dB (least at ff_highres_hot, -40 °C, 1.95 V), a unity-gain frequency of 45.1 to 88.7 kHz, a PSRR at 1 kHz of 46.1 to 56.9 dB and a settling time of 25.8 to 67.6 µs (slowest at sf_hot, -40 °C, 1.4 V). The input difference lies between -0.043 and +0.166 mV. Forty mismatch samples at tt give an input offset σ of 0.489 mV against the 0.7 mV allocation. The line regulation is 0.79 to 1.58 mV/V over the 21 conditions of the line bench (largest at ff_highres_hot, -40 °C). Every row holds. The phase margin has the least in hand (2.7°), then the tail's voltage (0.121 V against 0.1 V, at fs_cold, 125 °C, 1.95 V) and the line regulation (1.58 against 2 mV/V).
+Over all 63 conditions (every corner, -40, 27 and 125 °C, and 1.4, 1.8 and 1.95 V) the same run gives a phase margin of 61.9 to 75.2° (least at ss_lowres_cold, 125 °C, 1.95 V), a loop gain at 10 Hz of 50.2 to 68.1 dB (least at ff_highres_hot, -40 °C, 1.95 V), a unity-gain frequency of 45.8 to 90.7 kHz and a settling time of 31.0 to 84.4 µs (slowest at ff_highres_hot, -40 °C, 1.8 V). The input difference lies between -0.043 and +0.166 mV. Forty mismatch samples at tt give an input offset σ of 0.489 mV against the 0.7 mV allocation. The line regulation is 0.78 to 1.58 mV/V over the 21 conditions of the line bench (largest at ff_highres_hot, -40 °C), above the row's 1 mV/V at 14 of them, so that row stands in the pending list (design review U3). Every other row holds. The phase margin has the least in hand (1.9°, and 1.2° with the card's TC), then the tail's voltage (0.121 V against 0.1 V, at fs_cold, 125 °C, 1.95 V).
 
-The line regulation is 1.9 to 3.6 times what the layout without the floor and the start-up gave at the same conditions (0.32 to 0.82 mV/V in the signoff run of 2026-12-25), and the input difference now moves with the supply. In the loop bench's operating points at tt and 27 °C it goes from 0.000 mV at 1.4 V to 0.120 mV at 1.95 V, while `vref` rises by 0.61 mV. The cause is the floor. The tail carries T + f, so at `x` = `d1` M5 would carry (T + f)/2, while M7, twice M6, must carry T against M8. The loop therefore holds an input difference that grows with f, and f follows `vdd` (35 to 197 nA at ff, -40 °C). With the floor's devices removed from the extracted netlist the line regulation at ff_highres_hot and -40 °C falls from 1.58 to 0.56 mV/V (design review U3). A floor that takes f/2 back out of `n6` removes the difference, but it leaves M5 at (T + f)/2, and with the higher gm5 the least phase margin fell to 54.9°, and to 51.0° with the card's TC. The floors that were tried are in [the start-up's document](startup.md), section Study.
+The line regulation is 1.9 to 3.6 times what the layout without the floor and the start-up gave at the same conditions (0.32 to 0.82 mV/V in the signoff run of 2026-12-25), and the input difference now moves with the supply. The floor's current follows `vdd`, the tail carries it, and the loop needs an input difference to keep M7's current at the gate line's share. The floors that were tried in its place are in [the start-up's document](startup.md).
 
-That run predates two late changes to the benches. Its loop bench read the PSRR from the full AC sweep rather than the three-point run, and its 40 mismatch samples ran the loop bench (their folders lie under `spec/opamp_loop/`, and `benches/opamp_mismatch.sp` is not among the run's inputs). Both take the same operating point, and 1 kHz is a point of both AC runs, so these figures should not move, but they have not been rerun with the final decks. The start-up's rows and the rows with the card's TC are in [the start-up's document](startup.md).
+The PSRR at 1 kHz is no longer measured here, because no row of the op-amp holds it and the reference's own PSRR bench will. The signoff run of 2026-12-26 before that change gave 46.1 to 56.9 dB over the 63 conditions, with the tail floor and the earlier start-up.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 59788 µm² | `signoff run signoff/reference.toml`, 2026-12-26 |
-| Wiring capacitance | 2204.7 fF | the same run |
+| Area | 59788 µm² | `signoff run signoff/reference.toml -j 8` on commit efc594f, 2026-12-26 |
+| Wiring capacitance | 2204.4 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
 | Centroid offsets of every ratioed group | 0.000 nm | `checks/centroid.py` on the op-amp's cells as `make check-centroid` runs it, on the build of 2026-12-26 |
 | Inputs shorted by one met3 shape (`tests/faults/opamp_inputs_shorted.patch`) | LVS fails, "the ports inp and inn are shorted" | the fault entry of the same run |

@@ -26,17 +26,17 @@ The outlines are the cells' bounds as drawn today, and `dipper floorplan` prints
 | Compensation capacitor | `dt_mim_strip` (square `dt_mim_cap` 11,208.1) | 11,208 | 9,947.4 |
 | Op-amp devices and Rz | `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias`, `dt_opamp_zero` | 5,636 | 5,667.8 |
 | Tail floor | `dt_opamp_floor` | | 236.5 |
-| Q3 and the start-up | `dt_pnp_unit`, `dt_startup` | 500 (estimate) | 1,027.3 |
-| Sum of the cells | | about 43,000 | 42,567.2 |
+| Q3 and the start-up | `dt_pnp_unit`, `dt_startup` | 500 (estimate) | 1,600.8 |
+| Sum of the cells | | about 43,000 | 43,140.7 |
 | Channels | three of 358.27 x 12 µm | | 12,897.7 |
-| Gaps, risers and empty room in the bands | | | 6,773.7 |
-| Block | 358.27 x 173.72 µm | at most 50,000 (stretch) | 62,238.7 |
+| Gaps, risers and empty room in the bands | | | 7,033.2 |
+| Block | 358.27 x 176.04 µm | at most 50,000 (stretch) | 63,071.6 |
 
 The strip's `top` tab sits above the middle of the strip, at the block's upper edge, and no channel is counted for its route down to Rz. Moving both of the strip's tabs to its right end, where the risers run, would keep it that way.
 
-The floorplan misses the stretch row by 12,239 µm² (24%). The channels alone are 12,898 µm². The device band is the emptiest part: the PNP array sets its height to 39.5 µm, and its cells cover 8,383 of its 14,152 µm².
+The floorplan misses the stretch row by 13,072 µm² (26%). The channels alone are 12,898 µm². The device band is the emptiest part: the start-up stacked on the tail floor sets its height to 41.82 µm, and its cells cover 8,957 of its 14,983 µm².
 
-The start-up and the tail floor are being redrawn and may grow. `dt_startup` has 8.1 µm of height above it in its band (446 µm²), and `dt_opamp_floor` can widen to the start-up's 54.78 µm (402 µm²), before the block's outline moves.
+The start-up grew when its release came to need `vctat` as well as `n6` (1,488.1 µm², 27.16 µm tall, against 914.6 µm² before), and its column now stands 2.3 µm above the PNP array, which set the device band's height before.
 
 ### The two ways to place the mirror and the capacitor
 
@@ -44,17 +44,17 @@ The design review (T5) found that the mirror as drawn (348.75 by 37.50 µm) and 
 
 | Floorplan | Bands | Block (µm) | Area with 12 µm channels (µm²) | Area with 3 µm between bands (µm²) |
 |---|---|---|---|---|
-| Capacitor as a strip of the mirror's width (chosen) | 4 | 358.27 x 173.72 | 62,239 | 52,565 |
-| Mirror in two rows of 175 x 75 µm beside the square capacitor | 3 | 346.35 x 180.77 | 62,610 | 56,375 |
+| Capacitor as a strip of the mirror's width (chosen) | 4 | 358.27 x 176.04 | 63,072 | 53,398 |
+| Mirror in two rows of 175 x 75 µm beside the square capacitor | 3 | 346.35 x 190.56 | 65,999 | 59,766 |
 
 The two-row mirror's outline is an estimate, because that mirror isn't drawn. Its floorplan (`two_row_mirror_floorplan`) puts the square capacitor, the two-row mirror with a 12 µm channel under it and a column of the PNP array, Q3 and Rz in the top band, which is 92.69 µm tall. The other cells need two more bands below it, since the capacitor's band is too tall for its width to be used twice. The last column gives each floorplan with only 3 µm between bands, which would hold if every route ran over the cells on met3 and met4.
 
-Neither fits 50,000 µm² with channels of 12 µm. With the mirror's width and 42,567 µm² of cells, a floorplan has 21.3 µm of height for all its channels together even if the bands were packed without a gap, so two channels of 12 µm already miss. The two-row form with its estimated outline is no better off: at its narrowest (the capacitor and the mirror side by side, 298.9 µm) it has 20.5 µm.
+Neither fits 50,000 µm² with channels of 12 µm. With the mirror's width and 43,141 µm² of cells, a floorplan has 19.1 µm of height for all its channels together even if the bands were packed without a gap, so two channels of 12 µm already miss. The two-row form with its estimated outline is no better off: at its narrowest (the capacitor and the mirror side by side, 298.9 µm) it has 18.6 µm.
 
-We chose the strip. It is 371 µm² smaller with channels and 3,810 µm² smaller without, and it is simpler to wire. Each band is a row of cells, or of small cells stacked in pairs, between two channels, much as the row router of `dt_opamp` wires its row. The mirror stays as signed off, so its gate line, whose capacitance feeds the op-amp's phase margin with about 1° in hand, doesn't change, and the centroid check needs no two-row form. Only the capacitor is redrawn, by the same primitive with its plates in one row.
+We chose the strip. It is 2,927 µm² smaller with channels and 6,368 µm² smaller without, and it is simpler to wire. Each band is a row of cells, or of small cells stacked in pairs, between two channels, much as the row router of `dt_opamp` wires its row. The mirror stays as signed off, so its gate line, whose capacitance feeds the op-amp's phase margin with about 1° in hand, doesn't change, and the centroid check needs no two-row form. Only the capacitor is redrawn, by the same primitive with its plates in one row.
 
 The next places to look, in order of their share of the miss, are these:
 
-- Channels. Routes over the cells on met3 and met4 (every cell but the capacitor stops at met2) would leave only the spacing between bands, and the block would come to 52,565 µm².
-- The device band. It is 39.5 µm tall for the PNP array, and 41% of it is empty.
-- The mirror's density. It covers 2.9 times its gate area, and a mirror band 7.2 µm lower would take the last 2,565 µm² off the block without channels.
+- Channels. Routes over the cells on met3 and met4 (every cell but the capacitor stops at met2) would leave only the spacing between bands, and the block would come to 53,398 µm².
+- The device band. It is 41.82 µm tall for the start-up and the floor stacked, and 40% of it is empty.
+- The mirror's density. It covers 2.9 times its gate area, and a mirror band 9.5 µm lower would take the last 3,398 µm² off the block without channels.

@@ -117,36 +117,35 @@ Even without it, direct iteration fails at most points of the sweep on the extra
 
 ## Results
 
-The figures below come from `signoff sim signoff/reference.toml` of 2026-12-26 on the extracted cells of this layout (benches opamp_start at 1.4, 1.8 and 1.95 V and -40, 27 and 125 °C, opamp_card, opamp_loop, opamp_line and startup_loop). Each line gives the worst value over the corner's temperatures and supplies.
+The figures below come from `signoff run signoff/reference.toml -j 8` on commit efc594f (2026-12-26), on the extracted cells, with Rz on the supply's side of Cc and every bench on a plain `op` (see the op-amp's document). Each line gives the worst value over the corner's temperatures and its supplies of 1.4, 1.8 and 1.95 V.
 
-| Corner | Settling (µs) | With the card's TC (µs) | Least phase margin (°) | With the card's TC (°) | Latest fire (µs) | Largest own current (nA) | Largest leak (nA) |
-|---|---|---|---|---|---|---|---|
-| tt | 76.9 | 86.9 | 65.9 | 65.8 | 5.57 | 52.0 | 0.129 |
-| ss_cold | 81.1 | 92.1 | 66.3 | 66.1 | 5.69 | 44.2 | 0.103 |
-| ff_hot | 73.4 | 82.4 | 65.5 | 65.5 | 5.44 | 60.1 | 0.166 |
-| sf_hot | 76.9 | 84.6 | 65.7 | 65.5 | 5.08 | 44.4 | 0.188 |
-| fs_cold | 79.5 | 92.8 | 66.9 | 66.2 | 6.08 | 60.3 | 0.090 |
-| ss_lowres_cold | 72.5 | 81.7 | 62.3 | 61.6 | 5.68 | 44.3 | 0.102 |
-| ff_highres_hot | 84.6 | 96.3 | 68.2 | 68.9 | 5.44 | 60.1 | 0.169 |
+| Corner | Settling (µs) | With the card's TC (µs) | Least phase margin (°) | With the card's TC (°) | Latest fire (µs) | Largest own current (nA) | Largest leak (nA) | Largest op agreement (µV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 76.8 | 86.8 | 65.3 | 65.3 | 5.57 | 52.0 | 0.129 | 0.067 |
+| ss_cold | 81.0 | 92.0 | 65.8 | 65.7 | 5.69 | 44.2 | 0.103 | 0.148 |
+| ff_hot | 73.3 | 82.3 | 64.9 | 65.0 | 5.44 | 60.1 | 0.166 | 0.062 |
+| sf_hot | 77.1 | 84.4 | 65.2 | 65.0 | 5.08 | 44.5 | 0.188 | 0.171 |
+| fs_cold | 79.3 | 92.7 | 65.7 | 65.7 | 6.08 | 60.3 | 0.095 | 0.102 |
+| ss_lowres_cold | 72.5 | 81.7 | 61.9 | 61.2 | 5.69 | 44.3 | 0.102 | 0.094 |
+| ff_highres_hot | 84.4 | 96.1 | 67.6 | 68.4 | 5.44 | 60.1 | 0.169 | 0.100 |
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| opamp_settling | at most 100 µs | 84.6 µs at 62 of 63 | ff_highres_hot, -40 °C, 1.8 V |
-| opamp_settling_card | at most 100 µs | 96.3 µs at 41 of 42 | ff_highres_hot, -40 °C, 1.8 V |
-| opamp_phase_margin | at least 60° | 62.3° at 62 of 63 | ss_lowres_cold, 125 °C, 1.95 V |
-| opamp_phase_margin_card | at least 60° | 61.6° at 41 of 42 | ss_lowres_cold, 125 °C, 1.95 V |
-| opamp_loop_gain | at least 30 dB | 50.2 dB | ff_highres_hot, -40 °C, 1.95 V |
-| opamp_gate, opamp_tail, opamp_pair | at least 0.1 V | 0.178, 0.122 and 0.126 V | sf_hot, -40 °C, 1.4 V; fs_cold, 125 °C, 1.8 V; sf_hot, -40 °C, 1.4 V |
-| opamp_offset | within ±0.3 mV | -0.043 to 0.166 mV | ff_highres_hot, -40 °C, 1.95 V |
-| opamp_line_regulation | at most 2 mV/V | 1.58 mV/V | ff_highres_hot, -40 °C |
-| opamp_line_balance | at most 5 mV | 0.166 mV | ff_highres_hot, -40 °C |
+| opamp_settling | at most 100 µs | 84.4 µs | ff_highres_hot, -40 °C, 1.8 V |
+| opamp_settling_corner | at most 100 µs | 72.5 µs | fs_cold |
+| opamp_settling_card | at most 100 µs | 96.1 µs | ff_highres_hot, -40 °C, 1.8 V |
+| opamp_phase_margin | at least 60° | 61.9° | ss_lowres_cold, 125 °C, 1.95 V |
+| opamp_phase_margin_card | at least 60° | 61.2° | ss_lowres_cold, 125 °C, 1.95 V |
+| opamp_op_agreement | at most 20 µV | 0.171 µV | sf_hot, -40 °C, 1.4 V |
+| opamp_vref_op | 0.55 to 0.63 V | 0.583 to 0.588 V | |
 | startup_fire | at most 10 µs | 6.08 µs | fs_cold, -40 °C, 1.4 V |
 | startup_idd | at most 200 nA | 60.3 nA | fs_cold, 125 °C, 1.95 V |
 | startup_idd_tt | at most 50 nA | 8.3 nA | tt, 27 °C, 1.8 V |
 | startup_leak | at most 1 nA | 0.188 nA | sf_hot, 125 °C, 1.95 V |
 | startup_crossings_down, startup_crossings_up | exactly 1 | 1 at all 21 conditions | |
+| opamp_line_regulation | at most 1 mV/V | 1.58 mV/V, missed at 14 of 21 | ff_highres_hot, -40 °C |
 
-Three runs gave no valid figure, and each is a false operating point of the plain `op`, not a state of the circuit. At fs_cold, 125 °C and 1.95 V the cold-start and loop benches, and at tt, 125 °C and 1.4 V the card bench, landed on a point with `va` near 17 kV and `vref` at 1.43 and 1.06 V, the false solution of res_xhigh_po's voltage coefficient (design review S6). The cold-start row then reads 300 µs, because it measures the settling against that point, while the same run's `vref` sits at 0.58498 V from 70 µs to the end of the transient (copy of the run's deck, 2026-12-26). The previous layout met the same trap elsewhere (an ngspice error in gmin stepping at tt, 27 °C, 1.95 V on the cold-start bench and at ss_cold, 27 °C on the line bench of project main 4c4b48f). The benches need a guard for it before these rows can be signed off (design review U1 and U2).
+Every row holds but the line regulation. The settling with the card's TC has the least in hand, 3.9 µs, then the phase margin with the card's TC, 1.2°.
 
 In the loop-break sweep both directions cross once, at every corner and at -40, 27 and 125 °C. The picture shows the sweep at sf_hot and -40 °C, where the crossing lies nearest the bottom rail.
 
@@ -154,7 +153,7 @@ In the loop-break sweep both directions cross once, at every corner and at -40, 
 
 The start-up's own current after the start is 8.3 nA at tt, 27 °C and 1.8 V and at most 60.3 nA, a third of the previous 185.4 nA, because the pull-up is three times as long. The fire time is unchanged, since mk fires the start during the ramp.
 
-The line regulation is the previous layout's, because the floor is unchanged. It stays above the target of 1 mV/V at 14 of 21 conditions (design review U3, section Study).
+The line regulation is the previous layout's, because the floor is unchanged. It stays above the target of 1 mV/V at 14 of 21 conditions (design review U3, section Study), so the row stands in the pending list with its best figure.
 
 ### Release point
 
@@ -174,7 +173,7 @@ The plan asks for 50 mV, and the least margin is 126 mV (fs_cold, 1.95 V). At -4
 
 ### Cold starts at 1.2 V
 
-The cold-start bench was also run on a ramp to 1.2 V at every corner and at -40, 27 and 125 °C (`signoff sim signoff/reference.toml opamp_start --at vdd=1.2 --at temp=-40,27,125`, 2026-12-26). The start-up fires in time at all 21 conditions (at most 7.08 µs). Fifteen settle within 100 µs, and six take longer: tt, ss_cold, ff_hot, ff_highres_hot and sf_hot at -40 °C (130.0, 106.1, 157.2, 167.7 and 297.0 µs) and sf_hot at 27 °C (132.1 µs). At -40 °C 1.2 V is below the block's headroom, and the operating `vref` itself is 0.406 to 0.520 V at those five corners. The pulls no longer let go with `vctat` near 0 V (design review U4), but the block settles slowly into a point that is not regulated. The previous layout, run on the same decks with the extracted cells of project main 4c4b48f (scratch runs of 2026-12-26), took longer than 100 µs at seven of the 21, between 113.8 µs (sf_hot, 27 °C) and 265.1 µs (sf_hot, -40 °C), and 127.2 µs at ss_cold, -40 °C.
+The stretch row opamp_settling_1v2 runs the cold-start bench on a ramp to 1.2 V at every corner and at -40, 27 and 125 °C. In the signoff run of commit efc594f the start-up fires in time at all 21 conditions (at most 7.08 µs). Fifteen settle within 100 µs, and six take longer: tt, ss_cold, ff_hot, ff_highres_hot and sf_hot at -40 °C (130.3, 106.3, 157.6, 167.6 and 287.3 µs) and sf_hot at 27 °C (132.2 µs). At -40 °C 1.2 V is below the block's headroom. At every corner but fs_cold the loop can't hold its balance there (the input difference is -12.8 to -30.8 mV, so the operating point came from the transient fallback), and the operating `vref` itself is only 0.408 to 0.520 V. The pulls no longer let go with `vctat` near 0 V (design review U4), but the block settles slowly into a point that is not regulated. The previous layout, run on the same decks with the extracted cells of project main 4c4b48f (scratch runs of 2026-12-26), took longer than 100 µs at seven of the 21, between 113.8 µs (sf_hot, 27 °C) and 265.1 µs (sf_hot, -40 °C), and 127.2 µs at ss_cold, -40 °C.
 
 ### Hand calculation
 
@@ -182,4 +181,4 @@ While either ms or mv is off, every nA of the pull-up flows into md, and the pul
 
 ## Fault
 
-`tests/faults/startup_disabled.patch` moves the drains of mx, mg and mr onto `vss` in the drawing and the netlist, so the start-up pulls nothing. The `[[fault]]` entry runs row opamp_settling_corner on the patched copy, seven runs at each corner's own supply and temperature, rather than opamp_settling at 63, to keep CI short (see [the benches' page](benches.md)). In the signoff run of 2026-12-26 on commit eba7e9a all seven runs missed the row. Five never entered the band (300 µs), and at ff_hot and tt the tail floor started the block by itself after 185.0 and 197.6 µs. The entry on the reference's row settling comes with the reference.
+`tests/faults/startup_disabled.patch` moves the drains of mx, mg and mr onto `vss` in the drawing and the netlist, so the start-up pulls nothing. The `[[fault]]` entry runs row opamp_settling_corner on the patched copy, seven runs at each corner's own supply and temperature, rather than opamp_settling at 63, to keep CI short (see [the benches' page](benches.md)). In the signoff run of commit efc594f (2026-12-26), with the release on both signals, all seven runs missed the row. Five never entered the band (300 µs), and at ff_hot and tt the tail floor started the block by itself after 185.5 and 197.8 µs. The entry on the reference's row settling comes with the reference.

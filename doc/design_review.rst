@@ -201,11 +201,12 @@ parts that they name.
        line, with the inputs swapped and the first-stage output compensated
        to ``vdd``. The budgets get a line-regulation entry. The whole row
        allows 1.0 mV/V of supply at the op-amp's input.
-     - Rows opamp_line_regulation (at most 2 mV/V of ``vref``, highest
-       0.82 mV/V at sf_hot and -40 °C) and opamp_line_balance (input
-       difference within 5 mV at every supply) of the loop bench, in the
-       signoff run of 2026-12-25. Row line_regulation comes with the
-       assembled reference (not built yet).
+     - Rows opamp_line_regulation and opamp_line_balance (input
+       difference within 5 mV at every supply) of the line bench. The
+       first held 0.82 mV/V at worst in the signoff run of 2026-12-25,
+       before the tail floor, and has missed its tightened 1 mV/V since
+       (1.58 mV/V, U3). Row line_regulation comes with the assembled
+       reference (not built yet).
    * - S2
      - high
      - At ss, -40 °C and 1.4 V the wide NMOS pair needs 0.537 V of VGS at
@@ -333,7 +334,8 @@ parts that they name.
        from the supply budget.
      - The mirror bench with its cascode gates at 0 V (rows mirror_gate to
        mirror_rout), and the loop bench, whose mirror has its cascode gates
-       on ``vss`` and whose line regulation holds at 0.82 mV/V at worst.
+       on ``vss`` and whose line regulation held at 0.82 mV/V at worst
+       before the tail floor (1.58 mV/V since, U3).
        Rows line_regulation and vref_supply come with the assembled
        reference (not built yet).
    * - S10

@@ -1,6 +1,6 @@
-* vref rising at just over 2 mV/V
+* vref rising at just over 1 mV/V
 .param base=1.2
-.param slope=2.0005e-3
+.param slope=1.0005e-3
 .param peak=1.95
 .param offset_low_mv=0.1
 .param offset_high_mv=0.1

@@ -79,7 +79,7 @@ In the cold-start bench the supply is split into `vsupply`, which sets the DC le
 | `loop_gain_db` | loop | loop gain at 10 Hz, opened between the op-amp's output and the mirrors' gate bus (see below) | `opamp_loop_gain`, at least 30 dB |
 | `unity_hz`, `phase_margin_deg` | loop | where the loop gain crosses 0 dB, and 180° plus its phase there. A loop that is positive at 10 Hz is moved down a turn, so its margin comes out negative | `opamp_phase_margin`, at least 60° |
 | `gate_bus_pf` | loop | capacitance of the mirrors' gate bus, from the injection current at 1 kHz | none |
-| `line_reg_mv_per_v` | line | peak-to-peak of `vref` over the sweep from 1.4 to 1.95 V, over 0.55 V | `opamp_line_regulation`, at most 2 mV/V |
+| `line_reg_mv_per_v` | line | peak-to-peak of `vref` over the sweep from 1.4 to 1.95 V, over 0.55 V | `opamp_line_regulation`, at most 1 mV/V |
 | `line_offset_mv` | line | largest input difference over the sweep | `opamp_line_balance`, at most 5 mV |
 | `settle_us` | start | time after a cold start on a 10 µs ramp at which `vref` last enters the band of 1% around the operating point, interpolated between samples. 300 if it is still outside at 300 µs | `opamp_settling` at 63 conditions and `opamp_settling_corner` at each corner's own supply and temperature, at most 100 µs |
 | `op_agreement_uv` | start | \|`vref` at the `op` less its mean over the last 20 µs of the cold start\| | `opamp_op_agreement`, at most 20 µV |

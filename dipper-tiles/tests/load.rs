@@ -5,7 +5,7 @@ use dipper_tiles::device::mos::{Head, Row, RowDevice, Slot};
 use dipper_tiles::device::{Mos, MosKind};
 use dipper_tiles::geometry::{bounds, Point, Rect};
 use dipper_tiles::primitive::load::centroid_order;
-use dipper_tiles::primitive::opamp::opamp_load;
+use dipper_tiles::block::opamp::opamp_load;
 use dipper_tiles::primitive::{check_centroids, load, load_in_order, LoadDevice, LoadParams};
 use dipper_tiles::tech::{DIFF, POLY};
 

@@ -1,7 +1,7 @@
 //! The op-amp's nfet mirrors against the devices they stand for
 
 use dipper_tiles::cell::Cell;
-use dipper_tiles::primitive::opamp::{opamp_sink, opamp_tail};
+use dipper_tiles::block::opamp::{opamp_sink, opamp_tail};
 use dipper_tiles::primitive::{mirror, MirrorParams};
 use dipper_tiles::write::spice;
 

@@ -8,7 +8,7 @@ use dipper_tiles::geometry::{Point, Rect};
 use dipper_tiles::primitive::pair::input_pair;
 use dipper_tiles::primitive::mim_cap::reference_mim_cap;
 use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::primitive::opamp::{opamp_load, opamp_sink, opamp_tail};
+use dipper_tiles::block::opamp::{opamp_load, opamp_sink, opamp_tail};
 use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, resistor_array, Chain, LoadDevice, LoadParams, MimCapParams, MirrorParams, Output, PnpArrayParams, ResistorArrayParams};
 use dipper_tiles::tech::MET1;
 use dipper_tiles::write::{gds, spice};

@@ -1,5 +1,8 @@
 //! Blocks: cells that place other cells of the library.
 
+pub mod opamp;
 pub mod reference;
+pub mod startup;
 
 pub use reference::{lay_out, reference_floorplan, reference_outlines, two_row_mirror_floorplan, Floorplan, FloorplanError, Placement};
+pub use startup::{opamp_floor, startup, SeriesChain, FLOOR_PORTS, STARTUP_PORTS};

@@ -9,9 +9,10 @@ use crate::cell::{Cell, Orientation};
 use crate::geometry::{Point, Rect};
 use crate::primitive::mim_cap::{mim_cap, mim_strip, reference_mim_cap, reference_mim_strip};
 use crate::primitive::mirror::reference_mirror;
-use crate::primitive::opamp::{opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
+use crate::block::opamp::{opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
 use crate::primitive::pair::input_pair;
-use crate::primitive::{load, mirror, opamp_floor, pair, pnp_array, pnp_unit, resistor_array, resistor_core, resistor_divider, startup, PnpArrayParams};
+use crate::block::startup::{opamp_floor, startup};
+use crate::primitive::{load, mirror, pair, pnp_array, pnp_unit, resistor_array, resistor_core, resistor_divider, PnpArrayParams};
 use crate::sizing::DesignPoint;
 
 /// A routing channel between two bands, as wide as each of dt_opamp's.

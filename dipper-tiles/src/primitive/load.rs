@@ -363,7 +363,7 @@ pub fn load_in_order(params: &LoadParams, order: &[&str]) -> Result<Cell, LoadEr
 mod tests {
     use super::*;
     use crate::cell::Device;
-    use crate::primitive::opamp::opamp_load;
+    use crate::block::opamp::opamp_load;
 
     fn group(devices: &[(&'static str, &'static str, &'static str)]) -> LoadParams<'static> {
         LoadParams {

@@ -130,7 +130,8 @@ mod tests {
     use super::*;
     use crate::primitive::mim_cap::reference_mim_cap;
     use crate::primitive::pair::input_pair;
-    use crate::primitive::{load, mim_cap, mirror, opamp_floor, pair, resistor_array};
+    use crate::block::startup::opamp_floor;
+    use crate::primitive::{load, mim_cap, mirror, pair, resistor_array};
 
     fn library() -> Library {
         let mut library = Library::new();

@@ -1,6 +1,6 @@
 //! The reference's start-up circuit and the op-amp's tail floor, both drawn around a series chain of long pfets.
 
-use super::guard_ring::{GuardRing, Tap, Well};
+use crate::primitive::guard_ring::{GuardRing, Tap, Well};
 use crate::cell::Cell;
 use crate::device::mos::{bus_height, bus_vias, Head, Row, RowDevice, RowShapes, Slot, BUS};
 use crate::device::{Mos, MosKind};

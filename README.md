@@ -56,7 +56,7 @@ A block places the cells of a `Library` with `Cell::place`, giving each port of 
 
 `route::place_row` places a list of cells in one row and wires every port to its net through met3 channels above and below the row, as described in the op-amp's document. A pin that lies more than a micron inside its cell's edge, a port without a pin, or a pin on a layer other than met1 to met4 is refused. `dt_opamp` is built that way, and `dipper build` builds it after the cells that it places.
 
-The module `block` holds the cells that place other cells. So far it holds the trial floorplan of `dt_reference`, and the op-amp and the start-up will move there from `primitive`.
+The module `block` holds the op-amp `dt_opamp`, which places other cells, the start-up `dt_startup` with the tail floor `dt_opamp_floor`, and the trial floorplan of `dt_reference`.
 
 ## Cells
 

@@ -125,7 +125,7 @@ With the stand-in, settling was slow in two ways, and the sizes pulled them in o
 
 With the stand-in we took 16.7 pF and five segments of Rz (148 kΩ), the pair that kept both rows with the most in hand. The signoff run of that layout (2026-12-25) settled in 97.5 µs at ff_highres_hot, -40 °C, where the sweep gave 89.9 µs, because the sweep scaled the six segments of the earlier layout rather than drawing five.
 
-The third step came with the real start-up circuit, which replaced the stand-in (see [the start-up's document](startup.md)). It pulls `d1` down as well, which removes the slower of the two modes, and the tail floor keeps the tail from starving. The floor raises the first stage's gm and costs about 2° of phase margin. In the start-up's study, with 16.7 pF and five segments, the least margin fell to 59.9° at ss_lowres_cold, -40 °C and 1.95 V, and to 59.2° with the card's TC (scratch runs of 2026-12-25). The start-up settles fast enough to leave room for the larger Rz, so Rz went to six segments (178 kΩ, `ZERO_SEGMENTS` in `dipper-tiles/src/primitive/opamp.rs`). The signoff run of that layout gives a least margin of 62.7° and a slowest settling of 67.6 µs (section Results).
+The third step came with the real start-up circuit, which replaced the stand-in (see [the start-up's document](startup.md)). It pulls `d1` down as well, which removes the slower of the two modes, and the tail floor keeps the tail from starving. The floor raises the first stage's gm and costs about 2° of phase margin. In the start-up's study, with 16.7 pF and five segments, the least margin fell to 59.9° at ss_lowres_cold, -40 °C and 1.95 V, and to 59.2° with the card's TC (scratch runs of 2026-12-25). The start-up settles fast enough to leave room for the larger Rz, so Rz went to six segments (178 kΩ, `ZERO_SEGMENTS` in `dipper-tiles/src/block/opamp.rs`). The signoff run of that layout gives a least margin of 62.7° and a slowest settling of 67.6 µs (section Results).
 
 ## Hand calculation
 

@@ -169,16 +169,19 @@ def model_cards(section="tt"):
     return [re.sub(r"^\.include (\S+)", lambda match: f".include {MODELS.parent / match[1]}", card) for card in cards]
 
 
-def run_ngspice(deck):
+def run_ngspice(deck, collect=None):
+    """The log of a run, and with collect, also what collect reads from the run's folder."""
     with tempfile.TemporaryDirectory(prefix="bench-run-") as folder:
         Path(folder, ".spiceinit").write_text(SPICEINIT)
         Path(folder, "run.sp").write_text(deck)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    errors = [match.group(0) for match in ERROR_LINE.finditer(log)]
-    if done.returncode != 0 or errors:
-        raise BenchFailed(f"ngspice exit code {done.returncode}, {errors[:3]}\n{log[-2000:]}")
-    return log
+        log = done.stdout + done.stderr
+        errors = [match.group(0) for match in ERROR_LINE.finditer(log)]
+        if done.returncode != 0 or errors:
+            raise BenchFailed(f"ngspice exit code {done.returncode}, {errors[:3]}\n{log[-2000:]}")
+        if collect is None:
+            return log
+        return log, collect(Path(folder))
 
 
 def run_mirror_bench(stand_in, temp, vdd, deck=None):
@@ -1125,15 +1128,7 @@ def run_crossing_case(case):
     found = importlib.util.spec_from_file_location("loop_break", LOOP_BREAK_SCRIPT)
     picture = importlib.util.module_from_spec(found)
     found.loader.exec_module(picture)
-    with tempfile.TemporaryDirectory(prefix="crossing-run-") as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "run.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        log = done.stdout + done.stderr
-        errors = [match.group(0) for match in ERROR_LINE.finditer(log)]
-        if done.returncode != 0 or errors:
-            raise BenchFailed(f"ngspice exit code {done.returncode}, {errors[:3]}\n{log[-2000:]}")
-        curves = [picture.curve(Path(folder, name)) for name in ("loop_down.txt", "loop_up.txt")]
+    log, curves = run_ngspice(text, lambda folder: [picture.curve(folder / name) for name in ("loop_down.txt", "loop_up.txt")])
     return read_figures(log, BLOCK_FIGURES["crossings"]), curves
 
 

@@ -1,24 +1,13 @@
 """The start-up's release, run on the built netlist of dt_startup alone."""
 
-import math
-import os
-import re
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+from test_benches import MODELS, BenchFailed as CaseFailed, read_figures as read, run_ngspice as run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches" / "startup_release"
 NETLIST = ROOT / "build" / "spice" / "dt_startup.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-"""
 
 # widths of the pulls mx, mg and mr and of their diode md, from the start-up's document (um)
 PULL_WIDTH = 10 + 5 + 2.5
@@ -34,48 +23,12 @@ LOW = 0.1
 RATIO_WINDOW = (0.7, 1.4)
 RELEASED_NA = 1.0
 
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
-
-
-class CaseFailed(Exception):
-    pass
-
 
 def deck(case, sense, vctat):
     """The case with its levels set, the kit's models and the netlist after its title line."""
     title, body = (CASES / case).read_text().split("\n", 1)
     body = body.replace("SENSE_V", f"{sense}").replace("VCTAT_V", f"{vctat}")
     return f'{title}\n.lib "{MODELS}" tt\n.include "{NETLIST}"\n.temp 27\n{body}'
-
-
-def run(text):
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "run.sp").write_text(text)
-        environment = dict(os.environ, HOME=folder, SPICE_USERINIT_DIR=folder)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300, env=environment)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^Error", log, re.M):
-        raise CaseFailed(f"ngspice failed\n{log[-2000:]}")
-    return log
-
-
-def read(log, wanted):
-    """Each wanted "name = number" line of a log, which must be there and finite."""
-    figures = {}
-    for name, value in FIGURE_LINE.findall(log):
-        if name not in wanted:
-            continue
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise CaseFailed(f"{name} = {value} is no number")
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        raise CaseFailed(f"no figure {', '.join(missing)}\n{log[-2000:]}")
-    if not all(math.isfinite(figures[name]) for name in wanted):
-        raise CaseFailed("a figure is not finite")
-    return figures
 
 
 def check_on(pull_na, pull_up_na):

@@ -42,10 +42,6 @@ vpull_d1 xop.d1 pull_d1 0
 * the start avoids it.
 .options gmin=1e-12 reltol=1e-6 noopiter
 .control
-* A plain op. With dt_startup in the deck the block has no DC state without current, and op
-* lands on the point of the 300 us transient from zero (design review U1). The cold-start bench
-* holds the two against each other at its 63 conditions.
-
 * block operating_point
 * A plain op first. Its gmin stepping can land on a false point of the resistor model's voltage
 * coefficient (vref at -12.6 kV in one mismatch sample of our runs) or on a dead state, so a point

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-use dipper_tiles::block::{reference_floorplan, reference_outlines, two_row_mirror_floorplan, Floorplan};
+use dipper_tiles::block::{reference, reference_floorplan, reference_outlines, two_row_mirror_floorplan, Floorplan};
 use dipper_tiles::cell::{Cell, Library};
 use dipper_tiles::device::{MimCap, Mos, MosKind};
 use dipper_tiles::primitive::mim_cap::{mim_strip, reference_mim_strip, REFERENCE_MIM_CAP_FF};
@@ -208,6 +208,8 @@ fn build(options: &Options) -> Result<(), String> {
         library.add(pair(&input_pair()).map_err(|e| format!("dt_nmos_pair: {e}"))?).map_err(|e| e.to_string())?;
     }
     let block = opamp(&library).map_err(|e| format!("dt_opamp: {e}"))?;
+    library.add(block).map_err(|e| e.to_string())?;
+    let block = reference(&library).map_err(|e| format!("dt_reference: {e}"))?;
     library.add(block).map_err(|e| e.to_string())?;
     let cells = library.cells();
 

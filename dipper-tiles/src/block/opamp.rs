@@ -176,6 +176,12 @@ mod tests {
     }
 
     #[test]
+    fn every_net_is_wired_and_no_two_touch() {
+        let cell = opamp(&library()).unwrap();
+        assert_eq!(crate::route::wiring_faults(&cell, cell.shapes()), Vec::<String>::new());
+    }
+
+    #[test]
     fn zero_resistor_is_one_chain_of_narrow_segments() {
         let cell = crate::primitive::resistor_array(&opamp_zero()).unwrap();
         assert_eq!(cell.ports(), ["rz_a", "rz_b", "vss"]);

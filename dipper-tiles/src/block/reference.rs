@@ -1,11 +1,9 @@
-//! The reference block's trial floorplan. Cells are placed by their outlines in bands from the
-//! bottom up, columns from the left and cells stacked within a column, with a routing channel
-//! between bands. Nothing is wired yet.
+//! The reference block dt_reference, and the trial floorplan of cell outlines that its rows follow.
 
 use std::collections::BTreeMap;
 use std::fmt;
 
-use crate::cell::{Cell, Orientation};
+use crate::cell::{Cell, Library, Orientation};
 use crate::geometry::{Point, Rect};
 use crate::primitive::mim_cap::{mim_cap, mim_strip, reference_mim_cap, reference_mim_strip};
 use crate::primitive::mirror::reference_mirror;
@@ -13,7 +11,9 @@ use crate::block::opamp::{opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_
 use crate::primitive::pair::input_pair;
 use crate::block::startup::{opamp_floor, startup};
 use crate::primitive::{load, mirror, pair, pnp_array, pnp_unit, resistor_array, resistor_core, resistor_divider, PnpArrayParams};
+use crate::route::{place_rows, Part, RouteError};
 use crate::sizing::DesignPoint;
+use crate::tech::MET3;
 
 /// A routing channel between two bands, as wide as each of dt_opamp's.
 pub const CHANNEL: i64 = 12_000;
@@ -223,10 +223,10 @@ pub fn two_row_mirror_floorplan(outlines: &BTreeMap<String, Rect>) -> Result<Flo
     lay_out(&two_row_mirror_bands(), outlines)
 }
 
-/// The outline of every cell that the reference places, as drawn today, with the strip
-/// capacitor and the estimate of the two-row mirror beside them.
-pub fn reference_outlines(point: &DesignPoint) -> Result<BTreeMap<String, Rect>, String> {
-    let cells: Vec<Cell> = vec![
+/// Every cell that the reference places, as drawn today, with the strip capacitor and the square
+/// capacitor beside it.
+pub fn reference_cells(point: &DesignPoint) -> Result<Vec<Cell>, String> {
+    Ok(vec![
         pnp_array(&PnpArrayParams::default()).map_err(|e| format!("dt_pnp_array: {e}"))?,
         pnp_unit(),
         pair(&input_pair()).map_err(|e| format!("dt_nmos_pair: {e}"))?,
@@ -242,7 +242,12 @@ pub fn reference_outlines(point: &DesignPoint) -> Result<BTreeMap<String, Rect>,
         resistor_divider(point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
         startup(),
         opamp_floor(),
-    ];
+    ])
+}
+
+/// The outline of every cell of `reference_cells`, with the estimate of the two-row mirror.
+pub fn reference_outlines(point: &DesignPoint) -> Result<BTreeMap<String, Rect>, String> {
+    let cells = reference_cells(point)?;
     let mut outlines = BTreeMap::new();
     for cell in &cells {
         let outline = cell.bounds().ok_or_else(|| format!("{} has no shape", cell.name()))?;
@@ -252,18 +257,97 @@ pub fn reference_outlines(point: &DesignPoint) -> Result<BTreeMap<String, Rect>,
     Ok(outlines)
 }
 
+pub const REFERENCE_PORTS: [&str; 4] = ["vdd", "vss", "vref", "ibias"];
+/// Inner nets that the benches probe, labelled on their highest track.
+pub const PROBED_NETS: [&str; 9] = ["va", "vb", "gl", "x", "d1", "n6", "vctat", "vptat", "tail"];
+
+/// The wired block's rows from the bottom up. They follow the floorplan's bands, except that the
+/// device band's cells, stacked in pairs there, stand in two rows, because a cell stacked on
+/// another would leave its lower neighbour no way up to the channel.
+pub fn reference_rows() -> Vec<Vec<Part<'static>>> {
+    vec![
+        vec![
+            Part { cell: "dt_resistor_divider", name: "divider", connections: vec![("r3_a", "vctat"), ("r3_b", "vref"), ("r4_a", "vref"), ("r4_b", "vptat"), ("vss", "vss")] },
+            Part { cell: "dt_resistor_core", name: "core", connections: vec![("r2_a", "vb"), ("r2_b", "vc"), ("r5_a", "vptat"), ("r5_b", "vss"), ("vss", "vss")] },
+        ],
+        vec![
+            Part { cell: "dt_opamp_floor", name: "floor", connections: vec![("vdd", "vdd"), ("vss", "vss"), ("floor", "nbias")] },
+            Part {
+                cell: "dt_startup",
+                name: "startup",
+                connections: vec![("vdd", "vdd"), ("vss", "vss"), ("vctat", "vctat"), ("sense", "n6"), ("pull_gate", "gl"), ("pull_x", "x"), ("pull_d1", "d1")],
+            },
+            Part { cell: "dt_opamp_zero", name: "zero", connections: vec![("rz_a", "xz"), ("rz_b", "vdd"), ("vss", "vss")] },
+            Part { cell: "dt_pnp_unit", name: "q3", connections: vec![("e", "vctat"), ("vss", "vss")] },
+            Part { cell: "dt_pnp_array", name: "pnp", connections: vec![("e1", "va"), ("e8", "vc"), ("vss", "vss")] },
+        ],
+        vec![
+            Part { cell: "dt_opamp_tail", name: "tail", connections: vec![("vss", "vss"), ("gate", "nbias"), ("tail", "tail")] },
+            Part {
+                cell: "dt_nmos_pair",
+                name: "pair",
+                connections: vec![("da", "d1"), ("db", "x"), ("ga", "vb"), ("gb", "va"), ("tail", "tail"), ("vss", "vss")],
+            },
+            Part { cell: "dt_opamp_load", name: "load", connections: vec![("vdd", "vdd"), ("d1", "d1"), ("x", "x"), ("n6", "n6")] },
+            Part { cell: "dt_opamp_sink", name: "sink", connections: vec![("vss", "vss"), ("gate", "n6"), ("out", "gl")] },
+            Part { cell: "dt_opamp_bias", name: "bias", connections: vec![("vdd", "vdd"), ("gate", "gl"), ("nbias", "nbias")] },
+        ],
+        vec![Part {
+            cell: "dt_pmos_mirror",
+            name: "mirror",
+            connections: vec![
+                ("vdd", "vdd"),
+                ("gate", "gl"),
+                ("cascode", "vss"),
+                ("out_a", "va"),
+                ("out_b", "vb"),
+                ("out_c", "vptat"),
+                ("out_d", "vctat"),
+                ("out_e", "ibias"),
+            ],
+        }],
+        vec![Part { cell: STRIP_CELL, name: "cc", connections: vec![("top", "xz"), ("bottom", "x")] }],
+    ]
+}
+
+/// dt_reference: the whole reference, its cells placed in rows and wired by `place_rows`.
+pub fn reference(library: &Library) -> Result<Cell, RouteError> {
+    let mut cell = Cell::new("dt_reference", &REFERENCE_PORTS);
+    let routed = place_rows(&mut cell, library, &reference_rows())?;
+    for port in REFERENCE_PORTS {
+        cell.pin(port, MET3, routed.tracks[port]);
+    }
+    for net in PROBED_NETS {
+        cell.label(net, MET3, routed.tracks[net]);
+    }
+    Ok(cell)
+}
+
 #[cfg(test)]
 mod tests {
     use std::path::Path;
 
     use super::*;
     use crate::sizing::fit::Fits;
+    use crate::route::wiring_faults;
+    use crate::tech::MET4;
     use crate::sizing::{size, DesignInputs};
 
-    fn outlines() -> BTreeMap<String, Rect> {
+    fn point() -> DesignPoint {
         let fit = Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/fit.toml");
-        let point = size(&Fits::read(&fit).unwrap(), &DesignInputs::default()).unwrap().point;
-        reference_outlines(&point).unwrap()
+        size(&Fits::read(&fit).unwrap(), &DesignInputs::default()).unwrap().point
+    }
+
+    fn outlines() -> BTreeMap<String, Rect> {
+        reference_outlines(&point()).unwrap()
+    }
+
+    fn block() -> Cell {
+        let mut library = Library::new();
+        for cell in reference_cells(&point()).unwrap() {
+            library.add(cell).unwrap();
+        }
+        reference(&library).unwrap()
     }
 
     fn overlap(a: &Rect, b: &Rect) -> bool {
@@ -341,5 +425,82 @@ mod tests {
         let unknown = vec![vec![vec![cell("b", "b")]]];
         assert_eq!(lay_out(&unknown, &outlines), Err(FloorplanError::NoOutline("b".to_string())));
         assert_eq!(lay_out(&[], &outlines), Err(FloorplanError::Empty));
+    }
+
+    #[test]
+    fn block_has_the_benches_netlist() {
+        let cell = block();
+        let nets = |instance: &str| cell.instances().iter().find(|placed| placed.name == instance).unwrap().nets.join(" ");
+        let expected = [
+            ("tail", "vss nbias tail"),
+            ("pair", "d1 x vb va tail vss"),
+            ("load", "vdd d1 x n6"),
+            ("sink", "vss n6 gl"),
+            ("bias", "vdd gl nbias"),
+            ("floor", "vdd vss nbias"),
+            ("zero", "xz vdd vss"),
+            ("cc", "xz x"),
+            ("mirror", "vdd gl vss va vb vptat vctat ibias"),
+            ("pnp", "va vc vss"),
+            ("core", "vb vc vptat vss vss"),
+            ("divider", "vctat vref vref vptat vss"),
+            ("q3", "vctat vss"),
+            ("startup", "vdd vss vctat n6 gl x d1"),
+        ];
+        assert_eq!(cell.instances().len(), expected.len());
+        for (instance, wanted) in expected {
+            assert_eq!(nets(instance), wanted, "{instance}");
+        }
+    }
+
+    #[test]
+    fn ports_are_pinned_and_probed_nets_labelled_on_metal() {
+        let cell = block();
+        assert_eq!(cell.ports(), REFERENCE_PORTS);
+        let pinned: Vec<&str> = cell.pins().iter().map(|pin| pin.net.as_str()).collect();
+        assert_eq!(pinned, REFERENCE_PORTS);
+        let labelled: Vec<&str> = cell.labels().iter().map(|label| label.net.as_str()).collect();
+        assert_eq!(labelled, PROBED_NETS);
+        for pin in cell.pins().iter().chain(cell.labels()) {
+            assert_eq!(pin.layer, MET3, "{}", pin.net);
+            assert!(cell.shapes().iter().any(|shape| shape.layer == MET3 && shape.rect == pin.rect), "{} has no track under it", pin.net);
+        }
+    }
+
+    #[test]
+    fn every_net_is_wired_and_no_two_touch() {
+        let cell = block();
+        assert_eq!(wiring_faults(&cell, cell.shapes()), Vec::<String>::new());
+    }
+
+    #[test]
+    fn missing_column_leaves_its_net_open() {
+        let cell = block();
+        let highest = cell.shapes().iter().filter(|shape| shape.layer == MET4).max_by_key(|shape| shape.rect.height()).unwrap().rect;
+        let shapes: Vec<_> = cell.shapes().iter().filter(|shape| !(shape.layer == MET4 && shape.rect == highest)).cloned().collect();
+        let faults = wiring_faults(&cell, &shapes);
+        assert!(!faults.is_empty() && faults.iter().all(|fault| fault.ends_with("pieces")), "{faults:?}");
+    }
+
+    #[test]
+    fn bridge_between_two_tracks_is_a_short() {
+        let cell = block();
+        let (va, vb) = (cell.labels()[0].rect, cell.labels()[1].rect);
+        let mut shapes = cell.shapes().to_vec();
+        shapes.push(crate::cell::Shape { layer: MET3, rect: va.union(&vb) });
+        let faults = wiring_faults(&cell, &shapes);
+        assert!(faults.iter().any(|fault| fault.contains("are shorted") && fault.contains("va") && fault.contains("vb")), "{faults:?}");
+    }
+
+    #[test]
+    fn met4_columns_keep_clear_of_the_capacitor() {
+        let cell = block();
+        let capacitor = cell.instances().iter().find(|placed| placed.name == "cc").unwrap();
+        let plate = capacitor.transform_rect(&capacitor.cell.bounds().unwrap());
+        let columns: Vec<Rect> = cell.shapes().iter().filter(|shape| shape.layer == MET4 && shape.rect.height() > 10_000).map(|shape| shape.rect).collect();
+        assert!(!columns.is_empty());
+        for column in columns {
+            assert!(column.x0 >= plate.x1 + 2_000, "a column at x = {} nm comes within 2 um of the capacitor", column.x0);
+        }
     }
 }

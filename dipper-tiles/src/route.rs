@@ -24,6 +24,8 @@ const TRACK: i64 = 400;
 const PITCH: i64 = 1_000;
 const GAP: i64 = 3_000;
 const CHANNEL_GAP: i64 = 4_000;
+/// Between a stacked row and its first track, where the row has no met4 pin to step out
+const STACKED_GAP: i64 = 1_500;
 const EDGE: i64 = 1_000;
 /// met3 landings of 500 nm square meet m3.6's least area of 0.24 um2
 const LANDING: i64 = 500;
@@ -169,6 +171,7 @@ fn wire_row(cell: &mut Cell, library: &Library, parts: &[Part], stacking: Stacki
     // sideways pins of each part, which set the gaps, and the nets that leave downwards
     let mut sizes = Vec::new();
     let mut downward: Vec<&str> = Vec::new();
+    let mut met4 = false;
     for part in parts {
         let child = library.get(part.cell)?;
         let bounds = child.bounds().ok_or_else(|| RouteError::Empty(part.cell.to_string()))?;
@@ -177,16 +180,23 @@ fn wire_row(cell: &mut Cell, library: &Library, parts: &[Part], stacking: Stacki
         };
         sizes.push((bounds, count(Side::Left), count(Side::Right)));
         for (port, net) in &part.connections {
-            if child.pins().iter().find(|pin| pin.net == *port).is_some_and(|pin| side_of(&pin.rect, &bounds) == Some(Side::Bottom)) {
-                downward.push(net);
+            if let Some(pin) = child.pins().iter().find(|pin| pin.net == *port) {
+                if side_of(&pin.rect, &bounds) == Some(Side::Bottom) {
+                    downward.push(net);
+                }
+                met4 |= pin.layer == MET4;
             }
         }
     }
     downward.sort();
     downward.dedup();
+    let gap = match stacking {
+        Stacking::Above(_) if !met4 => STACKED_GAP,
+        _ => CHANNEL_GAP,
+    };
     let floor = match stacking {
         Stacking::Alone => 0,
-        Stacking::Above(y) => y + TRACK + (downward.len().max(1) as i64 - 1) * PITCH + CHANNEL_GAP,
+        Stacking::Above(y) => y + TRACK + (downward.len().max(1) as i64 - 1) * PITCH + gap,
     };
 
     // placement, bottoms on the floor
@@ -239,9 +249,9 @@ fn wire_row(cell: &mut Cell, library: &Library, parts: &[Part], stacking: Stacki
     };
     let mut wired = WiredRow {
         channels: Channels::default(),
-        first_above: row.y1 + CHANNEL_GAP + TRACK / 2,
-        first_below: row.y0 - CHANNEL_GAP - TRACK / 2,
-        top: if above.is_empty() { row.y1 } else { row.y1 + CHANNEL_GAP + (above.len() as i64 - 1) * PITCH + TRACK },
+        first_above: row.y1 + gap + TRACK / 2,
+        first_below: row.y0 - gap - TRACK / 2,
+        top: if above.is_empty() { row.y1 } else { row.y1 + gap + (above.len() as i64 - 1) * PITCH + TRACK },
         above,
         below,
         joined,

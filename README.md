@@ -54,9 +54,9 @@ A device on its own joins its gates on a met1 bar above the diffusion, its sourc
 
 A block places the cells of a `Library` with `Cell::place`, giving each port of the placed cell exactly one net of the block. The GDS then holds each cell once with structure references to it, and the netlist lists the placed cells' subcircuits first and an `X` line for each instance, so each file stands alone. Instances may be mirrored about either axis or turned by 180°. An unknown cell, an instance name used twice, a port left unconnected, connected twice or not on the cell, and an origin off the 5 nm grid are refused. signoff's LVS extracts a block flat and netgen flattens the schematic's subcircuits to match it. A scratch block of two `dt_nmos_pair` instances passed DRC, LVS and extraction that way on 2026-12-25.
 
-`route::place_row` places a list of cells in one row and wires every port to its net through met3 channels above and below the row, as described in the op-amp's document. A pin that lies more than a micron inside its cell's edge, a port without a pin, or a pin on a layer other than met1 to met4 is refused. `dt_opamp` is built that way, and `dipper build` builds it after the cells that it places.
+`route::place_row` places a list of cells in one row and wires every port to its net through met3 channels above and below the row, as described in the op-amp's document. A pin that lies more than a micron inside its cell's edge, a port without a pin, or a pin on a layer other than met1 to met4 is refused. `dt_opamp` is built that way, and `dipper build` builds it after the cells that it places. `route::place_rows` stacks such rows, each with channels of its own, and joins a net's tracks in different channels with a met4 column right of the rows. `dt_reference` is built that way.
 
-The module `block` holds the op-amp `dt_opamp`, which places other cells, the start-up `dt_startup` with the tail floor `dt_opamp_floor`, and the trial floorplan of `dt_reference`.
+The module `block` holds the op-amp `dt_opamp`, which places other cells, the start-up `dt_startup` with the tail floor `dt_opamp_floor`, and the reference `dt_reference` with its trial floorplan.
 
 ## Cells
 
@@ -282,7 +282,7 @@ The op-amp's compensation capacitor: 16.7 pF of sky130_fd_pr__cap_mim_m3_1 in te
 
 The capacitance follows the kit's model card at the typical corner, with an area coefficient of 2.00 fF/µm² and a perimeter coefficient of 0.19 fF/µm after 0.025 µm is taken off both w and l. With w = l = 28.73 µm the effective side is 28.705 µm, and one unit holds 2.00 × 28.705² + 0.19 × 2 × (28.705 + 28.705) = 1647.95 + 21.82 = 1669.77 fF. The ten units hold 16697.7 fF, 0.014% under 16.7 pF. An AC run of the built netlist in ngspice at 1 kHz with the kit's typical models gives 16681.1 fF, 0.1% under the sum (`cargo test -p dipper-tiles --test capacitance`, 2026-12-25, which fails beyond 0.5%).
 
-`dipper build` also writes `dt_mim_strip`, the same 16.7 pF as 13 plates of 25.18 µm in one row, 346.84 by 28.68 µm, which the reference's trial floorplan places as a strip of the mirror's width. It is not in `[library]` yet. A scratch run of `signoff` on 2026-12-26 passed its DRC, LVS and extraction, with 741.4 fF of wiring capacitance between its plates.
+`dipper build` also writes `dt_mim_strip`, the same 16.7 pF as 13 plates of 25.18 µm in one row, 346.84 by 28.68 µm, which `dt_reference` places as a strip of the mirror's width. A scratch run of `signoff` on 2026-12-26 gave 741.4 fF of wiring capacitance between its plates. In `signoff run signoff/reference.toml --only drc,lvs,pex -j 3` on commit a33d99d (2026-12-26) it passed DRC, LVS and extraction, with an area of 9947.4 µm² and 910.3 fF of wiring capacitance in all.
 
 Of the extracted wiring capacitance, 741.7 fF lies between `top` and `bottom` (`signoff run signoff/reference.toml`, 2026-12-25). Most of it is met4 over the plates, which Magic's extraction counts as if the MIM's top plate did not lie between met4 and met3, so a bench on the extracted netlist sees about 17.4 pF. We keep the drawing and read the figure as an over-estimate. The kit's rule capm.10 (capm must not straddle the edges of well, diffusion, poly, li1 or met1) is not in the deck that signoff runs, so it is not checked yet. It matters once the cell sits over the op-amp.
 
@@ -327,6 +327,25 @@ The reference's resistors, as series chains of equal sky130_fd_pr__res_xhigh_po 
 | DRC, LVS, extraction | pass | pass | the same run |
 | Centroid offsets | 0 nm for R2 and R5 | 15 nm for R3, 23 nm for R4 (pitch 1890 nm) | `cargo test -p dipper-tiles --test resistors`, 2026-12-25 |
 | Segments, sizes and weight against the design point | pass, weight 0.605769 | | `make check-resistors`, 2026-12-25 |
+
+### dt_reference
+
+The whole reference as one block. It places the resistor arrays, the start-up, the tail floor, Rz, Q3, the PNP array, the op-amp's devices, the mirror and the capacitor strip `dt_mim_strip` in five rows and wires them with `route::place_rows`. The netlist is the one of the op-amp's benches, with the op-amp's cells placed directly. The rows, the wiring and the area are explained in [the reference's document](doc/reference.md).
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd`, `vss` | met3, highest track of the net | supplies |
+| `vref` | met3, track above the resistor row | the reference's output, the divider's tap |
+| `ibias` | met3, track above the mirror | the mirror's fifth output |
+
+`va`, `vb`, `gl`, `x`, `d1`, `n6`, `vctat`, `vptat` and `tail` are labelled on their highest met3 track in the top cell, so the benches can probe them.
+
+| Figure | Value | Run |
+|---|---|---|
+| Outline | 372.25 x 224.32 µm | `signoff run signoff/reference.toml --only drc,lvs,pex -j 3` on commit a33d99d, 2026-12-26 |
+| Area | 83,503 µm², against the stretch row's 50,000 µm² | the same run |
+| Wiring capacitance | 5084.3 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
 
 ## Layout checks
 

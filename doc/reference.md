@@ -1,6 +1,6 @@
 # The reference block
 
-`dt_reference` is the whole voltage reference as one cell. It places the mirror, the PNP array, Q3, both resistor arrays, the op-amp's cells, the start-up circuit and the compensation capacitor as instances. The block is not wired yet. So far only its trial floorplan exists, the outlines of the cells placed in `dipper_tiles::block::reference`, and it comes before any wiring because the area is the hardest budget of the plan.
+`dt_reference` is the whole voltage reference as one cell. It places the mirror, the PNP array, Q3, both resistor arrays, the op-amp's cells, the start-up circuit and the compensation capacitor as instances and wires them, in rows that follow the trial floorplan below. The floorplan came first, as outlines of the cells placed in `dipper_tiles::block::reference`, because the area is the hardest budget of the plan. The wired block, its ports and its area are described in the section Wiring.
 
 ## Floorplan
 
@@ -15,7 +15,7 @@ The cells stand in four bands, each as wide as the mirror, with a routing channe
 
 A gap of 3 µm separates neighbouring cells in a band and cells stacked in a column, and 7 µm are left right of the widest band for the risers of pins on the cells' right edges (the mirror's five outputs and two more). Every instance is placed upright. The library turns instances only by 180°, and the floorplan doesn't need the turn yet. Nothing lies under the capacitor, as rule capm.10 asks, and no channel runs under it. The unit tests of `block::reference` check that no two outlines overlap or reach into a channel, that nothing lies under the capacitor, and that the total is the one given here.
 
-The outlines are the cells' bounds as drawn today, and `dipper floorplan` prints them with the floorplan (2026-12-26). They agree with the areas of `signoff run signoff/reference.toml --only drc,lvs,pex` of 2026-12-26 for every cell of `[library]`. The strip capacitor is not in `[library]`; it passed DRC, LVS and extraction in a scratch run of `signoff` on 2026-12-26 with 13 plates of 25.18 µm square (16.70 pF at the typical corner) and 741.4 fF of wiring capacitance between its plates, against 741.7 fF of the square `dt_mim_cap`. Its plate of 25.18 µm is a new size of sky130_fd_pr__cap_mim_m3_1, so it was run in ngspice at the seven corners of the locked file, though only after it was drawn (sections tt, ss, ff, sf and fs, and ll and hh for the low and high capacitance corners, at each corner's temperature). Every run ended without an error and gave 1284.7 fF a plate at the five process corners, 1132.2 fF at ss_lowres_cold and 1441.8 fF at ff_highres_hot (2026-12-26, a scratch deck of one AC point at 1 kHz).
+The outlines are the cells' bounds as drawn today, and `dipper floorplan` prints them with the floorplan (2026-12-26). They agree with the areas of `signoff run signoff/reference.toml --only drc,lvs,pex` of 2026-12-26 for every cell of `[library]`. The strip capacitor first passed DRC, LVS and extraction in a scratch run of `signoff` on 2026-12-26 with 13 plates of 25.18 µm square (16.70 pF at the typical corner) and 741.4 fF of wiring capacitance between its plates, against 741.7 fF of the square `dt_mim_cap`. Its plate of 25.18 µm is a new size of sky130_fd_pr__cap_mim_m3_1, so it was run in ngspice at the seven corners of the locked file, though only after it was drawn (sections tt, ss, ff, sf and fs, and ll and hh for the low and high capacitance corners, at each corner's temperature). Every run ended without an error and gave 1284.7 fF a plate at the five process corners, 1132.2 fF at ss_lowres_cold and 1441.8 fF at ff_highres_hot (2026-12-26, a scratch deck of one AC point at 1 kHz).
 
 | Part | Cells | Plan (µm²) | Floorplan (µm²) |
 |---|---|---|---|
@@ -58,3 +58,45 @@ The next places to look, in order of their share of the miss, are these:
 - Channels. Routes over the cells on met3 and met4 (every cell but the capacitor stops at met2) would leave only the spacing between bands, and the block would come to 53,398 µm².
 - The device band. It is 41.82 µm tall for the start-up and the floor stacked, and 40% of it is empty.
 - The mirror's density. It covers 2.9 times its gate area, and a mirror band 9.5 µm lower would take the last 3,398 µm² off the block without channels.
+
+## Wiring
+
+The block is wired by `route::place_rows`, which stacks rows of cells from the bottom up. Each row is placed and wired as `dt_opamp`'s row is: every pin leaves its cell on met2 and runs to a met3 track in a channel above or below the row, and pins on a side edge run out into the gap beside the cell and up. Each row keeps both of its channels to itself, and a channel holds only the nets that reach it. Every net with more than one track joins them with a met4 column right of the rows, one column a net. met4 crosses the met3 tracks of other nets without touching them, so the columns need no order, and they stand 10 µm right of the capacitor strip, clear of its met4 and capm.
+
+The rows follow the floorplan's bands, except that the device band becomes two rows. A cell stacked on another in a column would leave the lower cell's top pins no way up to a channel, so the stacked pairs are split:
+
+| Row, from the bottom | Cells, from the left |
+|---|---|
+| 1 | `dt_resistor_divider`, `dt_resistor_core` |
+| 2 | `dt_opamp_floor`, `dt_startup`, `dt_opamp_zero`, `dt_pnp_unit` (Q3), `dt_pnp_array` |
+| 3 | `dt_opamp_tail`, `dt_nmos_pair`, `dt_opamp_load`, `dt_opamp_sink`, `dt_opamp_bias` |
+| 4 | `dt_pmos_mirror` |
+| 5 | `dt_mim_strip` |
+
+A channel's first track lies 1.5 µm from its row, or 4 µm where the row has a met4 pin (the strip's `top` tab), which steps 2.5 µm out on met4 before it drops to met3 (rule capm.11). The netlist is the one that the op-amp's benches build around `dt_opamp`, with the op-amp's cells placed directly. Its `inp` is `vb` and its `inn` is `va`, the start-up senses `n6` and pulls `gl`, `x` and `d1`, the mirror's cascode gates are on `vss`, and its outputs `out_a` to `out_e` are `va`, `vb`, `vptat`, `vctat` and `ibias`.
+
+| Port | Layer | Net |
+|---|---|---|
+| `vdd`, `vss` | met3, highest track of the net | supplies |
+| `vref` | met3, track above the resistor row | the divider's tap between R3 and R4 |
+| `ibias` | met3, a 0.9 µm track above the mirror, near its right edge | the mirror's fifth output, `out_e` |
+
+`va`, `vb`, `gl`, `x`, `d1`, `n6`, `vctat`, `vptat` and `tail` are labelled on their highest met3 track in the top cell, so the benches can probe them.
+
+The unit tests of `block::reference` compare every instance's nets with the benches' netlist, check the pins and labels, and group the pins that the router takes by the top cell's metal and vias, which must give one group a net and one net a group. A test removes a met4 column and another bridges the tracks of `va` and `vb`, and the grouping must report the open and the short. It sees only the top cell's shapes and the first pin of each port, so a route over another net's metal inside a cell is left to LVS.
+
+| Figure | Value | Run |
+|---|---|---|
+| Outline | 372.25 x 224.32 µm | `signoff run signoff/reference.toml --only drc,lvs,pex -j 3` on commit a33d99d, 2026-12-26 |
+| Area | 83,503 µm² | the same run |
+| Wiring capacitance | 5084.3 fF | the same run |
+| DRC, LVS, extraction | pass | the same run |
+
+The block misses the stretch row `area` (at most 50,000 µm²) by 33,503 µm² (67%), and the trial floorplan by 20,431 µm². Of the 83,503 µm², the cells take 43,141. The five rows are 161.22 µm tall together, so channels and the spacing between them take 63.10 µm of the height, 23,489 µm². The remaining 16,873 µm² are gaps, risers, the 14 met4 columns and empty room in the rows. The second row is the emptiest: it is 39.50 µm tall for the PNP array, and its cells cover 3,799 of its 14,704 µm².
+
+The next places to look, in order of their share, are these:
+
+- Row 2. Its cells, 160 µm wide with their gaps, leave 212 µm of the row empty. A turned or reshaped PNP array beside row 3's cells, or the start-up and Rz beside the mirror in a narrower mirror row, would remove most of it.
+- Channels. The channel above one row and the one below the next are kept apart, so a net between two rows takes two tracks and two gaps. A shared channel needs risers from above and below kept apart in x.
+- The floorplan's own list, above: the mirror's density and routes over the cells on met3 and met4.
+

@@ -451,8 +451,8 @@ pub(crate) fn wiring_faults(cell: &Cell, shapes: &[crate::cell::Shape]) -> Vec<S
     // nets of each group, and groups of each net
     let mut nets_of: BTreeMap<usize, Vec<String>> = BTreeMap::new();
     let mut groups_of: BTreeMap<String, Vec<usize>> = BTreeMap::new();
-    for index in 0..pins {
-        let net = nodes[index].2.clone().expect("pins have nets");
+    for (index, node) in nodes.iter().enumerate().take(pins) {
+        let net = node.2.clone().expect("pins have nets");
         let found = root(&mut group, index);
         nets_of.entry(found).or_default().push(net.clone());
         groups_of.entry(net).or_default().push(found);

@@ -56,6 +56,7 @@ figures: build
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_opamp.gds doc/figures/dt_opamp.png --cell dt_opamp
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_core.gds doc/figures/dt_resistor_core.png --cell dt_resistor_core
 	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_resistor_divider.gds doc/figures/dt_resistor_divider.png --cell dt_resistor_divider
+	$(PYTHON_EXE) doc/figures/render.py $(GDS)/dt_reference.gds doc/figures/dt_reference.png --cell dt_reference
 	$(CARGO) run --locked --release -q -p dipper -- floorplan
 	$(PYTHON_EXE) doc/figures/floorplan.py build/floorplan/dt_reference.csv doc/figures/dt_reference_floorplan.svg
 

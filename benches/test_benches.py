@@ -19,6 +19,8 @@ LINE_DECK = ROOT / "benches" / "opamp_line.sp"
 START_DECK = ROOT / "benches" / "opamp_start.sp"
 CARD_DECK = ROOT / "benches" / "opamp_card.sp"
 CROSSING_DECK = ROOT / "benches" / "startup_loop.sp"
+STARTUP_DECK = ROOT / "benches" / "startup.sp"
+CURRENT_DECK = ROOT / "benches" / "current.sp"
 CARD_SCRIPT = ROOT / "benches" / "card_tc.py"
 LOOP_BREAK_SCRIPT = ROOT / "doc" / "figures" / "loop_break.py"
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -407,6 +409,8 @@ BLOCK_FIGURES = {
     "agreement": ["op_agreement_uv"],
     "startup": ["startup_fire_us", "startup_idd_na", "startup_leak_na"],
     "crossings": ["crossings_down", "crossings_up", "crossing_down_v", "crossing_up_v"],
+    "reference_operating_point": ["vref_op", "balance_mv", "op_fallback"],
+    "current": ["idd_ua", "vref_moved_uv"],
 }
 
 # every op-amp bench, with the blocks that it runs
@@ -417,6 +421,12 @@ BENCH_BLOCKS = {
     START_DECK: ["operating_point", "settling", "agreement", "startup"],
     CARD_DECK: ["operating_point", "loop_gain", "settling"],
     CROSSING_DECK: ["crossings"],
+}
+
+# the reference block's benches, with the blocks that they run
+REFERENCE_BLOCKS = {
+    STARTUP_DECK: ["reference_operating_point", "settling"],
+    CURRENT_DECK: ["reference_operating_point", "current"],
 }
 
 # the benches' cold-start ramp, the ends of the supply sweep and its step
@@ -1225,6 +1235,79 @@ class CardScript(unittest.TestCase):
                 card.deck_figures(text)
 
 
+class ReferenceBenches(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.rows = {**named_rows("startup"), **named_rows("current")}
+
+    def holds(self, row, value):
+        _, low, high = self.rows[row]
+        return (low is None or value >= low) and (high is None or value <= high)
+
+    def test_every_row_on_its_figure(self):
+        self.assertEqual({name: figure for name, (figure, _, _) in self.rows.items()}, {
+            "settling": "settle_us",
+            "settling_supplies": "settle_us",
+            "vref_op": "vref_op",
+            "startup_balance": "balance_mv",
+            "supply_current": "idd_ua",
+            "supply_current_corners": "idd_ua",
+        })
+
+    def test_operating_point_inside_every_row(self):
+        figures = run_case(STARTUP_DECK, "op_nominal")
+        self.assertEqual(figures["op_fallback"], 0)
+        self.assertAlmostEqual(figures["vref_op"], 0.59, delta=1e-9)
+        self.assertAlmostEqual(figures["balance_mv"], 0.05, delta=1e-9)
+        self.assertTrue(self.holds("vref_op", figures["vref_op"]))
+        self.assertTrue(self.holds("startup_balance", figures["balance_mv"]))
+
+    def test_operating_vref_around_its_band(self):
+        for case, level, inside in (("vref_op_below", 0.5499, False), ("vref_op_low_inside", 0.5501, True),
+                                    ("vref_op_high_inside", 0.6299, True), ("vref_op_above", 0.6301, False)):
+            with self.subTest(case=case):
+                vref = run_case(STARTUP_DECK, case)["vref_op"]
+                self.assertAlmostEqual(vref, level, delta=1e-9)
+                self.assertEqual(self.holds("vref_op", vref), inside)
+
+    def test_balance_around_its_row_in_both_signs(self):
+        # Past 5 mV the fallback takes the point again, and the static stand-in gives the same.
+        for case, balance, inside in (("balance_past_high", 5.05, False), ("balance_past_low", -5.05, False),
+                                      ("balance_inside_high", 4.95, True), ("balance_inside_low", -4.95, True)):
+            with self.subTest(case=case):
+                figures = run_case(STARTUP_DECK, case)
+                self.assertAlmostEqual(figures["balance_mv"], balance, delta=1e-9)
+                self.assertEqual(figures["op_fallback"], 0 if inside else 1)
+                self.assertEqual(self.holds("startup_balance", figures["balance_mv"]), inside)
+
+    def test_operating_point_without_its_nets_fails(self):
+        with self.assertRaises(BenchFailed):
+            run_case(STARTUP_DECK, "missing_va")
+
+    def test_current_around_its_rows(self):
+        # 1.8 V across the stand-in's load, which sets the current exactly
+        for case, current, inside in (("idd_just_past", 10.05, False), ("idd_just_inside", 9.95, True)):
+            with self.subTest(case=case):
+                figures = run_case(CURRENT_DECK, case)
+                self.assertAlmostEqual(figures["idd_ua"], current, delta=1e-6)
+                self.assertEqual(figures["vref_moved_uv"], 0)
+                self.assertEqual(self.holds("supply_current", figures["idd_ua"]), inside)
+                self.assertEqual(self.holds("supply_current_corners", figures["idd_ua"]), inside)
+
+    def test_second_point_that_lands_elsewhere_shows(self):
+        # The plain op finds the stand-in dead, the fallback's transient alive at 1.2 V, and the
+        # gmin-stepped second point dead again, so vref moved by all of its 1.2 V.
+        figures = run_case(CURRENT_DECK, "second_point_moved")
+        self.assertEqual(figures["op_fallback"], 1)
+        self.assertAlmostEqual(figures["vref_op"], 1.2, delta=1e-6)
+        self.assertAlmostEqual(figures["vref_moved_uv"], 1.2e6, delta=1)
+
+    def test_current_without_its_supply_fails(self):
+        with self.assertRaisesRegex(BenchFailed, r"i\(vsupply\) is not available"):
+            run_case(CURRENT_DECK, "missing_supply")
+
+
 class BenchDecks(unittest.TestCase):
 
     def test_start_up_in_every_bench(self):
@@ -1237,13 +1320,14 @@ class BenchDecks(unittest.TestCase):
 
     def test_shared_blocks_are_the_same(self):
         # A block's cases run on one bench, so every other bench must hold it word for word.
-        for name in {name for blocks in BENCH_BLOCKS.values() for name in blocks}:
-            texts = {deck.name: bench_block(deck.read_text(), name) for deck, blocks in BENCH_BLOCKS.items() if name in blocks}
+        benches = BENCH_BLOCKS | REFERENCE_BLOCKS
+        for name in {name for blocks in benches.values() for name in blocks}:
+            texts = {deck.name: bench_block(deck.read_text(), name) for deck, blocks in benches.items() if name in blocks}
             with self.subTest(block=name):
                 self.assertEqual(len(set(texts.values())), 1, sorted(texts))
 
     def test_every_bench_runs_its_blocks_alone(self):
-        for deck, blocks in BENCH_BLOCKS.items():
+        for deck, blocks in (BENCH_BLOCKS | REFERENCE_BLOCKS).items():
             with self.subTest(deck=deck.name):
                 self.assertEqual(re.findall(r"(?m)^\* block (\w+)$", deck.read_text()), blocks)
 

@@ -6,6 +6,7 @@ The pictures here are generated, not drawn. `render.py` draws a built cell's GDS
 $PYTHON_EXE doc/figures/render.py build/gds/dt_pmos_mirror.gds doc/figures/dt_pmos_mirror.png --cell dt_pmos_mirror
 $PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_core.gds doc/figures/dt_resistor_core.png --cell dt_resistor_core
 $PYTHON_EXE doc/figures/render.py build/gds/dt_resistor_divider.gds doc/figures/dt_resistor_divider.png --cell dt_resistor_divider
+$PYTHON_EXE doc/figures/render.py build/gds/dt_reference.gds doc/figures/dt_reference.png --cell dt_reference
 ```
 
 `loop_break.py` draws the loop-break curves of one run of the bench `startup_loop` as an SVG picture, from the two files that the deck leaves in the run's folder. `startup_loop_sf_hot_cold.svg` was drawn from the run of `signoff sim signoff/reference.toml startup_loop` of 2026-12-26 on the start-up that releases on `n6` and `vctat` together, with

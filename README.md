@@ -346,6 +346,8 @@ The whole reference as one block. It places the resistor arrays, the start-up, t
 | Area | 83,503 µm², against the stretch row's 50,000 µm² | the same run |
 | Wiring capacitance | 5084.3 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
+| Settling after a 10 µs ramp, worst of 63 conditions | 86.3 µs | `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6, 2026-12-26 |
+| Supply current at 1.8 V and 27 °C | 6.66 µA at tt, 7.76 µA at most | the same run |
 
 ## Layout checks
 

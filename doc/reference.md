@@ -100,3 +100,65 @@ The next places to look, in order of their share, are these:
 - Channels. The channel above one row and the one below the next are kept apart, so a net between two rows takes two tracks and two gaps. A shared channel needs risers from above and below kept apart in x.
 - The floorplan's own list, above: the mirror's density and routes over the cells on met3 and met4.
 
+![dt_reference as built](figures/dt_reference.png)
+
+## Benches
+
+Two benches run on the extracted block, fed from `{vdd}` with `ibias` held at 0.6 V and 1 pF on `vref`. Both take the op-amp benches' operating point, a plain `op` with the 300 µs transient from zero as its fallback, and print `vref_op`, `balance_mv` (v(`vb`) - v(`va`) on the labelled inner nets) and `op_fallback`.
+
+| Bench | Runs | Prints | Rows |
+|---|---|---|---|
+| `benches/startup.sp` | operating point, then the cold start on a 10 µs ramp, 300 µs long, as in the op-amp's cold-start bench | `settle_us` | settling (locked, each corner's own supply and temperature), settling_supplies (every corner at -40, 27 and 125 °C and 1.4, 1.8 and 1.95 V), vref_op (0.55 to 0.63 V) and startup_balance (within ±5 mV) at the same 63 conditions |
+| `benches/current.sp` | operating point, and a second one by gmin stepping where the first came from the transient (design review S10) | `idd_ua`, `vref_moved_uv` | supply_current (locked, 1.8 V and 27 °C), supply_current_corners (every corner's own supply at -40, 27 and 125 °C) |
+
+The start-up's fire time, own current and leak have no port in the block, so they stay rows of the op-amp's cold-start bench around the cells (design review T4).
+
+### Results
+
+The figures come from `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6 (2026-12-26), copied from the logs of its bench folders. Every operating point was the plain `op`, with no fallback.
+
+| Corner | Settling at its own supply and temperature (µs) | Settling at -40 °C, 1.4/1.8/1.95 V | at 27 °C | at 125 °C | Current at 1.8 V, 27 °C (µA) | Current at its own supply, -40/27/125 °C (µA) |
+|---|---|---|---|---|---|---|
+| tt | 62.3 | 66.3/78.3/57.9 | 50.9/62.3/64.6 | 37.5/53.4/45.3 | 6.66 | 5.25/6.66/8.74 |
+| ss_cold | 68.1 | 68.1/82.3/69.5 | 51.5/63.6/67.5 | 38.1/57.4/47.1 | 6.63 | 5.07/6.49/8.57 |
+| ff_hot | 43.4 | 66.6/75.0/66.9 | 50.6/65.0/61.6 | 37.0/49.4/43.4 | 6.69 | 5.40/6.80/8.88 |
+| sf_hot | 34.8 | 80.2/78.6/72.8 | 56.8/75.3/62.5 | 34.8/30.6/48.3 | 6.63 | 5.07/6.49/8.58 |
+| fs_cold | 86.3 | 86.3/80.9/69.8 | 56.9/71.0/60.3 | 38.3/47.5/40.9 | 6.68 | 5.09/6.51/8.58 |
+| ss_lowres_cold | 65.4 | 65.4/73.6/63.4 | 45.6/61.5/63.1 | 33.2/54.6/43.7 | 7.76 | 5.95/7.62/10.05 |
+| ff_highres_hot | 44.2 | 72.9/86.3/73.5 | 57.5/70.8/70.6 | 44.2/58.0/52.0 | 5.86 | 4.43/5.67/7.50 |
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| settling | at most 100 µs | 86.3 µs | fs_cold |
+| settling_supplies | at most 100 µs | 86.3 µs | fs_cold, -40 °C, 1.4 V, and ff_highres_hot, -40 °C, 1.8 V |
+| vref_op | 0.55 to 0.63 V | 0.5832 to 0.5884 V | |
+| startup_balance | within ±5 mV | -0.043 to +0.166 mV | |
+| supply_current | at most 10 µA | 7.76 µA | ss_lowres_cold |
+| supply_current_corners | at most 10 µA | 10.05 µA, missed | ss_lowres_cold, 125 °C, 1.4 V |
+
+The block meets its locked rows settling and supply_current at every corner. The current at every corner's own supply misses its project row once, at ss_lowres_cold and 125 °C, by 0.5%. The unit current is PTAT and grows with 1/R2, so the low sheet resistance and the hot end add up there, and the plan's supply budget counts 27 °C only. The row stands in the pending list. The settling has 13.7 µs in hand, 1.9 µs less than the op-amp's cold-start bench around the cells gives at its worst.
+
+### Supply current
+
+The design point's unit current at 27 °C is 0.948 µA (`build/sizing/design_point.toml`). The plan's budget counts 6.75 units: branches A to D, branch E into `ibias`, the half-unit copy that biases the tail, the tail, M5 at a quarter and M7 with M8 at a half. That is 6.40 µA. The tail floor adds its own 0.12 µA (119.6 nA at tt, 27 °C and 1.8 V in the start-up's study), and the tail, which copies its diode, draws it a second time from the first stage's load. The start-up adds 8.3 nA (row startup_idd_tt). So we expect
+
+    6.75 x 0.948 + 2 x 0.120 + 0.008 = 6.64 µA
+
+and the block draws 6.66 µA at tt, 27 °C and 1.8 V, 0.2% more. A branch at twice its share, or the floor counted once, would show. The branch currents were not measured one by one inside the block, whose branches have no sources of their own.
+
+| Consumer | Units | Budget, tt (µA) |
+|---|---|---|
+| Branches A to D | 4 | 3.79 |
+| Branch E, `ibias` at 0.6 V | 1 | 0.95 |
+| Half-unit copy into the tail's bias diode | 0.5 | 0.47 |
+| Op-amp tail | 0.5 | 0.47 |
+| M5 into M6 | 0.25 | 0.24 |
+| M7, fed by M8 | 0.5 | 0.47 |
+| Tail floor, in its chain and again in the tail | | 0.24 |
+| Start-up after the start | | 0.01 |
+| Total | 6.75 | 6.64 (6.66 measured) |
+
+### Fault
+
+The fault `startup_disabled` has a second entry on the block's row settling (`startup_disabled_block`). In the same signoff run all seven runs missed the row: five never entered the band (300 µs), and ff_hot and tt settled only after 183.8 and 240.8 µs. Its entry on the cells' row opamp_settling_corner was caught as well.
+

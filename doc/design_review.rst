@@ -22,14 +22,15 @@ bench covers the part of each that is built. S11 to S15 come from scratch runs
 of the loop bench with a drawn start-up in place of its stand-in, and T1 to T5
 from a review of the start-up's requirements, the floorplan and the CI budget.
 Their fixes are in the start-up circuit ``dt_startup``, the op-amp's tail floor
-``dt_opamp_floor`` and the split benches (``doc/startup.md``), except T2 and
-T5, whose parts are not built. U1 to U5 come from a review of the drawn
+``dt_opamp_floor`` and the split benches (``doc/startup.md``), except T2,
+whose supply bench is not built. U1 to U5 come from a review of the drawn
 start-up, the tail floor and the CI time. So far the PNP array ``dt_pnp_array``, the
 guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair``, the
-mirror ``dt_pmos_mirror``, the resistor arrays, the MIM capacitor and the
-op-amp ``dt_opamp`` with its own cells and the start-up circuit are built,
-and the op-amp is benched in a loop around the core's cells with the start-up
-in place. All pass signoff's DRC and
+mirror ``dt_pmos_mirror``, the resistor arrays, the MIM capacitor and its
+strip ``dt_mim_strip``, Q3 ``dt_pnp_unit``, the op-amp ``dt_opamp`` with its
+own cells, the start-up circuit and the whole reference ``dt_reference`` are
+built. The op-amp is benched in a loop around the core's cells with the
+start-up in place, and the block has its start-up and current benches. All pass signoff's DRC and
 extraction, and all but the guard ring pass its LVS. signoff's LVS can't run
 on the guard ring cell, which holds no device, so our ring check stands in
 for it. The tests of R9 and
@@ -69,8 +70,9 @@ parts that they name.
      - The band is centred on the DC operating point at the same corner, and
        ``settle_us`` is printed as 300 when ``vref`` ends outside it. S3
        shows a gap that this fix leaves.
-     - Planted fault ``startup_disabled``, which must fail row settling.
-       Comes with the start-up circuit (not built yet).
+     - Planted fault ``startup_disabled``, which fails row settling of the
+       block's start-up bench and row opamp_settling_corner of the cells'
+       (signoff run of 2026-12-26, ``doc/reference.md``).
    * - R3
      - high
      - Q3 is biased by φT ln 8 / R2(T), so its VBE carries the resistor's TC,
@@ -106,8 +108,11 @@ parts that they name.
        9.6 µA against 10 µA.
      - Auxiliary branches run at half a unit current or less, and the table
        is redone at res low with at least 20% in hand.
-     - Row supply_current at every corner, ss_lowres_cold included. Comes
-       with the current bench (not built yet).
+     - Row supply_current at every corner (7.76 µA at most, at
+       ss_lowres_cold) and row supply_current_corners at every corner's own
+       supply and -40, 27 and 125 °C. The second misses once, 10.05 µA at
+       ss_lowres_cold and 125 °C, because the budget was redone at 27 °C
+       only, and stands in the pending list (``doc/reference.md``).
    * - R6
      - medium
      - At 125 °C with the inputs at 0.49 V, a W/L 26/5 input pair leaves its
@@ -235,9 +240,11 @@ parts that they name.
      - The startup bench must print ``settle_us`` as 300 unless its DC
        operating point of ``vref`` also lies within 5% of the design point's
        predicted ``vref`` at that temperature.
-     - Row settling, and the planted fault ``startup_disabled``. Comes with
-       the startup bench (not built yet). Pending in the row
-       ``reference:spec:settling*``.
+     - Row vref_op of the block's start-up bench holds the operating
+       ``vref`` between 0.55 and 0.63 V at 63 conditions, beside rows
+       settling and settling_supplies, and the planted fault
+       ``startup_disabled`` fails row settling. The cells' benches hold the
+       same band (U2).
    * - S4
      - medium
      - R5 is 9.3 x 57.2 kΩ (0.53 MΩ) and R3 + R4 is at least 1.6 MΩ, so
@@ -271,8 +278,9 @@ parts that they name.
        which pulls ``x``, the gate line and ``d1``, at every corner, -40, 27
        and 125 °C and 1.4, 1.8 and 1.95 V: 67.6 µs at worst (sf_hot,
        -40 °C, 1.4 V, signoff run of 2026-12-26, ``doc/startup.md``). The
-       fault ``startup_disabled`` fails that row. Row settling and its
-       fault entry come with the reference (not built yet).
+       fault ``startup_disabled`` fails that row. Rows settling and
+       settling_supplies of the block give 86.3 µs at worst, and the
+       fault's second entry fails row settling (``doc/reference.md``).
    * - S6
      - high
      - When direct iteration, gmin stepping and source stepping fail,
@@ -434,8 +442,8 @@ parts that they name.
      - The floor is its own branch of the op-amp, ``dt_opamp_floor``, on the
        op-amp's supply, not the start-up's pin.
      - Rows startup_idd and startup_idd_tt read only the start-up's own
-       pin. Row supply_current comes with the reference's current bench
-       (not built yet).
+       pin. Row supply_current of the block's current bench counts the
+       floor with the rest (6.66 µA at tt, 27 °C, 1.8 V).
    * - T4
      - low
      - Inside the block the start-up's currents have no port, so the
@@ -450,7 +458,9 @@ parts that they name.
        180° turns allow.
      - The mirror in two rows, or the capacitor as a strip, with a trial
        floorplan first.
-     - The reference's layout and the stretch row area (not built yet).
+     - The stretch row area: the strip was chosen, and the wired block
+       covers 83,503 µm², a miss recorded with its breakdown in
+       ``doc/reference.md``.
 
    * - U1
      - high
@@ -480,8 +490,8 @@ parts that they name.
        of the cold start.
      - Rows opamp_vref_op and opamp_op_agreement at 63 conditions, and
        opamp_vref_op_loop, opamp_vref_op_line, opamp_vref_op_card and
-       opamp_vref_op_mismatch. The block's row vref_op comes with the
-       reference's start-up bench (not built yet).
+       opamp_vref_op_mismatch, and row vref_op of the block's start-up
+       bench.
    * - U3
      - low
      - The floor's gates sit on ``vss``, so its current follows the supply

@@ -6,27 +6,32 @@ A run's time below is the last write of its `run.log` less the write of its `run
 
 ## Today's benches
 
-The figures come from `signoff run signoff/reference.toml -j 8` on commit efc594f (2026-12-26). Its spec check took 199 s and its faults 51 s of wall time on eight cores.
+The figures come from `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6 (2026-12-26). Its spec check took 247 s and its faults 68 s of wall time on eight cores.
 
 | Bench | Rows | Conditions | Runs | Minutes |
 |---|---|---|---|---|
-| `mirror` | mirror_gate, mirror_out_a_error to mirror_out_e_error, mirror_rout; mirror_ab_mismatch | every corner; 40 mismatch samples at tt | 47 | 0.70 |
-| `opamp_loop` | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop | every corner at -40, 27 and 125 °C and 1.4, 1.8 and 1.95 V | 63 | 2.43 |
+| `mirror` | mirror_gate, mirror_out_a_error to mirror_out_e_error, mirror_rout; mirror_ab_mismatch | every corner; 40 mismatch samples at tt | 47 | 0.45 |
+| `opamp_loop` | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop | every corner at -40, 27 and 125 °C and 1.4, 1.8 and 1.95 V | 63 | 2.70 |
 | `opamp_mismatch` | opamp_offset_sigma, opamp_vref_op_mismatch | 40 mismatch samples at tt | 40 | 0.46 |
-| `opamp_line` | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line | every corner at -40, 27 and 125 °C, each at the corner's own supply | 21 | 2.56 |
-| `opamp_start` | opamp_settling, opamp_op_agreement, opamp_vref_op, startup_fire, startup_idd, startup_idd_tt, startup_leak; opamp_settling_corner; the stretch row opamp_settling_1v2 | the 63 conditions of the loop bench; each corner's own supply and temperature; every corner at -40, 27 and 125 °C and 1.2 V | 91 | 9.55 |
-| `opamp_card` | opamp_settling_card, opamp_phase_margin_card, opamp_vref_op_card | every corner at -40 and 125 °C and 1.4, 1.8 and 1.95 V | 42 | 4.48 |
-| `startup_loop` | startup_crossings_down, startup_crossings_up | every corner at -40, 27 and 125 °C | 21 | 5.02 |
-| Benches | | | 325 | 25.20 |
+| `opamp_line` | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line | every corner at -40, 27 and 125 °C, each at the corner's own supply | 21 | 2.68 |
+| `opamp_start` | opamp_settling, opamp_op_agreement, opamp_vref_op, startup_fire, startup_idd, startup_idd_tt, startup_leak; opamp_settling_corner; the stretch row opamp_settling_1v2 | the 63 conditions of the loop bench; each corner's own supply and temperature; every corner at -40, 27 and 125 °C and 1.2 V | 91 | 9.67 |
+| `opamp_card` | opamp_settling_card, opamp_phase_margin_card, opamp_vref_op_card | every corner at -40 and 125 °C and 1.4, 1.8 and 1.95 V | 42 | 4.11 |
+| `startup_loop` | startup_crossings_down, startup_crossings_up | every corner at -40, 27 and 125 °C | 21 | 5.04 |
+| `startup` (the block) | settling; settling_supplies, vref_op, startup_balance | each corner's own supply and temperature; the 63 conditions | 70 | 6.38 |
+| `current` (the block) | supply_current; supply_current_corners | every corner at 1.8 V and 27 °C; every corner's own supply at -40, 27 and 125 °C | 28 | 0.51 |
+| Benches | | | 423 | 32.00 |
 
 | Fault | Judged by | Runs | Minutes |
 |---|---|---|---|
 | `pnp_off_centre`, `guard_ring_deleted` | `make check-geometry` | none | |
 | `resistor_segment_dropped` | `make check-resistors` | none | |
 | `opamp_inputs_shorted` | LVS of `dt_opamp` | none | |
-| `startup_disabled` | row opamp_settling_corner, seven conditions | 7 | 0.84 |
+| `startup_disabled` | row opamp_settling_corner, seven conditions | 7 | 1.15 |
+| `startup_disabled_block` | row settling of the block, seven conditions | 7 | 1.17 |
 
-The benches and faults come to 26.0 minutes against the 60 that they may take. The cold starts at 1.2 V of the stretch row cost 2.7 of them (21 runs at 7.8 s), and six of those runs took their operating point from the transient fallback. An operating point that falls back to the 300 µs transient costs about 10 s more than a plain `op`.
+The benches and faults come to 34.3 minutes against the 85 that the reference's spec check may take. The op-amp's and the mirror's share is 26.3 minutes, within the 60 set for them, and the block's two benches and its fault take 8.1. The cold starts at 1.2 V of the stretch row cost 2.7 minutes of it in the signoff run of commit efc594f (21 runs at 7.8 s), where six of the runs took their operating point from the transient fallback. An operating point that falls back to the 300 µs transient costs about 10 s more than a plain `op`.
+
+A clean-clone `.ci/run` of commit c11adc9, before the block and its benches, summed 36.5 minutes the same way on eight cores, with other work running on the machine at the same time (`startup_loop` 9.1 minutes there). Its whole run took 7.7 minutes of wall time.
 
 ## How the time was brought down
 

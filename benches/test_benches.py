@@ -21,6 +21,8 @@ CARD_DECK = ROOT / "benches" / "opamp_card.sp"
 CROSSING_DECK = ROOT / "benches" / "startup_loop.sp"
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
 CURRENT_DECK = ROOT / "benches" / "current.sp"
+TEMP_DECK = ROOT / "benches" / "temp.sp"
+SUPPLY_DECK = ROOT / "benches" / "supply.sp"
 CARD_SCRIPT = ROOT / "benches" / "card_tc.py"
 LOOP_BREAK_SCRIPT = ROOT / "doc" / "figures" / "loop_break.py"
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -411,6 +413,8 @@ BLOCK_FIGURES = {
     "crossings": ["crossings_down", "crossings_up", "crossing_down_v", "crossing_up_v"],
     "reference_operating_point": ["vref_op", "balance_mv", "op_fallback"],
     "current": ["idd_ua", "vref_moved_uv"],
+    "temperature_points": ["tc_ppm", "vref_min", "vref_max", "balance_mv"],
+    "supply_points": ["vref_shift_pct", "line_reg_mv_per_v", "vref_shift_1v2_pct", "balance_mv", "balance_1v2_mv"],
 }
 
 # every op-amp bench, with the blocks that it runs
@@ -427,7 +431,13 @@ BENCH_BLOCKS = {
 REFERENCE_BLOCKS = {
     STARTUP_DECK: ["reference_operating_point", "settling"],
     CURRENT_DECK: ["reference_operating_point", "current"],
+    TEMP_DECK: ["temperature_points"],
+    SUPPLY_DECK: ["supply_points"],
 }
+
+# the temperature bench's points, and the supply bench's from 1.4 V up with 1.2 V last
+TEMPERATURES = [-40 + 15 * step for step in range(12)]
+SUPPLIES = [round(1.4 + 0.05 * step, 9) for step in range(12)] + [1.2]
 
 # the benches' cold-start ramp, the ends of the supply sweep and its step
 SUPPLY_RAMP = 10e-6
@@ -1306,6 +1316,223 @@ class ReferenceBenches(unittest.TestCase):
     def test_current_without_its_supply_fails(self):
         with self.assertRaisesRegex(BenchFailed, r"i\(vsupply\) is not available"):
             run_case(CURRENT_DECK, "missing_supply")
+
+
+def sweep_case(deck, case, bench=None):
+    """A case of the temperature or supply bench, as run_case runs it, with its log as well."""
+    bench = bench or deck.read_text()
+    run = re.sub(r"(?m)^\* bench block (\w+)\n", lambda match: bench_block(bench, match[1]), case_text(deck, case))
+    log = run_ngspice(run)
+    block = "temperature_points" if deck == TEMP_DECK else "supply_points"
+    return read_figures(log, BLOCK_FIGURES[block]), log
+
+
+def temp_figures(params):
+    """The temperature block's figures of a stand-in, from its vref and input difference at each point."""
+    levels = [params["base"] - params["slope"] * abs(temp - params["peak"]) for temp in TEMPERATURES]
+    cold, hot = params["balance_cold_mv"], params["balance_hot_mv"]
+    balances = [cold + (hot - cold) * (temp + 40) / 165 for temp in TEMPERATURES]
+    return {
+        "tc_ppm": (max(levels) - min(levels)) / (sum(levels) / len(levels) * 165) * 1e6,
+        "vref_min": min(levels),
+        "vref_max": max(levels),
+        "balance_mv": max(abs(balance) for balance in balances),
+    }
+
+
+def supply_figures(params):
+    """The supply block's figures of a stand-in, from its vref and input difference at each supply."""
+    def level(vdd):
+        return params["base"] - params["slope"] * abs(vdd - params["peak"]) - params["droop"] * max(1.4 - vdd, 0)
+
+    def balance(vdd):
+        low, high = params["balance_low_mv"], params["balance_high_mv"]
+        return low + (high - low) * (vdd - 1.4) / 0.55
+
+    line = [level(vdd) for vdd in SUPPLIES[:12]]
+    return {
+        "vref_shift_pct": abs(level(1.4) - level(1.8)) / level(1.8) * 100,
+        "line_reg_mv_per_v": (max(line) - min(line)) / 0.55 * 1000,
+        "vref_shift_1v2_pct": abs(level(1.2) - level(1.8)) / level(1.8) * 100,
+        "balance_mv": max(abs(balance(vdd)) for vdd in SUPPLIES[:12]),
+        "balance_1v2_mv": balance(1.2),
+    }
+
+
+class TemperatureAndSupplyBenches(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.rows = {"temp": named_rows("temp"), "supply": named_rows("supply")}
+
+    def holds(self, bench, row, value):
+        _, low, high = self.rows[bench][row]
+        return (low is None or value >= low) and (high is None or value <= high)
+
+    def check_temp(self, case, bench=None):
+        figures, log = sweep_case(TEMP_DECK, case, bench)
+        for name, value in temp_figures(case_params(case, TEMP_DECK)).items():
+            self.assertAlmostEqual(figures[name], value, delta=1e-6 * max(1, abs(value)), msg=name)
+        return figures, log
+
+    def check_supply(self, case, bench=None):
+        figures, log = sweep_case(SUPPLY_DECK, case, bench)
+        for name, value in supply_figures(case_params(case, SUPPLY_DECK)).items():
+            self.assertAlmostEqual(figures[name], value, delta=1e-6 * max(1, abs(value)), msg=name)
+        return figures, log
+
+    def test_every_row_on_its_figure(self):
+        self.assertEqual({name: figure for name, (figure, _, _) in self.rows["temp"].items()}, {
+            "tc": "tc_ppm",
+            "temp_balance": "balance_mv",
+        })
+        self.assertEqual({name: figure for name, (figure, _, _) in self.rows["supply"].items()}, {
+            "vref_supply": "vref_shift_pct",
+            "line_regulation": "line_reg_mv_per_v",
+            "vref_1v2": "vref_shift_1v2_pct",
+            "supply_balance": "balance_mv",
+        })
+
+    # temperature
+
+    def test_temperature_points(self):
+        block = bench_block(TEMP_DECK.read_text(), "temperature_points")
+        start, step, count = re.search(r"(?m)^let point_temp = (\S+) \+ (\S+)\*vector\((\d+)\)$", block).groups()
+        self.assertEqual([float(start) + float(step) * n for n in range(int(count))], TEMPERATURES)
+        self.assertEqual(re.findall(r"(?m)^\s*reset\b", block), [])
+
+    def test_every_point_at_its_own_temperature(self):
+        # The case's .temp 60 stands for the header's, and each point must override it.
+        _, log = self.check_temp("temp_rising")
+        analyses = [float(value) for value in re.findall(r"(?m)^Doing analysis at TEMP = (\S+)", log)]
+        self.assertEqual(analyses, TEMPERATURES)
+
+    def test_temp_peak_and_valley_inside(self):
+        figures, _ = self.check_temp("temp_peak_inside")
+        self.assertAlmostEqual(figures["vref_max"], 0.59, delta=1e-9)
+        figures, _ = self.check_temp("temp_valley_inside")
+        self.assertAlmostEqual(figures["vref_min"], 0.59, delta=1e-9)
+
+    def test_temp_peak_at_either_end(self):
+        # lowest point before the highest, and the other way round
+        rising, _ = self.check_temp("temp_rising")
+        falling, _ = self.check_temp("temp_falling")
+        self.assertAlmostEqual(rising["tc_ppm"], falling["tc_ppm"], delta=1e-6)
+        self.assertAlmostEqual(rising["vref_max"], 0.59, delta=1e-9)
+        self.assertAlmostEqual(falling["vref_max"], 0.59, delta=1e-9)
+
+    def test_tc_around_its_row(self):
+        for case, inside in (("temp_tc_just_past", False), ("temp_tc_just_inside", True)):
+            with self.subTest(case=case):
+                figures, _ = self.check_temp(case)
+                self.assertAlmostEqual(figures["tc_ppm"], 60.6 if not inside else 59.4, delta=1e-3)
+                self.assertEqual(self.holds("temp", "tc", figures["tc_ppm"]), inside)
+
+    def test_temp_balance_around_its_row_in_both_orders(self):
+        # the largest difference at -40 C and negative, then at 125 C and positive
+        for case, balance, inside in (("temp_balance_past", 5.05, False), ("temp_balance_inside", 4.95, True)):
+            with self.subTest(case=case):
+                figures, _ = self.check_temp(case)
+                self.assertAlmostEqual(figures["balance_mv"], balance, delta=1e-6)
+                self.assertEqual(self.holds("temp", "temp_balance", figures["balance_mv"]), inside)
+
+    def test_missing_temperature_point_fails_its_row(self):
+        bench = TEMP_DECK.read_text()
+        for cut in (bench.replace("vector(12)", "vector(11)").replace("lt 12", "lt 11"),
+                    bench.replace("let point_temp = -40 + 15*vector(12)", "let point_temp = -25 + 15*vector(12)")):
+            with self.subTest(start=re.search(r"point_temp = (.*)", cut)[1]):
+                self.assertNotEqual(cut, bench)
+                figures, _ = sweep_case(TEMP_DECK, "temp_rising", cut)
+                self.assertEqual(figures["tc_ppm"], 1000)
+                self.assertFalse(self.holds("temp", "tc", figures["tc_ppm"]))
+
+    def test_temp_without_its_nets_fails(self):
+        with self.assertRaises(BenchFailed):
+            sweep_case(TEMP_DECK, "temp_missing_va")
+
+    def test_temp_garbled_case_fails(self):
+        with self.assertRaises(BenchFailed):
+            sweep_case(TEMP_DECK, "temp_garbled")
+
+    # supply
+
+    def test_supply_points(self):
+        block = bench_block(SUPPLY_DECK.read_text(), "supply_points")
+        start, step, count = re.search(r"(?m)^let point_supply = (\S+) \+ (\S+)\*vector\((\d+)\)$", block).groups()
+        last = float(re.search(r"(?m)^let point_supply\[12\] = (\S+)$", block)[1])
+        supplies = [round(float(start) + float(step) * n, 9) for n in range(int(count) - 1)] + [last]
+        self.assertEqual(supplies, SUPPLIES)
+        self.assertEqual(re.findall(r"(?m)^\s*dc\s", block), [])
+
+    def test_supply_peak_and_valley_inside(self):
+        figures, _ = self.check_supply("supply_peak_middle")
+        figures, _ = self.check_supply("supply_valley_middle")
+
+    def test_supply_peak_at_either_end(self):
+        # lowest point before the highest, and the other way round
+        rising, _ = self.check_supply("supply_rising")
+        falling, _ = self.check_supply("supply_falling")
+        self.assertAlmostEqual(rising["line_reg_mv_per_v"], falling["line_reg_mv_per_v"], delta=1e-6)
+        self.assertAlmostEqual(rising["line_reg_mv_per_v"], 1.0, delta=1e-6)
+
+    def test_shift_around_its_row(self):
+        for case, inside in (("supply_shift_just_past", False), ("supply_shift_just_inside", True)):
+            with self.subTest(case=case):
+                figures, _ = self.check_supply(case)
+                self.assertAlmostEqual(figures["vref_shift_pct"], 1.01 if not inside else 0.99, delta=1e-6)
+                self.assertEqual(self.holds("supply", "vref_supply", figures["vref_shift_pct"]), inside)
+
+    def test_line_around_its_row(self):
+        for case, inside in (("supply_line_just_past", False), ("supply_line_just_inside", True)):
+            with self.subTest(case=case):
+                figures, _ = self.check_supply(case)
+                self.assertAlmostEqual(figures["line_reg_mv_per_v"], 5.05 if not inside else 4.95, delta=1e-6)
+                self.assertEqual(self.holds("supply", "line_regulation", figures["line_reg_mv_per_v"]), inside)
+
+    def test_shift_at_1v2_around_its_row(self):
+        for case, inside in (("supply_1v2_just_past", False), ("supply_1v2_just_inside", True)):
+            with self.subTest(case=case):
+                figures, _ = self.check_supply(case)
+                self.assertAlmostEqual(figures["vref_shift_1v2_pct"], 1.01 if not inside else 0.99, delta=1e-6)
+                self.assertEqual(figures["line_reg_mv_per_v"], 0)
+                self.assertEqual(self.holds("supply", "vref_1v2", figures["vref_shift_1v2_pct"]), inside)
+
+    def test_supply_balance_around_its_row_in_both_orders(self):
+        # The past case is largest at 1.2 V (-7.25 mV), which balance_mv leaves out.
+        for case, balance, at_1v2, inside in (("supply_balance_past", 5.05, -7.25, False),
+                                              ("supply_balance_inside", 4.95, 0.5 - 4.45 / 0.55 * 0.2, True)):
+            with self.subTest(case=case):
+                figures, _ = self.check_supply(case)
+                self.assertAlmostEqual(figures["balance_mv"], balance, delta=1e-6)
+                self.assertAlmostEqual(figures["balance_1v2_mv"], at_1v2, delta=1e-6)
+                self.assertEqual(self.holds("supply", "supply_balance", figures["balance_mv"]), inside)
+
+    def test_missing_supply_point_fails_its_rows(self):
+        bench = SUPPLY_DECK.read_text()
+        moved = {
+            "1.8 V": ("let point_supply[12] = 1.2\n", "let point_supply[12] = 1.2\nlet point_supply[8] = 1.81\n",
+                      ("vref_shift_pct", "vref_shift_1v2_pct")),
+            "1.4 V": ("let point_supply[12] = 1.2\n", "let point_supply[12] = 1.2\nlet point_supply[0] = 1.41\n",
+                      ("vref_shift_pct", "line_reg_mv_per_v")),
+            "1.2 V": ("let point_supply[12] = 1.2\n", "let point_supply[12] = 1.25\n", ("vref_shift_1v2_pct",)),
+        }
+        rows = {"vref_shift_pct": "vref_supply", "line_reg_mv_per_v": "line_regulation", "vref_shift_1v2_pct": "vref_1v2"}
+        for point, (old, new, failed) in moved.items():
+            with self.subTest(point=point):
+                cut = bench.replace(old, new)
+                self.assertNotEqual(cut, bench)
+                figures, _ = sweep_case(SUPPLY_DECK, "supply_rising", cut)
+                for name, row in rows.items():
+                    self.assertEqual(figures[name] == 1000, name in failed, name)
+                    self.assertEqual(self.holds("supply", row, figures[name]), name not in failed, name)
+
+    def test_supply_without_its_nets_fails(self):
+        with self.assertRaises(BenchFailed):
+            sweep_case(SUPPLY_DECK, "supply_missing_va")
+
+    def test_supply_garbled_case_fails(self):
+        with self.assertRaises(BenchFailed):
+            sweep_case(SUPPLY_DECK, "supply_garbled")
 
 
 class BenchDecks(unittest.TestCase):

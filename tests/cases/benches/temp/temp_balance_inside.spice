@@ -1,0 +1,23 @@
+* input difference 4.95 mV at 125 C, just inside its row
+.param base=0.59
+.param slope=1e-06
+.param peak=35
+.param balance_cold_mv=0.5
+.param balance_hot_mv=4.95
+.temp 60
+vsupply vdd 0 dc 1.8
+xref vdd 0 vref ibias dt_reference
+vibias ibias 0 0.6
+
+* vref falls away on both sides of its peak, and the input difference moves linearly from -40 to 125 C
+.subckt dt_reference vdd vss vref ibias
+bvref vref vss v = {base} - {slope}*abs(temper - {peak})
+vva va vss 0.6
+bvb vb va v = ({balance_cold_mv} + ({balance_hot_mv} - {balance_cold_mv})*(temper + 40)/165)*1e-3
+rload vdd vss 180k
+.ends dt_reference
+
+.control
+* bench block temperature_points
+.endc
+.end

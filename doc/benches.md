@@ -8,6 +8,8 @@ A run's time below is the last write of its `run.log` less the write of its `run
 
 The figures come from `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6 (2026-12-26). Its spec check took 247 s and its faults 68 s of wall time on eight cores.
 
+The rows of `temp` and `supply` come from `signoff sim signoff/reference.toml temp supply -j 3` on three cores (2026-12-26), which took 109 s of wall time. A supply run took 12.1 s on average, and 12.0 to 21.2 s in the six runs at -40 °C whose point at 1.2 V fell back to the transient.
+
 | Bench | Rows | Conditions | Runs | Minutes |
 |---|---|---|---|---|
 | `mirror` | mirror_gate, mirror_out_a_error to mirror_out_e_error, mirror_rout; mirror_ab_mismatch | every corner; 40 mismatch samples at tt | 47 | 0.45 |
@@ -19,7 +21,9 @@ The figures come from `signoff run signoff/reference.toml -j 8` on the tree of c
 | `startup_loop` | startup_crossings_down, startup_crossings_up | every corner at -40, 27 and 125 °C | 21 | 5.04 |
 | `startup` (the block) | settling; settling_supplies, vref_op, startup_balance | each corner's own supply and temperature; the 63 conditions | 70 | 6.38 |
 | `current` (the block) | supply_current; supply_current_corners | every corner at 1.8 V and 27 °C; every corner's own supply at -40, 27 and 125 °C | 28 | 0.51 |
-| Benches | | | 423 | 32.00 |
+| `temp` (the block) | tc; temp_balance | each corner's own supply, 12 temperatures from -40 to 125 °C in every run | 7 | 0.96 |
+| `supply` (the block) | vref_supply, line_regulation, supply_balance; the stretch row vref_1v2 | every corner at -40, 27 and 125 °C, 13 supplies from 1.2 to 1.95 V in every run | 21 | 4.22 |
+| Benches | | | 451 | 37.18 |
 
 | Fault | Judged by | Runs | Minutes |
 |---|---|---|---|
@@ -29,7 +33,7 @@ The figures come from `signoff run signoff/reference.toml -j 8` on the tree of c
 | `startup_disabled` | row opamp_settling_corner, seven conditions | 7 | 1.15 |
 | `startup_disabled_block` | row settling of the block, seven conditions | 7 | 1.17 |
 
-The benches and faults come to 34.3 minutes against the 85 that the reference's spec check may take. The op-amp's and the mirror's share is 26.3 minutes, within the 60 set for them, and the block's two benches and its fault take 8.1. The cold starts at 1.2 V of the stretch row cost 2.7 minutes of it in the signoff run of commit efc594f (21 runs at 7.8 s), where six of the runs took their operating point from the transient fallback. An operating point that falls back to the 300 µs transient costs about 10 s more than a plain `op`.
+The benches and faults come to 39.5 minutes against the 85 that the reference's spec check may take. The op-amp's and the mirror's share is 26.3 minutes, within the 60 set for them, and the block's four benches and its fault take 13.3. The cold starts at 1.2 V of the stretch row cost 2.7 minutes of it in the signoff run of commit efc594f (21 runs at 7.8 s), where six of the runs took their operating point from the transient fallback. An operating point that falls back to the 300 µs transient costs about 10 s more than a plain `op`.
 
 A clean-clone `.ci/run` of commit c11adc9, before the block and its benches, summed 36.5 minutes the same way on eight cores, with other work running on the machine at the same time (`startup_loop` 9.1 minutes there). Its whole run took 7.7 minutes of wall time.
 

@@ -162,3 +162,22 @@ and the block draws 6.66 µA at tt, 27 °C and 1.8 V, 0.2% more. A branch at twi
 
 The fault `startup_disabled` has a second entry on the block's row settling (`startup_disabled_block`). In the same signoff run all seven runs missed the row: five never entered the band (300 µs), and ff_hot and tt settled only after 183.8 and 240.8 µs. Its entry on the cells' row opamp_settling_corner was caught as well.
 
+
+### Temperature and supply
+
+Two more benches run on the extracted block with the same supply, `ibias` and load. Each takes one operating point a point, a plain `op` with the transient fallback above, and collects `vref` and v(`vb`) - v(`va`) of every point into vectors. The log holds a table of the points, with the fallback of each, ahead of the figures.
+
+| Bench | Points | Prints | Rows |
+|---|---|---|---|
+| `benches/temp.sp` | -40 to 125 °C in steps of 15 °C (12 points), at each corner's own supply | `tc_ppm`, `vref_min`, `vref_max`, `balance_mv` | tc (locked, at most 60 ppm/°C) and temp_balance (at most 5 mV), each corner at its own supply |
+| `benches/supply.sp` | 1.4 to 1.95 V in steps of 50 mV (12 points), then 1.2 V, at the run's temperature | `vref_shift_pct`, `line_reg_mv_per_v`, `vref_shift_1v2_pct`, `balance_mv`, `balance_1v2_mv` | vref_supply (locked, at most 1%), line_regulation (locked, at most 5 mV/V), supply_balance (at most 5 mV) and the stretch row vref_1v2 (at most 1%), every corner at -40, 27 and 125 °C |
+
+`tc_ppm` is the box-method TC, (max - min) / (mean x 165 °C) over the 12 points. `vref_shift_pct` compares `vref` at 1.4 V with `vref` at 1.8 V, and `vref_shift_1v2_pct` the same at 1.2 V, both as a percentage of `vref` at 1.8 V. `line_reg_mv_per_v` is the peak-to-peak of `vref` over the 12 points from 1.4 V up, divided by 0.55 V. `balance_mv` is the largest \|v(`vb`) - v(`va`)\| over the points from -40 to 125 °C or from 1.4 V up. `balance_1v2_mv` is the signed difference at 1.2 V and has no row, because the loop can't hold its balance there at -40 °C (design review T2).
+
+The temperature bench sets each point with `option temp`, which overrides the `.temp` of the run's header, and never calls `reset` inside its loop, because `reset` returns the circuit to 27 °C. ngspice logs each point's temperature ("Doing analysis at TEMP = ..."). Neither bench sweeps. A DC sweep of the temperature gave `vref` 0.6 mV low at 125 °C, and a DC sweep of the supply landed on a false point in the op-amp's line bench.
+
+The supply bench takes 1.2 V last. At -40 °C its balance is far outside 5 mV, so its point always falls back to the transient, and the transient stays set for every later `op` of the run. The points at 1.2, 1.4 and 1.8 V are found by their supply, and a figure whose point is missing is printed as 1000, which fails its row. The temperature bench prints a TC of 1000 in the same way if its points don't run from -40 to 125 °C.
+
+The supply bench sets `gminfactor=5`. With ngspice's default factor of 10, the dynamic gmin stepping at ss, -40 °C and 1.8 V overflowed the body model of res_xhigh_po (`out of range for ^`), which voids the run, and the smaller factor reaches the same point (`vref` within 0.5 nV) without the error.
+
+A peak of `vref` between two points, 15 °C or 50 mV apart, is not seen by either bench. The cases of both benches lie in `tests/cases/benches/temp/` and `tests/cases/benches/supply/`.

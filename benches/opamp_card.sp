@@ -95,8 +95,15 @@ let phase = 180/pi*cph(loop)
 let turns = phase[0] gt 90
 let margin = 180 + phase - 360*turns
 meas ac loop_gain_db find magnitude at=10
-meas ac unity_hz when magnitude=0
-meas ac phase_margin_deg find margin when magnitude=0
+* A loop that never crosses 0 dB has no unity-gain frequency, and its measure would fail and void
+* the run. It is printed as 0 Hz with a margin of -180 degrees instead, which fails the row.
+if (minimum(magnitude) ge 0) or (maximum(magnitude) le 0)
+  let unity_hz = 0
+  let phase_margin_deg = -180
+else
+  meas ac unity_hz when magnitude=0
+  meas ac phase_margin_deg find margin when magnitude=0
+end
 print loop_gain_db unity_hz phase_margin_deg
 alter iinj ac = 0
 * end block loop_gain

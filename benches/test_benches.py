@@ -747,10 +747,13 @@ class LoopBench(unittest.TestCase):
     def test_gate_bus_with_a_leak(self):
         self.check_loop("loop_gate_bus_leak")
 
-    def test_loop_without_a_unity_crossing_fails(self):
+    def test_loop_without_a_unity_crossing_fails_its_row(self):
         for case in ("loop_below_unity", "loop_above_unity"):
-            with self.subTest(case=case), self.assertRaises(BenchFailed):
-                run_loop_case(case)
+            with self.subTest(case=case):
+                figures = run_loop_case(case)
+                self.assertEqual(figures["unity_hz"], 0)
+                self.assertEqual(figures["phase_margin_deg"], -180)
+                self.assertFalse(self.holds("phase_margin_deg", figures["phase_margin_deg"]))
 
     def test_missing_gate_bus_fails(self):
         with self.assertRaises(BenchFailed):
@@ -1263,6 +1266,7 @@ class ReferenceBenches(unittest.TestCase):
             "startup_balance": "balance_mv",
             "supply_current": "idd_ua",
             "supply_current_corners": "idd_ua",
+            "current_vref_moved": "vref_moved_uv",
         })
 
     def test_operating_point_inside_every_row(self):
@@ -1302,6 +1306,7 @@ class ReferenceBenches(unittest.TestCase):
                 figures = run_case(CURRENT_DECK, case)
                 self.assertAlmostEqual(figures["idd_ua"], current, delta=1e-6)
                 self.assertEqual(figures["vref_moved_uv"], 0)
+                self.assertTrue(self.holds("current_vref_moved", figures["vref_moved_uv"]))
                 self.assertEqual(self.holds("supply_current", figures["idd_ua"]), inside)
                 self.assertEqual(self.holds("supply_current_corners", figures["idd_ua"]), inside)
 
@@ -1312,6 +1317,15 @@ class ReferenceBenches(unittest.TestCase):
         self.assertEqual(figures["op_fallback"], 1)
         self.assertAlmostEqual(figures["vref_op"], 1.2, delta=1e-6)
         self.assertAlmostEqual(figures["vref_moved_uv"], 1.2e6, delta=1)
+        self.assertFalse(self.holds("current_vref_moved", figures["vref_moved_uv"]))
+
+    def test_moved_point_around_its_row(self):
+        for case, moved, inside in (("moved_just_past", 20.5, False), ("moved_just_inside", 19.5, True)):
+            with self.subTest(case=case):
+                figures = run_case(CURRENT_DECK, case)
+                self.assertAlmostEqual(figures["vref_moved_uv"], moved, delta=1e-3)
+                self.assertAlmostEqual(figures["idd_ua"], 10, delta=1e-6)
+                self.assertEqual(self.holds("current_vref_moved", figures["vref_moved_uv"]), inside)
 
     def test_current_without_its_supply_fails(self):
         with self.assertRaisesRegex(BenchFailed, r"i\(vsupply\) is not available"):

@@ -22,9 +22,10 @@ bench covers the part of each that is built. S11 to S15 come from scratch runs
 of the loop bench with a drawn start-up in place of its stand-in, and T1 to T5
 from a review of the start-up's requirements, the floorplan and the CI budget.
 Their fixes are in the start-up circuit ``dt_startup``, the op-amp's tail floor
-``dt_opamp_floor`` and the split benches (``doc/startup.md``), except T2,
-whose supply bench is not built. U1 to U5 come from a review of the drawn
-start-up, the tail floor and the CI time. So far the PNP array ``dt_pnp_array``, the
+``dt_opamp_floor`` and the split benches (``doc/startup.md``), except T2 and
+T5, whose fixes are in the block's supply bench and its floorplan
+(``doc/reference.md``). U1 to U5 come from a review of the drawn start-up,
+the tail floor and the CI time. So far the PNP array ``dt_pnp_array``, the
 guard ring cell ``dt_guard_ring``, the input pair ``dt_nmos_pair``, the
 mirror ``dt_pmos_mirror``, the resistor arrays, the MIM capacitor and its
 strip ``dt_mim_strip``, Q3 ``dt_pnp_unit``, the op-amp ``dt_opamp`` with its
@@ -60,8 +61,9 @@ parts that they name.
        every corner and at -40, 27 and 125 °C (lowest 0.178 V, sf_hot at
        -40 °C and 1.4 V, in the signoff run of 2026-12-25). The mirror's own
        bench holds it with a kit diode of the unit's size (row mirror_gate,
-       0.207 V at ss_cold). Rows vref_supply and line_regulation come with
-       the assembled reference (not built yet).
+       0.207 V at ss_cold). Rows vref_supply and line_regulation hold on
+       the block's temperature and supply benches (tc 34.3 ppm/°C, vref_supply
+       0.108% and line_regulation 1.58 mV/V at worst, ``doc/reference.md``).
    * - R2
      - high
      - The settling band was centred on ``vref`` at 300 µs. A block that
@@ -85,9 +87,11 @@ parts that they name.
        the ngspice model, so the datasheet gives both figures.
      - ``weight_and_tc_match_the_card_study`` in the sizing tests runs the
        card-TC study of the ideal core and compares the TC at weight 0.519
-       for both R(T) curves and the minimax weight (``doc/sizing.md``). The
-       datasheet row for the card-TC estimate comes with the datasheet (not
-       built yet).
+       for both R(T) curves and the minimax weight (``doc/sizing.md``). On
+       the extracted block at tt and 1.8 V the card's TC moves the TC from
+       33.6 to 36.6 ppm/°C (scratch runs of 2026-12-26,
+       ``doc/reference.md``). The datasheet row for it comes with the
+       datasheet (not built yet).
    * - R4
      - medium
      - At 125 °C the kit's res_xhigh_po mismatch of 4.64%/sqrt(W x L) gives
@@ -133,8 +137,10 @@ parts that they name.
      - The fault draws and netlists one Q8 unit and keeps R2 to R5 at their
        n = 8 sizes. The patched copy is run with ``signoff sim`` at all
        corners before the entry is added.
-     - Planted fault ``pnp_ratio_one``, which must fail row tc. Comes with
-       the assembled reference (not built yet).
+     - Planted fault ``pnp_ratio_one``, which fails row tc of the block's
+       temperature bench. Before its entry was added the patched copy ran
+       at all seven corners, and its TC came to 1,532 to 6,123 ppm/°C in a
+       scratch sweep (``doc/reference.md``).
    * - R8
      - medium
      - Separate operating points of the ideal core gave a point at -30 °C
@@ -147,9 +153,10 @@ parts that they name.
        0.5%. R2 is taken from the model (57.2 kΩ), not from 2 kΩ/sq.
      - ``dipper fit`` and the sizing tests use these settings and fit R from
        ngspice. ``ptat_current_matches_the_ideal_core_within_five_percent``
-       is the sizing's side of row it_model. Row it_model itself, and a bench
-       test in which the two readings disagree, come with the temperature
-       and PTAT benches (not built yet).
+       is the sizing's side of row it_model. The block's temperature bench
+       takes one operating point a temperature with ``option temp`` and no
+       ``reset``. Row it_model itself, and a bench test in which the two
+       readings disagree, come with the PTAT bench (not built yet).
    * - R9
      - medium
      - Moving one Q8 unit by a pitch stacks it on another unit, so the check
@@ -175,9 +182,9 @@ parts that they name.
      - The port names of ``dt_opamp`` (``inp`` takes ``vb``) and the loop
        bench, whose loop closes with a phase margin of at least 61.7° at
        every corner. A loop that is positive at low frequency prints a
-       negative margin (test case ``loop_positive_feedback``). The
-       temperature and start-up benches come with the assembled reference
-       (not built yet).
+       negative margin (test case ``loop_positive_feedback``). The block's
+       temperature and start-up benches hold their rows at every corner
+       (``doc/reference.md``).
    * - R11
      - low
      - A divider of 573 kΩ loads the core so much that no weight reaches
@@ -187,8 +194,8 @@ parts that they name.
        minimax weight from 0.520 to 0.606 (``dipper size``, 2026-12-25,
        in ``doc/sizing.md``).
      - ``design_point_meets_its_rules`` and the ``weight`` unit tests in the
-       sizing code. Row tc comes with the assembled reference (not built
-       yet).
+       sizing code. Row tc holds on the block, 34.3 ppm/°C at worst
+       (``doc/reference.md``).
    * - S1
      - high
      - The second stage pins the first stage's output one NMOS VGS above
@@ -210,8 +217,8 @@ parts that they name.
        difference within 5 mV at every supply) of the line bench. The
        first held 0.82 mV/V at worst in the signoff run of 2026-12-25,
        before the tail floor, and has missed its tightened 1 mV/V since
-       (1.58 mV/V, U3). Row line_regulation comes with the assembled
-       reference (not built yet).
+       (1.58 mV/V, U3). Row line_regulation holds on the block's temperature and supply benches (tc 34.3 ppm/°C, vref_supply
+       0.108% and line_regulation 1.58 mV/V at worst, ``doc/reference.md``).
    * - S2
      - high
      - At ss, -40 °C and 1.4 V the wide NMOS pair needs 0.537 V of VGS at
@@ -314,7 +321,8 @@ parts that they name.
        for the AC runs (0 V and 0 A at DC) and the 0.6 V source on
        ``ibias``. Its offset row
        holds at sf_hot and ff_hot at 125 °C. Rows line_regulation and
-       vref_supply come with the assembled reference (not built yet).
+       vref_supply hold on the block's temperature and supply benches (tc 34.3 ppm/°C, vref_supply
+       0.108% and line_regulation 1.58 mV/V at worst, ``doc/reference.md``).
    * - S8
      - medium
      - The first-stage load M3, M4 at W/L 40/1 adds 1.17 mV of input offset
@@ -344,8 +352,8 @@ parts that they name.
        mirror_rout), and the loop bench, whose mirror has its cascode gates
        on ``vss`` and whose line regulation held at 0.82 mV/V at worst
        before the tail floor (1.58 mV/V since, U3).
-       Rows line_regulation and vref_supply come with the assembled
-       reference (not built yet).
+       Rows line_regulation and vref_supply hold on the block's temperature and supply benches (tc 34.3 ppm/°C, vref_supply
+       0.108% and line_regulation 1.58 mV/V at worst, ``doc/reference.md``).
    * - S10
      - medium
      - After a transient operating point the node voltages agree with direct
@@ -434,7 +442,9 @@ parts that they name.
        so a 1.2 V point under a balance row would fail a gating row.
      - The supply bench takes ``balance_mv`` over 1.4 to 1.95 V and prints
        the 1.2 V difference without a row.
-     - The supply bench (not built yet).
+     - The supply bench's row supply_balance over 1.4 to 1.95 V (0.166 mV
+       at worst) and its printed ``balance_1v2_mv``, -12.8 to -30.8 mV at
+       -40 °C on the block (``doc/reference.md``).
    * - T3
      - medium
      - A tail floor fed from the start-up's branch must keep flowing after

@@ -348,6 +348,10 @@ The whole reference as one block. It places the resistor arrays, the start-up, t
 | DRC, LVS, extraction | pass | the same run |
 | Settling after a 10 µs ramp, worst of 63 conditions | 86.3 µs | `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6, 2026-12-26 |
 | Supply current at 1.8 V and 27 °C | 6.66 µA at tt, 7.76 µA at most | the same run |
+| Box-method TC, -40 to 125 °C | 33.6 ppm/°C at tt, 34.3 ppm/°C at most | `signoff run signoff/reference.toml -j 8` on commit f0f4283, 2026-12-26 |
+| vref at 1.4 V against 1.8 V | 0.108% at most | the same run |
+| Line regulation, 1.4 to 1.95 V | 1.58 mV/V at most | the same run |
+| Planted fault `pnp_ratio_one` | row tc fails, 1,532 to 6,123 ppm/°C | the same run |
 
 ## Layout checks
 

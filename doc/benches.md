@@ -6,39 +6,36 @@ A run's time below is the last write of its `run.log` less the write of its `run
 
 ## Today's benches
 
-The figures come from `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6 (2026-12-26). Its spec check took 247 s and its faults 68 s of wall time on eight cores.
-
-The rows of `temp` and `supply` come from `signoff sim signoff/reference.toml temp supply -j 3` on three cores (2026-12-26), which took 109 s of wall time. A supply run took 12.1 s on average, and 12.0 to 21.2 s in the six runs at -40 °C whose point at 1.2 V fell back to the transient.
+The figures come from `signoff run signoff/reference.toml -j 8` on commit f0f4283 (2026-12-26). Its spec check took 292 s and its faults 845 s of wall time on eight cores.
 
 | Bench | Rows | Conditions | Runs | Minutes |
 |---|---|---|---|---|
-| `mirror` | mirror_gate, mirror_out_a_error to mirror_out_e_error, mirror_rout; mirror_ab_mismatch | every corner; 40 mismatch samples at tt | 47 | 0.45 |
-| `opamp_loop` | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop | every corner at -40, 27 and 125 °C and 1.4, 1.8 and 1.95 V | 63 | 2.70 |
-| `opamp_mismatch` | opamp_offset_sigma, opamp_vref_op_mismatch | 40 mismatch samples at tt | 40 | 0.46 |
-| `opamp_line` | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line | every corner at -40, 27 and 125 °C, each at the corner's own supply | 21 | 2.68 |
-| `opamp_start` | opamp_settling, opamp_op_agreement, opamp_vref_op, startup_fire, startup_idd, startup_idd_tt, startup_leak; opamp_settling_corner; the stretch row opamp_settling_1v2 | the 63 conditions of the loop bench; each corner's own supply and temperature; every corner at -40, 27 and 125 °C and 1.2 V | 91 | 9.67 |
-| `opamp_card` | opamp_settling_card, opamp_phase_margin_card, opamp_vref_op_card | every corner at -40 and 125 °C and 1.4, 1.8 and 1.95 V | 42 | 4.11 |
-| `startup_loop` | startup_crossings_down, startup_crossings_up | every corner at -40, 27 and 125 °C | 21 | 5.04 |
-| `startup` (the block) | settling; settling_supplies, vref_op, startup_balance | each corner's own supply and temperature; the 63 conditions | 70 | 6.38 |
-| `current` (the block) | supply_current; supply_current_corners | every corner at 1.8 V and 27 °C; every corner's own supply at -40, 27 and 125 °C | 28 | 0.51 |
-| `temp` (the block) | tc; temp_balance | each corner's own supply, 12 temperatures from -40 to 125 °C in every run | 7 | 0.96 |
-| `supply` (the block) | vref_supply, line_regulation, supply_balance; the stretch row vref_1v2 | every corner at -40, 27 and 125 °C, 13 supplies from 1.2 to 1.95 V in every run | 21 | 4.22 |
-| Benches | | | 451 | 37.18 |
+| `mirror` | mirror_gate, mirror_out_a_error to mirror_out_e_error, mirror_rout; mirror_ab_mismatch | every corner; 40 mismatch samples at tt | 47 | 0.21 |
+| `opamp_loop` | opamp_phase_margin, opamp_loop_gain, opamp_gate, opamp_tail, opamp_pair, opamp_offset, opamp_vref_op_loop | every corner at -40, 27 and 125 °C and 1.4, 1.8 and 1.95 V | 63 | 2.59 |
+| `opamp_mismatch` | opamp_offset_sigma, opamp_vref_op_mismatch | 40 mismatch samples at tt | 40 | 0.47 |
+| `opamp_line` | opamp_line_regulation, opamp_line_balance, opamp_vref_op_line | every corner at -40, 27 and 125 °C, each at the corner's own supply | 21 | 2.75 |
+| `opamp_start` | opamp_settling, opamp_op_agreement, opamp_vref_op, startup_fire, startup_idd, startup_idd_tt, startup_leak; opamp_settling_corner; the stretch row opamp_settling_1v2 | the 63 conditions of the loop bench; each corner's own supply and temperature; every corner at -40, 27 and 125 °C and 1.2 V | 91 | 8.74 |
+| `opamp_card` | opamp_settling_card, opamp_phase_margin_card, opamp_vref_op_card | every corner at -40 and 125 °C and 1.4, 1.8 and 1.95 V | 42 | 5.23 |
+| `startup_loop` | startup_crossings_down, startup_crossings_up | every corner at -40, 27 and 125 °C | 21 | 5.43 |
+| `startup` (the block) | settling; settling_supplies, vref_op, startup_balance | each corner's own supply and temperature; the 63 conditions | 70 | 7.30 |
+| `current` (the block) | supply_current; supply_current_corners, current_vref_moved | every corner at 1.8 V and 27 °C; every corner's own supply at -40, 27 and 125 °C | 28 | 0.38 |
+| `temp` (the block) | tc; temp_balance | each corner's own supply, 12 temperatures from -40 to 125 °C in every run | 7 | 1.44 |
+| `supply` (the block) | vref_supply, line_regulation, supply_balance; the stretch row vref_1v2 | every corner at -40, 27 and 125 °C, 13 supplies from 1.2 to 1.95 V in every run | 21 | 3.35 |
+| Benches | | | 451 | 37.89 |
 
 | Fault | Judged by | Runs | Minutes |
 |---|---|---|---|
 | `pnp_off_centre`, `guard_ring_deleted` | `make check-geometry` | none | |
 | `resistor_segment_dropped` | `make check-resistors` | none | |
 | `opamp_inputs_shorted` | LVS of `dt_opamp` | none | |
-| `startup_disabled` | row opamp_settling_corner, seven conditions | 7 | 1.15 |
-| `startup_disabled_block` | row settling of the block, seven conditions | 7 | 1.17 |
+| `startup_disabled` | row opamp_settling_corner, seven conditions | 7 | 1.08 |
+| `startup_disabled_block` | row settling of the block, seven conditions | 7 | 1.18 |
+| `pnp_ratio_one` | row tc of the block, seven conditions | 7 | 25.69 |
 
-The benches and faults come to 39.5 minutes against the 85 that the reference's spec check may take. The op-amp's and the mirror's share is 26.3 minutes, within the 60 set for them, and the block's four benches and its fault take 13.3. The cold starts at 1.2 V of the stretch row cost 2.7 minutes of it in the signoff run of commit efc594f (21 runs at 7.8 s), where six of the runs took their operating point from the transient fallback. An operating point that falls back to the 300 µs transient costs about 10 s more than a plain `op`.
-
-A clean-clone `.ci/run` of commit c11adc9, before the block and its benches, summed 36.5 minutes the same way on eight cores, with other work running on the machine at the same time (`startup_loop` 9.1 minutes there). Its whole run took 7.7 minutes of wall time.
+The benches and faults come to 65.9 minutes against the 85 that the reference's spec check may take. The op-amp's and the mirror's share is 26.5 minutes, within the 60 set for them, and the block's four benches and its two faults take 39.3, more than the 35 that the plan expected, because of one fault. Under `pnp_ratio_one` the block can't balance at any temperature, so every one of its 84 points falls back to the 300 µs transient, and a run takes 220 s. signoff ran that fault's seven runs two at a time, so it alone took about 13 minutes of wall time on eight cores, and it will take as long on two. The cold starts at 1.2 V of the stretch row opamp_settling_1v2 cost 2.7 minutes in the signoff run of commit efc594f (21 runs at 7.8 s), where six of the runs took their operating point from the transient fallback.
 
 ## How the time was brought down
 
-On project main a89cd2f the same benches and the fault took 229 minutes. Almost all of it was the 300 µs transient operating point that every analysis took, 15 to 20 s each. With the start-up drawn the block has no state without current, so every bench takes a plain `op` (see the op-amp's document, section "The loop around the core"), and the cold-start bench holds that point against the end of its cold start. The loop bench no longer runs the AC sweep for the PSRR at 1 kHz, which no row reads. The loop-break bench sweeps in coarse steps of at most 100 mV and again at a fifth of that step inside every coarse step where the sign changes (see the start-up's document). The fault `startup_disabled` is judged on the settling row of seven conditions rather than on the row of 63.
+On project main a89cd2f the benches of the op-amp and the mirror and the fault `startup_disabled` took 229 minutes. Almost all of it was the 300 µs transient operating point that every analysis took, 15 to 20 s each. With the start-up drawn the block has no state without current, so every bench takes a plain `op` (see the op-amp's document, section "The loop around the core"), and the cold-start bench holds that point against the end of its cold start. The loop bench no longer runs the AC sweep for the PSRR at 1 kHz, which no row reads. The loop-break bench sweeps in coarse steps of at most 100 mV and again at a fifth of that step inside every coarse step where the sign changes (see the start-up's document). The fault `startup_disabled` is judged on the settling row of seven conditions rather than on the row of 63.
 
 A change that adds runs updates this page from a signoff run of its own.

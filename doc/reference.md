@@ -181,3 +181,42 @@ The supply bench takes 1.2 V last. At -40 °C its balance is far outside 5 mV, s
 The supply bench sets `gminfactor=5`. With ngspice's default factor of 10, the dynamic gmin stepping at ss, -40 °C and 1.8 V overflowed the body model of res_xhigh_po (`out of range for ^`), which voids the run, and the smaller factor reaches the same point (`vref` within 0.5 nV) without the error.
 
 A peak of `vref` between two points, 15 °C or 50 mV apart, is not seen by either bench. The cases of both benches lie in `tests/cases/benches/temp/` and `tests/cases/benches/supply/`.
+
+#### Results
+
+The figures come from `signoff run signoff/reference.toml -j 8` on commit f0f4283 (2026-12-26). Every point of both benches was a plain `op`, except the point at 1.2 V of six runs at -40 °C, which fell back to the transient.
+
+![vref against temperature at every corner](figures/vref_temperature.svg)
+
+![vref against supply at -40, 27 and 125 °C](figures/vref_supply.svg)
+
+`benches/vref_curves.py` draws both pictures from the run's folder (`python3 benches/vref_curves.py build/signoff/reference doc/figures`), and the supply curves from 1.4 V up.
+
+| Corner | TC (ppm/°C) | vref over temperature (mV) | Shift 1.4 against 1.8 V (%), -40/27/125 °C | Line regulation (mV/V), -40/27/125 °C | Shift 1.2 against 1.8 V (%), -40/27/125 °C | Largest input difference (mV) |
+|---|---|---|---|---|---|---|
+| tt | 33.6 | 584.52 to 587.77 | 0.098 / 0.074 / 0.062 | 1.42 / 1.10 / 0.91 | 14.52 / 0.14 / 0.09 | 0.134 |
+| ss_cold | 33.5 | 584.26 to 587.49 | 0.094 / 0.070 / 0.057 | 1.37 / 1.04 / 0.85 | 16.34 / 0.14 / 0.09 | 0.120 |
+| ff_hot | 33.2 | 584.59 to 587.80 | 0.102 / 0.078 / 0.066 | 1.48 / 1.16 / 0.98 | 12.98 / 0.14 / 0.10 | 0.149 |
+| sf_hot | 30.3 | 583.24 to 586.17 | 0.108 / 0.073 / 0.060 | 1.53 / 1.08 / 0.89 | 30.20 / 0.27 / 0.09 | 0.125 |
+| fs_cold | 34.3 | 584.46 to 587.78 | 0.096 / 0.076 / 0.065 | 1.41 / 1.12 / 0.95 | 1.44 / 0.12 / 0.10 | 0.143 |
+| ss_lowres_cold | 32.8 | 584.11 to 587.28 | 0.088 / 0.065 / 0.053 | 1.28 / 0.96 / 0.78 | 18.60 / 0.14 / 0.08 | 0.104 |
+| ff_highres_hot | 32.7 | 584.18 to 587.34 | 0.108 / 0.084 / 0.072 | 1.58 / 1.24 / 1.07 | 11.36 / 0.14 / 0.11 | 0.166 |
+
+The rows tc (at most 60 ppm/°C), vref_supply (at most 1%), line_regulation (at most 5 mV/V), temp_balance and supply_balance (at most 5 mV) hold at every corner, with 26 ppm/°C, 0.89%, 3.4 mV/V and 4.8 mV in hand. The stretch row vref_1v2 misses at every corner at -40 °C. There 1.2 V is below the block's headroom, the loop can't hold its balance (-12.8 to -30.8 mV at all corners but fs_cold, design review T2) and `vref` falls to 0.41 to 0.52 V.
+
+The line regulation is the op-amp's. The tail floor's current follows the supply, and the loop needs an input difference that moves with it (design review U3, and the op-amp's own row opamp_line_regulation, which misses its 1 mV/V).
+
+#### Against the sizing
+
+The sizing code predicts `vref(T)` of the design point from the fitted VBE(T) and the ngspice model of res_xhigh_po, with an ideal op-amp and ideal mirrors (`dipper size`, `build/sizing/report.txt`). It gives 36.42 ppm/°C, with its highest `vref`, 0.58740 V, at 20 °C, and 0.58621 V at -40 °C and 0.58388 V at 125 °C. The block at tt and 1.8 V gives 33.60 ppm/°C, with its highest `vref`, 0.58777 V, also at 20 °C, and 0.58666 and 0.58452 V at the ends. The block lies 0.37 to 0.64 mV above the prediction, more so at the hot end, and the curve is the same shape with its top at the same temperature. Most of the offset is the op-amp's input difference, about 0.09 mV at tt, times the gain of 4.9 from its input to `vref`, 0.44 mV. The block's TC is 8% below the prediction. A factor of 2 in the curvature, or a curve bent the other way, would show at once.
+
+A second simulation of the same figure took twelve separate runs at tt and 1.8 V, each with the temperature in the header's `.temp` rather than the bench's `option temp` (scratch runs of 2026-12-26 on the extracted netlists of commit 341d8d6). It gave the bench's `vref` at every temperature to 11 digits, and 33.60 ppm/°C.
+
+#### With the model card's resistor TC
+
+ngspice does not apply the model card's TC of res_xhigh_po (design review R3), so no row sees it. The same twelve scratch runs were repeated with the kit's sheet resistance scaled by the card's factor at each temperature, 1 + tc1 (T - 25) + tc2 (T - 25)² with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, as `benches/card_tc.py` scales it. At tt and 1.8 V the TC goes from 33.60 to 36.56 ppm/°C, and `vref` runs from 0.58524 V at -40 °C to 0.58879 V at 110 °C, its highest point moving from 20 °C to 110 °C. The sizing code gives 36.23 ppm/°C with the card's TC. The datasheet will give both figures. No row judges this one.
+
+#### Fault pnp_ratio_one
+
+`tests/faults/pnp_ratio_one.patch` keeps one Q8 unit and turns the other seven into dummies, in the drawing and the netlist, with R2 to R5 left at their n = 8 sizes. With a ratio of 1 the two PNPs have the same VBE at the same current, the core has no ΔVBE to balance against, and `vref` jumps between points of no defined state. In a scratch sweep of the patched copy at all seven corners (2026-12-26) the TC came to 1,532 to 6,123 ppm/°C and `vref` to 0.13 to 0.44 V, and in the signoff run above the fault failed row tc. The patched copy also fails the geometry check, because one unit can't sit at the array's centre, but the fault is judged on row tc alone.
+

@@ -24,7 +24,13 @@ cargo run --release -p dipper -- floorplan
 python3 doc/figures/floorplan.py build/floorplan/dt_reference.csv doc/figures/dt_reference_floorplan.svg
 ```
 
-In it the capacitor is olive, the mirror blue, the resistors purple, the PNPs red, the start-up and the tail floor brown and the op-amp's other cells green. The channels are grey.
+`benches/vref_curves.py` draws `vref_temperature.svg` (`vref` against temperature at every corner) and `vref_supply.svg` (`vref` against supply at -40, 27 and 125 °C) from the logs of the temperature and supply benches of one signoff run. Both were drawn from the signoff run of commit f0f4283 (2026-12-26) with
+
+```
+python3 benches/vref_curves.py build/signoff/reference doc/figures
+```
+
+In the floorplan the capacitor is olive, the mirror blue, the resistors purple, the PNPs red, the start-up and the tail floor brown and the op-amp's other cells green. The channels are grey.
 
 The pictures of cells use these colours:
 

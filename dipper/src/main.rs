@@ -5,15 +5,14 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
+use dipper_tiles::block::reference::{reference_cells, CellChoices};
 use dipper_tiles::block::{reference, reference_floorplan, reference_outlines, two_row_mirror_floorplan, Floorplan};
-use dipper_tiles::cell::{Cell, Library};
+use dipper_tiles::cell::Library;
 use dipper_tiles::device::{MimCap, Mos, MosKind};
-use dipper_tiles::primitive::mim_cap::{mim_strip, reference_mim_strip, REFERENCE_MIM_CAP_FF};
-use dipper_tiles::primitive::mirror::reference_mirror;
-use dipper_tiles::block::opamp::{opamp, opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
+use dipper_tiles::primitive::mim_cap::REFERENCE_MIM_CAP_FF;
+use dipper_tiles::block::opamp::opamp;
 use dipper_tiles::primitive::pair::input_pair;
-use dipper_tiles::block::startup::{opamp_floor, startup};
-use dipper_tiles::primitive::{guard_ring_cell, load, mim_cap, mirror, pair, pnp_array, pnp_unit, resistor_array, resistor_core, resistor_divider, MimCapParams, PnpArrayParams, PnpPlacement};
+use dipper_tiles::primitive::{guard_ring_cell, pair, MimCapParams, PnpArrayParams, PnpPlacement};
 use dipper_tiles::sizing::fit::{fit_kit, Fits};
 use dipper_tiles::sizing::{size, DesignInputs, DesignPoint};
 use dipper_tiles::tech::Tech;
@@ -180,24 +179,9 @@ fn build(options: &Options) -> Result<(), String> {
     .map_err(|e| format!("dt_mim_cap: {e}"))?;
 
     // cells
-    let cells: Vec<Cell> = vec![
-        pnp_array(&options.array).map_err(|e| format!("dt_pnp_array: {e}"))?,
-        pnp_unit(),
-        guard_ring_cell(),
-        pair(&device).map_err(|e| format!("pair: {e}"))?,
-        mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,
-        mirror(&opamp_bias()).map_err(|e| format!("dt_opamp_bias: {e}"))?,
-        mirror(&opamp_sink()).map_err(|e| format!("dt_opamp_sink: {e}"))?,
-        mirror(&opamp_tail()).map_err(|e| format!("dt_opamp_tail: {e}"))?,
-        load(&opamp_load()).map_err(|e| format!("dt_opamp_load: {e}"))?,
-        resistor_array(&opamp_zero()).map_err(|e| format!("dt_opamp_zero: {e}"))?,
-        mim_cap(&capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
-        mim_strip(&reference_mim_strip()).map_err(|e| format!("dt_mim_strip: {e}"))?,
-        resistor_core(&point).map_err(|e| format!("dt_resistor_core: {e}"))?,
-        resistor_divider(&point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
-        startup(),
-        opamp_floor(),
-    ];
+    let choices = CellChoices { array: options.array, pair: device, capacitor };
+    let mut cells = reference_cells(&point, &choices)?;
+    cells.push(guard_ring_cell());
 
     // blocks, placed from the cells above
     let mut library = Library::new();
@@ -228,10 +212,10 @@ fn build(options: &Options) -> Result<(), String> {
     }
     println!(
         "dt_mim_cap: {} units of {} x {} nm, {:.1} fF at the typical corner",
-        capacitor.count,
-        capacitor.unit.width,
-        capacitor.unit.length,
-        capacitor.capacitance()
+        choices.capacitor.count,
+        choices.capacitor.unit.width,
+        choices.capacitor.unit.length,
+        choices.capacitor.capacitance()
     );
     println!("built {} cells into {} in {:.2} s", cells.len(), options.out.display(), started.elapsed().as_secs_f64());
     Ok(())

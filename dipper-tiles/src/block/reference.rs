@@ -4,8 +4,9 @@ use std::collections::BTreeMap;
 use std::fmt;
 
 use crate::cell::{Cell, Library, Orientation};
+use crate::device::Mos;
 use crate::geometry::{Point, Rect};
-use crate::primitive::mim_cap::{mim_cap, mim_strip, reference_mim_cap, reference_mim_strip};
+use crate::primitive::mim_cap::{mim_cap, mim_strip, reference_mim_cap, reference_mim_strip, MimCapParams};
 use crate::primitive::mirror::reference_mirror;
 use crate::block::opamp::{opamp_bias, opamp_load, opamp_sink, opamp_tail, opamp_zero};
 use crate::primitive::pair::input_pair;
@@ -223,20 +224,32 @@ pub fn two_row_mirror_floorplan(outlines: &BTreeMap<String, Rect>) -> Result<Flo
     lay_out(&two_row_mirror_bands(), outlines)
 }
 
-/// Every cell that the reference places, as drawn today, with the strip capacitor and the square
-/// capacitor beside it.
-pub fn reference_cells(point: &DesignPoint) -> Result<Vec<Cell>, String> {
+/// The sizes of the cells that `dipper build` lets a user change.
+pub struct CellChoices<'a> {
+    pub array: PnpArrayParams,
+    pub pair: Mos,
+    pub capacitor: MimCapParams<'a>,
+}
+
+impl Default for CellChoices<'_> {
+    fn default() -> Self {
+        CellChoices { array: PnpArrayParams::default(), pair: input_pair(), capacitor: reference_mim_cap() }
+    }
+}
+
+/// Every cell that the blocks place, with the strip capacitor and the square capacitor beside it.
+pub fn reference_cells(point: &DesignPoint, choices: &CellChoices) -> Result<Vec<Cell>, String> {
     Ok(vec![
-        pnp_array(&PnpArrayParams::default()).map_err(|e| format!("dt_pnp_array: {e}"))?,
+        pnp_array(&choices.array).map_err(|e| format!("dt_pnp_array: {e}"))?,
         pnp_unit(),
-        pair(&input_pair()).map_err(|e| format!("dt_nmos_pair: {e}"))?,
+        pair(&choices.pair).map_err(|e| format!("pair: {e}"))?,
         mirror(&reference_mirror()).map_err(|e| format!("dt_pmos_mirror: {e}"))?,
         mirror(&opamp_bias()).map_err(|e| format!("dt_opamp_bias: {e}"))?,
         mirror(&opamp_sink()).map_err(|e| format!("dt_opamp_sink: {e}"))?,
         mirror(&opamp_tail()).map_err(|e| format!("dt_opamp_tail: {e}"))?,
         load(&opamp_load()).map_err(|e| format!("dt_opamp_load: {e}"))?,
         resistor_array(&opamp_zero()).map_err(|e| format!("dt_opamp_zero: {e}"))?,
-        mim_cap(&reference_mim_cap()).map_err(|e| format!("dt_mim_cap: {e}"))?,
+        mim_cap(&choices.capacitor).map_err(|e| format!("dt_mim_cap: {e}"))?,
         mim_strip(&reference_mim_strip()).map_err(|e| format!("{STRIP_CELL}: {e}"))?,
         resistor_core(point).map_err(|e| format!("dt_resistor_core: {e}"))?,
         resistor_divider(point).map_err(|e| format!("dt_resistor_divider: {e}"))?,
@@ -247,7 +260,7 @@ pub fn reference_cells(point: &DesignPoint) -> Result<Vec<Cell>, String> {
 
 /// The outline of every cell of `reference_cells`, with the estimate of the two-row mirror.
 pub fn reference_outlines(point: &DesignPoint) -> Result<BTreeMap<String, Rect>, String> {
-    let cells = reference_cells(point)?;
+    let cells = reference_cells(point, &CellChoices::default())?;
     let mut outlines = BTreeMap::new();
     for cell in &cells {
         let outline = cell.bounds().ok_or_else(|| format!("{} has no shape", cell.name()))?;
@@ -344,7 +357,7 @@ mod tests {
 
     fn block() -> Cell {
         let mut library = Library::new();
-        for cell in reference_cells(&point()).unwrap() {
+        for cell in reference_cells(&point(), &CellChoices::default()).unwrap() {
             library.add(cell).unwrap();
         }
         reference(&library).unwrap()

@@ -544,6 +544,12 @@ parts that they name.
      - The line bench's tests: the sweep 10.5 µV and 9.5 µV from the
        ``op``, on either side, and the cold-start bench's case of 20.4 µV,
        which six digits would round to 20.0 µV.
+   * - U6
+     - medium
+     - Cold, between the grid's supplies, the released core decays and the
+       start-up refires: over 100 µs at ss, 1.55 V, -30 °C.
+     - Not fixed; documents name the grid.
+     - A review's runs off the grid (1.4, 1.8, 1.95 V).
 
 "Not built yet" means that the case stands on the pending list that CI prints
 until its part and the test land together.

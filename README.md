@@ -346,7 +346,7 @@ The whole reference as one block. It places the resistor arrays, the start-up, t
 | Area | 83,503 µm², against the stretch row's 50,000 µm² | the same run |
 | Wiring capacitance | 5084.3 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
-| Settling after a 10 µs ramp, worst of 63 conditions (1.4, 1.8 and 1.95 V at -40, 27 and 125 °C) | 86.3 µs; fails 100 µs between these supplies in the cold | `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6, 2026-12-26 |
+| Settling after a 10 µs ramp, worst of 63 conditions (1.4, 1.8 and 1.95 V at -40, 27 and 125 °C) | 86.3 µs; fails 100 µs between these supplies in the cold | `signoff run signoff/reference.toml -j 8` on the tree of commit 341d8d6, 2026-12-26; the miss between supplies from a review's runs on the start-up bench's deck (design review U6) |
 | Supply current at 1.8 V and 27 °C | 6.66 µA at tt, 7.76 µA at most | the same run |
 | Box-method TC, -40 to 125 °C | 33.6 ppm/°C at tt, 34.3 ppm/°C at most | `signoff run signoff/reference.toml -j 8` on commit f0f4283, 2026-12-26 |
 | vref at 1.4 V against 1.8 V | 0.108% at most | the same run |

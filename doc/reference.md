@@ -136,7 +136,7 @@ The figures come from `signoff run signoff/reference.toml -j 8` on the tree of c
 | supply_current | at most 10 µA | 7.76 µA | ss_lowres_cold |
 | supply_current_corners | at most 10 µA | 10.05 µA, missed | ss_lowres_cold, 125 °C, 1.4 V |
 
-The block meets its locked rows settling and supply_current at every corner. The current at every corner's own supply misses its project row once, at ss_lowres_cold and 125 °C, by 0.5%. The unit current is PTAT and grows with 1/R2, so the low sheet resistance and the hot end add up there, and the plan's supply budget counts 27 °C only. The row stands in the pending list. These are the grid's 63 points. Between its supplies, in the cold, the start-up can fire a second time, and the cold start then fails the 100 µs limit, for example at ss, 1.55 V and -30 °C.
+The block meets its locked rows settling and supply_current at every corner. The current at every corner's own supply misses its project row once, at ss_lowres_cold and 125 °C, by 0.5%. The unit current is PTAT and grows with 1/R2, so the low sheet resistance and the hot end add up there, and the plan's supply budget counts 27 °C only. The row stands in the pending list. These are the grid's 63 points. Between its supplies, in the cold, the start-up can fire a second time, and the cold start then fails the 100 µs limit, for example at ss, 1.55 V and -30 °C (design review U6).
 
 ### Supply current
 

@@ -30,7 +30,7 @@ During the ramp mk couples the supply's rise into `en`, about 1 pF times 0.14 to
 
 The pulls let go when `en` is pulled down through ms and mv in series. ms sits on `n6` and copies M5's current, so it conducts once the second stage runs. mv sits on `vctat` and conducts once the core carries current. Either one alone leaves the pull-up's current in md, and the pulls stay on. In the previous circuit ms went straight to `vss`, and `n6` could read as running while the core was off. At ff_highres_hot, -40 °C and 1.95 V the pulls dropped at 10 µs with `vctat` at 0.12 V and fired again at 20 µs, and on a ramp to 1.2 V at ss, -40 °C they let go at 45 µs with `vctat` near 0 V (design review U4).
 
-Waiting for `vctat` makes the release later, and a strong pull-up then drives the core past its operating point before the pulls let go. With a pull-up of two or three devices the slowest cold start grew from 67.5 to about 100 µs (see Study). Six devices in series cut the pull-up's current to about a third and bring it back under 85 µs at 1.4, 1.8 and 1.95 V. They also lower the start-up's own current after the start, and with it the current that ms and mv must take over at the release. Once released, the core can decay until the start-up fires a second time, and between those supplies in the cold that second start fails 100 µs.
+Waiting for `vctat` makes the release later, and a strong pull-up then drives the core past its operating point before the pulls let go. With a pull-up of two or three devices the slowest cold start grew from 67.5 to about 100 µs (see Study). Six devices in series cut the pull-up's current to about a third and bring it back under 85 µs at 1.4, 1.8 and 1.95 V. They also lower the start-up's own current after the start, and with it the current that ms and mv must take over at the release. Once released, the core can decay until the start-up fires a second time, and between those supplies in the cold that second start fails 100 µs (design review U6).
 
 After the start the pull-up's current flows on through ms and mv. With its gates on `vctat` it falls as the core comes up, and it is largest at 125 °C and 1.95 V, where `vctat` is lowest.
 

@@ -549,7 +549,7 @@ parts that they name.
      - Cold, between the grid's supplies, the released core decays and the
        start-up refires: over 100 µs at ss, 1.55 V, -30 °C.
      - Not fixed; documents name the grid.
-     - A review's runs off the grid (1.4, 1.8, 1.95 V).
+     - None on the grid (1.4, 1.8, 1.95 V); a review's runs between.
 
 "Not built yet" means that the case stands on the pending list that CI prints
 until its part and the test land together.

@@ -2,7 +2,7 @@ CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS := build/gds
 
-.PHONY: all build fit test clean check-geometry check-centroid check-rings check-resistors checks figures
+.PHONY: all build fit test clean check-geometry check-centroid check-rings check-resistors check-implants checks figures
 
 all: build
 
@@ -21,11 +21,12 @@ test: build checks
 	$(PYTHON_EXE) checks/test_centroid.py
 	$(PYTHON_EXE) checks/test_rings.py
 	$(PYTHON_EXE) checks/test_resistors.py
+	$(PYTHON_EXE) checks/test_implants.py
 	$(PYTHON_EXE) benches/test_benches.py
 	$(PYTHON_EXE) benches/test_startup.py
 	signoff run signoff/reference.toml
 
-checks: check-geometry check-centroid check-rings check-resistors
+checks: check-geometry check-centroid check-rings check-resistors check-implants
 
 check-geometry: build
 	$(PYTHON_EXE) checks/geometry.py $(GDS)/dt_pnp_array.gds
@@ -49,6 +50,16 @@ check-rings: build
 check-resistors: build
 	signoff extract signoff/reference.toml dt_resistor_core dt_resistor_divider
 	$(PYTHON_EXE) checks/resistors.py build/extracted build/sizing/design_point.toml
+
+# signoff's DRC doesn't report the implants' enclosure of diffusion and tap (psd.5a, psd.5b, nsd.5a, nsd.5b).
+# Every cell of signoff's library is checked but the two capacitors, which hold no diffusion or tap,
+# and each cell is run even when one before it fails.
+CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]$$/\1/p' signoff/reference.toml | tr -d '",')
+IMPLANT_CELLS := $(filter-out dt_mim_cap dt_mim_strip,$(CELLS))
+
+check-implants: build
+	@test -n "$(IMPLANT_CELLS)" || { echo "check-implants: no cells read from signoff/reference.toml"; exit 1; }
+	status=0; for cell in $(IMPLANT_CELLS); do $(PYTHON_EXE) checks/implants.py $(GDS)/$$cell.gds --cell $$cell || status=1; done; exit $$status
 
 # pictures for the documents, committed
 figures: build

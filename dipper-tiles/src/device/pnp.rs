@@ -125,10 +125,12 @@ impl PnpUnit {
         cell.draw_all(LI1, base_outline.ring(base_width));
         cell.draw_all(LICON, tap_contacts(&base_outline, base_width));
 
-        // collector: p-tap ring on the outline
+        // collector: p-tap ring on the outline, its implant past the tap on both sides; in an array
+        // the implants of neighbouring units overlap
         let (collector_outline, collector_width) = self.collector_ring();
         cell.draw_all(TAP, collector_outline.ring(collector_width));
-        cell.draw_all(PSDM, collector_outline.ring(collector_width + rules::IMPLANT_ENCLOSURE));
+        let implant = collector_outline.grow(rules::IMPLANT_ENCLOSURE);
+        cell.draw_all(PSDM, implant.ring(collector_width + 2 * rules::IMPLANT_ENCLOSURE));
         cell.draw_all(LI1, collector_outline.ring(collector_width));
         cell.draw_all(LICON, tap_contacts(&collector_outline, collector_width));
 
@@ -152,6 +154,18 @@ mod tests {
         let area_um2 = unit.emitter().area() as f64 * 1e-6;
         assert!((area_um2 - 11.56).abs() < 1e-9, "emitter area {area_um2} um2");
         assert!(area_um2 > 11.55 && area_um2 < 11.57);
+    }
+
+    #[test]
+    fn collector_implant_runs_past_the_tap_on_both_sides() {
+        let mut cell = Cell::new("unit", &["c", "b", "e"]);
+        let unit = PnpUnit::at(Point::new(0, 0));
+        unit.draw(&mut cell, "q1", "c", "b", "e", true);
+        let psdm: Vec<Rect> = cell.shapes().iter().filter(|shape| shape.layer == PSDM).map(|shape| shape.rect).collect();
+        let implant = unit.outline().grow(rules::IMPLANT_ENCLOSURE);
+        for side in implant.ring(PnpUnit::COLLECTOR_WIDTH + 2 * rules::IMPLANT_ENCLOSURE) {
+            assert!(psdm.contains(&side), "collector implant side {side:?} missing");
+        }
     }
 
     #[test]

@@ -1,0 +1,5 @@
+# two p+ diffs; psdm is 120 nm past the first one on its left
+expect = "fail"
+says = ["psd.5a: 2 p+ diff shapes, 1 shortfall", "at (-122, 500) nm, over 5 x 1250 nm", "implants: FAIL, 1 problem"]
+diff = [[0, 0, 2000, 1000], [3000, 0, 5000, 1000]]
+psdm = [[-120, -125, 2125, 1125], [2875, -125, 5125, 1125]]

@@ -62,7 +62,7 @@ The module `block` holds the op-amp `dt_opamp`, which places other cells, the st
 
 ### dt_pnp_array
 
-A 5 x 5 array of sky130_fd_pr__pnp_05v5_W3p40L3p40 units on a 6.7 µm pitch. Q1 sits at the centre, Q8 takes the eight positions around it, and the 16 positions of the outer ring are dummies with emitter, base and collector on `vss`. Each unit has its own n-tap base ring and a p-tap collector ring on its outline, and the collector rings abut into one grid. The array's own p-tap guard ring lies 1 µm outside the unit outline. Q8's emitters are joined on met1 and climb to met2 before the guard ring, whose met1 strap is closed. Q1's emitter leaves on met2.
+A 5 x 5 array of sky130_fd_pr__pnp_05v5_W3p40L3p40 units on a 6.7 µm pitch. Q1 sits at the centre, Q8 takes the eight positions around it, and the 16 positions of the outer ring are dummies with emitter, base and collector on `vss`. Each unit has its own n-tap base ring and a p-tap collector ring on its outline, and the collector rings abut into one grid. The collector's psdm runs 0.125 µm past the tap on both sides, so the implants of neighbouring units overlap and the grid's outer edge keeps its enclosure. The array's own p-tap guard ring lies 1 µm outside the unit outline. Q8's emitters are joined on met1 and climb to met2 before the guard ring, whose met1 strap is closed. Q1's emitter leaves on met2.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -77,6 +77,7 @@ The grid and the ratio are parameters. The grid must be odd and at least 5, and 
 | Area | 1451.6 µm² | `signoff run signoff/reference.toml`, 2026-12-25 |
 | Wiring capacitance | 13.2 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
+| Implant enclosure (psd.5a, psd.5b, nsd.5b) | pass | `make check-implants`, 2026-12-27 |
 
 ### dt_pnp_unit
 
@@ -94,6 +95,7 @@ Q3 of the reference: one sky130_fd_pr__pnp_05v5_W3p40L3p40 unit of the array's k
 | Area | 112.7 µm² | the same run |
 | Wiring capacitance | 1.26 fF | the same run |
 | DRC, LVS, extraction | pass | the same run |
+| Implant enclosure (psd.5a, psd.5b, nsd.5b) | pass | `make check-implants`, 2026-12-27 |
 
 ### dt_guard_ring
 
@@ -386,6 +388,12 @@ The fingers of a mirror share one gate net, so `--by drain` tells them apart by 
 ### Ring check
 
 `checks/rings.py` checks that each ring it is given is a closed tap of its kind on its own labelled net, that the rings nest in the order given, and that every diffusion lies inside the innermost one. An n-tap that leaves its n-well fails too. LVS can't see a ring with a gap in one side, because the open ring is still one net, so this check catches it (case `p_ring_slot`), a missing ring label fails here as well (case `label_missing`), and so does a met1 strap that shorts the `vss` ring to the `vdd` ring (case `supplies_strapped`). `make check-rings` runs it on `dt_guard_ring` and on the ring of `dt_nmos_pair`, and `checks/test_rings.py` draws the cases of `tests/cases/rings/`.
+
+### Implant check
+
+`checks/implants.py` checks the kit's rules psd.5a, psd.5b, nsd.5a and nsd.5b: psdm and nsdm must enclose each diffusion and tap of their kind by 0.125 µm, except on a butting edge, where a diffusion meets a tap of the other kind. signoff's DRC runs the kit's `sky130A_mr.drc`, which has no implant enclosure rule, and Magic, which reads a drawn implant only to tell the kind of each diffusion and tap and keeps no implant shape to measure. An implant edge that lies on the edge of its tap passes both, so this check stands in for the four rules. It also fails on a diffusion or tap under no implant, and on a cell with neither, which it can't check. The enclosure is measured by growing each shape with square corners, which at a corner asks more than the rule's Euclidean distance; the case `notch_in_implant_corner` shows this and stays in `checks/test_implants.py` as an expected failure.
+
+`make check-implants` runs it on every cell of `signoff/reference.toml` but `dt_mim_cap` and `dt_mim_strip`, which hold no diffusion or tap, and `checks/test_implants.py` draws the cases of `tests/cases/implants/`. Among them are an enclosure of 125 nm and of 120 nm on each side in turn for each of the four rules, a collector ring whose psdm ends on the tap's outer edge, abutting rings that share their implant, butted diffusion and tap, an implant split across one diffusion, and two diffusions with the short one first and second. On the cells of commit a2aaadd it gave one shortfall in `dt_pnp_unit`, one in `dt_pnp_array` and two in `dt_reference`, each the outer edge of a collector grid, the same cells and places as a KLayout run of psd.5a reported on that commit. On the cells of this commit every cell passes (`make check-implants`, 2026-12-27).
 
 ### Resistor check
 

@@ -14,7 +14,8 @@ from pathlib import Path
 from layout import CannotCheck, Layout, Parser, db, plural, report
 
 ENCLOSURE_NM = 125
-# rule, implant, the layer it encloses, and the layer of the other kind whose shared edge is a butting edge
+# rule, implant, the layer it encloses, the layer of the other kind whose shared edge is a butting edge,
+# and the name of the enclosed shapes in messages
 RULES = [
     ("psd.5a", "psdm", "diff", "tap", "p+ diff"),
     ("psd.5b", "psdm", "tap", "diff", "p-tap"),

@@ -393,7 +393,7 @@ The fingers of a mirror share one gate net, so `--by drain` tells them apart by 
 
 `checks/implants.py` checks the kit's rules psd.5a, psd.5b, nsd.5a and nsd.5b: psdm and nsdm must enclose each diffusion and tap of their kind by 0.125 µm, except on a butting edge, where a diffusion meets a tap of the other kind. signoff's DRC runs the kit's `sky130A_mr.drc`, which has no implant enclosure rule, and Magic, which reads a drawn implant only to tell the kind of each diffusion and tap and keeps no implant shape to measure. An implant edge that lies on the edge of its tap passes both, so this check stands in for the four rules. It also fails on a diffusion or tap under no implant, and on a cell with neither, which it can't check. The enclosure is measured by growing each shape with square corners, which at a corner asks more than the rule's Euclidean distance; the case `notch_in_implant_corner` shows this and stays in `checks/test_implants.py` as an expected failure.
 
-`make check-implants` runs it on every cell of `signoff/reference.toml` but `dt_mim_cap` and `dt_mim_strip`, which hold no diffusion or tap, and `checks/test_implants.py` draws the cases of `tests/cases/implants/`. Among them are an enclosure of 125 nm and one of 120 nm for each of the four rules, short on a different side in each, a collector ring whose psdm ends on the tap's outer edge, abutting rings that share their implant, butted diffusion and tap, an implant split across one diffusion, and two diffusions with the short one first and second. On the cells of commit a2aaadd it gave one shortfall in `dt_pnp_unit`, one in `dt_pnp_array` and two in `dt_reference`, each the outer edge of a collector grid, the same cells and places as a KLayout run of psd.5a reported on that commit. On the cells of this commit every cell passes (`make check-implants`, 2026-12-27).
+`make check-implants` runs it on every cell of `signoff/reference.toml` but `dt_mim_cap` and `dt_mim_strip`, which hold no diffusion or tap, and `checks/test_implants.py` draws the cases of `tests/cases/implants/`. Among them are an enclosure of 125 nm and one of 120 nm for each of the four rules, short on a different side in each, a collector ring whose psdm ends on the tap's outer edge, abutting rings that share their implant, butted diffusion and tap, an implant split across one diffusion, and two diffusions with the short one first and second. Run on the cells of commit a2aaadd (`checks/implants.py` on a build of that tree, 2026-12-27), it gave one shortfall in `dt_pnp_unit`, one in `dt_pnp_array` and two in `dt_reference`, each the outer edge of a collector grid, the same cells and places as a KLayout run of psd.5a reported on that commit. On the cells of this commit every cell passes (`make check-implants`, 2026-12-27).
 
 ### Resistor check
 
